@@ -1,0 +1,1 @@
+"""leyrelock integer-N charge-pump PLL: benches, measurements and model."""

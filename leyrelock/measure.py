@@ -1,0 +1,162 @@
+"""Loop measurements: edges, phase error, settling, spur and power"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _series(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasureError(f"time and value differ in shape: {t.shape} against {v.shape}")
+    if t.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a sample is not a finite number")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+def edges(t, v, level, rising=True):
+    """Times at which v crosses level, interpolated linearly between samples."""
+    t, v = _series(t, v)
+    above = v >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(times):
+    """Mean frequency of a run of edge times."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 2:
+        raise MeasureError("fewer than two edges")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def phase_errors(ref, fb, window=None):
+    """Feedback edge minus its reference edge, for each reference edge.
+
+    Each reference edge is paired with the nearest feedback edge, so a
+    positive error means that the feedback lags. Reference edges with no
+    feedback edge within half a reference period are an error: the loop
+    has slipped or the divider has stopped.
+    """
+    ref = np.asarray(ref, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if ref.size < 2 or fb.size < 1:
+        raise MeasureError("too few reference or feedback edges")
+    period = np.median(np.diff(ref))
+    if window is not None:
+        ref = ref[(ref >= window[0]) & (ref <= window[1])]
+    nearest = np.searchsorted(fb, ref)
+    errors = []
+    for k, tr in enumerate(ref):
+        candidates = [fb[j] for j in (nearest[k] - 1, nearest[k]) if 0 <= j < fb.size]
+        if not candidates:
+            raise MeasureError(f"no feedback edge near the reference edge at {tr:.4e} s")
+        tf = min(candidates, key=lambda x: abs(x - tr))
+        if abs(tf - tr) > period / 2:
+            raise MeasureError(f"no feedback edge within half a period of {tr:.4e} s")
+        errors.append(tf - tr)
+    return ref, np.array(errors)
+
+
+def drift(errors, cycles=10):
+    """Slope of the last cycles of phase error, in seconds a cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles or cycles < 3:
+        raise MeasureError(f"{errors.size} cycles of phase error, {cycles} needed")
+    tail = errors[-cycles:]
+    slope, _ = np.polyfit(np.arange(cycles), tail, 1)
+    return float(slope)
+
+
+def static_phase_error(errors, cycles=10):
+    """Mean of the last cycles of phase error (signed)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise MeasureError(f"{errors.size} cycles of phase error, {cycles} needed")
+    return float(np.mean(errors[-cycles:]))
+
+
+def settling_time(times, errors, band):
+    """First time after which every |error| stays within band."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.size == 0:
+        raise MeasureError("settling needs one error for each time")
+    outside = np.nonzero(np.abs(errors) >= band)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == errors.size - 1:
+        return math.inf
+    return float(times[outside[-1] + 1])
+
+
+def tone(t, v, f, t0, t1):
+    """Peak amplitude of the component of v at frequency f over [t0, t1].
+
+    The window should hold a whole number of periods. The signal is
+    resampled on a uniform grid because ngspice steps are not uniform.
+    """
+    t, v = _series(t, v)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0:.4e} to {t1:.4e} s lies outside the run")
+    count = max(2048, int(64 * (t1 - t0) * f))
+    grid = np.linspace(t0, t1, count, endpoint=False)
+    samples = np.interp(grid, t, v)
+    phasor = np.mean(samples * np.exp(-2j * np.pi * f * grid))
+    return 2 * abs(phasor)
+
+
+def spur_dbc(t, vd, f_ref, kvco, t0, t1):
+    """Reference spur from the control ripple, in dBc.
+
+    A ripple of peak A at f_ref on a control of gain kvco (Hz/V) is
+    narrow-band FM of index beta = kvco * A / f_ref, whose first sidebands
+    lie beta / 2 below the carrier.
+    """
+    if kvco <= 0 or f_ref <= 0:
+        raise MeasureError("oscillator gain and reference frequency must be positive")
+    amplitude = tone(t, vd, f_ref, t0, t1)
+    beta = kvco * amplitude / f_ref
+    if beta == 0:
+        return -math.inf
+    return 20 * math.log10(beta / 2)
+
+
+def mean_power(t, supplies, t0, t1):
+    """Mean power drawn from the supplies over [t0, t1].
+
+    supplies is a list of (voltage, branch current) pairs, with the branch
+    current as ngspice gives it: negative when the source delivers power.
+    """
+    if not supplies:
+        raise MeasureError("no supply given")
+    total = 0.0
+    for volts, current in supplies:
+        tt, current = _series(t, current)
+        if not (tt[0] <= t0 < t1 <= tt[-1]):
+            raise MeasureError("power window lies outside the run")
+        grid = np.linspace(t0, t1, 4096)
+        total += -volts * np.mean(np.interp(grid, tt, current))
+    return total
+
+
+def worst(values, largest=True):
+    """The worst of several figures: the largest, or the smallest."""
+    values = [float(x) for x in values]
+    if not values or any(not math.isfinite(x) for x in values):
+        raise MeasureError("no figures, or a figure that is not finite")
+    return max(values) if largest else min(values)

@@ -1,0 +1,126 @@
+"""ngspice runner for the benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
+
+# Leaf blocks in the order signoff lists them; parents come after
+LEAVES = ["pfd", "cp_servo", "cmfb_amp", "lf", "delay_cell", "v2i", "band_dac",
+          "cml2cmos", "tspc_dff", "bias"]
+PARENTS = ["cp", "vco", "div", "pll"]
+
+CORNERS = {
+    "tt": dict(process="TT", vdd=0.70, temp=25, rscale=1.0, cscale=1.0, wire=1),
+    "ss": dict(process="SS", vdd=0.665, temp=125, rscale=1.2, cscale=1.2, wire=1),
+    "ff": dict(process="FF", vdd=0.735, temp=-40, rscale=0.8, cscale=0.8, wire=1),
+}
+
+VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Corner:
+    """Corner of a run: from signoff's environment, or a named development corner."""
+
+    def __init__(self, dev=None, workdir=None):
+        if dev is None:
+            for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+                if not os.environ.get(key):
+                    raise SimError(f"{key} is not set; run under signoff, or pass a development corner")
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.header = [os.environ["SIGNOFF_HEADER"]]
+            self.cells = [os.environ["SIGNOFF_NETLIST"]]
+            self.workdir = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.rscale = float(os.environ.get("SIGNOFF_RSCALE", "nan"))
+            self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "nan"))
+            self.wire = float(os.environ.get("SIGNOFF_WIRE", "nan"))
+            self.seed = os.environ.get("SIGNOFF_SEED") or None
+        else:
+            name, _, temp = dev.partition("@")
+            spec = dict(CORNERS[name])
+            if temp:
+                spec["temp"] = float(temp)
+            self.name = name
+            self.vdd, self.temp = spec["vdd"], spec["temp"]
+            self.rscale, self.cscale, self.wire = spec["rscale"], spec["cscale"], spec["wire"]
+            self.seed = None
+            self.workdir = Path(workdir) if workdir else ROOT / "build" / "dev" / dev
+            header = self.workdir / "header.spice"
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            header.write_text(
+                f"* development corner {dev}\n"
+                f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{spec['process']}.pm\n"
+                f".temp {self.temp}\n.param vdd={self.vdd}\n"
+                f".param rscale={self.rscale}\n.param cscale={self.cscale}\n.param wire={self.wire}\n")
+            self.header = [str(header)]
+            self.cells = [str(SPICE / f"{leaf}.sp") for leaf in LEAVES if (SPICE / f"{leaf}.sp").exists()]
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    def includes(self, parents=PARENTS):
+        files = self.header + self.cells + [str(SPICE / f"{p}.sp") for p in parents
+                                            if (SPICE / f"{p}.sp").exists()]
+        return "".join(f".include {f}\n" for f in files)
+
+
+def run(corner, name, body, control, stop=None, timeout=3600):
+    """Run one deck and return its printed 'name = value' figures.
+
+    The run fails unless ngspice exits cleanly, prints no error, and (for a
+    transient) reaches its stop time, because ngspice can abort with exit 0.
+    """
+    deck = corner.workdir / f"{name}.sp"
+    log = corner.workdir / f"{name}.log"
+    deck.write_text(
+        f"* {name}\n{corner.includes()}{body}\n"
+        f".control\npre_osdi {OSDI}\nset num_threads=1\n{control}\n"
+        + ("let reached_ns = time[length(time)-1]*1e9\nprint reached_ns\n" if stop else "")
+        + ".endc\n.end\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"{name}: ngspice ran past {timeout} s") from exc
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "measurement failed" in low or "no such vector" in low:
+            raise SimError(f"{name}: {line.strip()} (see {log})")
+    figures = parse(text)
+    if stop is not None:
+        reached = figures.get("reached_ns")
+        if reached is None or reached < 0.999 * stop * 1e9:
+            raise SimError(f"{name}: transient stopped at {reached} ns of {stop * 1e9:.3f} ns")
+    return figures
+
+
+def parse(text):
+    figures = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors into (time, values...)."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SimError(f"{path}: expected {2 * columns} columns, found {data.shape}")
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
