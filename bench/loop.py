@@ -57,6 +57,13 @@ xbuf_out ckp ckn clk_out vdd 0 cml2cmos
 xbuf_div ckp ckn ck_div vdd 0 cml2cmos
 cl_out clk_out 0 5f
 cl_div ck_div 0 2f
+* wire between blocks, as in the top level
+cw_ckp ckp 0 {{1f*wire}}
+cw_ckn ckn 0 {{1f*wire}}
+cw_clk_out clk_out 0 {{1f*wire}}
+cw_ck_div ck_div 0 {{1f*wire}}
+cw_vcp vcp 0 {{1f*wire}}
+cw_vcn vcn 0 {{1f*wire}}
 """
 
 

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of leyrelock was reviewed before circuit work by reviewers who had
-only the specification and the plan, and a second review worked further cases
-through the plan later. Each finding below names the failing case, its
-severity, the fix that is now in the design, and the test or run that must
-cover it. The status column says plainly whether that test exists yet and
-whether it passes.
+The plan of leyrelock went through two design reviews before and during the
+first circuit work. Each finding below names the failing case, its severity,
+the fix that is now in the design, and the test or run that covers it. The
+status column says whether that test exists yet and whether it passes. Pump
+figures come from ``signoff sim signoff/leyrelock.toml pump --corner tt`` on
+the schematic, and slow-corner figures from the pump's design notes under
+``doc/failures/``.
 
 First review
 ------------
@@ -31,7 +32,9 @@ First review
        side match on the same devices. Long or stacked sources.
      - ``pump`` bench: seed-free systematic mismatch at icp 10 and 16 beside
        the 20-seed row
-     - STATUS_DR1
+     - built; systematic mismatch 0.35% at tt (icp 10 and 16); seeded
+       ``pump_mismatch`` is 3.5% at tt and was 6.3% at ss in design runs, so
+       the row stays open (see pump-seeded-mismatch)
    * - DR-2
      - With the common-mode feedback on the steered PMOS gates its loop gain
        follows pump duty 20 to 1 (14° of margin with UP held).
@@ -39,7 +42,8 @@ First review
      - The CMFB amplifier drives both outputs through equal resistors, always
        on, with its dominant pole at the filter.
      - ``pump`` bench: common-mode step with UP held and with lock-like pulses
-     - STATUS_DR2
+     - built, with 2 MΩ in place of 10 MΩ (R2-3); the common-mode step
+       with UP held is not built yet
    * - DR-3
      - A search that counts ``fb`` in the ``ref`` domain aliases 3.90 and
        4.10 GHz to the same count and rails to band 31.
@@ -57,7 +61,8 @@ First review
        window budget with temperature drift, one retry on the kept band, then
        ``cal_err``.
      - ``osc`` bench band step and drift; ``logic`` sweep across a band gap
-     - STATUS_DR4
+     - band step printed by ``osc``; the neighbour comparison and
+       ``cal_err`` are logic, not built yet
    * - DR-5
      - A stale UP held through standby pumps for N VCO periods on exit, fires
        loss of lock and starts a new search.
@@ -65,7 +70,8 @@ First review
      - ``pfd_rst`` held in standby and released with the retimed
        ``div_rst`` after the ring starts, lock detection frozen and blanked.
      - ``model`` relock row, ``logic`` standby case
-     - STATUS_DR5
+     - ``pfd_rst`` and ``div_rst`` ports built and used by the loop
+       bench; the relock row and the logic are not built yet
    * - DR-6
      - Four-bit fields cannot hold N = 16, and a writable ``icp`` of 0 never
        locks.
@@ -88,7 +94,8 @@ First review
      - RC low-pass of 100 kHz or less at the band DAC gate, kept charged in
        standby, and a band-current line in the noise budget.
      - noise-budget unit test, ``model`` random jitter at ss
-     - STATUS_DR8
+     - filter built (1.2 MΩ, 2.5 pF, 53 kHz at tt); the noise budget is
+       not built yet
    * - DR-9
      - With R and C at +20% and Kvco 1.0 the margin fell to 49°, and at ff
        with Kvco 0.5 to 49.7°.
@@ -96,7 +103,9 @@ First review
      - Pump current from a flat voltage across a resistor of the filter's
        kind, so Icp·R holds over the spread, and C2 = 0.30 pF.
      - ``model`` phase-margin sweep; the hand table below
-     - STATUS_DR9
+     - pump current from 107 mV across 8.67 kΩ, 49.9 µA at code 16 and
+       tt (``bench/bias.py --dev tt``); the phase-margin sweep of the model is
+       not built yet
    * - DR-10
      - The slowest closed-loop pole has τ = 62 ns at tt and about 110 ns at
        ss, so a 100 ns run misreads static phase error.
@@ -124,25 +133,36 @@ Second review
        (1.6 us or more) has settled from empty, so every step reads low and
        the search ends near the top band.
      - serious
-     - STATUS_R21_FIX
-     - STATUS_R21_TEST
-     - STATUS_R21
+     - ``band_fast`` turns on an NMOS across the filter resistor of
+       the band DAC, and the search holds it high and waits after enable and
+       after every code change (rules in the logic description)
+     - ``osc`` bench: band current settling with ``band_fast`` high
+       after bias enable and after a full-scale code step (own rows
+       ``band_settle_enable`` and ``band_settle_code``)
+     - circuit and test built; the logic and the model's cold start
+       are not built yet
    * - R2-2
      - At power-up both filter outputs are at 0 V. If ``preset`` only shorts
        them, the common mode charges through 10 MΩ into 9.4 pF a side (about
        94 us), so calibration runs with the V2I off.
      - serious
-     - STATUS_R22_FIX
-     - STATUS_R22_TEST
-     - STATUS_R22
+     - ``preset`` connects the CMFB amplifier's output to both filter
+       outputs, so the amplifier follows ``vref`` with the filter as its load,
+       and the search starts after 512 reference cycles of preset
+     - ``pump`` bench: ``preset_ns`` from a discharged filter (own row
+       ``preset_settle``, at most 2 µs)
+     - fixed; 610 ns at tt
    * - R2-3
      - With 40 mV of servo offset on both sides of the same sign, each side
        has about 60 nA of source-sink imbalance, more than 10 MΩ can carry
        from the CMFB amplifier, so the common mode drifts to a rail.
      - serious
-     - STATUS_R23_FIX
-     - STATUS_R23_TEST
-     - STATUS_R23
+     - the CMFB resistors are 2 MΩ, and the pump bench compares the
+       worst common-mode load of 20 seeds with lock-like pulses against what
+       the amplifier can supply
+     - ``pump`` bench: ``cm_headroom_na`` (own row ``cm_headroom``)
+     - 58 nA of headroom at tt; at ss two seeds asked for 73 and 91 nA
+       against 78 nA in design runs, so the row stays open
    * - R2-4
      - A lock detector that compares each 64-cycle window within one count
        keeps ``locked`` set while the loop slips a cycle every 320 ns.

@@ -14,7 +14,7 @@ OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 
 # Leaf blocks in the order signoff lists them; parents come after
 LEAVES = ["pfd", "cp_servo", "cmfb_amp", "lf", "delay_cell", "v2i", "band_dac",
-          "cml2cmos", "tspc_dff", "bias"]
+          "cml2cmos", "tspc_dff", "tspc_sync", "tspc_and", "tspc_and3", "bias"]
 PARENTS = ["cp", "vco", "div", "pll"]
 
 CORNERS = {
@@ -24,6 +24,10 @@ CORNERS = {
 }
 
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+KIT_CELLS = ["INVx2_ASAP7_75t_R"]
+KIT_NETLIST = f"{PDK_ROOT}/asap7/netlist/asap7sc7p5t_28_R.sp"
 
 
 class SimError(RuntimeError):
@@ -67,6 +71,9 @@ class Corner:
                 f".param rscale={self.rscale}\n.param cscale={self.cscale}\n.param wire={self.wire}\n")
             self.header = [str(header)]
             self.cells = [str(SPICE / f"{leaf}.sp") for leaf in LEAVES if (SPICE / f"{leaf}.sp").exists()]
+            kit = self.workdir / "kit_cells.spice"
+            kit.write_text(kit_cells(KIT_CELLS))
+            self.cells.append(str(kit))
         self.workdir.mkdir(parents=True, exist_ok=True)
 
     def includes(self, parents=PARENTS):
@@ -107,6 +114,28 @@ def run(corner, name, body, control, stop=None, timeout=3600):
         if reached is None or reached < 0.999 * stop * 1e9:
             raise SimError(f"{name}: transient stopped at {reached} ns of {stop * 1e9:.3f} ns")
     return figures
+
+
+def kit_cells(names):
+    """Kit cells for development runs, their MOS lines renamed as OSDI instances.
+
+    Under signoff the cells come from $SIGNOFF_NETLIST instead.
+    """
+    wanted = []
+    keep = False
+    for line in Path(KIT_NETLIST).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1]
+            keep = any(name == cell or name.startswith(f"PM_{cell}%") for cell in names)
+        if keep:
+            # BSIM-CMG takes its width from nfin, so W is dropped
+            wanted.append("n" + re.sub(r"\sW=\S+", "", line) if line.startswith("M") else line)
+        if words and words[0].lower() == ".ends":
+            keep = False
+    if not wanted:
+        raise SimError(f"no kit cell among {names} in {KIT_NETLIST}")
+    return "* kit cells for development runs\n" + "\n".join(wanted) + "\n"
 
 
 def parse(text):

@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+"""Charge pump bench"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from leyrelock import measure, sim
+
+ICP_STEP = 3.125e-6
+AMP_BIAS = 10e-6
+CODES = (10, 16)
+SEED_CODES = (16,)
+CONTROL = np.linspace(-0.3, 0.3, 7)
+SEEDS = range(1, 21)
+# threshold offset drawn for every device of the pump, in volts (one sigma)
+SIGMA_VT = 0.015
+DRIVE = "1k"
+EDGE = 20e-12
+UP_START = 0.1e-9
+SWAP = 1.0e-9
+STOP = 1.9e-9
+WINDOW = 0.5e-9
+CM_POINTS = 9
+CM_MARGIN = 0.15
+CM_ERROR = 0.03
+PERIOD = 4e-9
+LOCK_CYCLES = 3
+LOCK_WIDTH = 60e-12
+LOCK_START = 2e-9
+# longest UP and DN overlap of the PFD reset, for the common-mode load of the seeds
+OVERLAP = 85e-12
+PRESET_STOP = 3e-6
+PRESET_BAND = 0.01
+STANDBY = 100e-6
+PUMP_CELLS = ("cp_servo", "cmfb_amp", "cp")
+
+
+def log(message):
+    print(f"pump: {message}", flush=True)
+
+
+def mismatch_pct(i_up, i_dn):
+    """UP/DN mismatch of two differential currents of opposite sign, in percent."""
+    up, dn = float(i_up), -float(i_dn)
+    if not (np.isfinite(up) and np.isfinite(dn)) or up <= 0 or dn <= 0:
+        raise measure.MeasureError(f"UP and DN currents {i_up} and {i_dn} do not oppose")
+    return 100 * abs(up - dn) / ((up + dn) / 2)
+
+
+def logic_sources():
+    """PFD outputs: UP held, then DN held with UP released on the same edge."""
+    rise, swap, stop = UP_START * 1e9, SWAP * 1e9, STOP * 1e9
+    edge = EDGE * 1e9
+
+    def pwl(points):
+        return " ".join(f"{t:.4f}n {{{v}*vdd}}" for t, v in points)
+
+    up = [(0, 0), (rise, 0), (rise + edge, 1), (swap, 1), (swap + edge, 0), (stop, 0)]
+    dn = [(0, 0), (swap, 0), (swap + edge, 1), (stop, 1)]
+    lines = []
+    for name, points in (("up", up), ("dn", dn)):
+        lines.append(f"v_{name} {name}_src 0 pwl({pwl(points)})")
+        inverse = [(t, 1 - v) for t, v in points]
+        lines.append(f"v_{name}b {name}b_src 0 pwl({pwl(inverse)})")
+    lines.append("v_pump_en pump_en_src 0 {vdd}")
+    lines.append("v_preset preset_src 0 0")
+    lines.append("v_ref vref_src 0 {vdd/2}")
+    return "\n".join(lines)
+
+
+def pump_instance(k, code, control, cell):
+    """One pump with its outputs held at vdd/2 +- control/2."""
+    pins = ("up", "upb", "dn", "dnb", "pump_en", "preset")
+    lines = [f"r_{pin}{k} {pin}_src {pin}{k} {DRIVE}" for pin in pins]
+    lines += [f"cw_{pin}{k} {pin}{k} 0 {{1f*wire}}" for pin in pins]
+    lines += [
+        f"r_vref{k} vref_src vref{k} 1Meg",
+        f"v_p{k} vcp{k} 0 {{vdd/2+{control / 2:.4f}}}",
+        f"v_n{k} vcn{k} 0 {{vdd/2-{control / 2:.4f}}}",
+        f"i_cp{k} ib_cp{k} 0 {code * ICP_STEP:.6e}",
+        f"i_amp{k} vdd ib_amp{k} {AMP_BIAS:.3e}",
+        f"x{k} up{k} upb{k} dn{k} dnb{k} pump_en{k} preset{k} vcp{k} vcn{k} vref{k} "
+        f"ib_cp{k} ib_amp{k} vdd 0 {cell}",
+    ]
+    return "\n".join(lines)
+
+
+def sweep(corner, name, code, cell="cp", extra=""):
+    """Worst UP/DN mismatch over the control sweep, in percent."""
+    body = [extra, "vdd vdd 0 {vdd}", logic_sources()]
+    body += [pump_instance(k, code, vd, cell) for k, vd in enumerate(CONTROL)]
+    body.append(".option method=trap")
+    up_from, dn_from = SWAP - WINDOW, STOP - WINDOW
+    control = [f"tran 2p {STOP:.4e} 0 5p"]
+    for k in range(len(CONTROL)):
+        control += [
+            f"meas tran idle_p{k} avg i(v_p{k}) from=20p to={UP_START:.4e}",
+            f"meas tran idle_n{k} avg i(v_n{k}) from=20p to={UP_START:.4e}",
+            f"meas tran up_p{k} avg i(v_p{k}) from={up_from:.4e} to={SWAP:.4e}",
+            f"meas tran up_n{k} avg i(v_n{k}) from={up_from:.4e} to={SWAP:.4e}",
+            f"meas tran dn_p{k} avg i(v_p{k}) from={dn_from:.4e} to={STOP:.4e}",
+            f"meas tran dn_n{k} avg i(v_n{k}) from={dn_from:.4e} to={STOP:.4e}",
+        ]
+        control += [f"print {phase}_{side}{k}" for phase in ("idle", "up", "dn") for side in "pn"]
+    figures = sim.run(corner, name, "\n".join(body), "\n".join(control), stop=STOP)
+    worst, overlap = [], []
+    for k in range(len(CONTROL)):
+        # ngspice counts source current from + through the source, which is the current
+        # that the pump pushes into the held output
+        keys = [f"{phase}_{side}{k}" for phase in ("up", "dn", "idle") for side in "pn"]
+        missing = [key for key in keys if key not in figures]
+        if missing:
+            raise sim.SimError(f"{name}: no figure for {', '.join(missing)}")
+        up_p, up_n, dn_p, dn_n, idle_p, idle_n = (figures[key] for key in keys)
+        worst.append(mismatch_pct((up_p - up_n) / 2, (dn_p - dn_n) / 2))
+        # with both held, each side gets its source less its sink, over the idle current
+        overlap.append((up_p + dn_p + up_n + dn_n) / 2 - (idle_p + idle_n))
+    return measure.worst(worst), worst, overlap
+
+
+def lock_pulses(corner, cell="cp", extra=""):
+    """Charge per reference cycle into each held output, with UP and DN pulsed together.
+
+    The idle current before the first pulse is taken off, so that the figures hold only
+    what the pulses add, not the CMFB current that the held outputs draw.
+    """
+    edge = EDGE * 1e9
+    first = LOCK_START * 1e9
+
+    def pulses(name):
+        points = [(0.0, 0)]
+        for k in range(LOCK_CYCLES):
+            t0 = first + k * PERIOD * 1e9
+            points += [(t0, 0), (t0 + edge, 1), (t0 + edge + LOCK_WIDTH * 1e9, 1),
+                       (t0 + 2 * edge + LOCK_WIDTH * 1e9, 0)]
+        text = " ".join(f"{t:.4f}n {{{v}*vdd}}" for t, v in points)
+        inverse = " ".join(f"{t:.4f}n {{{1 - v}*vdd}}" for t, v in points)
+        return f"v_{name} {name}_src 0 pwl({text})\nv_{name}b {name}b_src 0 pwl({inverse})"
+
+    levels = (-0.3, 0.0, 0.3)
+    stop = LOCK_START + LOCK_CYCLES * PERIOD
+    body = [extra, "vdd vdd 0 {vdd}", pulses("up"), pulses("dn"),
+            "v_pump_en pump_en_src 0 {vdd}", "v_preset preset_src 0 0", "v_ref vref_src 0 {vdd/2}"]
+    body += [pump_instance(k, 16, vd, cell) for k, vd in enumerate(levels)]
+    body.append(".option method=trap")
+    # skip the first cycle, in which the drain nodes settle
+    t0, t1 = LOCK_START + PERIOD - 0.2e-9, stop - 0.2e-9
+    b0, b1 = LOCK_START - 1.0e-9, LOCK_START - 0.1e-9
+    control = [f"tran 1p {stop:.4e} 0 2p"]
+    for k in range(len(levels)):
+        for side in "pn":
+            control += [f"meas tran q_{side}{k} integ i(v_{side}{k}) from={t0:.4e} to={t1:.4e}",
+                        f"meas tran i_{side}{k} avg i(v_{side}{k}) from={b0:.4e} to={b1:.4e}",
+                        f"print q_{side}{k}", f"print i_{side}{k}"]
+    name = "lock_pulses" if cell == "cp" else f"lock_pulses_{cell}"
+    figures = sim.run(corner, name, "\n".join(body), "\n".join(control), stop=stop)
+    cycles = LOCK_CYCLES - 1
+    result = []
+    for k, vd in enumerate(levels):
+        idle_p, idle_n = figures[f"i_p{k}"], figures[f"i_n{k}"]
+        q_p = figures[f"q_p{k}"] / cycles - idle_p * PERIOD
+        q_n = figures[f"q_n{k}"] / cycles - idle_n * PERIOD
+        result.append((vd, (q_p - q_n) / 2, (idle_p - idle_n) / 2, (q_p + q_n) / 2 / PERIOD))
+    return result
+
+
+def cmfb_range(corner):
+    """Current that the CMFB puts into each output for a common-mode error of CM_ERROR."""
+    body = ["vdd vdd 0 {vdd}", logic_sources()]
+    body += [pump_instance(0, 16, 0.0, "cp"), pump_instance(1, 16, 0.0, "cp")]
+    body = "\n".join(body)
+    body = body.replace("v_p0 vcp0 0 {vdd/2+0.0000}", f"v_p0 vcp0 0 {{vdd/2+{CM_ERROR}}}")
+    body = body.replace("v_n0 vcn0 0 {vdd/2-0.0000}", f"v_n0 vcn0 0 {{vdd/2+{CM_ERROR}}}")
+    body = body.replace("v_p1 vcp1 0 {vdd/2+0.0000}", f"v_p1 vcp1 0 {{vdd/2-{CM_ERROR}}}")
+    body = body.replace("v_n1 vcn1 0 {vdd/2-0.0000}", f"v_n1 vcn1 0 {{vdd/2-{CM_ERROR}}}")
+    control = "op\nlet high = (i(v_p0) + i(v_n0))/2\nlet low = (i(v_p1) + i(v_n1))/2\n" \
+              "print high\nprint low"
+    figures = sim.run(corner, "cmfb_range", body, control)
+    # the held outputs sink what the CMFB pushes, so a high common mode reads negative
+    if figures["high"] >= 0 or figures["low"] <= 0:
+        raise measure.MeasureError(f"cmfb_range: wrong sign, {figures['high']} and {figures['low']}")
+    return min(-figures["high"], figures["low"])
+
+
+def filter_deck(pump_en, preset, up, extra):
+    """One pump with its loop filter, outputs free."""
+    return f"""
+vdd vdd 0 {{vdd}}
+v_up up_src 0 {{{up}*vdd}}
+v_upb upb_src 0 {{{1 - up}*vdd}}
+v_dn dn_src 0 0
+v_dnb dnb_src 0 {{vdd}}
+v_pump_en pump_en_src 0 {{{pump_en}*vdd}}
+v_preset preset_src 0 {{{preset}*vdd}}
+v_ref vref_src 0 {{vdd/2}}
+r_up up_src up {DRIVE}
+r_upb upb_src upb {DRIVE}
+r_dn dn_src dn {DRIVE}
+r_dnb dnb_src dnb {DRIVE}
+r_pump_en pump_en_src pump_en {DRIVE}
+r_preset preset_src preset {DRIVE}
+r_vref vref_src vref 1Meg
+i_cp ib_cp 0 {16 * ICP_STEP:.6e}
+i_amp vdd ib_amp {AMP_BIAS:.3e}
+xcp up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd 0 cp
+xlf vcp vcn 0 lf
+cw_vcp vcp 0 {{1f*wire}}
+cw_vcn vcn 0 {{1f*wire}}
+{extra}
+.option method=trap
+"""
+
+
+def preset_time(corner):
+    """Time for preset to take both outputs from 0 V to within PRESET_BAND of vref."""
+    extra = ".ic v(vcp)=0 v(vcn)=0 v(xlf.zero_p)=0 v(xlf.zero_n)=0"
+    target = f"{{vdd/2-{PRESET_BAND}}}"
+    control = [f"tran 1n {PRESET_STOP:.4e} 0 5n",
+               f"meas tran t_p when v(vcp)={target} rise=1",
+               f"meas tran t_n when v(vcn)={target} rise=1",
+               "let vd = v(vcp) - v(vcn)",
+               f"meas tran vd_end find vd at={PRESET_STOP * 0.99:.4e}",
+               "print t_p", "print t_n", "print vd_end"]
+    figures = sim.run(corner, "preset", filter_deck(0, 1, 0, extra), "\n".join(control),
+                      stop=PRESET_STOP)
+    return max(figures["t_p"], figures["t_n"]), figures["vd_end"]
+
+
+def standby_droop(corner):
+    """Change of the differential control over STANDBY, with UP held high throughout."""
+    half = 0.15
+    extra = (f".ic v(vcp)={{vdd/2+{half}}} v(vcn)={{vdd/2-{half}}} "
+             f"v(xlf.zero_p)={{vdd/2+{half}}} v(xlf.zero_n)={{vdd/2-{half}}}")
+    control = [f"tran 10n {STANDBY:.4e} 0 100n",
+               "let vd = v(vcp) - v(vcn)",
+               "meas tran vd_start find vd at=10n",
+               f"meas tran vd_end find vd at={STANDBY:.4e}",
+               f"meas tran cm_end find v(vcp) at={STANDBY:.4e}",
+               "print vd_start", "print vd_end", "print cm_end"]
+    figures = sim.run(corner, "standby", filter_deck(0, 0, 1, extra), "\n".join(control),
+                      stop=STANDBY)
+    return figures["vd_end"] - figures["vd_start"]
+
+
+def blocks(text):
+    """Subcircuit bodies by name, with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = [line]
+        elif current is not None:
+            found[current].append(line)
+            if words and words[0].lower().startswith(".ends"):
+                current = None
+    return found
+
+
+def seeded_netlist(corner, seed, path):
+    """Copy of the pump cells with a drawn threshold offset on every device."""
+    text = "\n".join(Path(f).read_text() for f in corner.cells)
+    text += "\n" + (sim.SPICE / "cp.sp").read_text()
+    found = blocks(text)
+    missing = [cell for cell in PUMP_CELLS if cell not in found]
+    if missing:
+        raise sim.SimError(f"netlist has no {', '.join(missing)}")
+    rng = np.random.default_rng(seed)
+    out = [f"* pump cells, seed {seed}, {SIGMA_VT * 1e3:.0f} mV sigma on every device"]
+
+    def copy(cell, new_name, rename=None):
+        for line in found[cell]:
+            words = line.split()
+            head = words[0].lower() if words else ""
+            if head == ".subckt":
+                line = re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{new_name}", line,
+                              flags=re.IGNORECASE)
+            elif head.startswith(".ends"):
+                line = f".ends {new_name}"
+            elif head.startswith("n"):
+                device, _, comment = line.partition("$")
+                line = f"{device.rstrip()} delvtrand={rng.normal(0, SIGMA_VT):.6f}"
+                if comment:
+                    line += f" ${comment}"
+            elif head.startswith("x") and rename:
+                line = rename(line)
+            out.append(line)
+
+    # draw each servo instance separately, since the copies share no offsets
+    servos = [line.split()[0] for line in found["cp"]
+              if line.lower().startswith("x") and line.split()[-1].lower() == "cp_servo"]
+    for instance in servos:
+        copy("cp_servo", f"cp_servo_{instance}")
+    copy("cmfb_amp", "cmfb_amp_seeded")
+
+    def rename(line):
+        words = line.split()
+        if words[-1].lower() == "cp_servo":
+            words[-1] = f"cp_servo_{words[0]}"
+        elif words[-1].lower() == "cmfb_amp":
+            words[-1] = "cmfb_amp_seeded"
+        return " ".join(words)
+
+    copy("cp", "cp_seeded", rename)
+    path.write_text("\n".join(out) + "\n")
+
+
+def cmfb_gain(corner):
+    """Lowest DC gain of the CMFB amplifier as a follower over the input common mode.
+
+    The diodes repeat the bias of the amplifier in the pump, and the load is the pump's
+    pair of CMFB resistors in parallel, returned to the common mode.
+    """
+    levels = np.linspace(CM_MARGIN, corner.vdd - CM_MARGIN, CM_POINTS)
+    body = f"""
+vdd vdd 0 {{vdd}}
+i_amp vdd vbn {AMP_BIAS:.3e}
+nm_diode_amp vbn vbn 0 0 nmos_lvt l=40n nfin=4
+nm_mirror_amp vbp vbn 0 0 nmos_lvt l=40n nfin=1
+nm_diode_bias vbp vbp vdd vdd pmos_lvt l=40n nfin=5
+v_ref ref 0 0.3
+xamp sense sense ref out vbp vbn vdd 0 cmfb_amp
+l_loop out sense 1e6
+c_in drive sense 1
+v_drive drive 0 dc 0 ac 1
+r_load out load {{1Meg*rscale}}
+v_load load 0 0.3
+"""
+    control = []
+    for k, level in enumerate(levels):
+        control += [
+            f"alter v_ref dc = {level:.4f}",
+            f"alter v_load dc = {level:.4f}",
+            "ac lin 1 10 10",
+            f"let gain{k} = db(mag(v(out))/mag(v(sense)))",
+            f"print gain{k}",
+        ]
+    figures = sim.run(corner, "cmfb_gain", body, "\n".join(control))
+    gains = []
+    for k in range(len(levels)):
+        key = f"gain{k}"
+        if key not in figures:
+            raise sim.SimError(f"cmfb_gain: no figure for {key}")
+        gains.append(figures[key])
+    return measure.worst(gains, largest=False), gains
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dev", help="development corner, for example tt or ss@-40")
+    parser.add_argument("--workdir", help="run folder of a development corner")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds to run")
+    args = parser.parse_args()
+    corner = sim.Corner(args.dev, args.workdir) if args.dev else sim.Corner()
+    log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, in {corner.workdir}")
+
+    # measure the systematic mismatch
+    systematic = []
+    for code in CODES:
+        worst, points, _ = sweep(corner, f"sweep_icp{code}", code)
+        log(f"icp {code}: mismatch " + " ".join(f"{x:.3f}" for x in points) + " %")
+        systematic.append(worst)
+    print(f"sys_mismatch_pct = {measure.worst(systematic):.4f}", flush=True)
+
+    # measure charge per cycle with lock-like pulses
+    dynamic, offsets = {}, []
+    for vd, charge, idle, common in lock_pulses(corner):
+        # the idle load flows all cycle, the pulse charge once a cycle
+        net = charge + idle * PERIOD
+        log(f"lock pulses at {vd:+.1f} V: pulse charge {charge * 1e15:.3f} fC, idle load "
+            f"{idle * 1e9:.1f} nA, net {net * 1e15:.3f} fC a cycle, common mode {common * 1e9:.1f} nA")
+        dynamic[vd] = common
+        offsets.append(abs(net) / (16 * ICP_STEP))
+    print(f"pump_offset_ps = {measure.worst(offsets) * 1e12:.3f}", flush=True)
+    print(f"cm_lock_na = {max(abs(x) for x in dynamic.values()) * 1e9:.2f}", flush=True)
+
+    # measure the seeded mismatch
+    seeded, loads = [], []
+    for seed in list(SEEDS)[:args.seeds]:
+        path = corner.workdir / f"pump_seed{seed}.sp"
+        seeded_netlist(corner, seed, path)
+        for code in SEED_CODES:
+            worst, _, overlap = sweep(corner, f"seed{seed}_icp{code}", code, "cp_seeded",
+                                      f".include {path}")
+            # lock-like common-mode load: the seed's overlap current plus the pulse charge
+            load = max(abs(dynamic.get(round(vd, 1), 0.0) + current * OVERLAP / PERIOD)
+                       for vd, current in zip(CONTROL, overlap))
+            log(f"seed {seed} icp {code}: worst mismatch {worst:.3f} %, "
+                f"common-mode load {load * 1e9:.1f} nA")
+            seeded.append(worst)
+            loads.append(load)
+    print(f"mismatch_pct = {measure.worst(seeded):.4f}", flush=True)
+    print(f"cm_seed_na = {measure.worst(loads) * 1e9:.2f}", flush=True)
+
+    # measure what the CMFB can supply
+    supply = cmfb_range(corner)
+    print(f"cmfb_range_na = {supply * 1e9:.2f}", flush=True)
+    print(f"cm_headroom_na = {(supply - measure.worst(loads)) * 1e9:.2f}", flush=True)
+
+    # measure preset and standby
+    settle, residue = preset_time(corner)
+    log(f"preset leaves {residue * 1e3:.2f} mV of differential")
+    print(f"preset_ns = {settle * 1e9:.1f}", flush=True)
+    droop = standby_droop(corner)
+    print(f"standby_droop_mv = {abs(droop) * 1e3:.3f}", flush=True)
+
+    # measure the CMFB gain
+    lowest, gains = cmfb_gain(corner)
+    log("cmfb gain " + " ".join(f"{g:.1f}" for g in gains) + " dB")
+    print(f"cmfb_gain_db = {lowest:.3f}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, measure.MeasureError) as error:
+        print(f"pump: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,40 @@
+* band current DAC
+.subckt band_dac band0 band1 band2 band3 band4 band_fast osc_en ib_osc vbn_filtered vbp enable_b vdd_osc vss
+
+* take the reference
+nm_reference ib_osc ib_osc vss vss nmos_lvt l=40n nfin=25 $ 2 uA a fin from the 50 uA reference
+
+* filter the mirror gate
+* The corner is 53 kHz at tt and 83 kHz with the passives at -20%. band_fast shorts the
+* resistor so that the gate recovers from a code change inside one search window.
+r_filter ib_osc vbn_filtered {1.2meg*rscale}
+c_filter vbn_filtered vss {2.5p*cscale}
+nm_fast ib_osc band_fast vbn_filtered vss nmos_slvt l=20n nfin=4 $ a few kOhm against the filter capacitor
+
+* sink the band current
+nm_base vbp vbn_filtered vss vss nmos_lvt l=40n nfin=14 $ puts band 0 below 2.5 GHz at every corner
+nm_unit0 drain0 vbn_filtered vss vss nmos_lvt l=40n nfin=1 $ one LSB
+nm_unit1 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=2 $ two LSB
+nm_unit2 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=4 $ four LSB
+nm_unit3 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=7 $ eight LSB less the band3 V2I slice
+nm_unit4 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=15 $ sixteen LSB less the band4 V2I slice
+nm_switch0 vbp band0 drain0 vss nmos_lvt l=20n nfin=1 $ scaled with its unit
+nm_switch1 vbp band1 drain1 vss nmos_lvt l=20n nfin=2 $ scaled with its unit
+nm_switch2 vbp band2 drain2 vss nmos_lvt l=20n nfin=4 $ scaled with its unit
+nm_switch3 vbp band3 drain3 vss nmos_lvt l=20n nfin=8 $ scaled with its unit
+nm_switch4 vbp band4 drain4 vss nmos_lvt l=20n nfin=16 $ scaled with its unit
+
+* bias the ring tails
+nm_sum vbp vbp vdd_osc vdd_osc pmos_lvt l=40n nfin=96 $ two thirds of a tail, same length
+
+* invert the enable
+nm_enable_n enable_b osc_en vss vss nmos_lvt l=20n nfin=2 $ static gate, small
+nm_enable_p enable_b osc_en vdd_osc vdd_osc pmos_lvt l=20n nfin=2 $ static gate, small
+
+* add wire load
+cw_drain0 drain0 vss {0.15f*wire}
+cw_drain1 drain1 vss {0.15f*wire}
+cw_drain2 drain2 vss {0.15f*wire}
+cw_drain3 drain3 vss {0.15f*wire}
+cw_drain4 drain4 vss {0.15f*wire}
+.ends band_dac

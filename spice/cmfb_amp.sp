@@ -1,0 +1,25 @@
+* common-mode feedback amplifier
+.subckt cmfb_amp sense_p sense_n ref out bias_p bias_n vdd vss
+
+* NMOS half
+nm_tail_n source_n bias_n vss vss nmos_lvt l=40n nfin=4 $ 10 uA
+nm_ref_n mirror_n ref source_n vss nmos_slvt l=40n nfin=4 $ as wide as both sense devices
+nm_sense_np out sense_p source_n vss nmos_slvt l=40n nfin=2 $ half of the reference, so the pair senses the mean
+nm_sense_nn out sense_n source_n vss nmos_slvt l=40n nfin=2 $ half of the reference, so the pair senses the mean
+nm_diode_n mirror_n mirror_n vdd vdd pmos_slvt l=40n nfin=4 $ slvt keeps the diode above the pair at the highest input
+nm_load_n out mirror_n vdd vdd pmos_slvt l=40n nfin=4 $ matches the diode
+
+* PMOS half
+nm_tail_p source_p bias_p vdd vdd pmos_lvt l=40n nfin=20 $ 10 uA, which sets the preset slew
+nm_ref_p mirror_p ref source_p vdd pmos_slvt l=40n nfin=4 $ as wide as both sense devices
+nm_sense_pp out sense_p source_p vdd pmos_slvt l=40n nfin=2 $ half of the reference, so the pair senses the mean
+nm_sense_pn out sense_n source_p vdd pmos_slvt l=40n nfin=2 $ half of the reference, so the pair senses the mean
+nm_diode_p mirror_p mirror_p vss vss nmos_slvt l=40n nfin=4 $ low diode voltage at the lowest input
+nm_load_p out mirror_p vss vss nmos_slvt l=40n nfin=4 $ matches the diode
+
+* wire load
+cw_source_n source_n vss {0.15f*wire}
+cw_mirror_n mirror_n vss {0.15f*wire}
+cw_source_p source_p vss {0.15f*wire}
+cw_mirror_p mirror_p vss {0.15f*wire}
+.ends cmfb_amp

@@ -1,0 +1,23 @@
+* ring delay cell
+.subckt delay_cell inp inn outp outn vbp enable_b vdd_osc vss
+
+* source the tail
+nm_tail tail vbp vdd_osc vdd_osc pmos_lvt l=40n nfin=144 $ double length for low gds
+nm_enable source enable_b tail vdd_osc pmos_slvt l=20n nfin=96 $ wide to keep its drop small
+
+* steer the tail
+nm_inp outn inp source vdd_osc pmos_lvt l=40n nfin=144 $ double length for flicker
+nm_inn outp inn source vdd_osc pmos_lvt l=40n nfin=144 $ double length for flicker
+
+* load the outputs
+* The loads are wide so that the cell reaches 4 GHz at a low current density, where the
+* frequency at a fixed band moves least with temperature.
+nm_diode_n outn outn vss vss nmos_lvt l=40n nfin=144 $ sets a high level near 0.3 V
+nm_diode_p outp outp vss vss nmos_lvt l=40n nfin=144 $ sets a high level near 0.3 V
+nm_cross_n outn outp vss vss nmos_lvt l=40n nfin=84 $ weaker than the diode to avoid latching
+nm_cross_p outp outn vss vss nmos_lvt l=40n nfin=84 $ weaker than the diode to avoid latching
+
+* add wire load
+cw_tail tail vss {0.15f*wire}
+cw_source source vss {0.15f*wire}
+.ends delay_cell
