@@ -113,7 +113,9 @@ First review
      - Runs sized from the slowest pole, figures read only when the drift is
        below 0.2 ps a cycle, preset from locked voltages.
      - ``loop`` bench prints drift, run length, CPU time and device count
-     - STATUS_DR10
+     - built; at tt the loop locked from 200 ps with a final drift of
+       −0.017 ps a cycle over a 404 ns run (``signoff sim
+       signoff/leyrelock.toml loop --corner tt``, schematic, 2830 s of CPU)
 
 Second review
 -------------
