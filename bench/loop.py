@@ -24,6 +24,11 @@ PHASE_STEP = 200e-12
 READOUT = 40e-9
 DRIFT_LIMIT = 0.2e-12
 TAU_COUNT = 6
+VD_WINDOW = 0.2
+
+
+class OutOfRange(Exception):
+    pass
 
 
 def bits(name, value, width=5):
@@ -98,13 +103,13 @@ def tune(corner):
         kvco = (points[2][1] - points[0][1]) / 0.2
         vd0 = points[1][0] + (F_TARGET - points[1][1]) / kvco
         print(f"tune: band {band} kvco {kvco / 1e9:.3f} GHz/V, target at vd {vd0:+.3f} V", flush=True)
-        if vd0 > 0.2 and band < 31:
-            band += 1
-        elif vd0 < -0.2 and band > 0:
-            band -= 1
-        else:
+        if abs(vd0) <= VD_WINDOW:
             return band, kvco, vd0
-    raise sim.SimError("no band puts the target within +-0.2 V of control")
+        step = 1 if vd0 > 0 else -1
+        if not 0 <= band + step <= 31:
+            raise OutOfRange(f"band {band} needs vd {vd0:+.3f} V and no band lies beyond it")
+        band += step
+    raise OutOfRange(f"no band puts the target within {VD_WINDOW} V of control")
 
 
 def pll_deck(corner, band, vd0, ref_delay, t_release, t_pfd):
@@ -158,7 +163,14 @@ def main():
     start = time.time()
 
     print(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
-    band, kvco, vd0 = tune(corner)
+    # Report a target beyond every band as unlocked without a loop run
+    try:
+        band, kvco, vd0 = tune(corner)
+    except OutOfRange as reason:
+        print(f"loop: {F_TARGET / 1e9:.1f} GHz is out of the oscillator's reach ({reason}), "
+              "so the loop cannot lock and is not run", flush=True)
+        print("locked = 0")
+        return
     icp = N * ICP_STEP / corner.rscale
     model = Loop(icp, kvco, R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale, N)
     tau = model.slowest_time_constant()

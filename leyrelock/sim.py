@@ -26,6 +26,10 @@ CORNERS = {
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+# Hold every node to ground through 10 GOhm, since at ff and -40 C the bias core and the
+# divider's dynamic nodes otherwise defeat gmin and source stepping at the operating point
+CONVERGENCE = ".option rshunt=1e10 gmin=1e-11"
+
 KIT_CELLS = ["INVx2_ASAP7_75t_R"]
 KIT_NETLIST = f"{PDK_ROOT}/asap7/netlist/asap7sc7p5t_28_R.sp"
 
@@ -91,7 +95,7 @@ def run(corner, name, body, control, stop=None, timeout=3600):
     deck = corner.workdir / f"{name}.sp"
     log = corner.workdir / f"{name}.log"
     deck.write_text(
-        f"* {name}\n{corner.includes()}{body}\n"
+        f"* {name}\n{corner.includes()}{body}\n{CONVERGENCE}\n"
         f".control\npre_osdi {OSDI}\nset num_threads=1\n{control}\n"
         + ("let reached_ns = time[length(time)-1]*1e9\nprint reached_ns\n" if stop else "")
         + ".endc\n.end\n")
