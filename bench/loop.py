@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from leyrelock import measure, netlist, sim
+from leyrelock import decks, measure, netlist, sim
 from leyrelock.loop import Loop
 
 F_REF = 250e6
@@ -31,44 +31,17 @@ class OutOfRange(Exception):
     pass
 
 
-def bits(name, value, width=5):
-    return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
-
-
-def code_sources(codes, vdd_node="vdd"):
-    """Static codes from the bench, each through 1 kOhm."""
-    lines = []
-    for pin, level in codes.items():
-        lines.append(f"v_{pin} {pin}_src 0 {{{level}*vdd}}")
-        lines.append(f"r_{pin} {pin}_src {pin} 1k")
-    return "\n".join(lines)
-
-
 def oscillator_deck(band, vd):
     """Bias, oscillator and both buffers, control held by the bench."""
-    codes = {**bits("icp", N), **bits("band", band), "bias_en": 1, "osc_en": 1, "band_fast": 0}
+    codes = {**decks.bits("icp", N), **decks.bits("band", band), "bias_en": 1, "osc_en": 1, "band_fast": 0}
     return f"""
 vdd vdd 0 {{vdd}}
 vdd_osc vdd_osc 0 {{vdd}}
-{code_sources(codes)}
-xbias icp0 icp1 icp2 icp3 icp4 bias_en ib_cp ib_osc ib_amp vref vdd 0 bias
-* pump input that the bias drives
-np_cp ib_cp ib_cp vdd vdd pmos_lvt l=20n nfin=4
-nn_amp ib_amp ib_amp 0 0 nmos_lvt l=20n nfin=2
+{decks.code_sources(codes)}
+{decks.BIAS}
 vcp vcp 0 {{vdd/2+{vd / 2}}}
 vcn vcn 0 {{vdd/2-{vd / 2}}}
-xvco vcp vcn band0 band1 band2 band3 band4 osc_en band_fast ib_osc ckp ckn vdd_osc 0 vco
-xbuf_out ckp ckn clk_out vdd 0 cml2cmos
-xbuf_div ckp ckn ck_div vdd 0 cml2cmos
-cl_out clk_out 0 5f
-cl_div ck_div 0 2f
-* wire between blocks, as in the top level
-cw_ckp ckp 0 {{1f*wire}}
-cw_ckn ckn 0 {{1f*wire}}
-cw_clk_out clk_out 0 {{1f*wire}}
-cw_ck_div ck_div 0 {{1f*wire}}
-cw_vcp vcp 0 {{1f*wire}}
-cw_vcn vcn 0 {{1f*wire}}
+{decks.OSCILLATOR}
 """
 
 
@@ -113,14 +86,14 @@ def tune(corner):
 
 
 def pll_deck(corner, band, vd0, ref_delay, t_release, t_pfd):
-    codes = {**bits("icp", N), **bits("ndiv", N), **bits("band", band),
+    codes = {**decks.bits("icp", N), **decks.bits("ndiv", N), **decks.bits("band", band),
              "bias_en": 1, "band_fast": 0, "pump_en": 1, "preset": 0}
     vdd = corner.vdd
     return f"""
 vdd vdd 0 {{vdd}}
 vdd_osc vdd_osc 0 {{vdd}}
 vbench vbench 0 {{vdd}}
-{code_sources(codes)}
+{decks.code_sources(codes)}
 * enables and resets with real edges through 1 kOhm
 v_osc_en osc_en_src 0 pwl(0 0 0.2n 0 0.23n {vdd})
 r_osc_en osc_en_src osc_en 1k

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from leyrelock import measure, sim
+from leyrelock import decks, measure, sim
 
 BANDS = 32
 ICP_CODE = 16
@@ -28,15 +28,6 @@ SETTLE_CODE_DOWN = 1.6e-6
 SETTLE_STOP = 2.0e-6
 SETTLE_BAND = 0.01
 SETTLE_MARGIN = 50e-9
-
-
-def code_sources(codes):
-    """Static logic levels from the bench, each through 1 kOhm."""
-    lines = []
-    for pin, level in codes.items():
-        lines.append(f"v_{pin} {pin}_src 0 {{{level}*vdd}}")
-        lines.append(f"r_{pin} {pin}_src {pin} 1k")
-    return "\n".join(lines)
 
 
 def schedule(period):
@@ -63,28 +54,15 @@ def control_source(segments):
 
 
 def deck(band, segments):
-    codes = {f"band{k}": (band >> k) & 1 for k in range(5)}
-    codes.update({f"icp{k}": (ICP_CODE >> k) & 1 for k in range(5)})
-    codes.update(bias_en=1, osc_en=1, band_fast=0)
+    codes = {**decks.bits("band", band), **decks.bits("icp", ICP_CODE),
+             "bias_en": 1, "osc_en": 1, "band_fast": 0}
     return f"""
 vdd vdd 0 {{vdd}}
 vdd_osc vdd_osc 0 {{vdd}}
-{code_sources(codes)}
-xbias icp0 icp1 icp2 icp3 icp4 bias_en ib_cp ib_osc ib_amp vref vdd 0 bias
-* pump inputs that the bias drives
-np_cp ib_cp ib_cp vdd vdd pmos_lvt l=20n nfin=4
-nn_amp ib_amp ib_amp 0 0 nmos_lvt l=20n nfin=2
+{decks.code_sources(codes)}
+{decks.BIAS}
 {control_source(segments)}
-xvco vcp vcn band0 band1 band2 band3 band4 osc_en band_fast ib_osc ckp ckn vdd_osc 0 vco
-xbuf_out ckp ckn clk_out vdd 0 cml2cmos
-xbuf_div ckp ckn ck_div vdd 0 cml2cmos
-cl_out clk_out 0 5f
-cl_div ck_div 0 1f
-cw_ckp ckp 0 {{1f*wire}}
-cw_ckn ckn 0 {{1f*wire}}
-cw_clk_out clk_out 0 {{1f*wire}}
-cw_ck_div ck_div 0 {{1f*wire}}
-cw_ib_osc ib_osc 0 {{1f*wire}}
+{decks.OSCILLATOR}
 .option method=trap
 """
 
@@ -170,9 +148,8 @@ def settle_deck(corner):
     """Bias and band DAC alone, band_fast high, enable and then two code steps."""
     vdd = corner.vdd
     rise = 20e-12
-    fixed = {f"icp{k}": (ICP_CODE >> k) & 1 for k in range(5)}
-    fixed.update(osc_en=1, band_fast=1)
-    lines = [code_sources(fixed)]
+    fixed = {**decks.bits("icp", ICP_CODE), "osc_en": 1, "band_fast": 1}
+    lines = [decks.code_sources(fixed)]
 
     # every band bit steps together
     steps = [(0.0, 0), (SETTLE_CODE_UP, 1), (SETTLE_CODE_DOWN, 0)]
@@ -188,11 +165,7 @@ def settle_deck(corner):
     return "\n".join(lines) + f"""
 vdd vdd 0 {{vdd}}
 vdd_osc vdd_osc 0 {{vdd}}
-xbias icp0 icp1 icp2 icp3 icp4 bias_en ib_cp ib_osc ib_amp vref vdd 0 bias
-np_cp ib_cp ib_cp vdd vdd pmos_lvt l=20n nfin=4
-nn_amp ib_amp ib_amp 0 0 nmos_lvt l=20n nfin=2
-xdac band0 band1 band2 band3 band4 band_fast osc_en ib_osc vbn_filtered vbp enable_b vdd_osc 0 band_dac
-cw_ib_osc ib_osc 0 {{1f*wire}}
+{decks.BIAS}xdac band0 band1 band2 band3 band4 band_fast osc_en ib_osc vbn_filtered vbp enable_b vdd_osc 0 band_dac
 """
 
 
