@@ -153,7 +153,7 @@ Second review
        and the search starts after 512 reference cycles of preset
      - ``pump`` bench: ``preset_ns`` from a discharged filter (own row
        ``preset_settle``, at most 2 µs)
-     - fixed; 610 ns at tt
+     - fixed; 570 ns at tt
    * - R2-3
      - With 40 mV of servo offset on both sides of the same sign, each side
        has about 60 nA of source-sink imbalance, more than 10 MΩ can carry
@@ -163,8 +163,10 @@ Second review
        worst common-mode load of 20 seeds with lock-like pulses against what
        the amplifier can supply
      - ``pump`` bench: ``cm_headroom_na`` (own row ``cm_headroom``)
-     - 58 nA of headroom at tt; at ss two seeds asked for 73 and 91 nA
-       against 78 nA in design runs, so the row stays open
+     - met; the CMFB amplifier now has a folded output stage that swings
+       near both rails, with 142 nA of headroom at tt and 70 nA at ss, and
+       26 nA at ss against the 97 nA seed of earlier draws (see Pump
+       common-mode load in lock)
    * - R2-4
      - A lock detector that compares each 64-cycle window within one count
        keeps ``locked`` set while the loop slips a cycle every 320 ns.
