@@ -32,9 +32,9 @@ First review
        side match on the same devices. Long or stacked sources.
      - ``pump`` bench: seed-free systematic mismatch at icp 10 and 16 beside
        the 20-seed row
-     - built; systematic mismatch 0.35% at tt (icp 10 and 16); seeded
-       ``pump_mismatch`` is 3.5% at tt and was 6.3% at ss in design runs, so
-       the row stays open (see pump-seeded-mismatch)
+     - built; systematic mismatch 0.34% at tt (icp 10 and 16); seeded
+       ``pump_mismatch`` is 2.87% at tt and 5.62% at ss in the sign-off run of
+       commit d8ab1b2, so the row stays open
    * - DR-2
      - With the common-mode feedback on the steered PMOS gates its loop gain
        follows pump duty 20 to 1 (14° of margin with UP held).
@@ -113,9 +113,10 @@ First review
      - Runs sized from the slowest pole, figures read only when the drift is
        below 0.2 ps a cycle, preset from locked voltages.
      - ``loop`` bench prints drift, run length, CPU time and device count
-     - built; at tt the loop locked from 200 ps with a final drift of
-       −0.017 ps a cycle over a 404 ns run (``signoff sim
-       signoff/leyrelock.toml loop --corner tt``, schematic, 2830 s of CPU)
+     - built; in the sign-off run of commit d8ab1b2 the tt loop locked from
+       200 ps with a final drift of −0.018 ps a cycle over 404 ns (2262 s of
+       CPU). At ff it still drifted 0.28 ps a cycle after 247 ns, so it was
+       read as unsettled, and at ss 4.0 GHz is out of the oscillator's reach
 
 Second review
 -------------
@@ -153,7 +154,8 @@ Second review
        and the search starts after 512 reference cycles of preset
      - ``pump`` bench: ``preset_ns`` from a discharged filter (own row
        ``preset_settle``, at most 2 µs)
-     - fixed; 570 ns at tt
+     - fixed; 571 ns at tt and 803 ns at ss in the sign-off run of commit
+       d8ab1b2
    * - R2-3
      - With 40 mV of servo offset on both sides of the same sign, each side
        has about 60 nA of source-sink imbalance, more than 10 MΩ can carry

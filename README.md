@@ -16,7 +16,38 @@ leyrelock is an integer-N charge-pump PLL IP on the ASAP7 predictive FinFET PDK 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn) in the sign-off run of `.ci/run` on a clean clone of commit d8ab1b2. Later commits change only documents and the pending list. The behavioural model has no figures yet. Rows that are not met, or not built, are listed in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | All corners it names | Status |
+|---|---|---|---|---|
+| `lock_typical` (loop locks at 4.0 GHz) | 1 | 1 | tt only | met |
+| `static_phase_error` | ≤ 20 ps | 1.30 ps | ff unsettled, ss out of range | open |
+| `reference_spur` | ≤ −33 dBc | −81.2 dBc | ff unsettled, ss out of range | open |
+| `power` | ≤ 12 mW | 0.743 mW | tt only | met |
+| `lock` | 1 | 1 | 0 at ss and ff | open |
+| `range_low` | ≤ 2.5 GHz | 1.95 GHz (−40 °C), 2.22 GHz (125 °C) | 2.70 GHz at ff, 125 °C | open |
+| `range_high` | ≥ 4.0 GHz | 4.87 GHz (−40 °C), 4.70 GHz (125 °C) | 3.95 GHz at ss, 125 °C | open |
+| `band_overlap` | ≥ 20% | 82.6% (−40 °C), 79.7% (125 °C) | 78.9% at worst (ff, 125 °C) | met |
+| `pump_mismatch` (20 seeds) | ≤ 4% | 2.87% | 5.62% at ss | open |
+| `cmfb_gain` (0.665 V, −40 °C) | ≥ 20 dB | 25.8 dB | 25.4 dB at worst (ss) | met |
+| `band_settle_enable` (own row) | ≤ 2000 ns | 47.0 ns (−40 °C), 49.0 ns (125 °C) | 77.7 ns at worst (ss, −40 °C) | met |
+| `band_settle_code` (own row) | ≤ 32 ns | 0.06 ns | 0.06 ns at worst | met |
+| `preset_settle` (own row) | ≤ 2000 ns | 571 ns | 803 ns at worst (ss) | met |
+| `cm_headroom` (own row) | ≥ 0 nA | 141 nA | 69.8 nA at worst (ss) | met |
+
+The tt loop started from band 22 with the control preset 200 ps from lock, ran 404 ns (six slowest-pole time constants of 58.4 ns plus 40 ns), and ended with a phase-error drift of −0.018 ps a reference cycle. It has 338 devices and took 2262 s of CPU time. The oscillator gain at the locked band is 0.75 GHz/V.
+
+Design benches at tt, run by hand on the schematic:
+
+| Figure | Value | Run |
+|---|---|---|
+| Oscillator bands in use, band step | 26 bands, 100 MHz at most | `signoff sim signoff/leyrelock.toml osc --corner tt` |
+| Kvco over the window | 0.81 to 0.92 GHz/V (−40 °C), 0.61 to 0.71 GHz/V (125 °C) | as above |
+| Systematic UP/DN mismatch, icp 10 and 16 | 0.34% | `signoff sim signoff/leyrelock.toml pump --corner tt` |
+| Pump static offset with lock-like pulses | 4.3 ps | as above |
+| Pump current at code 16, `vref` | 49.9 µA, 350.2 mV | `python3 bench/bias.py --dev tt` |
+| PFD reset pulse, UP/DN skew | 61 ps, 2.8 ps | `python3 bench/div_pfd.py --dev tt` |
+| Divider, N = 10 to 16 | counts correctly up to 8 GHz, 20 ps clock to `fb` | as above |
 
 ## Blocks
 
@@ -41,10 +72,10 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 
 | Command | What it runs |
 |---|---|
-| `make loop` | The closed loop on transistors at the typical corner (`signoff sim signoff/leyrelock.toml loop --corner tt`) |
-| `make test` | The unit tests of the measurements, the linear loop model and the behavioural loop |
+| `make loop` | The closed loop on transistors at the typical corner (`signoff sim signoff/leyrelock.toml loop --corner tt`), about 40 minutes |
+| `make test` | The unit tests of the measurements, the bench figures, the linear loop model and the behavioural loop |
 
-`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`.
+`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
 
 ## Benches
 
