@@ -3,8 +3,10 @@
 
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -22,9 +24,12 @@ SEEDS = range(1, 21)
 SIGMA_VT = 0.015
 DRIVE = "1k"
 EDGE = 20e-12
+# Read each held phase over its last 0.5 ns, which starts 1 ns after its edge. When the
+# hold opens, each servo output slews to a rail and couples into the held output through
+# its input devices for up to 0.9 ns, and that charge is not a current mismatch.
 UP_START = 0.1e-9
-SWAP = 1.0e-9
-STOP = 1.9e-9
+SWAP = 1.6e-9
+STOP = 3.1e-9
 WINDOW = 0.5e-9
 CM_POINTS = 9
 CM_MARGIN = 0.15
@@ -33,6 +38,7 @@ PERIOD = 4e-9
 LOCK_CYCLES = 3
 LOCK_WIDTH = 60e-12
 LOCK_START = 2e-9
+LEVELS = (-0.3, 0.0, 0.3)
 # longest UP and DN overlap of the PFD reset, for the common-mode load of the seeds
 OVERLAP = 85e-12
 PRESET_STOP = 3e-6
@@ -45,12 +51,120 @@ def log(message):
     print(f"pump: {message}", flush=True)
 
 
+def cpu_seconds():
+    """CPU time of this process and of every simulation that it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def mismatch_pct(i_up, i_dn):
     """UP/DN mismatch of two differential currents of opposite sign, in percent."""
     up, dn = float(i_up), -float(i_dn)
     if not (np.isfinite(up) and np.isfinite(dn)) or up <= 0 or dn <= 0:
         raise measure.MeasureError(f"UP and DN currents {i_up} and {i_dn} do not oppose")
     return 100 * abs(up - dn) / ((up + dn) / 2)
+
+
+class SweepPoint(NamedTuple):
+    """Currents into the held outputs at one control level, idle, UP held and DN held.
+
+    Each is the current that the pump pushes into that output.
+    """
+    idle_p: float
+    idle_n: float
+    up_p: float
+    up_n: float
+    dn_p: float
+    dn_n: float
+
+    @property
+    def up(self):
+        return (self.up_p - self.up_n) / 2
+
+    @property
+    def dn(self):
+        return (self.dn_p - self.dn_n) / 2
+
+    @property
+    def overlap(self):
+        """Common-mode current of both held at once, over the idle current."""
+        return (self.up_p + self.dn_p + self.up_n + self.dn_n) / 2 - (self.idle_p + self.idle_n)
+
+
+class LockPoint(NamedTuple):
+    """Charge a reference cycle into the differential with lock-like pulses, at one code and level.
+
+    The current is the pump current of the code, which turns the net charge into an offset.
+    """
+    code: int
+    control: float
+    current: float
+    pulse_charge: float
+    idle_current: float
+    common_current: float
+
+    @property
+    def net_charge(self):
+        """Pulse charge plus the idle load, which flows all cycle."""
+        return self.pulse_charge + self.idle_current * PERIOD
+
+    @property
+    def offset(self):
+        """Static phase offset that cancels the net charge, positive when UP must lead."""
+        return -self.net_charge / self.current
+
+
+def figure_table(figures, keys, name):
+    """Printed figures by key, each present and finite."""
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        raise sim.SimError(f"{name}: no figure for {', '.join(missing)}")
+    bad = [key for key in keys if not np.isfinite(figures[key])]
+    if bad:
+        raise sim.SimError(f"{name}: figure {', '.join(bad)} is not a number")
+    return [figures[key] for key in keys]
+
+
+def sweep_points(figures, count, name):
+    """SweepPoints of a sweep deck of count instances, from its printed figures."""
+    points = []
+    for k in range(count):
+        keys = [f"{phase}_{side}{k}" for phase in ("idle", "up", "dn") for side in "pn"]
+        points.append(SweepPoint(*figure_table(figures, keys, name)))
+    return points
+
+
+def lock_points(figures, cases, currents, cycles, name):
+    """LockPoints of a lock-pulse deck with one instance for each (code, level) case.
+
+    currents holds the pump current of each code.
+    The idle current before the first pulse is taken off each charge, so that it holds
+    only what the pulses add, not the CMFB current that the held outputs draw.
+    """
+    if cycles < 1:
+        raise measure.MeasureError(f"{name}: {cycles} measured cycles")
+    points = []
+    for k, (code, vd) in enumerate(cases):
+        current = currents.get(code, np.nan)
+        if not current > 0:
+            raise measure.MeasureError(f"{name}: no pump current for icp {code}")
+        q_p, q_n, idle_p, idle_n = figure_table(
+            figures, [f"q_p{k}", f"q_n{k}", f"i_p{k}", f"i_n{k}"], name)
+        pulse_p = q_p / cycles - idle_p * PERIOD
+        pulse_n = q_n / cycles - idle_n * PERIOD
+        points.append(LockPoint(code, vd, current, (pulse_p - pulse_n) / 2,
+                                (idle_p - idle_n) / 2, (pulse_p + pulse_n) / 2 / PERIOD))
+    return points
+
+
+def worst_offset(points):
+    """The LockPoint with the largest static offset of either sign."""
+    if not points or not all(np.isfinite(p.offset) for p in points):
+        raise measure.MeasureError("no lock-pulse points, or an offset that is not finite")
+    return max(points, key=lambda p: abs(p.offset))
 
 
 def logic_sources():
@@ -74,31 +188,51 @@ def logic_sources():
     return "\n".join(lines)
 
 
-def pump_instance(k, code, control, cell):
-    """One pump with its outputs held at vdd/2 +- control/2."""
+def pump_instance(k, code, control, cell="cp", bias=False):
+    """One pump with its outputs held at vdd/2 +- control/2.
+
+    Its reference currents come from ideal sources, or with bias set from a separate
+    bias generator at that code, which also gives vref.
+    """
     pins = ("up", "upb", "dn", "dnb", "pump_en", "preset")
     lines = [f"r_{pin}{k} {pin}_src {pin}{k} {DRIVE}" for pin in pins]
     lines += [f"cw_{pin}{k} {pin}{k} 0 {{1f*wire}}" for pin in pins]
     lines += [
-        f"r_vref{k} vref_src vref{k} 1Meg",
         f"v_p{k} vcp{k} 0 {{vdd/2+{control / 2:.4f}}}",
         f"v_n{k} vcn{k} 0 {{vdd/2-{control / 2:.4f}}}",
-        f"i_cp{k} ib_cp{k} 0 {code * ICP_STEP:.6e}",
-        f"i_amp{k} vdd ib_amp{k} {AMP_BIAS:.3e}",
-        f"x{k} up{k} upb{k} dn{k} dnb{k} pump_en{k} preset{k} vcp{k} vcn{k} vref{k} "
-        f"ib_cp{k} ib_amp{k} vdd 0 {cell}",
     ]
+    if bias:
+        lines += [f"r_icp{bit}_{k} {'vdd' if (code >> bit) & 1 else '0'} icp{bit}_{k} 1k"
+                  for bit in range(5)]
+        lines += [
+            f"r_bias_en{k} vdd bias_en{k} 1k",
+            f"xbias{k} icp0_{k} icp1_{k} icp2_{k} icp3_{k} icp4_{k} bias_en{k} ib_cp{k} ib_osc{k} "
+            f"ib_amp{k} vref{k} vdd 0 bias",
+            # band DAC input, as the bias bench loads it
+            f"n_osc_load{k} ib_osc{k} ib_osc{k} 0 0 nmos_lvt l=40n nfin=25",
+        ]
+        lines += [f"cw_{net}{k} {net}{k} 0 {{1f*wire}}" for net in ("ib_cp", "ib_amp", "ib_osc", "vref")]
+    else:
+        lines += [
+            f"r_vref{k} vref_src vref{k} 1Meg",
+            f"i_cp{k} ib_cp{k} 0 {code * ICP_STEP:.6e}",
+            f"i_amp{k} vdd ib_amp{k} {AMP_BIAS:.3e}",
+        ]
+    lines.append(f"x{k} up{k} upb{k} dn{k} dnb{k} pump_en{k} preset{k} vcp{k} vcn{k} vref{k} "
+                 f"ib_cp{k} ib_amp{k} vdd 0 {cell}")
     return "\n".join(lines)
 
 
-def sweep(corner, name, code, cell="cp", extra=""):
-    """Worst UP/DN mismatch over the control sweep, in percent."""
+def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=False):
+    """SweepPoints of one code at each control level, UP held and then DN held."""
     body = [extra, "vdd vdd 0 {vdd}", logic_sources()]
-    body += [pump_instance(k, code, vd, cell) for k, vd in enumerate(CONTROL)]
+    body += [pump_instance(k, code, vd, cell, bias) for k, vd in enumerate(levels)]
     body.append(".option method=trap")
     up_from, dn_from = SWAP - WINDOW, STOP - WINDOW
     control = [f"tran 2p {STOP:.4e} 0 5p"]
-    for k in range(len(CONTROL)):
+    for k in range(len(levels)):
+        # ngspice counts source current from + through the source, which is the current
+        # that the pump pushes into the held output
         control += [
             f"meas tran idle_p{k} avg i(v_p{k}) from=20p to={UP_START:.4e}",
             f"meas tran idle_n{k} avg i(v_n{k}) from=20p to={UP_START:.4e}",
@@ -109,26 +243,44 @@ def sweep(corner, name, code, cell="cp", extra=""):
         ]
         control += [f"print {phase}_{side}{k}" for phase in ("idle", "up", "dn") for side in "pn"]
     figures = sim.run(corner, name, "\n".join(body), "\n".join(control), stop=STOP)
-    worst, overlap = [], []
-    for k in range(len(CONTROL)):
-        # ngspice counts source current from + through the source, which is the current
-        # that the pump pushes into the held output
-        keys = [f"{phase}_{side}{k}" for phase in ("up", "dn", "idle") for side in "pn"]
-        missing = [key for key in keys if key not in figures]
-        if missing:
-            raise sim.SimError(f"{name}: no figure for {', '.join(missing)}")
-        up_p, up_n, dn_p, dn_n, idle_p, idle_n = (figures[key] for key in keys)
-        worst.append(mismatch_pct((up_p - up_n) / 2, (dn_p - dn_n) / 2))
-        # with both held, each side gets its source less its sink, over the idle current
-        overlap.append((up_p + dn_p + up_n + dn_n) / 2 - (idle_p + idle_n))
-    return measure.worst(worst), worst, overlap
+    return sweep_points(figures, len(levels), name)
 
 
-def lock_pulses(corner, cell="cp", extra=""):
-    """Charge per reference cycle into each held output, with UP and DN pulsed together.
+def sweep(corner, name, code, cell="cp", extra=""):
+    """Worst UP/DN mismatch over the control sweep in percent, each point's, and each overlap current."""
+    points = sweep_run(corner, name, code, CONTROL, cell, extra)
+    mismatch = [mismatch_pct(p.up, p.dn) for p in points]
+    return measure.worst(mismatch), mismatch, [p.overlap for p in points]
 
-    The idle current before the first pulse is taken off, so that the figures hold only
-    what the pulses add, not the CMFB current that the held outputs draw.
+
+def systematic_mismatch(corner, codes=CODES):
+    """Seed-free UP/DN mismatch over the control sweep, as the worst and each code's points."""
+    table = {}
+    for code in codes:
+        _, table[code], _ = sweep(corner, f"sweep_icp{code}", code)
+    return measure.worst(x for values in table.values() for x in values), table
+
+
+def pump_current(corner, code, control=0.0, bias=True):
+    """Mean of the UP and DN differential currents of one code, in amperes.
+
+    By default the code goes to a bias generator, so the current carries its spread
+    with the corner's resistor scale as the loop sees it.
+    """
+    name = f"pump_current_icp{code}" + ("_bias" if bias else "")
+    point, = sweep_run(corner, name, code, (control,), bias=bias)
+
+    # check that UP and DN oppose
+    mismatch_pct(point.up, point.dn)
+    return (point.up - point.dn) / 2
+
+
+def static_offset(corner, codes=CODES, levels=LEVELS, bias=True, cell="cp", extra=""):
+    """LockPoints of each code and level, with UP and DN pulsed together every PERIOD.
+
+    With bias set, each pump runs from a separate bias generator and its offset is
+    taken against the current that pump_current measures, as in the loop. Otherwise the
+    reference currents are ideal and the offset is taken against the nominal current.
     """
     edge = EDGE * 1e9
     first = LOCK_START * 1e9
@@ -143,31 +295,28 @@ def lock_pulses(corner, cell="cp", extra=""):
         inverse = " ".join(f"{t:.4f}n {{{1 - v}*vdd}}" for t, v in points)
         return f"v_{name} {name}_src 0 pwl({text})\nv_{name}b {name}b_src 0 pwl({inverse})"
 
-    levels = (-0.3, 0.0, 0.3)
+    cases = [(code, vd) for code in codes for vd in levels]
     stop = LOCK_START + LOCK_CYCLES * PERIOD
     body = [extra, "vdd vdd 0 {vdd}", pulses("up"), pulses("dn"),
             "v_pump_en pump_en_src 0 {vdd}", "v_preset preset_src 0 0", "v_ref vref_src 0 {vdd/2}"]
-    body += [pump_instance(k, 16, vd, cell) for k, vd in enumerate(levels)]
+    body += [pump_instance(k, code, vd, cell, bias) for k, (code, vd) in enumerate(cases)]
     body.append(".option method=trap")
+
     # skip the first cycle, in which the drain nodes settle
     t0, t1 = LOCK_START + PERIOD - 0.2e-9, stop - 0.2e-9
     b0, b1 = LOCK_START - 1.0e-9, LOCK_START - 0.1e-9
     control = [f"tran 1p {stop:.4e} 0 2p"]
-    for k in range(len(levels)):
+    for k in range(len(cases)):
         for side in "pn":
             control += [f"meas tran q_{side}{k} integ i(v_{side}{k}) from={t0:.4e} to={t1:.4e}",
                         f"meas tran i_{side}{k} avg i(v_{side}{k}) from={b0:.4e} to={b1:.4e}",
                         f"print q_{side}{k}", f"print i_{side}{k}"]
     name = "lock_pulses" if cell == "cp" else f"lock_pulses_{cell}"
     figures = sim.run(corner, name, "\n".join(body), "\n".join(control), stop=stop)
-    cycles = LOCK_CYCLES - 1
-    result = []
-    for k, vd in enumerate(levels):
-        idle_p, idle_n = figures[f"i_p{k}"], figures[f"i_n{k}"]
-        q_p = figures[f"q_p{k}"] / cycles - idle_p * PERIOD
-        q_n = figures[f"q_n{k}"] / cycles - idle_n * PERIOD
-        result.append((vd, (q_p - q_n) / 2, (idle_p - idle_n) / 2, (q_p + q_n) / 2 / PERIOD))
-    return result
+
+    # measure each code's pump current
+    currents = {code: pump_current(corner, code) if bias else code * ICP_STEP for code in codes}
+    return lock_points(figures, cases, currents, LOCK_CYCLES - 1, name)
 
 
 def cmfb_range(corner):
@@ -366,25 +515,19 @@ def main():
     corner = sim.Corner(args.dev, args.workdir) if args.dev else sim.Corner()
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, in {corner.workdir}")
 
-    # measure the systematic mismatch
-    systematic = []
-    for code in CODES:
-        worst, points, _ = sweep(corner, f"sweep_icp{code}", code)
-        log(f"icp {code}: mismatch " + " ".join(f"{x:.3f}" for x in points) + " %")
-        systematic.append(worst)
-    print(f"sys_mismatch_pct = {measure.worst(systematic):.4f}", flush=True)
-
-    # measure charge per cycle with lock-like pulses
-    dynamic, offsets = {}, []
-    for vd, charge, idle, common in lock_pulses(corner):
-        # the idle load flows all cycle, the pulse charge once a cycle
-        net = charge + idle * PERIOD
-        log(f"lock pulses at {vd:+.1f} V: pulse charge {charge * 1e15:.3f} fC, idle load "
-            f"{idle * 1e9:.1f} nA, net {net * 1e15:.3f} fC a cycle, common mode {common * 1e9:.1f} nA")
-        dynamic[vd] = common
-        offsets.append(abs(net) / (16 * ICP_STEP))
-    print(f"pump_offset_ps = {measure.worst(offsets) * 1e12:.3f}", flush=True)
-    print(f"cm_lock_na = {max(abs(x) for x in dynamic.values()) * 1e9:.2f}", flush=True)
+    # measure the static offset with lock-like pulses
+    points = static_offset(corner)
+    for code, current in sorted({(p.code, p.current) for p in points}):
+        print(f"icp{code}_ua = {current * 1e6:.3f}", flush=True)
+    for p in points:
+        log(f"lock pulses at icp {p.code}, {p.control:+.1f} V: pulse charge {p.pulse_charge * 1e15:.3f} fC, "
+            f"idle load {p.idle_current * 1e9:.1f} nA, net {p.net_charge * 1e15:.3f} fC a cycle, "
+            f"offset {p.offset * 1e12:+.3f} ps, common mode {p.common_current * 1e9:.1f} nA")
+    largest = worst_offset(points)
+    log(f"largest offset at icp {largest.code}, {largest.control:+.1f} V")
+    print(f"pump_offset_ps = {abs(largest.offset) * 1e12:.3f}", flush=True)
+    print(f"cm_lock_na = {max(abs(p.common_current) for p in points) * 1e9:.2f}", flush=True)
+    dynamic = {(p.code, round(p.control, 1)): p.common_current for p in points}
 
     # measure the seeded mismatch
     seeded, loads = [], []
@@ -395,7 +538,7 @@ def main():
             worst, _, overlap = sweep(corner, f"seed{seed}_icp{code}", code, "cp_seeded",
                                       f".include {path}")
             # lock-like common-mode load: the seed's overlap current plus the pulse charge
-            load = max(abs(dynamic.get(round(vd, 1), 0.0) + current * OVERLAP / PERIOD)
+            load = max(abs(dynamic.get((code, round(vd, 1)), 0.0) + current * OVERLAP / PERIOD)
                        for vd, current in zip(CONTROL, overlap))
             log(f"seed {seed} icp {code}: worst mismatch {worst:.3f} %, "
                 f"common-mode load {load * 1e9:.1f} nA")
@@ -420,6 +563,7 @@ def main():
     lowest, gains = cmfb_gain(corner)
     log("cmfb gain " + " ".join(f"{g:.1f}" for g in gains) + " dB")
     print(f"cmfb_gain_db = {lowest:.3f}", flush=True)
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ class Corner:
             self.vdd, self.temp = spec["vdd"], spec["temp"]
             self.rscale, self.cscale, self.wire = spec["rscale"], spec["cscale"], spec["wire"]
             self.seed = None
-            self.workdir = Path(workdir) if workdir else ROOT / "build" / "dev" / dev
+            self.workdir = Path(workdir).resolve() if workdir else ROOT / "build" / "dev" / dev
             header = self.workdir / "header.spice"
             self.workdir.mkdir(parents=True, exist_ok=True)
             header.write_text(
