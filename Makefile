@@ -9,7 +9,9 @@ CONFIG = signoff/leyrelock.toml
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-model: build/model/vco_div.osdi
+MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
 
 build/model/%.osdi: model/%.va
 	mkdir -p build/model

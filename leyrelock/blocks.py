@@ -1,0 +1,310 @@
+"""Block measurements for the behavioural loop"""
+
+import math
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from leyrelock import charge, measure, sim
+from leyrelock.model import BANDS, CONTROL, ICP_CODES, Params, SPAN
+
+sys.path.insert(0, str(sim.ROOT / "bench"))
+
+import div_pfd  # noqa: E402
+import osc  # noqa: E402
+import pump  # noqa: E402
+
+CYCLES = 8
+SETTLE = 0.5e-9
+START = 1.5e-9
+STEPS_PER_CYCLE = 50
+FIRST_GUESS = (2.0e9, 3.2e9)
+ATTEMPTS = 3
+DIVIDER_MARGIN = 1.25
+DIVIDE_RATIOS = tuple(range(10, 17))
+CHARGE_ERRORS = np.array([-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]) * 1e-12
+SUFFIX = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
+
+
+STARTED = time.time()
+
+
+def log(message):
+    print(f"blocks: {message} ({time.time() - STARTED:.0f} s)", flush=True)
+
+
+# Band frequencies
+
+def schedule(period):
+    """Start and end of each control segment, a few cycles each."""
+    length = SETTLE + (CYCLES + 1) * period
+    segments, t = [], START
+    for _ in CONTROL:
+        segments.append((t, t + length))
+        t += length + osc.RAMP
+    return segments
+
+
+def band_frequencies(corner, band, period, step):
+    """One band at each control value, or None where it does not run."""
+    segments = schedule(period)
+    stop = segments[-1][1]
+    data = corner.workdir / f"band{band:02d}.dat"
+    control = (f"save v(clk_out)\ntran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+               f"wrdata {data} v(clk_out)")
+    sim.run(corner, f"band{band:02d}", osc.deck(band, segments, control=CONTROL), control, stop=stop)
+    t, v = sim.wrdata(data, 1)
+    rising = measure.edges(t, v, corner.vdd / 2)
+    result = []
+    for t0, t1 in segments:
+        inside = rising[(rising >= t0 + SETTLE) & (rising <= t1)]
+        result.append(measure.frequency(inside[:CYCLES + 1]) if inside.size >= CYCLES + 1 else None)
+    return result
+
+
+def band_row(corner, band, guess):
+    """Frequencies of one band, widening the run if a segment held too few edges."""
+    low, high = guess
+    period = 1 / low
+    for _ in range(ATTEMPTS):
+        row = band_frequencies(corner, band, period, 1 / (STEPS_PER_CYCLE * high))
+        if all(f is not None for f in row):
+            return row
+        period *= 2
+    raise sim.SimError(f"band {band} does not oscillate at every control value")
+
+
+def band_table(corner, workers=2):
+    """Frequencies (Hz) of every band at each control point of the model's table.
+
+    The bands run in interleaved groups, one process each, and every group
+    sizes its runs from the band it ran before.
+    """
+    groups = [list(range(start, BANDS, workers)) for start in range(workers)]
+    if workers == 1:
+        rows = [band_group(corner, groups[0])]
+    else:
+        with ProcessPoolExecutor(workers) as pool:
+            rows = list(pool.map(band_group, [corner] * workers, groups))
+    table = [None] * BANDS
+    for group, found in zip(groups, rows):
+        for band, row in zip(group, found):
+            table[band] = row
+    return table
+
+
+def band_group(corner, bands):
+    rows = []
+    guess = FIRST_GUESS
+    for band in bands:
+        row = band_row(corner, band, guess)
+        rows.append(row)
+        guess = (min(row) / 1.1, 1.1 * max(row))
+        log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f / 1e9:.4f}" for v, f in zip(CONTROL, row)) + " GHz")
+    return rows
+
+
+# Pump current of each code
+
+def pump_currents(corner, codes=ICP_CODES):
+    """Current (A) that the pump pushes into each side, by code, through the bias generator's DAC."""
+    return {code: pump.pump_current(corner, code, bias=True) for code in codes}
+
+
+# Static offset and standby leakage
+
+def pump_offset(corner, codes=(ICP_CODES[0], ICP_CODES[-1])):
+    """Differential charge (C) that lock-like UP and DN pulses leave each cycle.
+
+    One [code, vd, charge] entry for each end code and each of -0.3, 0 and +0.3 V. The
+    idle load is left out, since the model's filter carries the common-mode resistors.
+    """
+    points = pump.static_offset(corner, codes=codes, levels=(-SPAN, 0.0, SPAN))
+    return [[p.code, p.control, p.pulse_charge] for p in points]
+
+
+def leak_conductance(droop, start, capacitance, time):
+    """Differential conductance (S) that lets a filter of capacitance a side droop from start by droop."""
+    end = start + droop
+    if start == 0 or end / start <= 0:
+        raise measure.MeasureError(f"standby droop of {droop} V from {start} V crosses zero")
+    return -capacitance / (2 * time) * math.log(end / start)
+
+
+def preset_resistance(settle, capacitance, vref, band=pump.PRESET_BAND):
+    """Resistance that takes a side from 0 V to within band of vref in the measured time."""
+    if not settle > 0:
+        raise measure.MeasureError(f"preset time {settle} is not positive")
+    return settle / (capacitance * math.log(vref / band))
+
+
+# PFD and divider
+
+def pfd_timing(corner, extra):
+    """Reset overlap and reference-to-UP delay (s) of the PFD."""
+    ref_pwl, fb_pwl, edges, stop = div_pfd.pfd_sources()
+    body = f"""{extra}
+vsup vdd 0 {{vdd}}
+vmid vmid 0 {{vdd/2}}
+vref ref_src 0 pwl({ref_pwl})
+vfb fb_src 0 pwl({fb_pwl})
+{div_pfd.driver("ref", "ref_src", "ref")}{div_pfd.driver("fb", "fb_src", "fb")}cwire_ref ref 0 {{1f*wire}}
+cwire_fb fb 0 {{1f*wire}}
+vhold pfd_rst 0 pwl(0 {{vdd}} {div_pfd.PFD_HOLD} {{vdd}} {div_pfd.PFD_HOLD + div_pfd.EDGE} 0)
+xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
+{"".join(div_pfd.LOAD.format(net) for net in ("up", "upb", "dn", "dnb"))}
+"""
+    data = corner.workdir / "pfd.txt"
+    control = f"""OPTIONS
+tran 0.5p {stop} 0 MAXSTEP
+wrdata {data} v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)
+"""
+    div_pfd.run(corner, "pfd", body, control, stop, div_pfd.PFD_STEP)
+    time, *waves = sim.wrdata(data, 6)
+    figures, failures = div_pfd.check_pfd(time, *waves, corner.vdd, edges)
+    if failures or "pfd_reset_ps" not in figures:
+        raise measure.MeasureError(f"PFD bench failed {failures} checks")
+    delay = (figures["pfd_ref_to_up_ps"] + figures["pfd_fb_to_dn_ps"]) / 2
+    return figures["pfd_reset_ps"] * 1e-12, delay * 1e-12
+
+
+def divider_check(corner, extra, ghz, ratio):
+    result, problem = div_pfd.divider_run(corner, extra, ghz, ratio)
+    if problem is None and result["latency"] != ratio:
+        problem = f"first fb edge {result['latency']} clock edges after release"
+    return ratio, result, problem
+
+
+def divider(corner, extra, clock_hz, workers=2):
+    """Count check at every ratio with the clock at clock_hz, and the clock-to-fb delay (s)."""
+    ghz = round(clock_hz / 1e9, 3)
+    args = [(corner, extra, ghz, ratio) for ratio in DIVIDE_RATIOS]
+    if workers == 1:
+        results = [divider_check(*a) for a in args]
+    else:
+        with ProcessPoolExecutor(workers) as pool:
+            results = list(pool.map(divider_check, *zip(*args)))
+    delays, ok = [], True
+    for ratio, result, problem in results:
+        if problem:
+            log(f"divider at {ghz} GHz, N = {ratio}: {problem}")
+            ok = False
+        else:
+            log(f"divider at {ghz} GHz, N = {ratio}: counts, clock to fb {result['delay'] * 1e12:.1f} ps")
+            delays.append(result["delay"])
+    if not delays:
+        raise measure.MeasureError("the divider counted at no ratio, so it has no delay")
+    return ok, float(np.mean(delays))
+
+
+# Filter values from the netlist
+
+def spice_number(text):
+    """Value of a SPICE number with an optional scale suffix (10k, 9.1p, 2Meg)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?", text.strip().lower())
+    if not match:
+        raise measure.MeasureError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def element_value(text, cell, element, scales):
+    """Value of one element of a subcircuit, with the corner's scale applied."""
+    body = pump.blocks(text).get(cell.lower())
+    if body is None:
+        raise measure.MeasureError(f"the netlist has no subcircuit {cell}")
+    for line in body:
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == element.lower():
+            value = words[3].strip("{}'")
+            number, _, scale = value.partition("*")
+            factor = 1.0
+            if scale:
+                if scale not in scales:
+                    raise measure.MeasureError(f"{cell}.{element}: unknown scale {scale}")
+                factor = scales[scale]
+            return spice_number(number) * factor
+    raise measure.MeasureError(f"{cell} has no element {element}")
+
+
+def netlist_text(corner):
+    files = corner.cells + [str(sim.SPICE / f"{parent}.sp") for parent in sim.PARENTS]
+    return "\n".join(Path(f).read_text(errors="replace") for f in files if Path(f).exists())
+
+
+def filter_values(corner):
+    """Loop filter, common-mode resistor and band DAC filter at the corner's spread."""
+    return filter_values_in(netlist_text(corner), {"rscale": corner.rscale, "cscale": corner.cscale})
+
+
+def filter_values_in(text, scales):
+    values = {
+        "r": element_value(text, "lf", "r_p", scales),
+        "c1": element_value(text, "lf", "c1_p", scales),
+        "c2": element_value(text, "lf", "c2_p", scales),
+        "r_cm": element_value(text, "cp", "r_cm_p", scales),
+        "band_r": element_value(text, "band_dac", "r_filter", scales),
+        "band_c": element_value(text, "band_dac", "c_filter", scales),
+    }
+    for side in ("n",):
+        for name, element in (("r", "r_"), ("c1", "c1_"), ("c2", "c2_")):
+            other = element_value(text, "lf", element + side, scales)
+            if not math.isclose(other, values[name], rel_tol=1e-9):
+                raise measure.MeasureError(f"filter sides differ in {name}: {values[name]} and {other}")
+    return values
+
+
+# Everything the model needs
+
+def measure_all(corner, workers=2):
+    """Params of the behavioural loop at the corner, and the divider count check."""
+    extra = div_pfd.leaf_includes(corner)
+
+    log("filter values from the netlist")
+    values = filter_values(corner)
+    side = values["c1"] + values["c2"]
+
+    log("PFD reset overlap and delay")
+    reset, pfd_delay = pfd_timing(corner, extra)
+    log(f"PFD reset overlap {reset * 1e12:.1f} ps, delay {pfd_delay * 1e12:.1f} ps")
+
+    log("pump current of each code")
+    icp = pump_currents(corner)
+    log("pump current " + ", ".join(f"{code}: {i * 1e6:.2f}" for code, i in icp.items()) + " uA")
+
+    log("pump charge with lock-like pulses")
+    offset = pump_offset(corner)
+    log("pump pulse charge " + ", ".join(f"icp {c} at {vd:+.1f} V: {q * 1e15:.3f} fC" for c, vd, q in offset))
+
+    log("standby droop and preset")
+    droop = pump.standby_droop(corner)
+    leak = leak_conductance(droop, 0.3, side, pump.STANDBY)
+    settle, _ = pump.preset_time(corner)
+    r_preset = preset_resistance(settle, side, corner.vdd / 2)
+    log(f"standby droop {droop * 1e3:.3f} mV, preset {settle * 1e9:.1f} ns")
+
+    log("band DAC settling with band_fast high")
+    dac = osc.dac_settle(corner)
+    fast_tau = max(dac["code_up"], dac["code_down"]) / math.log(1 / osc.SETTLE_BAND)
+
+    log("band table")
+    table = band_table(corner, workers)
+
+    log("PFD and pump charge against phase error")
+    charges = charge.charge_curve(corner, CHARGE_ERRORS)
+    log("charge " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:.3f} fC" for e, q in zip(CHARGE_ERRORS, charges)))
+
+    top = max(row[-1] for row in table)
+    log(f"divider count at {DIVIDER_MARGIN} times the top band ({top / 1e9:.3f} GHz)")
+    count_ok, div_delay = divider(corner, extra, DIVIDER_MARGIN * top, workers)
+
+    params = Params(corner=corner.name, vdd=corner.vdd, bands=table,
+                    band_tau=values["band_r"] * values["band_c"], band_fast_tau=fast_tau,
+                    icp=icp, pump_offset=offset, leak_conductance=leak, pfd_reset=reset,
+                    pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"], c1=values["c1"],
+                    c2=values["c2"], r_cm=values["r_cm"], r_preset=r_preset,
+                    charge_errors=[float(e) for e in CHARGE_ERRORS], charge_values=[float(q) for q in charges])
+    return params.check(), count_ok, {"droop": droop, "preset": settle}

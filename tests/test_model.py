@@ -1,0 +1,321 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import model as model_bench  # noqa: E402
+from leyrelock import blocks, measure, model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def example_params():
+    """A band every 65 MHz from 2.3 GHz at vd = 0, 0.8 GHz/V, and the nominal pump and filter."""
+    bands = []
+    for k in range(model.BANDS):
+        f_zero = 2.3e9 + 65e6 * k
+        bands.append([f_zero - 0.24e9, f_zero, f_zero + 0.24e9])
+    return model.Params(
+        corner="tt", vdd=0.7, bands=bands, band_tau=3e-6, band_fast_tau=2e-9,
+        icp={code: code * model.ICP_STEP for code in model.ICP_CODES},
+        pump_offset=[[code, vd, 0.0] for code in (10, 16) for vd in (-0.3, 0.0, 0.3)],
+        leak_conductance=1e-9, pfd_reset=60e-12, pfd_delay=25e-12, div_delay=40e-12,
+        r=10e3, c1=9.1e-12, c2=0.30e-12, r_cm=2e6, r_preset=20e3)
+
+
+def free_run(tmp_path, params, n, band, stop, vd=0.0, levels=None, name="free"):
+    """fb edges with the pump off and the filter held at vd by preset-free, leak-free standby."""
+    params.leak_conductance = 0.0
+    levels = {"pump_en": [(0, 0)], "pfd_rst": [(0, 1)], **(levels or {})}
+    body = model.deck(params, n, stop, band=band, vd0=vd, levels=levels)
+    columns, _ = model.simulate(body, tmp_path, name, stop)
+    return measure.edges(columns[:, 0], columns[:, 2], params.vdd / 2)
+
+
+# Parameters
+
+def test_parameters_round_trip(tmp_path):
+    params = example_params()
+    path = tmp_path / "params.json"
+    params.to_json(path)
+    assert next(iter(json.loads(path.read_text()))) == "generated"
+    again = model.Params.from_json(path)
+    assert again == params
+    assert model.Params.from_json(path.read_text()) == params
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    data = json.loads(example_params().to_json())
+    del data["pfd_delay"]
+    with pytest.raises(model.ModelError, match="pfd_delay"):
+        model.Params.from_json(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.Params.from_json('{"corner": ')
+    params = example_params()
+    params.bands = params.bands[:-1]
+    with pytest.raises(model.ModelError):
+        params.check()
+    params = example_params()
+    params.div_delay = float("nan")
+    with pytest.raises(model.ModelError):
+        params.check()
+
+
+def test_band_interpolation_and_gain():
+    params = example_params()
+    params.bands[3] = [2.0e9, 2.3e9, 2.45e9]
+    assert params.frequency(3, -0.15) == pytest.approx(2.15e9)
+    assert params.frequency(3, 0.15) == pytest.approx(2.375e9)
+    assert params.kvco(3, -0.1) == pytest.approx(1.0e9)
+    assert params.kvco(3, 0.1) == pytest.approx(0.5e9)
+    assert params.control_for(3, 2.15e9) == pytest.approx(-0.15)
+    assert params.control_for(3, 2.375e9) == pytest.approx(0.15)
+    assert params.control_for(3, 2.5e9) is None
+
+
+def test_five_point_band_has_a_steep_middle():
+    params = example_params()
+    # a V2I that saturates: 2.5 GHz/V within 0.1 V of the middle, 0.5 GHz/V beyond
+    params.bands[4] = [3.70e9, 3.80e9, 4.05e9, 4.30e9, 4.40e9]
+    assert params.kvco(4, 0.05) == pytest.approx(2.5e9)
+    assert params.kvco(4, -0.05) == pytest.approx(2.5e9)
+    assert params.kvco(4, 0.2) == pytest.approx(0.5e9)
+    assert params.kvco(4, -0.4) == pytest.approx(0.5e9)
+    assert params.frequency(4, 0.2) == pytest.approx(4.35e9)
+    assert params.control_for(4, 4.10e9) == pytest.approx(0.02)
+    assert params.control_for(4, 3.75e9) == pytest.approx(-0.2)
+    assert params.row(3) == pytest.approx([2.255e9, 2.415e9, 2.495e9, 2.575e9, 2.735e9])
+
+
+# Oscillator and divider
+
+def test_divided_frequency_follows_band_and_ratio(tmp_path):
+    params = example_params()
+    for n, band in ((16, 26), (10, 5), (13, 20)):
+        fb = free_run(tmp_path, params, n, band, 200e-9, vd=0.1, name=f"free_{n}_{band}")
+        want = params.frequency(band, 0.1) / n
+        assert measure.frequency(fb[2:]) == pytest.approx(want, rel=2e-4)
+
+
+def test_divided_frequency_on_a_five_point_band(tmp_path):
+    params = example_params()
+    params.bands[4] = [3.70e9, 3.80e9, 4.05e9, 4.30e9, 4.40e9]
+    for vd in (0.05, -0.2):
+        fb = free_run(tmp_path, params, 16, 4, 200e-9, vd=vd, name=f"five_{vd}")
+        assert measure.frequency(fb[2:]) == pytest.approx(params.frequency(4, vd) / 16, rel=2e-4)
+
+
+def test_first_fb_edge_after_release(tmp_path):
+    params = example_params()
+    release = 10e-9
+    levels = {"div_rst": [(0, 1), (release, 1), (release + 20e-12, 0)]}
+    fb = free_run(tmp_path, params, 16, 26, 30e-9, levels=levels, name="release")
+    want = model.first_fb_edge(params, 16, 26, 0.0, release)
+    assert fb[0] == pytest.approx(want, abs=4e-12)
+    assert fb.size == 4
+
+
+def test_oscillator_enable_stops_fb(tmp_path):
+    params = example_params()
+    levels = {"osc_en": [(0, 1), (20e-9, 1), (20.02e-9, 0)]}
+    fb = free_run(tmp_path, params, 16, 26, 60e-9, levels=levels, name="stopped")
+    assert fb[-1] < 21e-9
+
+
+def test_band_step_lags_without_band_fast(tmp_path):
+    params = example_params()
+    params.band_tau = 100e-9
+    step = [(0, 0), (100e-9, 0), (100.02e-9, 1)]
+    # band 10 to band 26 when bit 4 rises
+    levels = {"band4": step}
+    fb = free_run(tmp_path, params, 16, 10, 400e-9, levels=levels, name="lag")
+    period = np.diff(fb)
+    middle = np.searchsorted(fb, 200e-9)
+    f_low, f_high = params.frequency(10, 0) / 16, params.frequency(26, 0) / 16
+    # after one time constant the lag has gone 63% of the way
+    assert 1 / period[middle] == pytest.approx(f_low + 0.63 * (f_high - f_low), rel=0.03)
+    fast = free_run(tmp_path, params, 16, 10, 200e-9, name="fast",
+                    levels={"band4": step, "band_fast": [(0, 1)]})
+    assert 1 / np.diff(fast)[-1] == pytest.approx(f_high, rel=1e-3)
+
+
+def test_kvco_and_frequency_scale(tmp_path):
+    params = example_params()
+    held = free_run(tmp_path, params, 16, 26, 200e-9, vd=0.2, name="held")
+    params = example_params()
+    body = model.deck(params, 16, 200e-9, band=26, vd0=0.2, kvco_scale=[(0, 0)], f_scale=[(0, 0.99)],
+                      levels={"pump_en": [(0, 0)], "pfd_rst": [(0, 1)]})
+    columns, _ = model.simulate(body, tmp_path, "scaled", 200e-9)
+    fb = measure.edges(columns[:, 0], columns[:, 2], 0.35)
+    assert measure.frequency(fb[2:]) == pytest.approx(0.99 * params.frequency(26, 0) / 16, rel=2e-4)
+    assert measure.frequency(held[2:]) == pytest.approx(params.frequency(26, 0.2) / 16, rel=2e-4)
+
+
+def test_gaps_hold_ref_and_fb_low(tmp_path):
+    params = example_params()
+    body = model.deck(params, 16, 100e-9, band=26, ref_gaps=[(20e-9, 40e-9)], fb_gaps=[(50e-9, 70e-9)],
+                      levels={"pump_en": [(0, 0)]})
+    columns, _ = model.simulate(body, tmp_path, "gaps", 100e-9)
+    t = columns[:, 0]
+    ref = measure.edges(t, columns[:, 1], 0.35)
+    fb = measure.edges(t, columns[:, 2], 0.35)
+    assert not np.any((ref > 20e-9) & (ref < 40e-9))
+    assert not np.any((fb > 50e-9) & (fb < 70e-9))
+    assert np.any(ref > 40e-9) and np.any(fb > 70e-9)
+
+
+# Filter
+
+def test_standby_droop_follows_the_leak(tmp_path, monkeypatch):
+    params = example_params()
+    params.leak_conductance = 2e-9
+    stop = 2e-6
+    levels = {"pump_en": [(0, 0)], "osc_en": [(0, 0)], "pfd_rst": [(0, 1)], "div_rst": [(0, 1)]}
+    body = model.deck(params, 16, stop, band=26, vd0=0.3, levels=levels)
+    columns, _ = model.simulate(body, tmp_path, "droop", stop)
+    vd = columns[-1, 3] - columns[-1, 4]
+    side = params.c1 + params.c2
+    assert vd == pytest.approx(0.3 * math.exp(-2 * params.leak_conductance * stop / side), rel=2e-3)
+    monkeypatch.setattr(model_bench, "STANDBY", stop)
+    assert model_bench.standby_droop(params, 0.3) == pytest.approx(vd, rel=2e-3)
+
+
+def test_preset_takes_a_discharged_filter_to_vref(tmp_path):
+    params = example_params()
+    stop = 3e-6
+    levels = {"pump_en": [(0, 0)], "preset": [(0, 1)], "pfd_rst": [(0, 1)]}
+    body = model.deck(params, 16, stop, band=26, vcp0=0.0, vcn0=0.0, levels=levels)
+    columns, _ = model.simulate(body, tmp_path, "preset", stop)
+    assert columns[-1, 3] == pytest.approx(0.35, abs=2e-3)
+    assert columns[-1, 4] == pytest.approx(0.35, abs=2e-3)
+
+
+# Block measurement helpers
+
+def test_leak_conductance_known_answer():
+    side = 9.4e-12
+    g = blocks.leak_conductance(-0.003, 0.3, side, 100e-6)
+    assert 0.3 * math.exp(-2 * g * 100e-6 / side) == pytest.approx(0.297)
+    assert blocks.leak_conductance(0.003, 0.3, side, 100e-6) < 0
+    with pytest.raises(measure.MeasureError):
+        blocks.leak_conductance(-0.4, 0.3, side, 100e-6)
+
+
+def test_preset_resistance_known_answer():
+    r = blocks.preset_resistance(500e-9, 10e-12, 0.35)
+    assert r * 10e-12 * math.log(35) == pytest.approx(500e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.preset_resistance(0.0, 10e-12, 0.35)
+
+
+def test_spice_numbers_and_netlist_values():
+    assert blocks.spice_number("10k") == pytest.approx(1e4)
+    assert blocks.spice_number("9.1p") == pytest.approx(9.1e-12)
+    assert blocks.spice_number("2Meg") == pytest.approx(2e6)
+    assert blocks.spice_number("1.2meg") == pytest.approx(1.2e6)
+    with pytest.raises(measure.MeasureError):
+        blocks.spice_number("ten")
+    text = ".subckt lf vcp vcn vss\nr_p vcp zero_p {10k*rscale}\nc1_p zero_p vss {9.1p*cscale}\n.ends lf\n"
+    scales = {"rscale": 1.2, "cscale": 0.8}
+    assert blocks.element_value(text, "lf", "r_p", scales) == pytest.approx(12e3)
+    assert blocks.element_value(text, "lf", "c1_p", scales) == pytest.approx(7.28e-12)
+    with pytest.raises(measure.MeasureError):
+        blocks.element_value(text, "lf", "c2_p", scales)
+    with pytest.raises(measure.MeasureError):
+        blocks.element_value(text, "pump", "r_p", scales)
+
+
+def test_filter_values_with_the_spread():
+    text = """.subckt lf vcp vcn vss
+r_p vcp zero_p {10k*rscale}
+c1_p zero_p vss {9.1p*cscale}
+c2_p vcp vss {0.30p*cscale}
+r_n vcn zero_n {10k*rscale}
+c1_n zero_n vss {9.1p*cscale}
+c2_n vcn vss {0.30p*cscale}
+.ends lf
+.subckt cp vcp vcn
+r_cm_p cmfb_out cm_p {2Meg*rscale}
+.ends cp
+.subckt band_dac ib_osc
+r_filter ib_osc vbn_filtered {1.2meg*rscale}
+c_filter vbn_filtered vss {2.5p*cscale}
+.ends band_dac
+"""
+    values = blocks.filter_values_in(text, {"rscale": 1.2, "cscale": 0.8})
+    assert values["r"] == pytest.approx(12e3)
+    assert values["c1"] == pytest.approx(9.1e-12 * 0.8)
+    assert values["c2"] == pytest.approx(0.30e-12 * 0.8)
+    assert values["r_cm"] == pytest.approx(2.4e6)
+    assert values["band_r"] * values["band_c"] == pytest.approx(1.2e6 * 2.5e-12 * 0.96)
+    with pytest.raises(measure.MeasureError, match="differ"):
+        blocks.filter_values_in(text.replace("c1_n zero_n vss {9.1p", "c1_n zero_n vss {9.2p"),
+                                {"rscale": 1.0, "cscale": 1.0})
+
+
+def test_filter_values_of_the_project_netlist():
+    class Corner:
+        cells = [str(ROOT / "spice" / f"{leaf}.sp") for leaf in ("lf", "band_dac")]
+        rscale, cscale = 1.0, 1.0
+    values = blocks.filter_values(Corner())
+    assert all(value > 0 for value in values.values())
+
+
+# Loop figures
+
+def test_margin_sweep_covers_every_ratio_and_picks_worst_cases():
+    params = example_params()
+    cases = model_bench.sweep(params)
+    assert {case[0] for case in cases} == set(range(10, 17))
+    # a steeper band has the wider bandwidth and the lower margin
+    params.bands[26] = [3.88e9, 4.0e9, 4.48e9]
+    steep = model_bench.sweep(params)
+    assert max(c[4] for c in steep) > max(c[4] for c in cases)
+    vd = params.control_for(26, 4.0e9)
+    assert vd == pytest.approx(0.0)
+    params.bands = [[f * 0.5 for f in row] for row in params.bands]
+    with pytest.raises(measure.MeasureError):
+        model_bench.sweep(params)
+
+
+def test_edge_errors_and_lock_time():
+    ref = model.PERIOD * np.arange(40)
+    fb = ref + np.r_[np.full(10, 100e-12), np.full(10, 30e-12), np.full(20, -10e-12)]
+    errors = model.edge_errors(ref, np.sort(fb))
+    assert errors[0] == pytest.approx(100e-12)
+    assert errors[-1] == pytest.approx(-10e-12)
+    assert model.lock_time(ref, errors, 25e-12, 0.0) == pytest.approx(20 * model.PERIOD)
+    assert model.lock_time(ref, -errors, 25e-12, 0.0) == pytest.approx(20 * model.PERIOD)
+    assert model.lock_time(ref, errors, 25e-12, 0.0, hold=30) is None
+    missing = model.edge_errors(ref, fb[:30])
+    assert np.all(np.isnan(missing[31:]))
+    assert model.lock_time(ref, missing, 25e-12, 0.0) is None
+    with pytest.raises(measure.MeasureError):
+        model.lock_time(ref[:5], errors[:5], 25e-12, 0.0)
+
+
+def test_pfd_delay_and_reset_overlap(tmp_path):
+    params = example_params()
+    params.pfd_delay, params.pfd_reset = 30e-12, 70e-12
+    vd = params.control_for(26, 16 * model.F_REF + 2e6)
+    body = model.deck(params, 16, 60e-9, band=26, vd0=vd, levels={"pump_en": [(0, 0)]})
+    columns, _ = model.simulate(body, tmp_path, "pfd", 60e-9, ("v(ref)", "v(fb)", "v(up)", "v(dn)"))
+    t = columns[:, 0]
+    ref = measure.edges(t, columns[:, 1], 0.35)
+    fb = measure.edges(t, columns[:, 2], 0.35)
+    up = measure.edges(t, columns[:, 3], 0.5)
+    dn = measure.edges(t, columns[:, 4], 0.5)
+    both_fall = measure.edges(t, np.minimum(columns[:, 3], columns[:, 4]), 0.5, rising=False)
+    k = ref.size - 2
+    first_up = up[np.searchsorted(up, ref[k])]
+    assert first_up - ref[k] == pytest.approx(30e-12, abs=2e-12)
+    first_dn = dn[np.searchsorted(dn, fb[-2])]
+    assert first_dn - fb[-2] == pytest.approx(30e-12, abs=2e-12)
+    clear = both_fall[-1]
+    second = max(up[up < clear][-1], dn[dn < clear][-1])
+    assert clear - second == pytest.approx(70e-12, abs=3e-12)
