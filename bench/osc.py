@@ -2,10 +2,15 @@
 """Oscillator band sweep"""
 
 import argparse
+import copy
 import math
+import re
+import resource
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -14,69 +19,84 @@ from leyrelock import decks, measure, sim
 BANDS = 32
 ICP_CODE = 16
 CONTROL = (-0.3, 0.0, 0.3)
-CYCLES = 40
+ORDER = (1, 0, 2)
+CYCLES = 6
 STEPS_PER_CYCLE = 50
-START = 1.5e-9
-SETTLE = 0.5e-9
+START = 6e-9
+SETTLE = 0.3e-9
 RAMP = 50e-12
 RANGE = (2.5, 4.0)
-FIRST_GUESS = (2.0e9, 3.2e9)
+FIRST_GUESS = (1.2e9, 3.2e9)
 ATTEMPTS = 3
+TEMPERATURE_ENDS = (-40.0, 125.0)
+WINDOW = 0.3
+COUNT_MHZ = 15.6  # one count of the 256-cycle neighbour comparison at N = 16
+SUPPLY_TARGET = 4.0
+SUPPLY_STEP = 0.01
 SETTLE_ENABLE = 2e-9
-SETTLE_CODE_UP = 1.2e-6
-SETTLE_CODE_DOWN = 1.6e-6
-SETTLE_STOP = 2.0e-6
+SETTLE_CODE_UP = 0.4e-6
+SETTLE_CODE_DOWN = 0.5e-6
+SETTLE_STOP = 0.6e-6
 SETTLE_BAND = 0.01
-SETTLE_MARGIN = 50e-9
+SETTLE_MARGIN = 20e-9
 
 
-def schedule(period):
+def log(text):
+    print(f"osc: {text}", flush=True)
+
+
+def schedule(period, points=len(CONTROL)):
     """Start and end of each control segment, for an estimated longest period."""
     length = SETTLE + (CYCLES + 1) * period
     segments = []
     t = START
-    for _ in CONTROL:
+    for _ in range(points):
         segments.append((t, t + length))
         t += length + RAMP
     return segments
 
 
-def control_source(segments):
+def control_source(segments, control=CONTROL):
     """Differential control held at each value in turn, common mode at vdd/2."""
-    points = [(0.0, CONTROL[0])]
+    points = [(0.0, control[0])]
     for k, (t0, t1) in enumerate(segments):
-        points.append((t1, CONTROL[k]))
-        if k + 1 < len(CONTROL):
-            points.append((t1 + RAMP, CONTROL[k + 1]))
+        points.append((t1, control[k]))
+        if k + 1 < len(control):
+            points.append((t1 + RAMP, control[k + 1]))
     pwl_p = " ".join(f"{t * 1e9:.4f}n {{vdd/2+{v / 2}}}" for t, v in points)
     pwl_n = " ".join(f"{t * 1e9:.4f}n {{vdd/2-{v / 2}}}" for t, v in points)
     return f"vcp vcp 0 pwl({pwl_p})\nvcn vcn 0 pwl({pwl_n})"
 
 
-def deck(band, segments):
+def deck(band, segments, control=CONTROL, supply=0.0):
     codes = {**decks.bits("band", band), **decks.bits("icp", ICP_CODE),
              "bias_en": 1, "osc_en": 1, "band_fast": 0}
     return f"""
 vdd vdd 0 {{vdd}}
-vdd_osc vdd_osc 0 {{vdd}}
+vdd_osc vdd_osc 0 {{vdd+({supply})}}
 {decks.code_sources(codes)}
 {decks.BIAS}
-{control_source(segments)}
+{control_source(segments, control)}
 {decks.OSCILLATOR}
+* start the ring from a split instead of from numerical noise
+.ic v(ckp)=0.3 v(ckn)=0
 .option method=trap
 """
 
 
-def sweep_band(corner, band, period, step):
-    """Frequencies of one band at each control value, or None where it does not run."""
-    segments = schedule(period)
+def run_band(corner, name, band, period, step, control=CONTROL, supply=0.0):
+    """Frequencies of one band at each control value, or None where it does not run.
+
+    The ring output is read differentially at ckp and ckn, with both buffers as its load.
+    """
+    segments = schedule(period, len(control))
     stop = segments[-1][1]
-    data = corner.workdir / f"band{band:02d}.dat"
-    control = (f"save v(clk_out)\ntran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
-               f"wrdata {data} v(clk_out)")
-    sim.run(corner, f"band{band:02d}", deck(band, segments), control, stop=stop)
+    data = corner.workdir / f"{name}.dat"
+    commands = (f"save v(ckp) v(ckn)\ntran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+                f"wrdata {data} v(ckp)-v(ckn)")
+    sim.run(corner, name, deck(band, segments, control, supply), commands, stop=stop)
     t, v = sim.wrdata(data, 1)
-    rising = measure.edges(t, v, corner.vdd / 2)
+    rising = measure.edges(t, v, 0.0)
     frequencies = []
     for t0, t1 in segments:
         inside = rising[(rising >= t0 + SETTLE) & (rising <= t1)]
@@ -85,6 +105,36 @@ def sweep_band(corner, band, period, step):
         else:
             frequencies.append(measure.frequency(inside[:CYCLES + 1]))
     return frequencies
+
+
+def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0):
+    """Frequencies in GHz, sized from a frequency estimate and retried with longer runs."""
+    period = 1 / low
+    for _ in range(ATTEMPTS):
+        frequencies = run_band(corner, name, band, period, 1 / (STEPS_PER_CYCLE * high), control, supply)
+        if all(f is not None for f in frequencies):
+            return [f / 1e9 for f in frequencies]
+        period *= 2
+    raise sim.SimError(f"band {band} ({name}) does not oscillate at every control value")
+
+
+def at_temperature(corner, temp):
+    """The same corner at another temperature, through a copy of its header."""
+    text = Path(corner.header[0]).read_text()
+    line = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
+    if len(line.findall(text)) != 1:
+        raise sim.SimError(f"{corner.header[0]} does not hold exactly one .temp line")
+    header = corner.workdir / f"header_{temp:+.0f}.spice"
+    header.write_text(line.sub(f".temp {temp}", text))
+    other = copy.copy(corner)
+    other.header = [str(header)] + corner.header[1:]
+    other.temp = temp
+    return other
+
+
+def other_end(temp):
+    """The temperature end farther from temp."""
+    return max(TEMPERATURE_ENDS, key=lambda end: abs(end - temp))
 
 
 def chains(ranges):
@@ -98,12 +148,24 @@ def chains(ranges):
     return runs
 
 
-def summarize(table):
-    """Coverage, overlap, gain and step over the bands, in GHz."""
+def check_table(table):
     if not table or any(len(row) != len(CONTROL) for row in table):
         raise measure.MeasureError("band table is empty or has a row of the wrong length")
     if any(not math.isfinite(f) or f <= 0 for row in table for f in row):
         raise measure.MeasureError("band table holds a frequency that is not a positive number")
+
+
+def bands_in_use(table):
+    check_table(table)
+    in_use = [k for k, row in enumerate(table) if max(row) >= RANGE[0] and min(row) <= RANGE[1]]
+    if not in_use:
+        raise measure.MeasureError("no band reaches the output range")
+    return in_use
+
+
+def summarize(table):
+    """Coverage, overlap, gain and step over the bands, in GHz."""
+    in_use = bands_in_use(table)
     ranges = [(min(f), max(f)) for f in table]
     best = None
     for run in chains(ranges):
@@ -112,9 +174,6 @@ def summarize(table):
         useful = max(0.0, min(high, RANGE[1]) - max(low, RANGE[0]))
         if best is None or useful > best[0]:
             best = (useful, low, high)
-    in_use = [k for k, (low, high) in enumerate(ranges) if high >= RANGE[0] and low <= RANGE[1]]
-    if not in_use:
-        raise measure.MeasureError("no band reaches the output range")
 
     # Measure neighbour overlaps, gaps negative
     overlaps = []
@@ -144,6 +203,75 @@ def summarize(table):
     }
 
 
+def window_margin(table, other):
+    """Control window left after a calibration at the other temperature end, in MHz.
+
+    other maps each band in use to its frequency at zero control at the other end.
+    A calibration there hands a band every target nearer to it than to either
+    neighbour, widened by one count and cut to the output range, and at this
+    temperature the band must still reach each of them between -0.3 and +0.3 V.
+    The bound of the loop design table (the smallest gain times 0.3 V, less half
+    the larger neighbour step, one count and the drift) is returned beside it.
+    """
+    in_use = bands_in_use(table)
+    missing = [k for k in in_use if k not in other]
+    if missing:
+        raise measure.MeasureError(f"no frequency at the other temperature for bands {missing}")
+    if any(not math.isfinite(other[k]) or other[k] <= 0 for k in in_use):
+        raise measure.MeasureError("a frequency at the other temperature is not a positive number")
+    centre = [row[1] for row in table]
+    count = COUNT_MHZ / 1e3
+    reach = WINDOW * summarize(table)["kvco_min_ghz_v"]
+    worst = None
+    bound = math.inf
+    for k in in_use:
+        drift = 1e3 * (centre[k] - other[k])
+        steps = [abs(centre[j + 1] - centre[j]) for j in (k - 1, k) if 0 <= j < len(table) - 1]
+        bound = min(bound, 1e3 * (reach - max(steps) / 2 - count) - abs(drift))
+
+        # Find the targets that the calibration hands to band k
+        # A neighbour out of use was not rerun, so it keeps its spacing from band k.
+        below = other.get(k - 1, other[k] + centre[k - 1] - centre[k]) if k > 0 else None
+        above = other.get(k + 1, other[k] + centre[k + 1] - centre[k]) if k + 1 < len(table) else None
+        lower = RANGE[0] if below is None else max(RANGE[0], (below + other[k]) / 2 - count)
+        upper = RANGE[1] if above is None else min(RANGE[1], (above + other[k]) / 2 + count)
+        if lower > upper:
+            continue
+
+        # Reach them from this band at this temperature
+        margin = 1e3 * min(lower - table[k][0], table[k][-1] - upper)
+        if worst is None or margin < worst["window_margin_mhz"]:
+            worst = {"window_margin_mhz": margin, "window_band": k, "window_drift_mhz": drift}
+    if worst is None:
+        raise measure.MeasureError("no band is handed a target in the output range")
+    worst["window_bound_mhz"] = bound
+    return worst
+
+
+def settle_times(t, current, windows, band=SETTLE_BAND, margin=SETTLE_MARGIN):
+    """Time from the start of each (name, start, end) window until the current stays within band of its end value."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("band current is not one finite value for each time")
+    times = {}
+    for name, start, end in windows:
+        inside = (t >= start) & (t <= end)
+        if np.count_nonzero(inside) < 2 or t[inside][-1] < end - margin:
+            raise measure.MeasureError(f"the run does not cover the {name} window")
+        final = current[inside][-1]
+        if final == 0:
+            raise measure.MeasureError(f"no band current at the end of the {name} window")
+        error = (current[inside] - final) / final
+        settled = measure.settling_time(t[inside], error, band)
+
+        # A window that settles only at its very end has not settled
+        if settled > end - margin:
+            raise measure.MeasureError(f"band current did not settle after {name}")
+        times[name] = settled - start
+    return times
+
+
 def settle_deck(corner):
     """Bias and band DAC alone, band_fast high, enable and then two code steps."""
     vdd = corner.vdd
@@ -151,7 +279,7 @@ def settle_deck(corner):
     fixed = {**decks.bits("icp", ICP_CODE), "osc_en": 1, "band_fast": 1}
     lines = [decks.code_sources(fixed)]
 
-    # every band bit steps together
+    # Step every band bit together
     steps = [(0.0, 0), (SETTLE_CODE_UP, 1), (SETTLE_CODE_DOWN, 0)]
     points = [f"0 {steps[0][1] * vdd}"]
     for (at, level), (_, previous) in zip(steps[1:], steps):
@@ -170,29 +298,19 @@ vdd_osc vdd_osc 0 {{vdd}}
 
 
 def dac_settle(corner):
-    """Time for the band current to come within SETTLE_BAND of its final value.
+    """Settling of the band current after enable and after each code step.
 
     The current is read at vdd_osc, which feeds only the DAC's summing diode here.
     """
     data = corner.workdir / "dac_settle.dat"
-    control = (f"tran 5p {SETTLE_STOP:.4e} 0 5p\n"
-               f"let band_current = -i(vdd_osc)\n"
-               f"wrdata {data} band_current")
-    sim.run(corner, "dac_settle", settle_deck(corner), control, stop=SETTLE_STOP)
+    commands = (f"tran 5p {SETTLE_STOP:.4e} 0 5p\n"
+                f"let band_current = -i(vdd_osc)\n"
+                f"wrdata {data} band_current")
+    sim.run(corner, "dac_settle", settle_deck(corner), commands, stop=SETTLE_STOP)
     t, current = sim.wrdata(data, 1)
-    times = {}
-    for name, start, end in (("enable", SETTLE_ENABLE, SETTLE_CODE_UP),
-                             ("code_up", SETTLE_CODE_UP, SETTLE_CODE_DOWN),
-                             ("code_down", SETTLE_CODE_DOWN, SETTLE_STOP)):
-        inside = (t >= start) & (t <= end)
-        final = current[inside][-1]
-        error = (current[inside] - final) / final
-        settled = measure.settling_time(t[inside], error, SETTLE_BAND)
-        # a window that settles only at its very end has not settled
-        if settled > end - SETTLE_MARGIN:
-            raise measure.MeasureError(f"band current did not settle after {name}")
-        times[name] = settled - start
-    return times
+    return settle_times(t, current, [("enable", SETTLE_ENABLE, SETTLE_CODE_UP),
+                                     ("code_up", SETTLE_CODE_UP, SETTLE_CODE_DOWN),
+                                     ("code_down", SETTLE_CODE_DOWN, SETTLE_STOP)])
 
 
 def main():
@@ -202,49 +320,62 @@ def main():
     args = parser.parse_args()
     corner = sim.Corner(args.dev, args.workdir)
     start = time.time()
-    print(f"osc: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
 
     # Sweep the bands upwards
-    # Each run is sized from the band below, since the frequency rises with the code.
+    # Each run is sized from the band below, since the frequency rises with the code. Zero
+    # control runs first, as in the reruns below, so that every figure at zero control comes
+    # after the same start-up of the buffers' bias.
     table = []
-    dead = []
     low, high = FIRST_GUESS
     for band in range(BANDS):
-        period = 1 / low
-        for _ in range(ATTEMPTS):
-            step = 1 / (STEPS_PER_CYCLE * high)
-            frequencies = sweep_band(corner, band, period, step)
-            if all(f is not None for f in frequencies):
-                break
-            period *= 2
-        if any(f is None for f in frequencies):
-            print(f"osc: band {band} does not oscillate at every control value", flush=True)
-            dead.append(band)
-            continue
-        ghz = [f / 1e9 for f in frequencies]
-        table.append(ghz)
-        low, high = min(frequencies) / 1.05, 1.05 * max(frequencies)
-        print(f"osc: band {band:2d} at " + ", ".join(f"{v:+.1f} V {f:.4f}" for v, f in zip(CONTROL, ghz))
-              + f" GHz ({time.time() - start:.0f} s)", flush=True)
-    if dead:
-        raise sim.SimError(f"bands {dead} failed to oscillate")
+        measured = measure_band(corner, f"band{band:02d}", band, low, high, [CONTROL[k] for k in ORDER])
+        row = [measured[ORDER.index(k)] for k in range(len(CONTROL))]
+        table.append(row)
+        low, high = 1e9 * min(row) / 1.05, 1.05e9 * max(row)
+        log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f:.4f}" for v, f in zip(CONTROL, row))
+            + f" GHz ({time.time() - start:.0f} s)")
 
     # Write the table for the model
     with open(corner.workdir / "bands.csv", "w") as out:
         out.write("band,f_neg_ghz,f_zero_ghz,f_pos_ghz\n")
         for band, row in enumerate(table):
             out.write(f"{band}," + ",".join(f"{f:.5f}" for f in row) + "\n")
+    figures = summarize(table)
+
+    # Rerun the bands in use at the other temperature end
+    far = at_temperature(corner, other_end(corner.temp))
+    other = {}
+    for band in bands_in_use(table):
+        low, high = 1e9 * min(table[band]) / 1.05, 1.05e9 * max(table[band])
+        other[band] = measure_band(far, f"far{band:02d}", band, low, high, control=(0.0,))[0]
+        log(f"band {band:2d} at 0 V runs at {other[band]:.4f} GHz at {far.temp:.0f} C, "
+            f"{1e3 * (other[band] - table[band][1]):+.1f} MHz ({time.time() - start:.0f} s)")
+    figures.update(window_margin(table, other))
+    figures["drift_max_mhz"] = max(abs(1e3 * (table[k][1] - other[k])) for k in other)
+
+    # Step vdd_osc at the band nearest the top of the range
+    band = min(range(BANDS), key=lambda k: abs(table[k][1] - SUPPLY_TARGET))
+    centre = 1e9 * table[band][1]
+    supplied = [measure_band(corner, f"supply{sign:+d}", band, centre / 1.1, centre * 1.1,
+                             control=(0.0,), supply=sign * SUPPLY_STEP)[0] for sign in (-1, 1)]
+    figures["vdd_osc_sens_ghz_v"] = (supplied[1] - supplied[0]) / (2 * SUPPLY_STEP)
+    figures["vdd_osc_sens_band"] = band
+    log(f"band {band} at 0 V runs at {supplied[0]:.4f} and {supplied[1]:.4f} GHz "
+        f"with vdd_osc {-1e3 * SUPPLY_STEP:+.0f} and {1e3 * SUPPLY_STEP:+.0f} mV ({time.time() - start:.0f} s)")
 
     # Measure the band current settling for the search
     settle = dac_settle(corner)
-    print(f"osc: band current settles {settle['enable'] * 1e9:.1f} ns after enable, "
-          f"{settle['code_up'] * 1e12:.0f} and {settle['code_down'] * 1e12:.0f} ps after code steps", flush=True)
-    print(f"band_settle_enable_ns = {settle['enable'] * 1e9:.3f}")
-    print(f"band_settle_code_ns = {max(settle['code_up'], settle['code_down']) * 1e9:.4f}")
+    log(f"band current settles {settle['enable'] * 1e9:.1f} ns after enable, "
+        f"{settle['code_up'] * 1e12:.0f} and {settle['code_down'] * 1e12:.0f} ps after code steps")
+    figures["band_settle_enable_ns"] = settle["enable"] * 1e9
+    figures["band_settle_code_ns"] = max(settle["code_up"], settle["code_down"]) * 1e9
 
-    for name, value in summarize(table).items():
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"osc: done in {time.time() - start:.0f} s", flush=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    log(f"done in {time.time() - start:.0f} s")
 
 
 if __name__ == "__main__":

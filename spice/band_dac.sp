@@ -2,7 +2,7 @@
 .subckt band_dac band0 band1 band2 band3 band4 band_fast osc_en ib_osc vbn_filtered vbp enable_b vdd_osc vss
 
 * take the reference
-nm_reference ib_osc ib_osc vss vss nmos_lvt l=40n nfin=25 $ 2 uA a fin from the 50 uA reference
+nm_reference ib_osc ib_osc vss vss nmos_lvt l=40n nfin=21 $ 2.4 uA a fin from the 50 uA reference
 
 * filter the mirror gate
 * The corner is 53 kHz at tt and 83 kHz with the passives at -20%. band_fast shorts the
@@ -12,8 +12,8 @@ c_filter vbn_filtered vss {2.5p*cscale}
 nm_fast ib_osc band_fast vbn_filtered vss nmos_slvt l=20n nfin=4 $ a few kOhm against the filter capacitor
 
 * sink the band current
-nm_base vbp vbn_filtered vss vss nmos_lvt l=40n nfin=14 $ puts band 0 below 2.5 GHz at every corner
-nm_unit0 drain0 vbn_filtered vss vss nmos_lvt l=40n nfin=1 $ one LSB
+nm_base vbp vbn_filtered vss vss nmos_lvt l=40n nfin=7 $ band 0 at -0.3 V stays below 2.43 GHz at ff and 125 C
+nm_unit0 drain0 vbn_filtered vss vss nmos_lvt l=40n nfin=1 $ one LSB, sets the span with the base
 nm_unit1 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=2 $ two LSB
 nm_unit2 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=4 $ four LSB
 nm_unit3 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=7 $ eight LSB less the band3 V2I slice

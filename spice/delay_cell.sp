@@ -6,8 +6,10 @@ nm_tail tail vbp vdd_osc vdd_osc pmos_lvt l=40n nfin=144 $ double length for low
 nm_enable source enable_b tail vdd_osc pmos_slvt l=20n nfin=96 $ wide to keep its drop small
 
 * steer the tail
-nm_inp outn inp source vdd_osc pmos_lvt l=40n nfin=144 $ double length for flicker
-nm_inn outp inn source vdd_osc pmos_lvt l=40n nfin=144 $ double length for flicker
+* The low threshold holds the shared source 30 to 60 mV lower at the slow corner, which
+* keeps the tail further from triode at the crossings and lowers its supply sensitivity.
+nm_inp outn inp source vdd_osc pmos_slvt l=40n nfin=96 $ double length for flicker, narrow for a light stage load
+nm_inn outp inn source vdd_osc pmos_slvt l=40n nfin=96 $ double length for flicker, narrow for a light stage load
 
 * load the outputs
 * The loads are wide so that the cell reaches 4 GHz at a low current density, where the

@@ -1,0 +1,9 @@
+# Frequency read during the buffer's start-up
+
+The osc bench read every frequency at `clk_out` from 1.5 ns after the start. With the output buffers biased from replicas of the ring loads, their bias node settles over several nanoseconds, and the load that the buffers put on the ring settles with it. A 32 ns development run of band 0 at ff and 125 °C with −0.3 V of control read 2.249 GHz from 0.3 to 3 ns, 2.277 GHz from 3 to 5.5 ns and 2.295 GHz from 5.5 to 8 ns. In band 28 at ss and 125 °C the same start moved the frequency by 0.3%, and a later step of the control settled within 0.03% in 0.3 ns. The first sign-off runs of the widened DAC read band 0 of ff at 125 °C as 2.272 GHz at −0.3 V where the settled ring runs near 2.33 GHz, and their drift figures mixed a settled and an unsettled reading of the same band.
+
+In the same run `clk_out` stopped switching. Its peak fell from 0.73 V to 0.21 V between 6 and 16 ns, while the ring kept running. The buffer's tail follows the ring's load current, which is smallest in band 0 at −0.3 V.
+
+## Fix
+
+The bench now waits 6 ns before it counts, runs zero control first in every band so that the reruns at the other temperature and at the stepped supply see the same start, and reads the ring differentially at `ckp` and `ckn` with both buffers still in place as its load. It counts 6 periods a control value. The collapse of `clk_out` at the lowest ring current belongs to the buffer and is left to it.
