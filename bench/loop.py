@@ -3,8 +3,13 @@
 
 import argparse
 import math
+import os
+import queue
+import re
 import resource
+import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -12,23 +17,41 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from leyrelock import decks, measure, netlist, sim
+from leyrelock import charge, decks, measure, netlist, sim
 from leyrelock.loop import Loop
 
 F_REF = 250e6
+PERIOD = 1 / F_REF
 N = 16
 F_TARGET = N * F_REF
 ICP_STEP = 3.125e-6
 R, C1, C2 = 10e3, 9.1e-12, 0.30e-12
 PHASE_STEP = 200e-12
-READOUT = 40e-9
+CHECK_STEP = 50e-12
+CHECK_CYCLES = 10
 DRIFT_LIMIT = 0.2e-12
-TAU_COUNT = 6
 VD_WINDOW = 0.2
+# 50 steps a cycle of the 4 GHz ring; the charge per cycle moves by under 0.02 fC from 2 ps
+MAX_STEP = 5e-12
+SEGMENT = 40e-9
+FULL_CYCLES = 150
+SPLIT_CYCLES = 160
+CHARGE_ERRORS = np.array([-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]) * 1e-12
+ALIGN_STOP = 22e-9
+RELEASE = 6.0e-9
+# band table points of the Verilog-A oscillator, by control (V)
+FIT_POINTS = (("fa", -0.3), ("fb", -0.1), ("fz", 0.0), ("fc", 0.1), ("fd", 0.3))
+# settled control allowed off the fit's target, so a changed model cannot pass unseen
+FIT_TOLERANCE = 0.03
+FB_OHMS = "1k"
 
 
 class OutOfRange(Exception):
     pass
+
+
+def log(message):
+    print(f"loop: {message}", flush=True)
 
 
 def oscillator_deck(band, vd):
@@ -45,9 +68,9 @@ vcn vcn 0 {{vdd/2-{vd / 2}}}
 """
 
 
-def oscillator_frequency(corner, band, vd, tag):
+def oscillator_frequency(corner, band, vd, tag, step=2e-12):
     stop = 12e-9
-    control = (f"tran 2p {stop} 0 2p\n"
+    control = (f"tran {step:.3e} {stop} 0 {step:.3e}\n"
                "meas tran t_a when v(clk_out)={vdd/2} rise=8\n"
                "meas tran t_b when v(clk_out)={vdd/2} rise=28\n"
                "let f_ghz = 20/(t_b-t_a)/1e9\nprint f_ghz")
@@ -58,13 +81,17 @@ def oscillator_frequency(corner, band, vd, tag):
     return figures["f_ghz"] * 1e9
 
 
-def tune(corner):
-    """Band nearest the target at vd = 0, then the vd that gives the target."""
+def tune(corner, step=2e-12):
+    """Band nearest the target at vd = 0, then the vd that gives the target.
+
+    Give the step limit of the run that will use the result, since the ring's
+    frequency moves by about 0.2% between 2 and 5 ps.
+    """
     low, high = 0, 31
     band = 16
     while low < high:
         band = (low + high) // 2
-        f = oscillator_frequency(corner, band, 0.0, f"b{band}")
+        f = oscillator_frequency(corner, band, 0.0, f"b{band}", step)
         print(f"tune: band {band} at vd 0 runs at {f / 1e9:.4f} GHz", flush=True)
         if f < F_TARGET:
             low = band + 1
@@ -72,7 +99,8 @@ def tune(corner):
             high = band
     band = low
     for _ in range(3):
-        points = [(vd, oscillator_frequency(corner, band, vd, f"b{band}_v{vd:+.2f}")) for vd in (-0.1, 0.0, 0.1)]
+        points = [(vd, oscillator_frequency(corner, band, vd, f"b{band}_v{vd:+.2f}", step))
+                  for vd in (-0.1, 0.0, 0.1)]
         kvco = (points[2][1] - points[0][1]) / 0.2
         vd0 = points[1][0] + (F_TARGET - points[1][1]) / kvco
         print(f"tune: band {band} kvco {kvco / 1e9:.3f} GHz/V, target at vd {vd0:+.3f} V", flush=True)
@@ -85,10 +113,157 @@ def tune(corner):
     raise OutOfRange(f"no band puts the target within {VD_WINDOW} V of control")
 
 
-def pll_deck(corner, band, vd0, ref_delay, t_release, t_pfd):
+class Transient:
+    """One ngspice transient, run in segments through a pipe.
+
+    The run stops at each segment end, writes its vectors and prints the time
+    reached, so the caller can read the waveforms and decide whether to go on.
+    """
+
+    def __init__(self, corner, name, body, osdi=(), method="trap", timeout=4 * 3600):
+        self.corner = corner
+        self.method = method
+        self.name = name
+        self.timeout = timeout
+        self.data = corner.workdir / f"{name}.dat"
+        self.log_path = corner.workdir / f"{name}.log"
+        deck = corner.workdir / f"{name}.sp"
+        loads = "".join(f"pre_osdi {path}\n" for path in (sim.OSDI, *osdi))
+        deck.write_text(f"* {name}\n{corner.includes()}{body}\n{sim.CONVERGENCE}\n"
+                        f".control\n{loads}set num_threads=1\nset wr_singlescale\n.endc\n.end\n")
+        self.text = []
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=corner.workdir,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        threading.Thread(target=self._read, daemon=True).start()
+        self.started = False
+        self.breakpoint = None
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        marker = "@@segment@@"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        deadline = time.time() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.time(), 1))
+            except queue.Empty:
+                self.close()
+                raise sim.SimError(f"{self.name}: ngspice gave no answer within {self.timeout} s")
+            if line is None:
+                self.close()
+                raise sim.SimError(f"{self.name}: ngspice ended early, see {self.log_path}")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        chunk = "".join(output)
+        self.text.append(chunk)
+        self.log_path.write_text("".join(self.text))
+        for line in output:
+            low = line.lower()
+            if (low.startswith("error") or "fatal" in low or "too small" in low or "aborted" in low
+                    or "no such vector" in low):
+                self.close()
+                raise sim.SimError(f"{self.name}: {line.strip()} (see {self.log_path})")
+        return chunk
+
+    def advance(self, until, stop, vectors):
+        """Run to `until` (or to the end at `stop`) and return the columns so far."""
+        if self.breakpoint is not None:
+            self.command(f"delete {self.breakpoint}")
+            self.breakpoint = None
+        commands = []
+        if until < stop * (1 - 1e-9):
+            commands.append(f"stop when time > {until:.6e}")
+        if self.started:
+            commands.append("resume")
+        else:
+            commands.insert(0, f"save {vectors}\noption method={self.method}")
+            commands.append(f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}")
+            self.started = True
+        chunk = self.command("\n".join(commands))
+        hit = re.findall(r"^\s*(\d+)\s*:\s*condition met", chunk, re.M)
+        if hit:
+            self.breakpoint = hit[-1]
+        figures = sim.parse(self.command(f"let reached_ns = time[length(time)-1]*1e9\nprint reached_ns\n"
+                                         f"wrdata {self.data} {vectors}"))
+        reached = figures.get("reached_ns")
+        if reached is None or reached < 0.999 * until * 1e9:
+            self.close()
+            raise sim.SimError(f"{self.name}: transient stopped at {reached} ns of {until * 1e9:.3f} ns")
+        columns = np.loadtxt(self.data)
+        if columns.ndim != 2 or columns.shape[1] != len(vectors.split()) + 1:
+            raise sim.SimError(f"{self.data}: expected {len(vectors.split()) + 1} columns")
+        return reached * 1e-9, columns
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+
+def settle(corner, name, body, vectors, first_ref, t_pfd, cycles, osdi=()):
+    """Run until the phase error drifts less than the limit, or for `cycles` reference cycles.
+
+    A run that ngspice abandons on a timestep is repeated once with gear.
+    """
+    try:
+        return settle_once(corner, name, body, vectors, first_ref, t_pfd, cycles, osdi, "trap")
+    except sim.SimError as error:
+        if "too small" not in str(error):
+            raise
+        log(f"{name} run: timestep too small with trap, repeating with gear")
+        return settle_once(corner, name, body, vectors, first_ref, t_pfd, cycles, osdi, "gear")
+
+
+def settle_once(corner, name, body, vectors, first_ref, t_pfd, cycles, osdi, method):
+    stop = first_ref + (cycles + 0.5) * PERIOD
+    run = Transient(corner, name, body, osdi, method)
+    times = errors = None
+    try:
+        for until in measure.segment_ends(0.0, stop, SEGMENT):
+            reached, columns = run.advance(until, stop, vectors)
+            t = columns[:, 0]
+            ref_edges = measure.edges(t, columns[:, 1], corner.vdd / 2)
+            fb_edges = measure.edges(t, columns[:, 2], corner.vdd / 2)
+            done, slope = False, math.nan
+            if t[-1] > first_ref + PERIOD:
+                times, errors = measure.phase_errors(ref_edges, fb_edges, window=(t_pfd, t[-1] - 1e-9))
+                done, slope = measure.settled(errors, DRIFT_LIMIT)
+                drift = "not yet read" if math.isnan(slope) else f"{slope * 1e12:+.3f} ps a cycle"
+                log(f"{name} run at {reached * 1e9:.1f} ns, {errors.size} cycles, error "
+                    f"{errors[-1] * 1e12:+.2f} ps, drift {drift}")
+            else:
+                log(f"{name} run at {reached * 1e9:.1f} ns")
+            if done:
+                break
+    finally:
+        run.close()
+    if errors is None:
+        raise measure.MeasureError(f"{name} run ended before its first reference cycle")
+    return columns, times, errors, done, slope
+
+
+def pll_deck(corner, band, vd0, ref_delay, t_release, t_pfd, initial=None):
     codes = {**decks.bits("icp", N), **decks.bits("ndiv", N), **decks.bits("band", band),
              "bias_en": 1, "band_fast": 0, "pump_en": 1, "preset": 0}
     vdd = corner.vdd
+    initial = initial or {"xpll.vcp": vdd / 2 + vd0 / 2, "xpll.vcn": vdd / 2 - vd0 / 2}
     return f"""
 vdd vdd 0 {{vdd}}
 vdd_osc vdd_osc 0 {{vdd}}
@@ -109,103 +284,320 @@ v_vss_bench vss_bench 0 0
 xpll ref clk_out fb bias_en icp0 icp1 icp2 icp3 icp4 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4
 + band0 band1 band2 band3 band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc 0 pll
 cl_out clk_out 0 5f
-.ic v(xpll.vcp)={vdd / 2 + vd0 / 2} v(xpll.vcn)={vdd / 2 - vd0 / 2}
+.ic {" ".join(f"v({node})={value:.6f}" for node, value in initial.items())}
 """
 
 
-def run_pll(corner, tag, band, vd0, ref_delay, t_release, t_pfd, stop):
-    data = corner.workdir / f"{tag}.dat"
-    vectors = "v(ref) v(fb) v(xpll.vcp) v(xpll.vcn) i(vdd) i(vdd_osc)"
+def split_deck(corner, band, kvco, vd0, div_delay, ref_delay, t_pfd):
+    """PFD, pump, filter and bias on transistors around the Verilog-A oscillator and divider.
+
+    The oscillator is fitted to the locked band as a line through the target
+    at vd0 with the measured gain, and its divider carries the measured
+    clock-to-fb delay.
+    """
+    codes = {**decks.bits("icp", N), **decks.bits("ndiv", N), **decks.bits("band", band),
+             "bias_en": 1, "pump_en": 1, "preset": 0, "osc_en": 1, "band_fast": 0}
+    vdd = corner.vdd
+    row = " ".join(f"{name}{band}={(F_TARGET + kvco * (vd - vd0)) / 1e9:.6f}"
+                   for name, vd in FIT_POINTS)
+    return f"""
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+{decks.code_sources(codes)}
+v_div_rst div_rst_src 0 pwl(0 {vdd} {RELEASE * 1e9}n {vdd} {RELEASE * 1e9 + 0.03}n 0)
+r_div_rst div_rst_src div_rst 1k
+v_pfd_rst pfd_rst_src 0 pwl(0 {vdd} {t_pfd}n {vdd} {t_pfd + 0.03}n 0)
+r_pfd_rst pfd_rst_src pfd_rst 1k
+v_f_scale f_scale 0 1
+v_kvco_scale kvco_scale 0 1
+* reference through a kit inverter
+v_ref ref_src 0 pulse({vdd} 0 {ref_delay}n 20p 20p {0.5 / F_REF * 1e9 - 0.02}n {1 / F_REF * 1e9}n)
+r_ref ref_src ref_in 100
+xref_drv 0 vbench ref_in ref INVx2_ASAP7_75t_R
+xbias icp0 icp1 icp2 icp3 icp4 bias_en ib_cp ib_osc ib_amp vref vdd 0 bias
+xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd 0 cp
+xlf vcp vcn 0 lf
+* Verilog-A oscillator and divider, fb through the divider's output resistance
+n_vco vcp vcn band0 band1 band2 band3 band4 osc_en band_fast ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst
++ f_scale kvco_scale fb_model phase oscillator_fit
+.model oscillator_fit vco_band vdd={vdd} outer=0.3 inner=0.1 delay={div_delay:.6e} {row}
+r_fb fb_model fb {FB_OHMS}
+* wire between blocks, as in the top level
+cw_ref ref 0 {{1f*wire}}
+cw_fb fb 0 {{1f*wire}}
+cw_up up 0 {{1f*wire}}
+cw_upb upb 0 {{1f*wire}}
+cw_dn dn 0 {{1f*wire}}
+cw_dnb dnb 0 {{1f*wire}}
+cw_vcp vcp 0 {{1f*wire}}
+cw_vcn vcn 0 {{1f*wire}}
+cw_vref vref 0 {{1f*wire}}
+cw_ib_cp ib_cp 0 {{1f*wire}}
+cw_ib_osc ib_osc 0 {{1f*wire}}
+cw_ib_amp ib_amp 0 {{1f*wire}}
+.ic v(vcp)={vdd / 2 + vd0 / 2:.6f} v(vcn)={vdd / 2 - vd0 / 2:.6f}
+"""
+
+
+def build_oscillator(corner):
+    """Compile the Verilog-A oscillator and divider into the run folder."""
+    source = sim.ROOT / "model" / "vco_band.va"
+    target = corner.workdir / "vco_band.osdi"
+    result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise sim.SimError(f"openvaf failed on {source}: {result.stdout}{result.stderr}")
+    return target
+
+
+def run_retry(corner, name, body, control, stop):
+    """One transient with trap, repeated with gear if ngspice abandons it on a timestep."""
+    try:
+        return sim.run(corner, name, body, control, stop=stop, timeout=3 * 3600)
+    except sim.SimError:
+        text = (corner.workdir / f"{name}.log").read_text(errors="replace")
+        if "too small" not in text:
+            raise
+        log(f"{name} run: timestep too small with trap, repeating with gear")
+        return sim.run(corner, name, body, f"option method=gear\n{control}", stop=stop, timeout=3 * 3600)
+
+
+def align(corner, band, vd0, initial=None):
+    """First feedback edge, reference driver delay and divider delay, with the loop held open."""
+    probe_delay = 1e-9
+    data = corner.workdir / "align.dat"
+    vectors = "v(ref) v(fb) v(xpll.ck_div)"
     control = (f"set wr_singlescale\nsave {vectors}\n"
-               f"tran 2p {stop} 0 2p\n"
+               f"tran 1p {ALIGN_STOP} 0 {MAX_STEP:.3e}\n"
                f"wrdata {data} {vectors}")
-    sim.run(corner, tag, pll_deck(corner, band, vd0, ref_delay, t_release, t_pfd), control,
-            stop=stop, timeout=3 * 3600)
-    columns = np.loadtxt(data)
-    if columns.ndim != 2 or columns.shape[1] != 7:
-        raise sim.SimError(f"{data}: expected 7 columns")
-    return columns
+    run_retry(corner, "align", pll_deck(corner, band, vd0, probe_delay * 1e9, RELEASE * 1e9, 1e3, initial),
+              control, ALIGN_STOP)
+    t, ref, fb, ck = np.loadtxt(data).T
+    ref_edges = measure.edges(t, ref, corner.vdd / 2)
+    fb_edges = measure.edges(t, fb, corner.vdd / 2)
+    fb_edges = fb_edges[fb_edges > RELEASE + 8e-9]
+    ck_edges = measure.edges(t, ck, corner.vdd / 2)
+    if ref_edges.size < 1 or fb_edges.size < 1:
+        raise sim.SimError("the alignment run gave no reference or no feedback edge")
+    before = ck_edges[ck_edges < fb_edges[0]]
+    if before.size == 0:
+        raise sim.SimError("no divider clock edge before the first feedback edge")
+    return fb_edges[0], ref_edges[0] - probe_delay, fb_edges[0] - before[-1]
+
+
+def place_reference(first_fb, driver, step):
+    """Source delay that puts a reference edge `step` ahead of the first feedback edge."""
+    first_ref = first_fb - step
+    delay = first_ref - driver
+    delay -= math.floor((delay - 1e-9) * F_REF) / F_REF
+    return first_ref, delay
+
+
+def compare(corner, model, charge_at, errors, final, name):
+    """Worst difference from the linear loop with the measured charge, as a share of the step.
+
+    Both responses are taken about the settled error, where the pump's net
+    charge a cycle is zero.
+    """
+    deviation = errors - final
+    step = deviation[0]
+    _, predicted = model.phase_step(step, deviation.size, PERIOD,
+                                    lambda error: charge_at(final + error) - charge_at(final))
+    error_pct = measure.step_error_pct(predicted, deviation, step)
+    np.savetxt(corner.workdir / f"compare_{name}.csv", np.column_stack([deviation, predicted]),
+               delimiter=",", header="transistor_s,model_s")
+    log(f"{name} run against the linear loop with the measured charge: worst difference "
+        f"{error_pct:.1f}% of the {step * 1e12:.1f} ps step over {deviation.size} cycles")
+    return error_pct
 
 
 def main():
+    global MAX_STEP
     parser = argparse.ArgumentParser()
     parser.add_argument("--dev", help="development corner (tt, ss, ff)")
     parser.add_argument("--workdir")
+    # The all-transistor run takes 5 to 6 minutes of CPU at each corner with a 5 ps step, far
+    # inside the 30 minutes a corner that would call for the split runs, so it is the default.
+    parser.add_argument("--run", choices=("full", "split"),
+                        default=os.environ.get("LEYRELOCK_LOOP_RUN", "full"),
+                        help="all-transistor run, or the settling run with the Verilog-A oscillator "
+                             "followed by ten cycles on transistors")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
+                        help="step limit of the loop runs, for a comparison with a finer step")
     args = parser.parse_args()
     corner = sim.Corner(args.dev, args.workdir)
+    MAX_STEP = args.max_step_ps * 1e-12
+    split = args.run == "split"
     start = time.time()
 
-    print(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, "
+        f"{'split runs' if split else 'all-transistor run'}, step limit {MAX_STEP * 1e12:.1f} ps")
     # Report a target beyond every band as unlocked without a loop run
     try:
-        band, kvco, vd0 = tune(corner)
+        band, kvco, vd0 = tune(corner, MAX_STEP)
     except OutOfRange as reason:
-        print(f"loop: {F_TARGET / 1e9:.1f} GHz is out of the oscillator's reach ({reason}), "
-              "so the loop cannot lock and is not run", flush=True)
+        log(f"{F_TARGET / 1e9:.1f} GHz is out of the oscillator's reach ({reason}), "
+            "so the loop cannot lock and is not run")
         print("locked = 0")
+        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
         return
     icp = N * ICP_STEP / corner.rscale
     model = Loop(icp, kvco, R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale, N)
     tau = model.slowest_time_constant()
-    print(f"loop: band {band}, vd0 {vd0:+.3f} V, kvco {kvco / 1e9:.3f} GHz/V, "
-          f"fc {model.crossover() / 1e6:.2f} MHz, slowest pole {tau * 1e9:.1f} ns", flush=True)
+    log(f"band {band}, vd0 {vd0:+.3f} V, kvco {kvco / 1e9:.3f} GHz/V, "
+        f"fc {model.crossover() / 1e6:.2f} MHz, slowest pole {tau * 1e9:.1f} ns")
 
-    # Find the feedback edges and the reference driver's delay with the loop held open
-    t_release = 6.0
-    probe_delay = 1e-9
-    align = run_pll(corner, "align", band, vd0, probe_delay * 1e9, t_release, 1e3, 24e-9)
-    ref_edges = measure.edges(align[:, 0], align[:, 1], corner.vdd / 2)
-    fb_edges = measure.edges(align[:, 0], align[:, 2], corner.vdd / 2)
-    fb_edges = fb_edges[fb_edges > 14e-9]
-    if ref_edges.size < 1 or fb_edges.size < 1:
-        raise sim.SimError("the alignment run gave no reference or no feedback edge")
-    driver = ref_edges[0] - probe_delay
-    first_ref = fb_edges[0] - PHASE_STEP
-    ref_delay = first_ref - driver
-    ref_delay -= math.floor((ref_delay - 1e-9) * F_REF) / F_REF
-    t_pfd = first_ref - 1.5e-9
-    print(f"loop: first feedback edge at {fb_edges[0] * 1e9:.3f} ns, reference driver {driver * 1e12:.1f} ps, "
-          f"reference placed {PHASE_STEP * 1e12:.0f} ps ahead", flush=True)
+    # Measure the PFD and pump charge per cycle at the locked control
+    charges = charge.charge_curve(corner, CHARGE_ERRORS, vd=vd0)
+    np.savetxt(corner.workdir / "charge.csv", np.column_stack([CHARGE_ERRORS, charges]),
+               delimiter=",", header="error_s,charge_C")
+    slope, _ = charge.linear_fit(CHARGE_ERRORS, charges, 50e-12)
+    small_gain, _ = charge.small_error_gain(CHARGE_ERRORS, charges, 50e-12)
+    charge_at = charge.interpolator(CHARGE_ERRORS, charges)
+    log("charge per cycle " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:+.3f} fC"
+                                        for e, q in zip(CHARGE_ERRORS, charges)))
 
-    stop = first_ref + TAU_COUNT * tau + READOUT
-    columns = run_pll(corner, "loop", band, vd0, ref_delay * 1e9, t_release, t_pfd * 1e9, stop)
-    t, ref, fb, vcp, vcn, i_vdd, i_osc = columns.T
-
-    ref_edges = measure.edges(t, ref, corner.vdd / 2)
-    fb_edges = measure.edges(t, fb, corner.vdd / 2)
-    times, errors = measure.phase_errors(ref_edges, fb_edges, window=(t_pfd, t[-1] - 1e-9))
-    np.savetxt(corner.workdir / "phase_error.csv", np.column_stack([times, errors]),
-               delimiter=",", header="ref_edge_s,error_s")
-    slope = measure.drift(errors)
-    spe = measure.static_phase_error(errors)
-    t1 = times[-1]
-    t0 = t1 - 10 / F_REF
-    vd = vcp - vcn
-    spur = measure.spur_dbc(t, vd, F_REF, kvco, t0, t1)
-    power = measure.mean_power(t, [(corner.vdd, i_vdd), (corner.vdd, i_osc)], t0, t1)
-    f_fb = measure.frequency(fb_edges[fb_edges > t0])
-    settled = abs(slope) < DRIFT_LIMIT
-    locked = settled and abs(f_fb / F_REF - 1) < 1e-3 and abs(spe) < 100e-12 and abs(vd[-1]) < 0.3
+    if split:
+        figures = split_runs(corner, band, kvco, vd0, model, charge_at)
+    else:
+        figures = full_run(corner, band, kvco, vd0, model, charge_at)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"drift_ps = {slope * 1e12:.4f}")
-    print(f"locked = {int(locked)}")
-    if settled:
-        print(f"spe_ps = {abs(spe) * 1e12:.3f}")
-        print(f"spe_signed_ps = {spe * 1e12:.3f}")
-        print(f"spur_dbc = {spur:.2f}")
-        print(f"power_mw = {power * 1e3:.3f}")
-    else:
-        print(f"loop: unsettled, drift {slope * 1e12:.3f} ps a cycle, so no figure is read")
-    print(f"vd_final_v = {vd[-1]:.4f}")
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    print(f"charge_slope_ua = {slope * 1e6:.3f}")
+    print(f"charge_small_gain = {small_gain:.4f}")
     print(f"band = {band}")
     print(f"kvco_ghz_v = {kvco / 1e9:.4f}")
     print(f"tau_ns = {tau * 1e9:.2f}")
-    print(f"run_ns = {stop * 1e9:.1f}")
     print(f"devices = {netlist.device_count(corner, 'pll')}")
     print(f"cpu_s = {cpu:.0f}")
     print(f"wall_s = {time.time() - start:.0f}")
+
+
+def lock_figures(corner, columns, times, errors, done, slope, kvco, name, power=False):
+    """Figures of a settling run, or none but the drift if it has not settled."""
+    t = columns[:, 0]
+    vd = columns[:, 3] - columns[:, 4]
+    figures = {"initial_error_ps": f"{errors[0] * 1e12:.2f}", "drift_ps": f"{slope * 1e12:.4f}",
+               "run_ns": f"{t[-1] * 1e9:.1f}", "vd_final_v": f"{vd[-1]:.4f}"}
+    if not done:
+        log(f"{name} run unsettled, drift {slope * 1e12:.3f} ps a cycle, so no figure is read")
+        return figures, False
+    t1 = times[-1]
+    t0 = t1 - 10 * PERIOD
+    spe = measure.static_phase_error(errors)
+    figures["spe_ps"] = f"{abs(spe) * 1e12:.3f}"
+    figures["spe_signed_ps"] = f"{spe * 1e12:.3f}"
+    figures["spur_dbc"] = f"{measure.spur_dbc(t, vd, F_REF, kvco, t0, t1):.2f}"
+    if power:
+        supplies = [(corner.vdd, columns[:, 5]), (corner.vdd, columns[:, 6])]
+        figures["power_mw"] = f"{measure.mean_power(t, supplies, t0, t1) * 1e3:.3f}"
+    fb_edges = measure.edges(t, columns[:, 2], corner.vdd / 2)
+    f_fb = measure.frequency(fb_edges[fb_edges > t0])
+    locked = abs(f_fb / F_REF - 1) < 1e-3 and abs(spe) < 100e-12 and abs(vd[-1]) < 0.3
+    return figures, locked
+
+
+def full_run(corner, band, kvco, vd0, model, charge_at):
+    """Every analog block on transistors, from preset voltages with a phase step."""
+    first_fb, driver, div_delay = align(corner, band, vd0)
+    first_ref, ref_delay = place_reference(first_fb, driver, PHASE_STEP)
+    t_pfd = first_ref - 1.5e-9
+    log(f"first feedback edge at {first_fb * 1e9:.3f} ns, reference driver {driver * 1e12:.1f} ps, "
+        f"divider clock to fb {div_delay * 1e12:.1f} ps, reference placed {PHASE_STEP * 1e12:.0f} ps ahead")
+
+    vectors = "v(ref) v(fb) v(xpll.vcp) v(xpll.vcn) i(vdd) i(vdd_osc)"
+    body = pll_deck(corner, band, vd0, ref_delay * 1e9, RELEASE * 1e9, t_pfd * 1e9)
+    columns, times, errors, done, slope = settle(corner, "loop", body, vectors, first_ref, t_pfd, FULL_CYCLES)
+    np.savetxt(corner.workdir / "phase_error.csv", np.column_stack([times, errors]),
+               delimiter=",", header="ref_edge_s,error_s")
+    log("the figures below come from the all-transistor run")
+    figures, locked = lock_figures(corner, columns, times, errors, done, slope, kvco, "all-transistor", power=True)
+    figures["div_delay_ps"] = f"{div_delay * 1e12:.1f}"
+    if done:
+        final = measure.static_phase_error(errors)
+        figures["step_error_pct"] = f"{compare(corner, model, charge_at, errors, final, 'loop'):.2f}"
+    figures["locked"] = int(done and locked)
+    return figures
+
+
+def split_runs(corner, band, kvco, vd0, model, charge_at):
+    """Settling run around the Verilog-A oscillator, then ten cycles on transistors alone."""
+    osdi = build_oscillator(corner)
+
+    # Measure the divider delay and the reference driver with the transistor loop held open
+    _, driver, div_delay = align(corner, band, vd0)
+
+    # Settle with the fitted oscillator and divider
+    first_fb = RELEASE + N / F_TARGET + div_delay
+    first_ref, ref_delay = place_reference(first_fb, driver, PHASE_STEP)
+    t_pfd = first_ref - 1.5e-9
+    body = split_deck(corner, band, kvco, vd0, div_delay, ref_delay * 1e9, t_pfd * 1e9)
+    vectors = "v(ref) v(fb) v(vcp) v(vcn) v(xlf.zero_p) v(xlf.zero_n)"
+    log(f"settling run: oscillator fitted at {F_TARGET / 1e9:.1f} GHz for vd {vd0:+.4f} V and "
+        f"kvco {kvco / 1e9:.3f} GHz/V, divider clock to fb {div_delay * 1e12:.1f} ps, "
+        f"reference {PHASE_STEP * 1e12:.0f} ps ahead")
+    columns, times, errors, done, slope = settle(corner, "settle", body, vectors, first_ref, t_pfd,
+                                                 SPLIT_CYCLES, osdi=(osdi,))
+    np.savetxt(corner.workdir / "phase_error.csv", np.column_stack([times, errors]),
+               delimiter=",", header="ref_edge_s,error_s")
+    log("static phase error, spur and drift below come from the settling run "
+        "(Verilog-A oscillator and divider, other blocks on transistors)")
+    figures, locked = lock_figures(corner, columns, times, errors, done, slope, kvco, "settling")
+    if not done:
+        figures["locked"] = 0
+        return figures
+    final = measure.static_phase_error(errors)
+    vd_settled = columns[-1, 3] - columns[-1, 4]
+    if abs(vd_settled - vd0) > FIT_TOLERANCE:
+        raise measure.MeasureError(f"the settling run locked at vd {vd_settled:+.4f} V, not near the fit's "
+                                   f"{vd0:+.4f} V, so the Verilog-A oscillator does not follow its fit")
+    settle_pct = compare(corner, model, charge_at, errors, final, "settle")
+
+    # Ten cycles on transistors alone from the settled voltages
+    last = columns[-1]
+    initial = {"xpll.vcp": last[3], "xpll.vcn": last[4], "xpll.xlf.zero_p": last[5], "xpll.xlf.zero_n": last[6]}
+    vd_lock = last[3] - last[4]
+    first_fb, driver, _ = align(corner, band, vd_lock, initial)
+    first_ref, ref_delay = place_reference(first_fb, driver, CHECK_STEP + final)
+    t_pfd = first_ref - 1.5e-9
+    stop = first_ref + (CHECK_CYCLES + 0.5) * PERIOD
+    log(f"ten-cycle run: transistors alone from vd {vd_lock:+.4f} V, "
+        f"reference {CHECK_STEP * 1e12:.0f} ps off the settled error")
+    data = corner.workdir / "check.dat"
+    check_vectors = "v(ref) v(fb) v(xpll.vcp) v(xpll.vcn)"
+    control = (f"set wr_singlescale\nsave {check_vectors}\n"
+               f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}\nwrdata {data} {check_vectors}")
+    run_retry(corner, "check", pll_deck(corner, band, vd_lock, ref_delay * 1e9, RELEASE * 1e9, t_pfd * 1e9,
+                                        initial), control, stop)
+    t, ref, fb, vcp, vcn = np.loadtxt(data).T
+    ref_edges = measure.edges(t, ref, corner.vdd / 2)
+    fb_edges = measure.edges(t, fb, corner.vdd / 2)
+    window = (first_ref - PERIOD / 2, first_ref + (CHECK_CYCLES - 0.5) * PERIOD)
+    counted = int(np.count_nonzero((fb_edges > window[0]) & (fb_edges < window[1])))
+    _, check_errors = measure.phase_errors(ref_edges, fb_edges, window)
+    vd_start = np.interp(first_ref, t, vcp - vcn)
+    moved = (vcp - vcn)[-1] - vd_start
+    deviation = check_errors - final
+    right_sign = bool(moved * deviation[0] > 0 and abs(deviation[-1]) < abs(deviation[0]))
+    np.savetxt(corner.workdir / "check_error.csv", check_errors, delimiter=",", header="error_s")
+    log(f"ten-cycle run: {counted} feedback edges against {check_errors.size} reference edges, "
+        f"error {check_errors[0] * 1e12:+.2f} to {check_errors[-1] * 1e12:+.2f} ps, "
+        f"control moved {moved * 1e3:+.3f} mV")
+    check_pct = compare(corner, model, charge_at, check_errors, final, "check")
+
+    figures["div_delay_ps"] = f"{div_delay * 1e12:.1f}"
+    figures["check_fb_edges"] = counted
+    figures["check_right_sign"] = int(right_sign)
+    figures["check_error_first_ps"] = f"{check_errors[0] * 1e12:.2f}"
+    figures["check_error_last_ps"] = f"{check_errors[-1] * 1e12:.2f}"
+    figures["step_error_settle_pct"] = f"{settle_pct:.2f}"
+    figures["step_error_check_pct"] = f"{check_pct:.2f}"
+    figures["step_error_pct"] = f"{measure.worst([settle_pct, check_pct]):.2f}"
+    figures["locked"] = int(locked and counted == CHECK_CYCLES and check_errors.size == CHECK_CYCLES
+                            and right_sign)
+    return figures
 
 
 if __name__ == "__main__":

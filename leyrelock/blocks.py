@@ -18,12 +18,6 @@ import div_pfd  # noqa: E402
 import osc  # noqa: E402
 import pump  # noqa: E402
 
-CYCLES = 8
-SETTLE = 0.5e-9
-START = 1.5e-9
-STEPS_PER_CYCLE = 50
-FIRST_GUESS = (2.0e9, 3.2e9)
-ATTEMPTS = 3
 DIVIDER_MARGIN = 1.25
 DIVIDE_RATIOS = tuple(range(10, 17))
 CHARGE_ERRORS = np.array([-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]) * 1e-12
@@ -39,43 +33,10 @@ def log(message):
 
 # Band frequencies
 
-def schedule(period):
-    """Start and end of each control segment, a few cycles each."""
-    length = SETTLE + (CYCLES + 1) * period
-    segments, t = [], START
-    for _ in CONTROL:
-        segments.append((t, t + length))
-        t += length + osc.RAMP
-    return segments
-
-
-def band_frequencies(corner, band, period, step):
-    """One band at each control value, or None where it does not run."""
-    segments = schedule(period)
-    stop = segments[-1][1]
-    data = corner.workdir / f"band{band:02d}.dat"
-    control = (f"save v(clk_out)\ntran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
-               f"wrdata {data} v(clk_out)")
-    sim.run(corner, f"band{band:02d}", osc.deck(band, segments, control=CONTROL), control, stop=stop)
-    t, v = sim.wrdata(data, 1)
-    rising = measure.edges(t, v, corner.vdd / 2)
-    result = []
-    for t0, t1 in segments:
-        inside = rising[(rising >= t0 + SETTLE) & (rising <= t1)]
-        result.append(measure.frequency(inside[:CYCLES + 1]) if inside.size >= CYCLES + 1 else None)
-    return result
-
-
 def band_row(corner, band, guess):
-    """Frequencies of one band, widening the run if a segment held too few edges."""
+    """Frequencies (Hz) of one band at the model's control points, read as the osc bench reads them."""
     low, high = guess
-    period = 1 / low
-    for _ in range(ATTEMPTS):
-        row = band_frequencies(corner, band, period, 1 / (STEPS_PER_CYCLE * high))
-        if all(f is not None for f in row):
-            return row
-        period *= 2
-    raise sim.SimError(f"band {band} does not oscillate at every control value")
+    return [f * 1e9 for f in osc.measure_band(corner, f"band{band:02d}", band, low, high, control=CONTROL)]
 
 
 def band_table(corner, workers=2):
@@ -99,7 +60,7 @@ def band_table(corner, workers=2):
 
 def band_group(corner, bands):
     rows = []
-    guess = FIRST_GUESS
+    guess = osc.FIRST_GUESS
     for band in bands:
         row = band_row(corner, band, guess)
         rows.append(row)

@@ -58,3 +58,55 @@ class Loop:
 
     def slowest_time_constant(self):
         return 1 / min(-p.real for p in self.poles())
+
+    def phase_step(self, step, cycles, period=4e-9, charge=None, substeps=400):
+        """Phase error at each reference edge after a reference phase step.
+
+        The loop starts locked with the filter at rest, and the first feedback
+        edge comes `step` after its reference edge (positive: feedback lags).
+        `charge` maps an error (s) to the charge (C) that each side receives in
+        that cycle; without it the pump gives icp times the error. The charge
+        goes in as soon as both edges of a cycle have passed.
+        """
+        if cycles < 1 or substeps < 10 or not abs(step) < period / 2:
+            raise ValueError("phase step needs a cycle, ten substeps and a step under half a period")
+        charge = charge or (lambda error: self.icp * error)
+        f_lock = self.n / period
+        dt = period / substeps
+        total = self.c1 + self.c2
+        decay = math.exp(-dt * total / (self.r * self.c1 * self.c2))
+
+        # differential filter as its total charge and the voltage across R
+        held = 0.0
+        across = 0.0
+        vd = 0.0
+        phase = -f_lock * step
+        t = 0.0
+        fb = []
+        errors = []
+        limit = (cycles + 2) * substeps
+        for _ in range(limit):
+            if len(errors) == cycles:
+                break
+
+            # advance the oscillator and find the next feedback edge
+            f = f_lock + self.kvco * vd
+            edge = (len(fb) + 1) * self.n
+            if phase + f * dt >= edge:
+                fb.append(t + (edge - phase) / f)
+            phase += f * dt
+            t += dt
+
+            # relax the filter, then add the charge of a finished cycle
+            across *= decay
+            k = len(errors) + 1
+            if len(fb) >= k and t >= k * period:
+                error = fb[k - 1] - k * period
+                errors.append(error)
+                q = 2 * charge(error)
+                held += q
+                across += q / self.c2
+            vd = (held + self.c1 * across) / total
+        if len(errors) < cycles:
+            raise ValueError("the phase step lost its feedback edges")
+        return np.arange(1, cycles + 1) * period, np.array(errors)

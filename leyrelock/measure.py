@@ -160,3 +160,38 @@ def worst(values, largest=True):
     if not values or any(not math.isfinite(x) for x in values):
         raise MeasureError("no figures, or a figure that is not finite")
     return max(values) if largest else min(values)
+
+
+def settled(errors, limit, cycles=10):
+    """Whether the phase error has settled, and its drift (s a cycle) over the last cycles.
+
+    The cycles before the last ones must drift less than twice the limit as
+    well, so that the flat top of an overshoot does not pass for lock.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * cycles:
+        return False, math.nan
+    slope = drift(errors, cycles)
+    before = drift(errors[:-cycles], cycles)
+    return bool(abs(slope) < limit and abs(before) < 2 * limit), slope
+
+
+def step_error_pct(model, transistor, step):
+    """Largest difference of two phase-error responses, cycle by cycle, as a share of the step."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.ndim != 1 or model.shape != transistor.shape or model.size == 0:
+        raise MeasureError(f"responses of {model.shape} and {transistor.shape} cycles do not pair")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise MeasureError("a response holds a value that is not finite")
+    if not (math.isfinite(step) and step != 0):
+        raise MeasureError(f"step {step} cannot scale the difference")
+    return float(100 * np.max(np.abs(model - transistor)) / abs(step))
+
+
+def segment_ends(start, stop, length):
+    """End times of the segments that take a transient from start to stop."""
+    if not (length > 0 and stop > start):
+        raise MeasureError("segments need a positive length and a stop after the start")
+    count = math.ceil((stop - start) / length - 1e-9)
+    return [min(start + k * length, stop) for k in range(1, count + 1)]

@@ -129,3 +129,48 @@ def test_worst_in_both_orders():
         measure.worst([])
     with pytest.raises(measure.MeasureError):
         measure.worst([1.0, float("nan")])
+
+
+def test_settled_needs_a_flat_tail_and_a_flat_run_before_it():
+    flat = np.full(30, 3e-12)
+    done, slope = measure.settled(flat, 0.2e-12)
+    assert done and slope == pytest.approx(0, abs=1e-18)
+    ramp = 0.5e-12 * np.arange(30)
+    done, slope = measure.settled(ramp, 0.2e-12)
+    assert not done and slope == pytest.approx(0.5e-12)
+    done, _ = measure.settled(-ramp, 0.2e-12)
+    assert not done
+    # the flat top of an undershoot: the last ten are level, the ten before fall fast
+    top = np.concatenate([-3e-12 * np.arange(10), np.full(10, -30e-12)])
+    done, slope = measure.settled(top, 0.2e-12)
+    assert not done and abs(slope) < 0.2e-12
+    done, slope = measure.settled(flat[:15], 0.2e-12)
+    assert not done and math.isnan(slope)
+
+
+def test_step_error_share_of_the_step():
+    transistor = np.array([200, 100, 20, -10]) * 1e-12
+    model = np.array([200, 110, 15, -10]) * 1e-12
+    assert measure.step_error_pct(model, transistor, 200e-12) == pytest.approx(5.0)
+    assert measure.step_error_pct(transistor, model, 200e-12) == pytest.approx(5.0)
+    assert measure.step_error_pct(model, transistor, -100e-12) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model, transistor, step", [
+    ([1.0, 2.0], [1.0], 1.0),
+    ([], [], 1.0),
+    ([1.0, float("nan")], [1.0, 2.0], 1.0),
+    ([1.0, 2.0], [1.0, 2.0], 0.0),
+])
+def test_step_error_refuses_garbled_input(model, transistor, step):
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(model, transistor, step)
+
+
+def test_segment_ends():
+    assert measure.segment_ends(0, 100e-9, 40e-9) == pytest.approx([40e-9, 80e-9, 100e-9])
+    assert measure.segment_ends(0, 80e-9, 40e-9) == pytest.approx([40e-9, 80e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.segment_ends(0, 100e-9, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.segment_ends(50e-9, 10e-9, 40e-9)
