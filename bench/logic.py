@@ -2,6 +2,7 @@
 """Logic bench around the behavioural loop"""
 
 import argparse
+import copy
 import json
 import os
 import re
@@ -20,6 +21,7 @@ from leyrelock import logic, model, sim
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic"
 PARAMS = ROOT / "tests" / "cases" / "model" / "params_tt.json"
+PARAMS_FF = CASES / "params_ff.json"
 F_REF = 250e6
 WINDOW = 0.3
 KVCO_LOW = 0.5e9
@@ -27,8 +29,11 @@ PHASE_LIMIT = 25e-12
 RELOCK_TIME = 1.5e-6
 STUCK_LOW = 0.9875
 RESET_SEEDS = (1, 2, 3, 4)
+WATCHDOG_CHECKS = ("quiet_in_lock", "quiet_free_running", "stop_locked", "stop_locked_cleared",
+                   "stop_slow_fb", "stop_slow_fb_cleared")
 GAP_STEP = 10e6
 SEARCH_EDGE_STEP = 10e-12
+SMALL_STEP = 65e6
 
 
 @dataclass
@@ -42,6 +47,7 @@ class Run:
     measures: dict = field(default_factory=dict)
     checks: object = None
     edge_step: float = None
+    params: object = None
 
 
 def nearest_bands(params, target, scale=1.0):
@@ -77,6 +83,15 @@ def settled(phases, start, end, limit=PHASE_LIMIT):
     return None if last_bad >= inside[-1][0] else last_bad - start
 
 
+def small_steps(params, offset, step=SMALL_STEP):
+    """The band 16 row scaled so that band k sits at 4.0 GHz + (k - 16) * step + offset at zero control."""
+    table = copy.deepcopy(params)
+    row, middle = params.row(16), params.frequency(16, 0.0)
+    table.bands = [[f * (16 * F_REF + (k - 16) * step + offset) / middle for f in row]
+                   for k in range(len(params.bands))]
+    return table
+
+
 def searched_band(traces, after=0.0):
     line = first(traces, after, pump="1")
     return None if line is None else line["band"]
@@ -109,14 +124,33 @@ def check_n16(params, log, figures):
     vd = figures.get("vd_hot")
     drop = first(traces, 18.5e-6, locked="0")
     back = first(traces, 18.5e-6, locked="1")
+    searched = first([line for line in traces if line["time"] < 23.8e-6], 18.5e-6, fast="1")
     found += [
         ("temperature_drift.control_in_window", vd is not None and abs(vd) <= WINDOW,
          f"vd {vd} V after the drift"),
         ("ref_stop.locked_low_in_gap", drop is not None and drop["time"] < 18.7e-6
-         and (back is None or back["time"] > 19.5e-6),
+         and (back is None or back["time"] > 20.5e-6),
          f"locked fell at {drop and drop['time']} s, rose at {back and back['time']} s"),
+        ("ref_stop.band_kept", searched is None, f"band_fast rose at {searched and searched['time']} s"),
     ]
     return found
+
+
+def check_ff(params, log, figures):
+    traces = logic.traces(log)
+    found = check_cold("cold_start_ff", 16 * F_REF)(params, log, figures)
+    late = first(traces, 7.0e-6, fast="1")
+    return found + [
+        ("cold_start_ff.no_new_search", late is None, f"band_fast rose at {late and late['time']} s"),
+    ]
+
+
+def check_steps(tag):
+    def checks(params, log, figures):
+        band = searched_band(logic.traces(log))
+        allowed = nearest_bands(params, 16 * F_REF)
+        return [(f"small_steps.{tag}_nearest", band in allowed, f"band {band}, nearest {sorted(allowed)}")]
+    return checks
 
 
 def check_impossible(params, log, figures):
@@ -209,6 +243,17 @@ def runs(params):
             measures={"vd_entry": 4.45e-6, "vd_exit": 104.45e-6}, checks=check_standby),
     ]
 
+    # cold start with the ff parameters, where fb edges fall on ref edges in lock
+    listed.append(Run("cold_ff", "cold_ff.txt", 16, 10.2e-6, measures={"vd_locked": 8.4e-6}, checks=check_ff,
+                      params=model.Params.from_json(PARAMS_FF)))
+
+    # bands 65 MHz apart, with 4.0 GHz moved across one step
+    for offset in (10, 30, 50):
+        tag = f"at{offset}mhz"
+        listed.append(Run(f"steps_{offset}", "search.txt", 16, 6.0e-6, values={"case": "small_steps", "tag": tag},
+                          checks=check_steps(tag), edge_step=SEARCH_EDGE_STEP,
+                          params=small_steps(params, offset * 1e6)))
+
     # fb at 243.75 and 256.25 MHz on the band nearest 4.0 GHz
     for tag, fraction, upward in (("low", 0.975, True), ("high", 1.025, False)):
         scale = fraction * target / f_centre
@@ -248,6 +293,7 @@ def deck_text(params, run, block):
 
 def simulate(params, run, vvp, workdir):
     """Run one case deck; return (expected check names, results, log)."""
+    params = run.params or params
     folder = workdir / run.name
     folder.mkdir(parents=True, exist_ok=True)
     text = (CASES / run.script).read_text()
@@ -307,6 +353,19 @@ def reset_cases(workdir):
     return total
 
 
+def watchdog_case(workdir):
+    """Failed checks of the reference watchdog against locked, free-running and stopping clocks."""
+    found, _ = logic.watchdog_test(workdir / "watchdog", CASES / "watchdog_tb.sv")
+    seen = dict(found)
+    failures = 0
+    for name in WATCHDOG_CHECKS:
+        full = f"ref_watchdog.{name}"
+        ok = seen.get(full)
+        print(f"check {full} {'pass' if ok else 'fail'}{'' if full in seen else ' (never reported)'}", flush=True)
+        failures += not ok
+    return failures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR)")
@@ -326,13 +385,14 @@ def main():
     print(f"logic: parameters from {args.params} ({params.corner}), {jobs} runs at once", flush=True)
     vvp = logic.build(workdir)
     unknowns = reset_cases(workdir)
+    watchdog_failures = watchdog_case(workdir)
 
     selected = [run for run in runs(params) if not args.only or run.name in args.only]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         outcomes = list(pool.map(lambda run: simulate(params, run, vvp, workdir), selected))
 
-    failures = 0
-    cases = {"reset"}
+    failures = watchdog_failures
+    cases = {"reset", "ref_watchdog"}
     for run, (expected, found, problem) in zip(selected, outcomes):
         cases.update(name.split(".")[0] for name in expected)
         if found is None:

@@ -115,6 +115,11 @@ retries on the kept band with a new blanking interval. If that fails too it
 calibrates again from the 512-cycle wait. If the loop still does not lock, it
 stops with ``cal_err``. The retry state clears whenever lock is reached.
 
+A stopped reference is handled apart from this count. It says nothing about
+the band, so it only sends the loop back to the blanking interval on the kept
+band, however often it happens, and the blanking interval starts again from
+the edge at which the reference domain last sees the watchdog's flag.
+
 Standby
 -------
 
@@ -134,13 +139,24 @@ instead.
 Reference watchdog
 ------------------
 
-The reference domain toggles a flop every cycle. The ``fb`` domain
-synchronises it and sets ``ref_missing`` after 15 ``fb`` cycles without a
-change. ``ref_missing`` clears the ``locked`` output at once, since no
-reference edge will come to do it. When the reference returns, the reference
-domain sees the synchronised flag, sets ``ref_lost`` and treats it as a loss
-of lock. A stopped ``fb`` cannot be seen by the watchdog; it shows as windows
-that read zero.
+The reference domain divides ``ref_clk`` by four into a toggle, which
+changes on every second reference edge. The ``fb`` domain synchronises it and
+sets ``ref_missing`` after 15 ``fb`` cycles without a change. ``ref_missing``
+clears the ``locked`` output at once, since no reference edge will come to do
+it. When the reference returns, the reference domain sees the synchronised
+flag, sets ``ref_lost`` and sends the loop back to acquire on the kept band.
+``locked`` stays low until the reference domain has seen the flag, because the
+watchdog can clear it a cycle before the detector drops lock. A stopped ``fb``
+cannot be seen by the watchdog; it shows as windows that read zero.
+
+The toggle must not change on every reference edge. In lock the ``fb`` edges
+fall on the reference edges, so such a toggle is sampled on its transition
+every cycle and can read the same value for many cycles. At 62.5 MHz it is
+sampled cleanly at least every second ``fb`` edge in lock, and it stays quiet
+for every free-running ``fb`` above 65 MHz. The ``fb`` range of the oscillator
+over the corners is 96 to 644 MHz (band 0 at −0.3 V over 16 at ss to band 31
+at +0.3 V over 10 at ff). The flag rises within 100 ns of a stop in lock and
+within 300 ns at 70 MHz.
 
 Verification
 ------------
@@ -148,9 +164,11 @@ Verification
 The unit tests in ``tests/test_logic.py`` run the logic in Icarus around an
 ideal loop (``tests/cases/logic/ideal_loop_tb.sv``): cold start, band
 direction, ratio writes, an impossible calibration, loss of lock, count
-errors, standby, a stopped reference and a stopped ``fb``. They also check the
-script translation and the reset test, including that the reset test finds a
-flop without reset.
+errors, standby, a stopped reference (once, and three times before lock
+returns) and a stopped ``fb``. They also run the watchdog testbench and check
+that it finds a toggle that changes on every reference edge, and they check
+the script translation and the reset test, including that the reset test
+finds a flop without reset.
 
 The bench ``bench/logic.py`` runs the same SystemVerilog in ngspice through
 ``d_cosim`` (Icarus, ``ivlng``) inside the behavioural loop of
@@ -181,8 +199,22 @@ ndiv_writes         9 and 17 refused with ``err`` and the lock kept, 16 read bac
                     recalibrating
 count_error         One edge short at every other window boundary for 16 windows:
                     lock held
-ref_stop            Reference stopped for 1 us while locked: ``locked`` low in the gap,
-                    ``ref_lost`` read after it, lock regained
+ref_stop            Reference stopped for 1 us while locked: ``ref_lost`` clear before
+                    the stop, ``locked`` low in the gap and for 1 us after it,
+                    ``ref_lost`` read after it, lock regained without a search
+cold_start_ff       Cold start at N = 16 with the ff parameters
+                    (``tests/cases/logic/params_ff.json``): the nearest band, lock,
+                    then ``locked`` held with ``ref_lost``, ``lost`` and ``busy`` clear
+                    and no new search
+small_steps         Bands 65 MHz apart (the band 16 row of the tt table scaled), with
+                    4.0 GHz at 10, 30 and 50 MHz above band 16 at zero control: a
+                    band within one count of the nearest is kept
+ref_watchdog        Icarus testbench (``tests/cases/logic/watchdog_tb.sv``): no flag
+                    with ``fb`` locked at 250 MHz with eight patterns of 0 to 3 ps
+                    offset from ref at N = 10 to 16, nor with ``fb`` free-running from
+                    70 to 700 MHz in 1% steps, ``fb`` high for two oscillator cycles
+                    as the divider holds it; the flag after a stop in time and
+                    cleared 1 us after the return
 fb_stop             ``fb`` stopped while locked and during a search: ``lost``,
                     ``cal_err``, band kept
 stuck_low           Oscillator stuck 1.25% low while locked: ``lost`` within 2 us
@@ -194,7 +226,7 @@ ndiv_in_standby     NDIV written in standby: no search until exit, then calibrat
 reset               Icarus reset test
 ==================  ====================================================================
 
-The runs that only search (``band_gap``, ``fb_direction`` and
+The runs that only search (``band_gap``, ``fb_direction``, ``small_steps`` and
 ``cal_impossible``) resolve each ``fb`` edge to 10 ps instead of the model's
 1 ps. Their pump stays off and only whole counts matter, and the runs take
 about a quarter of the CPU.

@@ -533,3 +533,21 @@ def reset_test(workdir, seed=None, netlist=None, rtl=None):
     if result.returncode != 0 or not match:
         raise LogicError(f"reset test {name} did not finish:\n{result.stdout[-2000:]}{result.stderr}")
     return int(match.group(1))
+
+
+def watchdog_test(workdir, testbench, rtl=None):
+    """Run the watchdog testbench on the logic; return its (name, passed) checks and its log."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vvp = workdir / "watchdog.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "watchdog_tb", "-o", str(vvp),
+                             str(testbench)] + [str(f) for f in sources(rtl)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LogicError(f"iverilog failed on the watchdog test:\n{result.stdout}{result.stderr}")
+    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    text = result.stdout + result.stderr
+    (workdir / "watchdog.log").write_text(text)
+    found = results(text)
+    if result.returncode != 0 or not re.search(r"^watchdog done: \d+ checks", text, re.M) or not found:
+        raise LogicError(f"watchdog test did not finish:\n{text[-2000:]}")
+    return found, text

@@ -28,6 +28,7 @@ module leyrelock_logic (
 
     logic             ref_rst_n, fb_rst_n;
     logic [WIDTH-1:0] gray, sample;
+    logic [1:0]       ref_divider;
     logic             ref_toggle, ref_missing, ref_missing_sync;
 
     logic       enable, standby, band_override, recal_request, ndiv_written;
@@ -51,12 +52,18 @@ module leyrelock_logic (
     );
 
     // ref domain
+
+    // Flip the watchdog's toggle on every second ref edge. In lock the fb edges fall on the ref
+    // edges, so a toggle that moved on every edge was always sampled on its transition and could
+    // read the same value for many fb cycles.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
-            ref_toggle <= 1'b0;
+            ref_divider <= '0;
         else
-            ref_toggle <= !ref_toggle;
+            ref_divider <= ref_divider + 1'b1;
     end
+
+    assign ref_toggle = ref_divider[1];
 
     sync2 u_missing_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_missing), .q(ref_missing_sync));
 
@@ -146,7 +153,9 @@ module leyrelock_logic (
     // The pump current follows the ratio, so the loop gain does not depend on N
     assign icp = ndiv;
 
-    // Drop locked at once when the reference stops, since no ref edge will come to clear it
-    assign locked = lock_locked && !ref_missing;
+    // Drop locked at once when the reference stops, since no ref edge will come to clear it.
+    // Keep it low until the ref domain has seen the stop as well, because on the reference's
+    // return the watchdog can clear its flag before the detector has dropped lock.
+    assign locked = lock_locked && !ref_missing && !ref_missing_sync;
 
 endmodule

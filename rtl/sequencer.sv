@@ -55,11 +55,14 @@ module sequencer #(
     logic       retried;
     logic       researched;
     logic       dropped;
+    logic       ref_dropped;
     logic       running;
 
     assign request = recal_request || ndiv_written;
     assign running = state == WAIT || state == SEARCH || state == ACQUIRE || state == TRACK || state == FAILED;
-    assign dropped = state == TRACK && (lock_loss || ref_missing);
+    // A stopped reference says nothing about the band, so it only sends the loop back to acquire
+    assign ref_dropped = state == TRACK && ref_missing;
+    assign dropped = state == TRACK && lock_loss && !ref_missing;
     assign busy = state == BIAS || state == WAIT || state == SEARCH;
 
     // Next state
@@ -102,10 +105,15 @@ module sequencer #(
                         next_timer = 10'(SETTLE_WAIT - 1);
                     end
                 ACQUIRE:
-                    if (timer == '0)
+                    if (ref_missing)
+                        next_timer = 10'(SETTLE_WAIT - 1);
+                    else if (timer == '0)
                         next = TRACK;
                 TRACK:
-                    if (dropped) begin
+                    if (ref_dropped) begin
+                        next = ACQUIRE;
+                        next_timer = 10'(SETTLE_WAIT - 1);
+                    end else if (dropped) begin
                         if (!retried) begin
                             next = ACQUIRE;
                             next_timer = 10'(SETTLE_WAIT - 1);

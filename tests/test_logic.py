@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leyrelock import logic
+from leyrelock import logic, model
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests" / "cases" / "logic" / "ideal_loop_tb.sv"
@@ -229,6 +229,20 @@ def test_stopped_reference_sets_ref_lost(ideal_loop):
     assert re.search(r"trace 8\.0[0-9]* .* locked 0", text)
 
 
+def test_reference_stopping_three_times_keeps_the_band(ideal_loop):
+    script = COLD + "9.1 hold STATUS busy=0,cal_err=0 13.5 no_search\n13.5 poll STATUS locked=1 3 again\n13.5 read BAND 24 kept\n"
+    results, text = ideal_loop(script, "+ref_stop_us=8.0", "+ref_again_us=10.2", stop_us=18)
+    assert results == {**{k: True for k in ("busy", "search_done", "no_cal_err", "band", "locked")},
+                       "no_search": True, "again": True, "kept": True}
+    assert not re.search(r"trace (9|1[0-7])\.[0-9]* .* fast 1", text)
+
+
+def test_locked_stays_low_when_the_reference_returns(ideal_loop):
+    _, text = ideal_loop(COLD, "+ref_stop_us=8.0", stop_us=10)
+    assert re.search(r"trace 8\.0[0-9]* .* locked 0", text)
+    assert not re.search(r"trace 9\.[0-9]* .* locked 1", text)
+
+
 def test_stopped_fb_ends_in_cal_err_with_the_band_kept(ideal_loop):
     script = COLD + "8.1 poll STATUS lost=1 1 lost\n8.1 poll STATUS cal_err=1 6 cal_err\n8.1 read BAND 24 kept\n"
     results, _ = ideal_loop(script, "+fb_stop_us=8.0", stop_us=15)
@@ -237,6 +251,34 @@ def test_stopped_fb_ends_in_cal_err_with_the_band_kept(ideal_loop):
 
 
 # Checks of the bench
+
+# Reference watchdog
+
+WATCHDOG_TB = ROOT / "tests" / "cases" / "logic" / "watchdog_tb.sv"
+
+
+def test_watchdog_quiet_for_every_fb_and_quick_on_a_stop(tmp_path):
+    found, _ = logic.watchdog_test(tmp_path, WATCHDOG_TB)
+    assert dict(found) == {name: True for name in ("ref_watchdog.quiet_in_lock", "ref_watchdog.quiet_free_running",
+                                                    "ref_watchdog.stop_locked", "ref_watchdog.stop_locked_cleared",
+                                                    "ref_watchdog.stop_slow_fb", "ref_watchdog.stop_slow_fb_cleared")}
+
+
+def test_watchdog_test_finds_a_toggle_on_every_ref_edge(tmp_path):
+    broken = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", broken)
+    text = (broken / "leyrelock_logic.sv").read_text()
+    assert "assign ref_toggle = ref_divider[1];" in text
+    (broken / "leyrelock_logic.sv").write_text(text.replace("ref_divider[1];", "ref_divider[0];"))
+    found = dict(logic.watchdog_test(tmp_path / "run", WATCHDOG_TB, rtl=broken)[0])
+    assert not found["ref_watchdog.quiet_in_lock"]
+    assert found["ref_watchdog.stop_locked"]
+
+
+def test_watchdog_test_without_its_testbench_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.watchdog_test(tmp_path, tmp_path / "missing_tb.sv")
+
 
 def bench_module():
     import importlib.util
@@ -279,3 +321,14 @@ def test_searched_band_is_the_band_when_the_pump_starts():
     assert bench.searched_band(logic.traces(log)) == 19
     assert bench.searched_band(logic.traces(log), after=6e-6) is None
     assert bench.searched_band([]) is None
+
+
+def test_small_steps_put_each_band_one_step_apart():
+    bench = bench_module()
+    params = model.Params.from_json(bench.PARAMS)
+    table = bench.small_steps(params, 20e6)
+    centres = [table.frequency(k, 0.0) for k in range(32)]
+    assert centres[16] == pytest.approx(4.02e9)
+    assert np.diff(centres) == pytest.approx([65e6] * 31)
+    assert bench.nearest_bands(table, 4.0e9) == {16}
+    assert table.kvco(16, 0.2) == pytest.approx(params.kvco(16, 0.2) * 4.02e9 / params.frequency(16, 0.0))

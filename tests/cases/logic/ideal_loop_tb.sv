@@ -65,10 +65,13 @@ module ideal_loop_tb;
             fb = 1'b0;
             #100;
         end else if (tracking === 1'b1 && ref_run && $time - pumped_since > ACQUIRE_NS * 1000) begin
-            @(posedge ref_clk);
-            #(skew_ps);
-            fb = 1'b1;
-            #2000 fb = 1'b0;
+            // Fall back to free-running as soon as the reference stops
+            @(posedge ref_clk or negedge ref_run);
+            if (ref_run) begin
+                #(skew_ps);
+                fb = 1'b1;
+                #2000 fb = 1'b0;
+            end
         end else begin
             if (stuck)
                 fb_period = 1000.0 * ndiv / (0.9875 * target_ghz);
@@ -84,7 +87,7 @@ module ideal_loop_tb;
     end
 
     // Events from plusargs
-    real ref_stop, fb_stop, stuck_at, scale_at, scale_value;
+    real ref_stop, ref_again, fb_stop, stuck_at, scale_at, scale_value;
     initial begin
         if (!$value$plusargs("stop_us=%f", stop_us))
             stop_us = 20.0;
@@ -95,6 +98,15 @@ module ideal_loop_tb;
                 begin
                     #(ref_stop * 1e6) ref_run = 1'b0;
                     #1000000 ref_run = 1'b1;
+                end
+            join_none
+        if ($value$plusargs("ref_again_us=%f", ref_again))
+            fork
+                begin
+                    #(ref_again * 1e6) ref_run = 1'b0;
+                    #300000 ref_run = 1'b1;
+                    #1300000 ref_run = 1'b0;
+                    #300000 ref_run = 1'b1;
                 end
             join_none
         if ($value$plusargs("fb_stop_us=%f", fb_stop))
