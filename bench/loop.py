@@ -106,10 +106,10 @@ def tune(corner, step=2e-12):
         print(f"tune: band {band} kvco {kvco / 1e9:.3f} GHz/V, target at vd {vd0:+.3f} V", flush=True)
         if abs(vd0) <= VD_WINDOW:
             return band, kvco, vd0
-        step = 1 if vd0 > 0 else -1
-        if not 0 <= band + step <= 31:
+        move = 1 if vd0 > 0 else -1
+        if not 0 <= band + move <= 31:
             raise OutOfRange(f"band {band} needs vd {vd0:+.3f} V and no band lies beyond it")
-        band += step
+        band += move
     raise OutOfRange(f"no band puts the target within {VD_WINDOW} V of control")
 
 
