@@ -17,8 +17,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from leyrelock import charge, decks, measure, netlist, sim
+from leyrelock import blocks, charge, decks, measure, model, netlist, sim
 from leyrelock.loop import Loop
+
+import div_pfd  # noqa: E402
+import osc  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -69,16 +72,24 @@ vcn vcn 0 {{vdd/2-{vd / 2}}}
 
 
 def oscillator_frequency(corner, band, vd, tag, step=2e-12):
-    stop = 12e-9
-    control = (f"tran {step:.3e} {stop} 0 {step:.3e}\n"
-               "meas tran t_a when v(clk_out)={vdd/2} rise=8\n"
-               "meas tran t_b when v(clk_out)={vdd/2} rise=28\n"
-               "let f_ghz = 20/(t_b-t_a)/1e9\nprint f_ghz")
-    control = control.replace("{vdd/2}", f"{corner.vdd / 2}")
-    figures = sim.run(corner, f"tune_{tag}", oscillator_deck(band, vd), control, stop=stop)
-    if "f_ghz" not in figures:
-        raise sim.SimError(f"band {band} at vd {vd} V did not oscillate")
-    return figures["f_ghz"] * 1e9
+    """Frequency at clk_out over 20 cycles; a slow band that has not reached them is run twice as long."""
+    for stop in (12e-9, 24e-9):
+        control = (f"tran {step:.3e} {stop} 0 {step:.3e}\n"
+                   "meas tran t_a when v(clk_out)={vdd/2} rise=8\n"
+                   "meas tran t_b when v(clk_out)={vdd/2} rise=28\n"
+                   "let f_ghz = 20/(t_b-t_a)/1e9\nprint f_ghz")
+        control = control.replace("{vdd/2}", f"{corner.vdd / 2}")
+        try:
+            figures = sim.run(corner, f"tune_{tag}", oscillator_deck(band, vd), control, stop=stop)
+        except sim.SimError as error:
+            if "out of interval" not in str(error):
+                raise
+            log(f"band {band} at vd {vd:+.2f} V gave under 28 cycles in {stop * 1e9:.0f} ns")
+            continue
+        if "f_ghz" not in figures:
+            raise sim.SimError(f"band {band} at vd {vd} V did not oscillate")
+        return figures["f_ghz"] * 1e9
+    raise sim.SimError(f"band {band} at vd {vd} V did not reach 28 cycles in {stop * 1e9:.0f} ns")
 
 
 def tune(corner, step=2e-12):
@@ -393,7 +404,7 @@ def place_reference(first_fb, driver, step):
     return first_ref, delay
 
 
-def compare(corner, model, charge_at, errors, final, name):
+def compare_linear(corner, loop, charge_at, errors, final, name):
     """Worst difference from the linear loop with the measured charge, as a share of the step.
 
     Both responses are taken about the settled error, where the pump's net
@@ -401,13 +412,60 @@ def compare(corner, model, charge_at, errors, final, name):
     """
     deviation = errors - final
     step = deviation[0]
-    _, predicted = model.phase_step(step, deviation.size, PERIOD,
-                                    lambda error: charge_at(final + error) - charge_at(final))
+    _, predicted = loop.phase_step(step, deviation.size, PERIOD,
+                                   lambda error: charge_at(final + error) - charge_at(final))
     error_pct = measure.step_error_pct(predicted, deviation, step)
-    np.savetxt(corner.workdir / f"compare_{name}.csv", np.column_stack([deviation, predicted]),
-               delimiter=",", header="transistor_s,model_s")
+    np.savetxt(corner.workdir / f"linear_{name}.csv", np.column_stack([deviation, predicted]),
+               delimiter=",", header="transistor_s,linear_s")
     log(f"{name} run against the linear loop with the measured charge: worst difference "
         f"{error_pct:.1f}% of the {step * 1e12:.1f} ps step over {deviation.size} cycles")
+    return error_pct
+
+
+def model_params(corner, band, vd0, div_delay, charges):
+    """Behavioural loop parameters for N = 16 on the locked band, from this bench's own measurements."""
+    log(f"model parameters: band {band} at the table's controls, PFD timing, filter from the netlist")
+    high = 1 / (osc.STEPS_PER_CYCLE * MAX_STEP)
+    row = osc.measure_band(corner, "model_band", band, F_TARGET / 1.3, high, control=model.CONTROL)
+    values = blocks.filter_values(corner)
+    reset, pfd_delay = blocks.pfd_timing(corner, div_pfd.leaf_includes(corner))
+    icp, _ = charge.linear_fit(CHARGE_ERRORS, charges, 50e-12)
+
+    # Take the offset from the charge at zero error
+    # The measured charge holds the common-mode resistors' load at vd0, which the model's
+    # filter carries as well, so that load is added back here to count it once.
+    zero = float(np.interp(0.0, CHARGE_ERRORS, charges))
+    offset = zero + vd0 * PERIOD / (2 * values["r_cm"])
+
+    bands = [None] * model.BANDS
+    bands[band] = [f * 1e9 for f in row]
+    params = model.Params(corner=corner.name, vdd=corner.vdd, bands=bands, band_tau=None, band_fast_tau=None,
+                          icp={N: icp}, pump_offset=[[N, vd0, offset]], leak_conductance=None,
+                          pfd_reset=reset, pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"],
+                          c1=values["c1"], c2=values["c2"], r_cm=values["r_cm"], r_preset=None,
+                          charge_errors=[float(e) for e in CHARGE_ERRORS],
+                          charge_values=[float(q) for q in charges])
+    params.check(band, N)
+    params.to_json(corner.workdir / "model_params.json",
+                   generated=f"generated by bench/loop.py from its own block runs at the {corner.name} corner")
+    log(f"model band {band}: " + ", ".join(f"{v:+.1f} V {f:.4f}" for v, f in zip(model.CONTROL, row))
+        + f" GHz, {params.frequency(band, vd0) / 1e9:.4f} GHz at vd0; icp {icp * 1e6:.2f} uA from the charge slope, "
+        f"offset {offset * 1e15:+.3f} fC, PFD reset {reset * 1e12:.1f} ps, delay {pfd_delay * 1e12:.1f} ps")
+    return params
+
+
+def compare_model(corner, params, band, vd0, step, times, errors, name, share):
+    """Worst difference from the behavioural loop's response to the same step, as a share of `share`."""
+    _, predicted = model.phase_step(params, N, band, vd0, step, errors.size, workdir=corner.workdir / "model")
+    if predicted.size != errors.size:
+        raise measure.MeasureError(f"the model gave {predicted.size} cycles against {errors.size} of the {name} run")
+    error_pct, worst = model.agreement(predicted, errors, share)
+    np.savetxt(corner.workdir / f"model_{name}.csv", np.column_stack([times, errors, predicted]),
+               delimiter=",", header="ref_edge_s,transistor_s,model_s")
+    log(f"{name} run against the behavioural model: worst difference {error_pct:.1f}% of the "
+        f"{share * 1e12:.1f} ps step at cycle {worst} ({errors[worst] * 1e12:+.2f} ps against "
+        f"{predicted[worst] * 1e12:+.2f} ps) over {errors.size} cycles; first error {errors[0] * 1e12:+.2f} "
+        f"against {predicted[0] * 1e12:+.2f} ps, last {errors[-1] * 1e12:+.2f} against {predicted[-1] * 1e12:+.2f} ps")
     return error_pct
 
 
@@ -442,10 +500,10 @@ def main():
         print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
         return
     icp = N * ICP_STEP / corner.rscale
-    model = Loop(icp, kvco, R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale, N)
-    tau = model.slowest_time_constant()
+    linear = Loop(icp, kvco, R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale, N)
+    tau = linear.slowest_time_constant()
     log(f"band {band}, vd0 {vd0:+.3f} V, kvco {kvco / 1e9:.3f} GHz/V, "
-        f"fc {model.crossover() / 1e6:.2f} MHz, slowest pole {tau * 1e9:.1f} ns")
+        f"fc {linear.crossover() / 1e6:.2f} MHz, slowest pole {tau * 1e9:.1f} ns")
 
     # Measure the PFD and pump charge per cycle at the locked control
     charges = charge.charge_curve(corner, CHARGE_ERRORS, vd=vd0)
@@ -458,9 +516,9 @@ def main():
                                         for e, q in zip(CHARGE_ERRORS, charges)))
 
     if split:
-        figures = split_runs(corner, band, kvco, vd0, model, charge_at)
+        figures = split_runs(corner, band, kvco, vd0, linear, charge_at, charges)
     else:
-        figures = full_run(corner, band, kvco, vd0, model, charge_at)
+        figures = full_run(corner, band, kvco, vd0, linear, charge_at, charges)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for key, value in figures.items():
@@ -499,9 +557,10 @@ def lock_figures(corner, columns, times, errors, done, slope, kvco, name, power=
     return figures, locked
 
 
-def full_run(corner, band, kvco, vd0, model, charge_at):
+def full_run(corner, band, kvco, vd0, linear, charge_at, charges):
     """Every analog block on transistors, from preset voltages with a phase step."""
     first_fb, driver, div_delay = align(corner, band, vd0)
+    params = model_params(corner, band, vd0, div_delay, charges)
     first_ref, ref_delay = place_reference(first_fb, driver, PHASE_STEP)
     t_pfd = first_ref - 1.5e-9
     log(f"first feedback edge at {first_fb * 1e9:.3f} ns, reference driver {driver * 1e12:.1f} ps, "
@@ -515,19 +574,24 @@ def full_run(corner, band, kvco, vd0, model, charge_at):
     log("the figures below come from the all-transistor run")
     figures, locked = lock_figures(corner, columns, times, errors, done, slope, kvco, "all-transistor", power=True)
     figures["div_delay_ps"] = f"{div_delay * 1e12:.1f}"
+    pct = compare_model(corner, params, band, vd0, PHASE_STEP, times, errors, "all-transistor", PHASE_STEP)
+    log(f"step_error_pct below is the behavioural model against the all-transistor run, "
+        f"{PHASE_STEP * 1e12:.0f} ps step, band {band}")
+    figures["step_error_pct"] = f"{pct:.2f}"
     if done:
         final = measure.static_phase_error(errors)
-        figures["step_error_pct"] = f"{compare(corner, model, charge_at, errors, final, 'loop'):.2f}"
+        figures["step_error_linear_pct"] = f"{compare_linear(corner, linear, charge_at, errors, final, 'loop'):.2f}"
     figures["locked"] = int(done and locked)
     return figures
 
 
-def split_runs(corner, band, kvco, vd0, model, charge_at):
+def split_runs(corner, band, kvco, vd0, linear, charge_at, charges):
     """Settling run around the Verilog-A oscillator, then ten cycles on transistors alone."""
     osdi = build_oscillator(corner)
 
     # Measure the divider delay and the reference driver with the transistor loop held open
     _, driver, div_delay = align(corner, band, vd0)
+    params = model_params(corner, band, vd0, div_delay, charges)
 
     # Settle with the fitted oscillator and divider
     first_fb = RELEASE + N / F_TARGET + div_delay
@@ -553,7 +617,10 @@ def split_runs(corner, band, kvco, vd0, model, charge_at):
     if abs(vd_settled - vd0) > FIT_TOLERANCE:
         raise measure.MeasureError(f"the settling run locked at vd {vd_settled:+.4f} V, not near the fit's "
                                    f"{vd0:+.4f} V, so the Verilog-A oscillator does not follow its fit")
-    settle_pct = compare(corner, model, charge_at, errors, final, "settle")
+    # Step the model by the settling run's first error, since this run places its reference
+    # from the fitted oscillator's predicted first edge and not from an aligned transistor run
+    settle_pct = compare_model(corner, params, band, vd0, errors[0], times, errors, "settling", PHASE_STEP)
+    settle_linear_pct = compare_linear(corner, linear, charge_at, errors, final, "settle")
 
     # Ten cycles on transistors alone from the settled voltages
     last = columns[-1]
@@ -585,7 +652,10 @@ def split_runs(corner, band, kvco, vd0, model, charge_at):
     log(f"ten-cycle run: {counted} feedback edges against {check_errors.size} reference edges, "
         f"error {check_errors[0] * 1e12:+.2f} to {check_errors[-1] * 1e12:+.2f} ps, "
         f"control moved {moved * 1e3:+.3f} mV")
-    check_pct = compare(corner, model, charge_at, check_errors, final, "check")
+    check_times = first_ref + PERIOD * np.arange(check_errors.size)
+    check_pct = compare_model(corner, params, band, vd_lock, CHECK_STEP + final, check_times, check_errors,
+                              "ten-cycle", CHECK_STEP)
+    check_linear_pct = compare_linear(corner, linear, charge_at, check_errors, final, "check")
 
     figures["div_delay_ps"] = f"{div_delay * 1e12:.1f}"
     figures["check_fb_edges"] = counted
@@ -594,6 +664,10 @@ def split_runs(corner, band, kvco, vd0, model, charge_at):
     figures["check_error_last_ps"] = f"{check_errors[-1] * 1e12:.2f}"
     figures["step_error_settle_pct"] = f"{settle_pct:.2f}"
     figures["step_error_check_pct"] = f"{check_pct:.2f}"
+    figures["step_error_linear_settle_pct"] = f"{settle_linear_pct:.2f}"
+    figures["step_error_linear_check_pct"] = f"{check_linear_pct:.2f}"
+    log("step_error_pct below is the worst of the behavioural model against the settling run "
+        f"({errors[0] * 1e12:.1f} ps step) and against the ten transistor cycles ({CHECK_STEP * 1e12:.0f} ps step)")
     figures["step_error_pct"] = f"{measure.worst([settle_pct, check_pct]):.2f}"
     figures["locked"] = int(locked and counted == CHECK_CYCLES and check_errors.size == CHECK_CYCLES
                             and right_sign)

@@ -319,3 +319,122 @@ def test_pfd_delay_and_reset_overlap(tmp_path):
     clear = both_fall[-1]
     second = max(up[up < clear][-1], dn[dn < clear][-1])
     assert clear - second == pytest.approx(70e-12, abs=3e-12)
+
+
+# Fixed runs from a partial parameter set
+
+def partial_params(band=26, code=16):
+    """One band and one code, with no standby, preset or band-lag figures."""
+    full = example_params()
+    bands = [None] * model.BANDS
+    bands[band] = full.bands[band]
+    return model.Params(
+        corner="tt", vdd=0.7, bands=bands, band_tau=None, band_fast_tau=None, icp={code: full.icp[code]},
+        pump_offset=[[code, 0.0, 0.0]], leak_conductance=None, pfd_reset=60e-12, pfd_delay=25e-12,
+        div_delay=40e-12, r=10e3, c1=9.1e-12, c2=0.30e-12, r_cm=2e6, r_preset=None)
+
+
+def test_partial_parameters_pass_only_the_fixed_check():
+    params = partial_params()
+    assert params.check(26, 16) is params
+    with pytest.raises(model.ModelError):
+        params.check()
+    with pytest.raises(model.ModelError, match="band 25"):
+        params.check(25, 16)
+    with pytest.raises(model.ModelError, match="codes"):
+        params.check(26, 12)
+    with pytest.raises(model.ModelError):
+        params.row(3)
+    text = params.to_json()
+    assert model.Params.from_json(text, band=26, code=16) == params
+    with pytest.raises(model.ModelError):
+        model.Params.from_json(text)
+
+
+def test_partial_parameters_refuse_garbled_values():
+    params = partial_params()
+    params.bands[26] = [2.0e9, float("nan"), 2.4e9]
+    with pytest.raises(model.ModelError):
+        params.check(26, 16)
+    params = partial_params()
+    params.pump_offset = [[16, 0.0, 0.0], [10, 0.0, 0.0]]
+    with pytest.raises(model.ModelError):
+        params.check(26, 16)
+    params = partial_params()
+    params.pfd_delay = None
+    with pytest.raises(model.ModelError, match="pfd_delay"):
+        params.check(26, 16)
+
+
+def test_full_check_still_asks_for_standby_and_preset():
+    params = example_params()
+    params.r_preset = None
+    with pytest.raises(model.ModelError, match="r_preset"):
+        params.check()
+    params = example_params()
+    params.icp.pop(12)
+    with pytest.raises(model.ModelError, match="12"):
+        params.check()
+
+
+def test_deck_of_a_partial_set_needs_a_fixed_run():
+    params = partial_params()
+    body = model.deck(params, 16, 100e-9, band=26)
+    assert "r_preset" not in body and "tau_band" not in body and "fz26=" in body and "fz25=" not in body
+    with pytest.raises(model.ModelError):
+        model.deck(params, 16, 100e-9, band=26, levels={"preset": [(0, 1)]})
+    with pytest.raises(model.ModelError):
+        model.deck(params, 16, 100e-9, band=25)
+
+
+def test_partial_set_runs_like_the_full_one(tmp_path):
+    params = partial_params()
+    params.charge_errors = [-100e-12, 0.0, 100e-12]
+    params.charge_values = [-100e-12 * params.icp[16], 0.0, 100e-12 * params.icp[16]]
+    full = example_params()
+    vd0 = full.control_for(26, 16 * model.F_REF)
+    _, partial_errors = model.phase_step(params, 16, 26, vd0, 200e-12, 30, workdir=tmp_path / "partial")
+    _, full_errors = model.phase_step(full, 16, 26, vd0, 200e-12, 30, workdir=tmp_path / "full")
+    assert np.max(np.abs(partial_errors - full_errors)) < 0.5e-12
+
+
+def test_constant_offset_of_one_code_and_control():
+    params = partial_params()
+    params.pump_offset = [[16, -0.05, 0.4e-15]]
+    assert model.pump_offset(params) == f"({0.4e-15 / model.PERIOD:.6e})"
+    assert model.pump_current(params)[1] == f"{params.icp[16]:.6e}"
+
+
+# Agreement of model and transistors
+
+def test_agreement_known_answer():
+    transistor = np.array([200, 120, 40, -10, -20, -5]) * 1e-12
+    model_errors = np.array([200, 110, 46, -10, -14, -5]) * 1e-12
+    pct, cycle = model.agreement(model_errors, transistor, 200e-12)
+    assert pct == pytest.approx(5.0)
+    assert cycle == 1
+    again, _ = model.agreement(transistor, model_errors, 200e-12)
+    assert again == pytest.approx(pct)
+
+
+def test_agreement_sees_a_factor_of_two_and_a_sign():
+    transistor = np.array([200, 120, 40, -10]) * 1e-12
+    doubled = transistor.copy()
+    doubled[1:] *= 2
+    assert model.agreement(doubled, transistor, 200e-12)[0] == pytest.approx(60.0)
+    flipped = transistor.copy()
+    flipped[1:] *= -1
+    assert model.agreement(flipped, transistor, 200e-12)[0] == pytest.approx(120.0)
+    assert model.agreement(transistor, transistor, -200e-12)[0] == 0.0
+
+
+@pytest.mark.parametrize("model_errors, transistor, step", [
+    ([], [], 200e-12),
+    ([1e-12, 2e-12], [1e-12], 200e-12),
+    ([1e-12, float("nan")], [1e-12, 2e-12], 200e-12),
+    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0),
+    ([1e-12, 2e-12], [1e-12, 2e-12], float("nan")),
+])
+def test_agreement_refuses_missing_or_garbled_input(model_errors, transistor, step):
+    with pytest.raises(measure.MeasureError):
+        model.agreement(model_errors, transistor, step)

@@ -30,7 +30,7 @@ The sign-off runs of the loop bench (`signoff sim signoff/leyrelock.toml loop --
 
 ## Split runs
 
-With these changes the all-transistor run takes 5 to 6 minutes of CPU at each corner on this machine, well inside the 30 minutes a corner beyond which the specification allows split runs. The loop bench therefore runs every analog block on transistors at tt, ss and ff. The split runs remain available with `--run split`: a settling run with the Verilog-A oscillator and divider (module `vco_band`, fitted to the locked band's target control and gain and to the divider delay that the bench measures), then ten reference cycles on transistors alone from the settled voltages with 50 ps of phase error, which must show ten feedback edges, one to each reference edge, and a correction of the right sign. The settling run uses `vco_band` and not `vco_div`, because the phase node of `vco_div` has no DC solution, so the operating point of a deck with transistors around it fails.
+With these changes the all-transistor run takes 5 to 6 minutes of CPU at each corner on this machine, well inside the 30 minutes a corner beyond which the specification allows split runs. The loop bench therefore runs every analog block on transistors at tt, ss and ff. The split runs remain available with `--run split`: a settling run with the Verilog-A oscillator and divider (module `vco_band`, fitted to the locked band's target control and gain and to the divider delay that the bench measures), then ten reference cycles on transistors alone from the settled voltages with 50 ps of phase error, which must show ten feedback edges, one to each reference edge, and a correction of the right sign. The settling run uses `vco_band`, whose phase node is held at zero at the operating point, so a deck with transistors around it starts cleanly.
 
 The split runs were run once at ff (`python3 bench/loop.py --dev ff --run split`, schematic, with the Verilog-A oscillator in the settling run) and took 224 s of CPU:
 
