@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/leyrelock.toml
 
-.PHONY: setup model test loop signoff clean
+.PHONY: setup model test loop loop-split signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,6 +22,12 @@ test: setup model
 
 loop: setup model
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Settling run on the Verilog-A oscillator and ten transistor cycles, at the corners that a full run would not fit
+loop-split: setup model
+	for corner in ss ff; do \
+	    $(PYTHON) bench/loop.py --dev $$corner --run split --workdir $(CURDIR)/build/loop-split/$$corner || exit 1; \
+	done
 
 signoff: setup model
 	$(SIGNOFF) run $(CONFIG)

@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan of leyrelock went through two design reviews before and during the
-first circuit work. Each finding below names the failing case, its severity,
-the fix that is now in the design, and the test or run that covers it. The
-status column says whether that test exists yet and whether it passes. Pump
-figures come from ``signoff sim signoff/leyrelock.toml pump --corner tt`` on
-the schematic, and slow-corner figures from the pump's design notes under
-``doc/failures/``.
+The plan of leyrelock went through two design reviews before the first
+circuit work, a review of the first loop and a review of the updated plan.
+Each finding below names the failing case, its severity, the fix that is now
+in the design, and the test or run that covers it. The status column says
+whether that test exists and whether it passes. Unless a status names another
+run, its figures come from the sign-off run recorded in the README (schematic
+for the transistor benches, model for the model and logic benches).
 
 First review
 ------------
@@ -30,11 +30,11 @@ First review
      - A servo amplifier on each side holds that side's idle node at that
        side's output by setting its sink gate, so the source and sink of a
        side match on the same devices. Long or stacked sources.
-     - ``pump`` bench: seed-free systematic mismatch at icp 10 and 16 beside
-       the 20-seed row
-     - built; systematic mismatch 0.34% at tt (icp 10 and 16); seeded
-       ``pump_mismatch`` is 2.87% at tt and 5.62% at ss in the sign-off run of
-       commit d8ab1b2, so the row stays open
+     - ``pump_dc`` bench: seed-free systematic mismatch at icp 10 and 16
+       (own rows ``pump_systematic`` and ``pump_systematic_cold``, 0.5%),
+       beside the 20-seed row of the ``pump`` bench
+     - systematic rows met at every corner and at 0.665 V and −40 °C; the
+       seeded ``pump_mismatch`` row is open at ss (R3-3)
    * - DR-2
      - With the common-mode feedback on the steered PMOS gates its loop gain
        follows pump duty 20 to 1 (14° of margin with UP held).
@@ -43,15 +43,15 @@ First review
        on, with its dominant pole at the filter.
      - ``pump`` bench: common-mode step with UP held and with lock-like pulses
      - built, with 2 MΩ in place of 10 MΩ (R2-3); the common-mode step
-       with UP held is not built yet
+       with UP held is not built yet and is listed in the pending file
    * - DR-3
      - A search that counts ``fb`` in the ``ref`` domain aliases 3.90 and
        4.10 GHz to the same count and rails to band 31.
      - serious
      - Count ``fb`` in its own domain over a window handed across through
        synchronisers, with a done handshake.
-     - ``logic`` cases at fb = 243.75 and 256.25 MHz
-     - not built yet (the logic is pending)
+     - ``logic`` case ``fb_direction`` at fb = 243.75 and 256.25 MHz
+     - met
    * - DR-4
      - A binary search can end a whole band step from target, outside the
        control window at Kvco 0.5, and a calibration that cannot succeed never
@@ -61,8 +61,9 @@ First review
        window budget with temperature drift, one retry on the kept band, then
        ``cal_err``.
      - ``osc`` bench band step and drift; ``logic`` sweep across a band gap
-     - band step printed by ``osc``; the neighbour comparison and
-       ``cal_err`` are logic, not built yet
+     - met: own row ``window_margin`` at every corner and both temperature
+       ends; ``logic`` cases ``band_gap``, ``temperature_drift``,
+       ``small_steps`` and ``cal_impossible`` pass
    * - DR-5
      - A stale UP held through standby pumps for N VCO periods on exit, fires
        loss of lock and starts a new search.
@@ -70,23 +71,27 @@ First review
      - ``pfd_rst`` held in standby and released with the retimed
        ``div_rst`` after the ring starts, lock detection frozen and blanked.
      - ``model`` relock row, ``logic`` standby case
-     - ``pfd_rst`` and ``div_rst`` ports built and used by the loop
-       bench; the relock row and the logic are not built yet
+     - met: ``relock`` row of the model with the logic in d_cosim at every
+       corner, and the ``logic`` case ``standby``; the short transistor run of
+       the standby exit at ss and ff is not built yet and is listed in the
+       pending file
    * - DR-6
      - Four-bit fields cannot hold N = 16, and a writable ``icp`` of 0 never
        locks.
      - serious
      - Five-bit fields, ``icp`` follows NDIV in hardware, bad NDIV writes
        refused with ERR.
-     - ``logic`` register cases
-     - not built yet (the logic is pending)
+     - ``logic`` case ``ndiv_writes``
+     - met
    * - DR-7
      - If ``ref`` stops while locked, ``locked`` stays set while the pump
        rails the control.
      - moderate
      - An ``fb``-clocked watchdog sets ``ref_lost`` and clears ``locked``.
-     - ``logic`` case stopping ``ref`` for 1 us
-     - not built yet (the logic is pending)
+     - ``logic`` case ``ref_stop`` stopping ``ref`` for 1 us, and the
+       ``ref_watchdog`` case for a quiet watchdog in lock
+     - met, after the watchdog fix in the note on the watchdog and aligned
+       feedback edges
    * - DR-8
      - Unfiltered band current noise gives about 4.8 ps rms above the loop
        bandwidth at ss, so the 5 ps jitter row fails.
@@ -94,8 +99,9 @@ First review
      - RC low-pass of 100 kHz or less at the band DAC gate, kept charged in
        standby, and a band-current line in the noise budget.
      - noise-budget unit test, ``model`` random jitter at ss
-     - filter built (1.2 MΩ, 2.5 pF, 53 kHz at tt); the noise budget is
-       not built yet
+     - filter built and the noise budget built, with its unit test; the
+       ``random_jitter`` row is open, because the band DAC after its filter
+       and the ring's own noise dominate (note on random jitter above 5 ps)
    * - DR-9
      - With R and C at +20% and Kvco 1.0 the margin fell to 49°, and at ff
        with Kvco 0.5 to 49.7°.
@@ -103,9 +109,8 @@ First review
      - Pump current from a flat voltage across a resistor of the filter's
        kind, so Icp·R holds over the spread, and C2 = 0.30 pF.
      - ``model`` phase-margin sweep; the hand table below
-     - pump current from 107 mV across 8.67 kΩ, 49.9 µA at code 16 and
-       tt (``bench/bias.py --dev tt``); the phase-margin sweep of the model is
-       not built yet
+     - met: ``phase_margin``, ``bandwidth_low`` and ``bandwidth_high`` over
+       every band in use and N = 10 to 16 at every corner
    * - DR-10
      - The slowest closed-loop pole has τ = 62 ns at tt and about 110 ns at
        ss, so a 100 ns run misreads static phase error.
@@ -113,10 +118,8 @@ First review
      - Runs sized from the slowest pole, figures read only when the drift is
        below 0.2 ps a cycle, preset from locked voltages.
      - ``loop`` bench prints drift, run length, CPU time and device count
-     - built; in the sign-off run of commit d8ab1b2 the tt loop locked from
-       200 ps with a final drift of −0.018 ps a cycle over 404 ns (2262 s of
-       CPU). At ff it still drifted 0.28 ps a cycle after 247 ns, so it was
-       read as unsettled, and at ss 4.0 GHz is out of the oscillator's reach
+     - met: the loop locks on transistors at every corner and stops on its
+       measured drift (R3-4)
 
 Second review
 -------------
@@ -142,8 +145,8 @@ Second review
      - ``osc`` bench: band current settling with ``band_fast`` high
        after bias enable and after a full-scale code step (own rows
        ``band_settle_enable`` and ``band_settle_code``)
-     - circuit and test built; the logic and the model's cold start
-       are not built yet
+     - met: own rows met, and the ``logic`` cases ``cold_start_n10``,
+       ``cold_start_n16`` and ``cold_ff`` pass
    * - R2-2
      - At power-up both filter outputs are at 0 V. If ``preset`` only shorts
        them, the common mode charges through 10 MΩ into 9.4 pF a side (about
@@ -176,8 +179,8 @@ Second review
      - Accumulate the count difference across windows without reset, declare
        loss at two, and qualify lock over a longer interval with a bounded
        accumulated difference.
-     - ``logic`` case with the oscillator stuck 1.25% low
-     - not built yet (the logic is pending)
+     - ``logic`` case ``stuck_low``
+     - met; the planted fault ``lock_detector_clears`` must fail it
    * - R2-5
      - If ``fb`` stops, the count never returns, so ``locked`` stays set and a
        search leaves ``busy`` set forever.
@@ -185,16 +188,16 @@ Second review
      - A ``ref``-domain time-out on the done handshake; an expired window
        counts as zero, which clears ``locked`` or ends the search with
        ``cal_err``.
-     - ``logic`` case with ``fb`` stopped, locked and during a search
-     - not built yet (the logic is pending)
+     - ``logic`` case ``fb_stop``, locked and during a search
+     - met
    * - R2-6
      - ``locked`` keeps its value of 1 through standby and reads 1 right after
        exit, before the loop has settled.
      - moderate
      - Clear ``locked`` on entering standby without setting ``lost``, and set
        it again only after fresh lock qualification.
-     - ``logic`` standby and relock case
-     - not built yet (the logic is pending)
+     - ``logic`` cases ``standby`` and ``ndiv_in_standby``
+     - met
 
 Loop margins
 ------------
@@ -237,3 +240,162 @@ simulated ones. The oscillator gains are the plan's envelope ends.
      - 9.9
      - 59.2
      - 30
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R3-1
+     - The band DAC spans a ratio of about 2.1 while the ring moves by about
+       1.5 between ss and ff, so band 31 reaches only 3.95 GHz at ss and
+       125 °C and band 0 starts at 2.70 GHz at ff and 125 °C.
+     - serious
+     - Wider DAC span with 3% to spare at each end, and the band step checked
+       against the calibration window.
+     - ``osc`` rows ``range_low``, ``range_high``, ``band_overlap`` at both
+       temperature ends; own row ``window_margin``
+     - met at every corner and both temperature ends
+   * - R3-2
+     - The 2 MΩ common-mode resistors are a 4 MΩ differential load, which
+       costs up to 10 ps of static offset at N = 10 at the window ends, while
+       the loop is read only at N = 16 near vd = 0.
+     - moderate
+     - Hold the offset with lock-like pulses over the whole window and both
+       pump codes.
+     - ``pump`` offset at vd = −0.3, 0, +0.3 V for icp 10 and 16 (own row
+       ``pump_offset`` at 20 ps)
+     - met at every corner
+   * - R3-3
+     - Seeded mismatch is 5.62% at ss, because the servo offset times the
+       output conductance at the slow window edge leaves no room.
+     - serious
+     - More parallel instances in the servo pair and mirror, or an
+       offset-cancelled servo.
+     - ``pump_mismatch`` at ss, 20 seeds
+     - open, with three attempts recorded in the pump's design notes; taken
+       up again once the rest of the specification is built
+   * - R3-4
+     - The run length follows the linear model's slowest pole, the tt run
+       takes 38 minutes of CPU, and the transistor loop lags the linear loop
+       after four cycles.
+     - serious
+     - Split runs where a corner passes 30 minutes, run length from the
+       measured drift, the PFD and pump's charge against phase error measured
+       and used by the model, total CPU printed by CI.
+     - ``loop`` drift, run length and CPU of every run; ``model_agreement``
+     - met: every corner runs on transistors alone in 5 to 6 minutes of CPU
+       with a 5 ps step, so no split run is needed (note on the loop run
+       being too long for CI); the small-error charge comes from the pump's
+       idle nodes (note on the pump charge for small errors) and is in the model
+   * - R3-5
+     - The divider and PFD are held only by a design bench outside sign-off.
+     - moderate
+     - The model bench measures the divider at every ratio at 1.25 times the
+       top band and the PFD reset pulse and delay, and feeds them to the
+       model.
+     - own row ``divider_count``; ``model_agreement``
+     - met at every corner
+   * - R3-6
+     - The behavioural loop's filter was plain R and C with typed-in
+       parameters.
+     - serious
+     - Verilog-A filter beside the oscillator and divider, every parameter
+       measured at the corner.
+     - ``model_agreement``; the circuit fault that moves a model row
+     - STATUS_AGREEMENT
+   * - R3-7
+     - The CML-to-CMOS tails have their gates at ground, so a ripple on
+       ``vdd`` reaches the clock edges.
+     - moderate
+     - Bias the tails, or show that the supply bench passes with the ripple
+       on ``vdd`` too.
+     - ``supply`` prints ``jitter_vdd_pp_ps`` beside the row
+     - met; the buffer tails are now mirrored from replicas of the ring loads
+       (note on the buffer tail), and own row ``supply_jitter_vdd`` holds
+       the ripple on ``vdd``
+
+Review of the updated plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R4-1
+     - The plan's CPU figures sum to more than its own 180 minutes, and the
+       loop bench repeats the model's block measurements.
+     - serious
+     - ``loop`` measures only what N = 16 needs, split runs where a corner
+       passes 30 minutes, budgets set from measured times.
+     - ``.ci/run`` prints its total CPU
+     - the total is printed at the end of ``.ci/run`` and recorded in the README
+   * - R4-2
+     - No CI corner has both 0.665 V and −40 °C, where the servos and the
+       complementary pairs have least headroom.
+     - moderate
+     - The seed-free pump sweep also runs at 0.665 V and −40 °C at every
+       process corner.
+     - own row ``pump_systematic_cold``
+     - met at every process corner
+   * - R4-3
+     - With gaps between count windows a ±1 sampling error walks the
+       accumulated difference to two and declares loss in lock.
+     - serious
+     - Free-running Gray-coded ``fb`` counter sampled at contiguous ``ref``
+       instants, windows sharing boundary samples.
+     - ``logic`` case injecting the error at every window boundary
+     - met (``count_error``)
+   * - R4-4
+     - At N = 10 and vd = ±0.3 V the common-mode resistors alone cost 9.6 ps,
+       above an 8 ps budget for every source.
+     - moderate
+     - Budget 14 ps inside the 20 ps row, and expect the 8 ps stretch to fail
+       at the window ends.
+     - own row ``pump_offset``
+     - met at every corner, and the 8 ps stretch of static phase error is met in the loop
+   * - R4-5
+     - Ripple on ``vdd_osc`` moves the tail current by gds/Id, 13.5 ps
+       peak-to-peak at 0.8 /V against the 12 ps row.
+     - moderate
+     - Tail gds/Id below about 0.4 /V in the top band at ss.
+     - ``supply_jitter`` at every corner; ``osc`` prints the supply
+       sensitivity
+     - met at every corner; the osc bench prints ``vdd_osc_sens_ghz_v``, which
+       is above the 1.5 GHz/V budget only at ss and −40 °C, where no row runs
+   * - R4-6
+     - At ss and ff the settling run and the model share one oscillator fit,
+       and ten cycles started exactly in lock compare nothing.
+     - moderate
+     - Start the ten transistor cycles with 50 ps of error and compare them
+       cycle by cycle with the model.
+     - ``model_agreement`` at ss and ff
+     - STATUS_AGREEMENT
+   * - R4-7
+     - An NDIV write in standby restarts calibration on a stopped ring and
+       loses the kept band.
+     - moderate
+     - NDIV writes and recalibration held until standby exit; an all-zero
+       search ends with ``cal_err`` and keeps the band.
+     - ``logic`` case writing NDIV in standby
+     - met (``ndiv_in_standby``)
+   * - R4-8
+     - ``ref_lost`` is not sticky, so it reads 0 once the reference returns.
+     - moderate
+     - ``ref_lost`` sticky, cleared by writing 1.
+     - ``logic`` case reading the bit after ``ref`` returns
+     - met (``ref_stop``)

@@ -12,20 +12,20 @@ c_filter vbn_filtered vss {2.5p*cscale}
 nm_fast ib_osc band_fast vbn_filtered vss nmos_slvt l=20n nfin=4 $ a few kOhm against the filter capacitor
 
 * sink the band current
-nm_base vbp vbn_filtered vss vss nmos_lvt l=40n nfin=7 $ band 0 at -0.3 V stays below 2.43 GHz at ff and 125 C
-nm_unit0 drain0 vbn_filtered vss vss nmos_lvt l=40n nfin=1 $ one LSB, sets the span with the base
-nm_unit1 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=2 $ two LSB
-nm_unit2 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=4 $ four LSB
-nm_unit3 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=7 $ eight LSB less the band3 V2I slice
-nm_unit4 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=15 $ sixteen LSB less the band4 V2I slice
-nm_switch0 vbp band0 drain0 vss nmos_lvt l=20n nfin=1 $ scaled with its unit
-nm_switch1 vbp band1 drain1 vss nmos_lvt l=20n nfin=2 $ scaled with its unit
-nm_switch2 vbp band2 drain2 vss nmos_lvt l=20n nfin=4 $ scaled with its unit
-nm_switch3 vbp band3 drain3 vss nmos_lvt l=20n nfin=8 $ scaled with its unit
-nm_switch4 vbp band4 drain4 vss nmos_lvt l=20n nfin=16 $ scaled with its unit
+nm_base vbp vbn_filtered vss vss nmos_lvt l=40n nfin=28 $ band 0 at -0.3 V stays below 2.43 GHz at ff and 125 C
+nm_unit0 drain0 vbn_filtered vss vss nmos_lvt l=40n nfin=4 $ one LSB, sets the span with the base
+nm_unit1 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=8 $ two LSB
+nm_unit2 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=16 $ four LSB
+nm_unit3 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=28 $ eight LSB less the band3 V2I slice
+nm_unit4 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=60 $ sixteen LSB less the band4 V2I slice
+nm_switch0 vbp band0 drain0 vss nmos_lvt l=20n nfin=4 $ scaled with its unit
+nm_switch1 vbp band1 drain1 vss nmos_lvt l=20n nfin=8 $ scaled with its unit
+nm_switch2 vbp band2 drain2 vss nmos_lvt l=20n nfin=16 $ scaled with its unit
+nm_switch3 vbp band3 drain3 vss nmos_lvt l=20n nfin=32 $ scaled with its unit
+nm_switch4 vbp band4 drain4 vss nmos_lvt l=20n nfin=64 $ scaled with its unit
 
 * bias the ring tails
-nm_sum vbp vbp vdd_osc vdd_osc pmos_lvt l=40n nfin=96 $ two thirds of a tail, same length
+nm_sum vbp vbp vdd_osc vdd_osc pmos_lvt l=40n nfin=400 $ a little over two thirds of a tail, which offsets the fixed buffer and wire load
 
 * invert the enable
 nm_enable_n enable_b osc_en vss vss nmos_lvt l=20n nfin=2 $ static gate, small

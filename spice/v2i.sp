@@ -2,27 +2,27 @@
 .subckt v2i vcp vcn band3 band4 vbn_filtered vbp vdd_osc vss
 
 * convert the control
-nm_vcp vbp vcp source_p vss nmos_slvt l=20n nfin=32 $ short and wide for a low gate-source drop
-nm_vcn vdd_osc vcn source_n vss nmos_slvt l=20n nfin=32 $ short and wide for a low gate-source drop
-r_degeneration source_p source_n {62k*rscale}
-nm_tail_p source_p vbn_filtered vss vss nmos_lvt l=40n nfin=4 $ 9.5 uA, above the swing at 0.3 V
-nm_tail_n source_n vbn_filtered vss vss nmos_lvt l=40n nfin=4 $ 9.5 uA, above the swing at 0.3 V
+nm_vcp vbp vcp source_p vss nmos_slvt l=20n nfin=128 $ short and wide for a low gate-source drop
+nm_vcn vdd_osc vcn source_n vss nmos_slvt l=20n nfin=128 $ short and wide for a low gate-source drop
+r_degeneration source_p source_n {15.5k*rscale}
+nm_tail_p source_p vbn_filtered vss vss nmos_lvt l=40n nfin=16 $ 38 uA, above the swing at 0.3 V
+nm_tail_n source_n vbn_filtered vss vss nmos_lvt l=40n nfin=16 $ 38 uA, above the swing at 0.3 V
 
 * add gain in the upper bands
 * The ring gains less per microampere as the band rises, so band3 and band4 each switch in
 * a slice that adds about a quarter and a half of the main transconductance.
-nm_slice3_vcp slice3_drain vcp slice3_p vss nmos_slvt l=20n nfin=8 $ quarter of the main pair
-nm_slice3_vcn vdd_osc vcn slice3_n vss nmos_slvt l=20n nfin=8 $ quarter of the main pair
-r_slice3_p slice3_p slice3_tail {120k*rscale}
-r_slice3_n slice3_n slice3_tail {120k*rscale}
-nm_slice3_tail slice3_tail vbn_filtered vss vss nmos_lvt l=40n nfin=2 $ half of it makes up the fin taken from unit3
-nm_slice3_switch vbp band3 slice3_drain vss nmos_lvt l=20n nfin=2 $ small drop at 5 uA
-nm_slice4_vcp slice4_drain vcp slice4_p vss nmos_slvt l=20n nfin=8 $ quarter of the main pair
-nm_slice4_vcn vdd_osc vcn slice4_n vss nmos_slvt l=20n nfin=8 $ quarter of the main pair
-r_slice4_p slice4_p slice4_tail {50k*rscale}
-r_slice4_n slice4_n slice4_tail {50k*rscale}
-nm_slice4_tail slice4_tail vbn_filtered vss vss nmos_lvt l=40n nfin=2 $ half of it makes up the fin taken from unit4
-nm_slice4_switch vbp band4 slice4_drain vss nmos_lvt l=20n nfin=2 $ small drop at 5 uA
+nm_slice3_vcp slice3_drain vcp slice3_p vss nmos_slvt l=20n nfin=32 $ quarter of the main pair
+nm_slice3_vcn vdd_osc vcn slice3_n vss nmos_slvt l=20n nfin=32 $ quarter of the main pair
+r_slice3_p slice3_p slice3_tail {30k*rscale}
+r_slice3_n slice3_n slice3_tail {30k*rscale}
+nm_slice3_tail slice3_tail vbn_filtered vss vss nmos_lvt l=40n nfin=8 $ half of it makes up the fins taken from unit3
+nm_slice3_switch vbp band3 slice3_drain vss nmos_lvt l=20n nfin=8 $ small drop at 20 uA
+nm_slice4_vcp slice4_drain vcp slice4_p vss nmos_slvt l=20n nfin=32 $ quarter of the main pair
+nm_slice4_vcn vdd_osc vcn slice4_n vss nmos_slvt l=20n nfin=32 $ quarter of the main pair
+r_slice4_p slice4_p slice4_tail {12.5k*rscale}
+r_slice4_n slice4_n slice4_tail {12.5k*rscale}
+nm_slice4_tail slice4_tail vbn_filtered vss vss nmos_lvt l=40n nfin=8 $ half of it makes up the fins taken from unit4
+nm_slice4_switch vbp band4 slice4_drain vss nmos_lvt l=20n nfin=8 $ small drop at 20 uA
 
 * add wire load
 cw_source_p source_p vss {0.15f*wire}

@@ -23,3 +23,7 @@ The ring's own white noise is the larger source at ss (5.2 ps, −75.8 dBc/Hz at
 ## Method checks
 
 The impulse sensitivity came from 20 charge kicks at each of three nodes. Kicks of 0.25, 0.5 and 1.0 fC gave a ring line of 3.82, 3.82 and 3.75 ps at tt, so the kicks are in the linear range. The mean sensitivity at a cell's tail predicts the frequency shift of the 2 µA step on `vbp` within 13%.
+
+## After the oscillator was scaled
+
+The ring, V2I and band DAC now run at four times the current, with every device scaled to keep its current density (see the note on oscillator noise above the random-jitter limit). The same script at the development corners (schematic) gives 3.20 ps at tt, 3.66 ps at ss and 2.62 ps at ff. The band DAC path is still about 2.0 to 2.5 ps, above its 1.2 ps line, and the ring is 1.6 to 2.6 ps.
