@@ -57,20 +57,6 @@ def log(message):
     print(f"loop: {message}", flush=True)
 
 
-def oscillator_deck(band, vd):
-    """Bias, oscillator and both buffers, control held by the bench."""
-    codes = {**decks.bits("icp", N), **decks.bits("band", band), "bias_en": 1, "osc_en": 1, "band_fast": 0}
-    return f"""
-vdd vdd 0 {{vdd}}
-vdd_osc vdd_osc 0 {{vdd}}
-{decks.code_sources(codes)}
-{decks.BIAS}
-vcp vcp 0 {{vdd/2+{vd / 2}}}
-vcn vcn 0 {{vdd/2-{vd / 2}}}
-{decks.OSCILLATOR}
-"""
-
-
 def oscillator_frequency(corner, band, vd, tag, step=2e-12):
     """Frequency at clk_out over 20 cycles; a slow band that has not reached them is run twice as long."""
     for stop in (12e-9, 24e-9):
@@ -80,7 +66,7 @@ def oscillator_frequency(corner, band, vd, tag, step=2e-12):
                    "let f_ghz = 20/(t_b-t_a)/1e9\nprint f_ghz")
         control = control.replace("{vdd/2}", f"{corner.vdd / 2}")
         try:
-            figures = sim.run(corner, f"tune_{tag}", oscillator_deck(band, vd), control, stop=stop)
+            figures = sim.run(corner, f"tune_{tag}", decks.oscillator(band, vd, N), control, stop=stop)
         except sim.SimError as error:
             if "out of interval" not in str(error):
                 raise
@@ -335,18 +321,7 @@ n_vco vcp vcn band0 band1 band2 band3 band4 osc_en band_fast ndiv0 ndiv1 ndiv2 n
 .model oscillator_fit vco_band vdd={vdd} outer=0.3 inner=0.1 delay={div_delay:.6e} {row}
 r_fb fb_model fb {FB_OHMS}
 * wire between blocks, as in the top level
-cw_ref ref 0 {{1f*wire}}
-cw_fb fb 0 {{1f*wire}}
-cw_up up 0 {{1f*wire}}
-cw_upb upb 0 {{1f*wire}}
-cw_dn dn 0 {{1f*wire}}
-cw_dnb dnb 0 {{1f*wire}}
-cw_vcp vcp 0 {{1f*wire}}
-cw_vcn vcn 0 {{1f*wire}}
-cw_vref vref 0 {{1f*wire}}
-cw_ib_cp ib_cp 0 {{1f*wire}}
-cw_ib_osc ib_osc 0 {{1f*wire}}
-cw_ib_amp ib_amp 0 {{1f*wire}}
+{decks.wires(("ref", "fb", "up", "upb", "dn", "dnb", "vcp", "vcn", "vref", "ib_cp", "ib_osc", "ib_amp"))}
 .ic v(vcp)={vdd / 2 + vd0 / 2:.6f} v(vcn)={vdd / 2 - vd0 / 2:.6f}
 """
 

@@ -76,17 +76,7 @@ xlf vcp_filter vcn_filter 0 lf
 cl_vcp vcp_filter 0 1f
 cl_vcn vcn_filter 0 1f
 * wire between blocks
-cw_ref ref 0 {{1f*wire}}
-cw_fb fb 0 {{1f*wire}}
-cw_up up 0 {{1f*wire}}
-cw_upb upb 0 {{1f*wire}}
-cw_dn dn 0 {{1f*wire}}
-cw_dnb dnb 0 {{1f*wire}}
-cw_vcp vcp 0 {{1f*wire}}
-cw_vcn vcn 0 {{1f*wire}}
-cw_vref vref 0 {{1f*wire}}
-cw_ib_cp ib_cp 0 {{1f*wire}}
-cw_ib_amp ib_amp 0 {{1f*wire}}
+{decks.wires(("ref", "fb", "up", "upb", "dn", "dnb", "vcp", "vcn", "vref", "ib_cp", "ib_amp"))}
 .ic v(vcp_filter)={vcm + vd / 2} v(vcn_filter)={vcm - vd / 2} v(xlf.zero_p)={vcm + vd / 2} v(xlf.zero_n)={vcm - vd / 2}
 """
 

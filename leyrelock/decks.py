@@ -35,3 +35,23 @@ cw_ck_div ck_div 0 {1f*wire}
 cw_vcp vcp 0 {1f*wire}
 cw_vcn vcn 0 {1f*wire}
 """
+
+
+def oscillator(band, vd, icp, extra=""):
+    """Bias, oscillator and both buffers at a band, control held by the bench."""
+    codes = {**bits("icp", icp), **bits("band", band), "bias_en": 1, "osc_en": 1, "band_fast": 0}
+    return f"""
+vdd vdd 0 {{vdd}}
+vdd_osc vdd_osc 0 {{vdd}}
+{code_sources(codes)}
+{BIAS}
+vcp vcp 0 {{vdd/2+{vd / 2}}}
+vcn vcn 0 {{vdd/2-{vd / 2}}}
+{OSCILLATOR}
+{extra}
+"""
+
+
+def wires(nets):
+    """Wire load of nets that run between blocks, as in the top level."""
+    return "\n".join(f"cw_{net} {net} 0 {{1f*wire}}" for net in nets)

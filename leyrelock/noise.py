@@ -337,21 +337,6 @@ def subckt_resistor(corner, subckt, name):
     raise NoiseError(f"no resistor {name} written as a value times rscale in {subckt}")
 
 
-def oscillator_deck(band, vd, n, extra=""):
-    codes = {**decks.bits("icp", n), **decks.bits("band", band),
-             "bias_en": 1, "osc_en": 1, "band_fast": 0}
-    return f"""
-vdd vdd 0 {{vdd}}
-vdd_osc vdd_osc 0 {{vdd}}
-{decks.code_sources(codes)}
-{decks.BIAS}
-vcp vcp 0 {{vdd/2+{vd / 2}}}
-vcn vcn 0 {{vdd/2-{vd / 2}}}
-{decks.OSCILLATOR}
-{extra}
-"""
-
-
 def _pwl(points):
     text = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
     return "pwl(" + text + ")"
@@ -385,7 +370,7 @@ def free_period(corner, band, vd, n, workdir):
     data = workdir / "noise_free.dat"
     control = (f"set wr_singlescale\nsave v(ckp) v(ckn)\n"
                f"tran {TIME_STEP / 2:.3g} {KICK_START:.6e} 0 {TIME_STEP:.3g}\nwrdata {data} v(ckp) v(ckn)")
-    sim.run(corner, "noise_free", oscillator_deck(band, vd, n), control, stop=KICK_START)
+    sim.run(corner, "noise_free", decks.oscillator(band, vd, n), control, stop=KICK_START)
     columns = np.loadtxt(data)
     if columns.ndim != 2 or columns.shape[1] != 3:
         raise sim.SimError(f"{data}: expected 3 columns")
@@ -427,7 +412,7 @@ def measure_isf(corner, band, vd, n, workdir):
                f"tran {TIME_STEP / 2:.3g} {stop:.6e} 0 {TIME_STEP:.3g}\n"
                f"wrdata {data} {vectors}")
     log(f"ring transient with {KICKS} kicks at each of {len(KICK_NODES)} nodes, {stop * 1e9:.1f} ns")
-    sim.run(corner, "noise_isf", oscillator_deck(band, vd, n, "\n".join(lines)), control, stop=stop)
+    sim.run(corner, "noise_isf", decks.oscillator(band, vd, n, "\n".join(lines)), control, stop=stop)
     columns = np.loadtxt(data)
     if columns.ndim != 2 or columns.shape[1] != len(nodes) + 1:
         raise sim.SimError(f"{data}: expected {len(nodes) + 1} columns")
@@ -649,12 +634,7 @@ nref_n ref in 0 0 nmos_lvt l=20n nfin=4
 nref_p ref in vdd vdd pmos_lvt l=20n nfin=4
 nfb_n fb in 0 0 nmos_lvt l=20n nfin=4
 nfb_p fb in vdd vdd pmos_lvt l=20n nfin=4
-cw_ref ref 0 {{1f*wire}}
-cw_fb fb 0 {{1f*wire}}
-cw_up up 0 {{1f*wire}}
-cw_upb upb 0 {{1f*wire}}
-cw_dn dn 0 {{1f*wire}}
-cw_dnb dnb 0 {{1f*wire}}
+{decks.wires(("ref", "fb", "up", "upb", "dn", "dnb"))}
 """
     data = workdir / "noise_pfd.dat"
     log("PFD transient for the reset overlap")
