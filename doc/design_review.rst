@@ -311,7 +311,10 @@ Review of the first loop
      - Verilog-A filter beside the oscillator and divider, every parameter
        measured at the corner.
      - ``model_agreement``; the circuit fault that moves a model row
-     - STATUS_AGREEMENT
+     - met: the Verilog-A oscillator and filter take every parameter from
+       block runs at the corner, and the model follows the all-transistor
+       step response within the ``model_agreement`` row at every corner; the
+       planted fault ``v2i_degeneration_low`` must fail ``bandwidth_high``
    * - R3-7
      - The CML-to-CMOS tails have their gates at ground, so a ripple on
        ``vdd`` reaches the clock edges.
@@ -343,7 +346,7 @@ Review of the updated plan
      - ``loop`` measures only what N = 16 needs, split runs where a corner
        passes 30 minutes, budgets set from measured times.
      - ``.ci/run`` prints its total CPU
-     - the total is printed at the end of ``.ci/run`` and recorded in the README
+     - met: the total is printed at the end of ``.ci/run``, 116.1 minutes in the sign-off run recorded in the README
    * - R4-2
      - No CI corner has both 0.665 V and −40 °C, where the servos and the
        complementary pairs have least headroom.
@@ -384,7 +387,9 @@ Review of the updated plan
      - Start the ten transistor cycles with 50 ps of error and compare them
        cycle by cycle with the model.
      - ``model_agreement`` at ss and ff
-     - STATUS_AGREEMENT
+     - met: the all-transistor run serves at every corner, and the split
+       run (``make loop-split``) compares the model with its settling run
+       and, cycle by cycle, with the ten transistor cycles
    * - R4-7
      - An NDIV write in standby restarts calibration on a stopped ring and
        loses the kept band.

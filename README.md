@@ -1,6 +1,6 @@
 # leyrelock
 
-leyrelock is an integer-N charge-pump PLL IP on the ASAP7 predictive FinFET PDK at 0.7 V. It multiplies a 250 MHz reference by 10 to 16 and gives 2.5 to 4.0 GHz in 250 MHz steps, with a loop bandwidth of about 8 MHz. Its defining block is a fully differential charge pump with a servo amplifier on each side and common-mode feedback from a complementary-input amplifier. The design is pre-layout: every analog block is a hand-written SPICE subcircuit on the PDK's BSIM-CMG models.
+leyrelock is an integer-N charge-pump PLL IP on the ASAP7 predictive FinFET PDK at 0.7 V. It multiplies a 250 MHz reference by 10 to 16 and gives 2.5 to 4.0 GHz in 250 MHz steps, with a loop bandwidth of about 8 MHz. Its defining block is a fully differential charge pump with a servo amplifier on each side and common-mode feedback from a complementary-input amplifier. The design is pre-layout: every analog block is a hand-written SPICE subcircuit on the PDK's BSIM-CMG models, and the control logic is synthesisable SystemVerilog.
 
 ```
  ref ──►┌─────┐ up,upb ┌──────────────┐ vcp ┌────┐     ┌────────────────┐ ckp,ckn ┌──────────┐ clk_out
@@ -12,42 +12,53 @@ leyrelock is an integer-N charge-pump PLL IP on the ASAP7 predictive FinFET PDK 
   └────│ TSPC counter ÷10…16    │◄───────────────────────────────────────────────────────────────┘
        └────────────────────────┘
    bias generator: pump current icp × 3.125 uA, oscillator and amplifier currents, vref = vdd/2
+   control logic (rtl/): start-up, band search, lock detection, registers, standby
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn) in the sign-off run of `.ci/run` on a clean clone of commit d8ab1b2. Later commits change only documents and the pending list. The behavioural model has no figures yet. Rows that are not met, or not built, are listed in `signoff/pending` with their reasons.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 40e10aa, which ended SIGNOFF OPEN. The transistor benches (`osc`, `pump`, `pump_dc`, `supply`, `loop`) simulate the schematic, since no layout is drawn. The `model` bench runs the behavioural loop with every parameter measured on the schematic at the same corner, and the `logic` bench runs the SystemVerilog around the behavioural loop. Rows that are not met, or not built, are listed in `signoff/pending` with their reasons. That run took 116.1 minutes of CPU in all (printed at the end of `.ci/run`) and 26 minutes on 8 cores, and the three planted faults were each caught. Later commits change only documents and the pending list.
 
-| Row | Limit | tt | All corners it names | Status |
-|---|---|---|---|---|
-| `lock_typical` (loop locks at 4.0 GHz) | 1 | 1 | tt only | met |
-| `static_phase_error` | ≤ 20 ps | 1.30 ps | ff unsettled, ss out of range | open |
-| `reference_spur` | ≤ −33 dBc | −81.2 dBc | ff unsettled, ss out of range | open |
-| `power` | ≤ 12 mW | 0.743 mW | tt only | met |
-| `lock` | 1 | 1 | 0 at ss and ff | open |
-| `range_low` | ≤ 2.5 GHz | 1.95 GHz (−40 °C), 2.22 GHz (125 °C) | 2.70 GHz at ff, 125 °C | open |
-| `range_high` | ≥ 4.0 GHz | 4.87 GHz (−40 °C), 4.70 GHz (125 °C) | 3.95 GHz at ss, 125 °C | open |
-| `band_overlap` | ≥ 20% | 82.6% (−40 °C), 79.7% (125 °C) | 78.9% at worst (ff, 125 °C) | met |
-| `pump_mismatch` (20 seeds) | ≤ 4% | 2.87% | 5.62% at ss | open |
-| `cmfb_gain` (0.665 V, −40 °C) | ≥ 20 dB | 25.8 dB | 25.4 dB at worst (ss) | met |
-| `band_settle_enable` (own row) | ≤ 2000 ns | 47.0 ns (−40 °C), 49.0 ns (125 °C) | 77.7 ns at worst (ss, −40 °C) | met |
-| `band_settle_code` (own row) | ≤ 32 ns | 0.06 ns | 0.06 ns at worst | met |
-| `preset_settle` (own row) | ≤ 2000 ns | 571 ns | 803 ns at worst (ss) | met |
-| `cm_headroom` (own row) | ≥ 0 nA | 141 nA | 69.8 nA at worst (ss) | met |
+| Row | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|
+| `range_low` (−40 / 125 °C) | ≤ 2.5 GHz | 1.57 / 1.90 | 1.25 / 1.55 | 1.98 / 2.32 | `osc`, schematic | met |
+| `range_high` (−40 / 125 °C) | ≥ 4.0 GHz | 5.48 / 5.18 | 4.62 / 4.39 | 6.52 / 6.09 | `osc`, schematic | met |
+| `band_overlap` (−40 / 125 °C) | ≥ 20% | 79.4 / 74.7 | 81.1 / 76.4 | 77.8 / 73.5 | `osc`, schematic | met |
+| `window_margin` (own, −40 / 125 °C) | ≥ 0 MHz | 24.0 / 31.6 | 82.8 / 28.3 | 14.9 / 11.2 | `osc`, schematic | met |
+| `band_settle_enable` (own, worst of −40 / 125 °C) | ≤ 2000 ns | 50.7 | 80.8 | 31.6 | `osc`, schematic | met |
+| `band_settle_code` (own, worst of −40 / 125 °C) | ≤ 32 ns | 0.04 | 0.04 | 0.05 | `osc`, schematic | met |
+| `supply_jitter` | ≤ 12 ps | 5.16 | 5.02 | 5.77 | `supply`, schematic | met |
+| `supply_jitter_vdd` (own) | ≤ 12 ps | 0.52 | 1.12 | 0.28 | `supply`, schematic | met |
+| `pump_mismatch` (20 seeds) | ≤ 4% | 2.94 | 5.66 | 2.39 | `pump`, schematic | open (ss only) |
+| `cmfb_gain` (0.665 V, −40 °C) | ≥ 20 dB | 25.8 | 25.4 | 26.1 | `pump`, schematic | met |
+| `pump_offset` (own) | ≤ 20 ps | 5.22 | 6.77 | 4.74 | `pump`, schematic | met |
+| `preset_settle` (own) | ≤ 2000 ns | 571 | 803 | 389 | `pump`, schematic | met |
+| `cm_headroom` (own) | ≥ 0 nA | 142 | 71.4 | 203 | `pump`, schematic | met |
+| `pump_systematic` (own) | ≤ 0.5% | 0.21 | 0.19 | 0.30 | `pump_dc`, schematic | met |
+| `pump_systematic_cold` (own, 0.665 V, −40 °C) | ≤ 0.5% | 0.18 | 0.17 | 0.22 | `pump_dc`, schematic | met |
+| `phase_margin` | ≥ 50° | 61.5 | 63.6 | 59.1 | `model` | met |
+| `bandwidth_low` | ≥ 4 MHz | 6.79 | 5.44 | 8.93 | `model` | met |
+| `bandwidth_high` | ≤ 16 MHz | 11.06 | 8.01 | 14.51 | `model` | met |
+| `bandwidth_low_tight` (stretch) | ≥ 5.66 MHz | 6.79 | 5.44 | 8.93 | `model` | missed at ss |
+| `bandwidth_high_tight` (stretch) | ≤ 11.3 MHz | 11.06 | 8.01 | 14.51 | `model` | missed at ff |
+| `random_jitter` (estimate) | ≤ 5 ps | 3.11 | 3.19 | 2.91 | `model` noise budget | met |
+| `relock` | ≤ 1500 ns | 48 | 60 | 44 | `model`, logic in d_cosim | met |
+| `divider_count` (own) | 1 | 1 | 1 | 1 | `model` block run, schematic | met |
+| `lock_typical` | 1 | 1 | | | `loop`, schematic | met |
+| `lock` | 1 | 1 | 1 | 1 | `loop`, schematic | met |
+| `static_phase_error` | ≤ 20 ps | 0.76 | 0.32 | 2.67 | `loop`, schematic | met |
+| `static_phase_error_stretch` | ≤ 8 ps | 0.76 | 0.32 | 2.67 | `loop`, schematic | met |
+| `reference_spur` | ≤ −33 dBc | −87.9 | −89.0 | −84.2 | `loop`, schematic | met |
+| `power` | ≤ 12 mW | 1.73 | | | `loop`, schematic | met |
+| `model_agreement` | ≤ 20% | 4.72 | 5.44 | 3.74 | `loop` against `model` | met |
+| `logic_cases` | ≥ 6 | 17 | | | `logic`, model | met |
+| `logic_failures` | 0 | 0 | | | `logic`, model | met |
+| `logic_unknowns` | 0 | 0 | | | `logic`, Icarus | met |
+| `flow_violations`, `setup_slack`, `hold_slack` | | | | | | not built (pending) |
 
-The tt loop started from band 22 with the control preset 200 ps from lock, ran 404 ns (six slowest-pole time constants of 58.4 ns plus 40 ns), and ended with a phase-error drift of −0.018 ps a reference cycle. It has 338 devices and took 2262 s of CPU time. The oscillator gain at the locked band is 0.75 GHz/V.
+The loop runs every analog block on transistors at every corner, from a 200 ps phase step at the locked band and control, in 40 ns segments until the phase error drifts by less than 0.2 ps a reference cycle. At tt it locked on band 19 at −59 mV of control with Kvco 0.92 GHz/V, ran 360 ns, and took 360 s of CPU. The random jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from charge kicks in one transient and `.noise` of the devices at points of the cycle), integrated from 10 kHz to 100 MHz at 4.0 GHz. At ss its largest shares are the ring (2.53 ps) and the band DAC after its filter (1.87 ps).
 
-Design benches at tt, run by hand on the schematic:
-
-| Figure | Value | Run |
-|---|---|---|
-| Oscillator bands in use, band step | 26 bands, 100 MHz at most | `signoff sim signoff/leyrelock.toml osc --corner tt` |
-| Kvco over the window | 0.81 to 0.92 GHz/V (−40 °C), 0.61 to 0.71 GHz/V (125 °C) | as above |
-| Systematic UP/DN mismatch, icp 10 and 16 | 0.34% | `signoff sim signoff/leyrelock.toml pump --corner tt` |
-| Pump static offset with lock-like pulses | 4.3 ps | as above |
-| Pump current at code 16, `vref` | 49.9 µA, 350.2 mV | `python3 bench/bias.py --dev tt` |
-| PFD reset pulse, UP/DN skew | 61 ps, 2.8 ps | `python3 bench/div_pfd.py --dev tt` |
-| Divider, N = 10 to 16 | counts correctly up to 8 GHz, 20 ps clock to `fb` | as above |
+The three planted faults of the circuits and the logic are patches under `tests/faults/` that signoff applies to a copy: the V2I degeneration resistor a decade low must fail `bandwidth_high`, one servo amplifier's inputs swapped must fail `pump_systematic`, and a lock detector that clears its sum every window must fail `logic_failures`.
 
 ## Blocks
 
@@ -57,40 +68,47 @@ Design benches at tt, run by hand on the schematic:
 | Charge pump | `spice/cp.sp`, `cp_servo.sp`, `cmfb_amp.sp` | `up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd vss` | 63 |
 | Loop filter | `spice/lf.sp` | `vcp vcn vss` | 0 (R, C1, C2 a side) |
 | Oscillator | `spice/vco.sp`, `v2i.sp`, `delay_cell.sp`, `band_dac.sp` | `vcp vcn band0..band4 osc_en band_fast ib_osc ckp ckn vdd_osc vss` | 60 |
-| CML-to-CMOS buffer | `spice/cml2cmos.sp` | `inp inn out vdd vss` | 9 |
+| CML-to-CMOS buffer | `spice/cml2cmos.sp` | `inp inn out vdd vss` | 12 |
 | Divider, 10 to 16 | `spice/div.sp`, `tspc_dff.sp`, `tspc_sync.sp`, `tspc_and.sp`, `tspc_and3.sp` | `ck ndiv0..ndiv4 div_rst fb vdd vss` | 120 |
 | Bias generator | `spice/bias.sp` | `icp0..icp4 en ib_cp ib_osc ib_amp vref vdd vss` | 27 |
-| Top level | `spice/pll.sp` | `ref clk_out fb bias_en icp0..icp4 ndiv0..ndiv4 band0..band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc vss` | 338 |
+| Top level | `spice/pll.sp` | `ref clk_out fb bias_en icp0..icp4 ndiv0..ndiv4 band0..band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc vss` | 344 |
+| Control logic | `rtl/*.sv`, top `leyrelock_logic` | see `doc/logic.rst` | 197 flops after Yosys `synth` |
 
 Every net inside a block carries 0.15 fF of wire and every net between blocks 1 fF, both times the corner parameter `wire`. Resistors and capacitors are ideal and scaled by the corner's `rscale` and `cscale` (±20%), because ASAP7 has none.
 
+The behavioural model is in `model/` (Verilog-A oscillator with every band and the divider, Verilog-A filter) and `leyrelock/model.py` (the deck, with the PFD and pump in XSPICE and the logic in `d_cosim` through Icarus). Its parameters come from `leyrelock/blocks.py`, which measures the blocks at the corner, and the noise budget is `leyrelock/noise.py`.
+
 ## Running it
 
-You need the tools that the machine image provides: ngspice with OSDI, OpenVAF, Python 3 with pip, and `signoff`, the sign-off command of this project. `signoff` judges every figure against the specification's limits, which are kept in `signoff/leyrelock.limits.toml` and included unchanged by `signoff/leyrelock.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+You need the tools that the machine image provides: ngspice with OSDI and XSPICE `d_cosim`, OpenVAF, Icarus Verilog, Python 3 with pip, and `signoff`, the sign-off command of this project. `signoff` judges every figure against the specification's limits, which are kept in `signoff/leyrelock.limits.toml` and included unchanged by `signoff/leyrelock.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
-Each of these commands does its own set-up (Python packages and the compiled Verilog-A model):
+Each of these commands does its own set-up (Python packages and the compiled Verilog-A models):
 
 | Command | What it runs |
 |---|---|
-| `make loop` | The closed loop on transistors at the typical corner (`signoff sim signoff/leyrelock.toml loop --corner tt`), about 40 minutes |
-| `make test` | The unit tests of the measurements, the bench figures, the linear loop model and the behavioural loop |
+| `make loop` | The closed loop on transistors at the typical corner (`signoff sim signoff/leyrelock.toml loop --corner tt`), about 6 minutes of CPU |
+| `make test` | The unit tests of the measurements, the logic, the noise budget, the linear loop and the behavioural model |
 
-`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
+`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`, which also prints its total CPU. `make loop-split` runs the split loop of the specification (the settling run on the Verilog-A oscillator and ten transistor cycles) at ss and ff; CI does not need it, because the all-transistor loop fits in 30 minutes of CPU at every corner. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
 
 ## Benches
 
 | Bench | Command | What it prints |
 |---|---|---|
-| `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps`, `spur_dbc`, `power_mw`, final drift, run length, CPU time and device count |
-| `osc` | `python3 bench/osc.py` | Frequency of every band at −0.3, 0 and +0.3 V of differential control with the real bias and both buffers: `cover_low_ghz`, `cover_high_ghz`, `overlap_pct`, Kvco over the window and its halves, the largest band step, and `bands.csv` for the model |
-| `pump` | `python3 bench/pump.py` | UP and DN differential currents over ±0.3 V: `sys_mismatch_pct` without mismatch and `mismatch_pct` over 20 seeds, the common-mode load with lock-like pulses (`cm_lock_na`, `cm_seed_na`) against what the CMFB supplies (`cmfb_range_na`), `preset_ns` from a discharged filter, `standby_droop_mv` and `cmfb_gain_db` |
+| `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps`, `spur_dbc`, `power_mw`, `step_error_pct` against the model (and `step_error_linear_pct` against the linear loop with the measured charge curve), final drift, run length, the pump's charge against phase error, CPU time and device count |
+| `osc` | `python3 bench/osc.py` | Ring frequency, read at `ckp` and `ckn` with both buffers as load, of every band at −0.3, 0 and +0.3 V at one temperature end, and every band in use rerun at the other end: `cover_low_ghz`, `cover_high_ghz`, `overlap_pct`, Kvco, `window_margin_mhz`, `drift_max_mhz`, `vdd_osc_sens_ghz_v`, band settling and `bands.csv` |
+| `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv` and `cmfb_gain_db` |
+| `pump_dc` | `python3 bench/pump_dc.py` | Seed-free UP and DN differential currents over ±0.3 V at icp 10 and 16: `sys_mismatch_pct` |
+| `supply` | `python3 bench/supply.py` | Ring and output buffer at 4.0 GHz with 5 mV peak of 100 MHz on `vdd_osc` (`jitter_pp_ps`) and on `vdd` (`jitter_vdd_pp_ps`), through 1 Ω and 100 pF of decoupling, and `supply_sens_ghz_v` |
+| `model` | `python3 bench/model.py` | Block measurements at the corner, `pm_deg`, `bw_low_mhz`, `bw_high_mhz` over every band in use and N = 10 to 16, cold start and `relock_ns` with the logic in `d_cosim`, `div_count_ok`, and the noise budget (`rj_ps` and each source) |
+| `logic` | `python3 bench/logic.py` | `cases`, `failures` and `unknowns` of the self-checking cases around the behavioural loop and of the Icarus reset test |
 | `bias` (design bench, not in sign-off) | `python3 bench/bias.py --dev tt` | Pump, oscillator and amplifier currents, `vref`, start-up |
 | `div_pfd` (design bench, not in sign-off) | `python3 bench/div_pfd.py --dev tt` | Divide ratios 10 to 16, `div_rst` retiming, PFD reset overlap and dead zone |
 
-A bench runs under `signoff`, which sets the corner. You can also run it by hand at a development corner, for example `python3 bench/loop.py --dev tt --workdir build/dev/loop`.
+A bench runs under `signoff`, which sets the corner. You can also run most benches by hand at a development corner, for example `python3 bench/loop.py --dev tt --workdir build/dev/loop`.
 
 ## Documents
 
+- `doc/logic.rst` is the user guide of the control logic: ports, registers, start-up, calibration, lock detection and standby.
 - `doc/design_review.rst` holds the findings of the design reviews and what covers each.
-- `doc/logic.rst` describes the control logic that the design needs, which is not built yet.
 - `doc/failures/` keeps a short note on each design failure met so far, with its cause and fix.
