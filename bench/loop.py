@@ -39,11 +39,8 @@ MAX_STEP = 5e-12
 SEGMENT = 40e-9
 FULL_CYCLES = 150
 SPLIT_CYCLES = 160
-CHARGE_ERRORS = np.array([-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]) * 1e-12
 ALIGN_STOP = 22e-9
 RELEASE = 6.0e-9
-# band table points of the Verilog-A oscillator, by control (V)
-FIT_POINTS = (("fa", -0.3), ("fb", -0.1), ("fz", 0.0), ("fc", 0.1), ("fd", 0.3))
 # settled control allowed off the fit's target, so a changed model cannot pass unseen
 FIT_TOLERANCE = 0.03
 FB_OHMS = "1k"
@@ -295,8 +292,7 @@ def split_deck(corner, band, kvco, vd0, div_delay, ref_delay, t_pfd):
     codes = {**decks.bits("icp", N), **decks.bits("ndiv", N), **decks.bits("band", band),
              "bias_en": 1, "pump_en": 1, "preset": 0, "osc_en": 1, "band_fast": 0}
     vdd = corner.vdd
-    row = " ".join(f"{name}{band}={(F_TARGET + kvco * (vd - vd0)) / 1e9:.6f}"
-                   for name, vd in FIT_POINTS)
+    row = model.band_table(band, [F_TARGET + kvco * (vd - vd0) for vd in model.CONTROL])
     return f"""
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
@@ -318,7 +314,7 @@ xlf vcp vcn 0 lf
 * Verilog-A oscillator and divider, fb through the divider's output resistance
 n_vco vcp vcn band0 band1 band2 band3 band4 osc_en band_fast ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst
 + f_scale kvco_scale fb_model phase oscillator_fit
-.model oscillator_fit vco_band vdd={vdd} outer=0.3 inner=0.1 delay={div_delay:.6e} {row}
+.model oscillator_fit vco_band vdd={vdd} outer={model.CONTROL[-1]} inner={model.CONTROL[-2]} delay={div_delay:.6e} {row}
 r_fb fb_model fb {FB_OHMS}
 * wire between blocks, as in the top level
 {decks.wires(("ref", "fb", "up", "upb", "dn", "dnb", "vcp", "vcn", "vref", "ib_cp", "ib_osc", "ib_amp"))}
@@ -404,12 +400,12 @@ def model_params(corner, band, vd0, div_delay, charges):
     row = osc.measure_band(corner, "model_band", band, F_TARGET / 1.3, high, control=model.CONTROL)
     values = blocks.filter_values(corner)
     reset, pfd_delay = blocks.pfd_timing(corner, div_pfd.leaf_includes(corner))
-    icp, _ = charge.linear_fit(CHARGE_ERRORS, charges, 50e-12)
+    icp, _ = charge.linear_fit(charge.ERRORS, charges, 50e-12)
 
     # Take the offset from the charge at zero error
     # The measured charge holds the common-mode resistors' load at vd0, which the model's
     # filter carries as well, so that load is added back here to count it once.
-    zero = float(np.interp(0.0, CHARGE_ERRORS, charges))
+    zero = float(np.interp(0.0, charge.ERRORS, charges))
     offset = zero + vd0 * PERIOD / (2 * values["r_cm"])
 
     bands = [None] * model.BANDS
@@ -418,7 +414,7 @@ def model_params(corner, band, vd0, div_delay, charges):
                           icp={N: icp}, pump_offset=[[N, vd0, offset]], leak_conductance=None,
                           pfd_reset=reset, pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"],
                           c1=values["c1"], c2=values["c2"], r_cm=values["r_cm"], r_preset=None,
-                          charge_errors=[float(e) for e in CHARGE_ERRORS],
+                          charge_errors=[float(e) for e in charge.ERRORS],
                           charge_values=[float(q) for q in charges])
     params.check(band, N)
     params.to_json(corner.workdir / "model_params.json",
@@ -481,14 +477,14 @@ def main():
         f"fc {linear.crossover() / 1e6:.2f} MHz, slowest pole {tau * 1e9:.1f} ns")
 
     # Measure the PFD and pump charge per cycle at the locked control
-    charges = charge.charge_curve(corner, CHARGE_ERRORS, vd=vd0)
-    np.savetxt(corner.workdir / "charge.csv", np.column_stack([CHARGE_ERRORS, charges]),
+    charges = charge.charge_curve(corner, charge.ERRORS, vd=vd0)
+    np.savetxt(corner.workdir / "charge.csv", np.column_stack([charge.ERRORS, charges]),
                delimiter=",", header="error_s,charge_C")
-    slope, _ = charge.linear_fit(CHARGE_ERRORS, charges, 50e-12)
-    small_gain, _ = charge.small_error_gain(CHARGE_ERRORS, charges, 50e-12)
-    charge_at = charge.interpolator(CHARGE_ERRORS, charges)
+    slope, _ = charge.linear_fit(charge.ERRORS, charges, 50e-12)
+    small_gain, _ = charge.small_error_gain(charge.ERRORS, charges, 50e-12)
+    charge_at = charge.interpolator(charge.ERRORS, charges)
     log("charge per cycle " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:+.3f} fC"
-                                        for e, q in zip(CHARGE_ERRORS, charges)))
+                                        for e, q in zip(charge.ERRORS, charges)))
 
     if split:
         figures = split_runs(corner, band, kvco, vd0, linear, charge_at, charges)

@@ -20,7 +20,6 @@ import pump  # noqa: E402
 
 DIVIDER_MARGIN = 1.25
 DIVIDE_RATIOS = tuple(range(10, 17))
-CHARGE_ERRORS = np.array([-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]) * 1e-12
 SUFFIX = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
 
@@ -255,8 +254,8 @@ def measure_all(corner, workers=2):
     table = band_table(corner, workers)
 
     log("PFD and pump charge against phase error")
-    charges = charge.charge_curve(corner, CHARGE_ERRORS)
-    log("charge " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:.3f} fC" for e, q in zip(CHARGE_ERRORS, charges)))
+    charges = charge.charge_curve(corner, charge.ERRORS)
+    log("charge " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:.3f} fC" for e, q in zip(charge.ERRORS, charges)))
 
     top = max(row[-1] for row in table)
     log(f"divider count at {DIVIDER_MARGIN} times the top band ({top / 1e9:.3f} GHz)")
@@ -267,5 +266,5 @@ def measure_all(corner, workers=2):
                     icp=icp, pump_offset=offset, leak_conductance=leak, pfd_reset=reset,
                     pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"], c1=values["c1"],
                     c2=values["c2"], r_cm=values["r_cm"], r_preset=r_preset,
-                    charge_errors=[float(e) for e in CHARGE_ERRORS], charge_values=[float(q) for q in charges])
+                    charge_errors=[float(e) for e in charge.ERRORS], charge_values=[float(q) for q in charges])
     return params.check(), count_ok, {"droop": droop, "preset": settle}

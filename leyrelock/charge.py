@@ -21,6 +21,8 @@ MAX_STEP = 5e-12
 ATTEMPTS = [("trap", MAX_STEP), ("trap", 0.7 * MAX_STEP), ("gear", MAX_STEP)]
 # accepted difference between the requested error and the one seen at the PFD inputs
 ALIGNMENT = 1e-12
+# phase errors at which the loop and the model read the curve
+ERRORS = np.array([-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]) * 1e-12
 
 
 def schedule(errors_s):

@@ -304,11 +304,14 @@ def charge_correction(params, code=ICP_CODES[-1]):
     return f"({x} < {errors[0] * 1e9:.6f} ? {excess[0]:.6e} : {text})"
 
 
+def band_table(band, row):
+    """Oscillator model parameters of one band, its frequencies (Hz) taken at CONTROL."""
+    return " ".join(f"{name}{band}={f / 1e9:.6f}" for name, f in zip(("fa", "fb", "fz", "fc", "fd"), row))
+
+
 def oscillator_model(params):
     """Model line of the oscillator; bands and lags that were not measured keep the module's defaults."""
-    names = ("fa", "fb", "fz", "fc", "fd")
-    table = " ".join(f"{name}{k}={f / 1e9:.6f}" for k in range(BANDS) if params.bands[k] is not None
-                     for name, f in zip(names, params.row(k)))
+    table = " ".join(band_table(k, params.row(k)) for k in range(BANDS) if params.bands[k] is not None)
     lags = "".join(f" {name}={value:.6e}" for name, value in
                    (("tau_band", params.band_tau), ("tau_fast", params.band_fast_tau)) if value is not None)
     # The fb load below adds its own time constant to the edge, so it is taken off the delay.
