@@ -2,11 +2,9 @@
 """Behavioural loop bench"""
 
 import argparse
-import importlib
 import math
 import resource
 import sys
-import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -15,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from leyrelock import blocks, measure, model, sim
+from leyrelock import blocks, logic, measure, model, noise, sim
 from leyrelock.loop import Loop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,7 +103,6 @@ def cold_start(params, workdir):
 
 def logic_run(params, vvp, workdir, name, script, stop, vcp0, vcn0):
     """Behavioural loop with the logic in d_cosim playing a bus script."""
-    logic = importlib.import_module("leyrelock.logic")
     path = Path(workdir) / f"{name}.script"
     path.write_text(script)
     block = logic.cosim_block(vvp, path, vdd=params.vdd)
@@ -201,15 +198,11 @@ def settle(params, columns, start, name):
 
 
 def noise_budget(corner, params, workdir):
-    """Random jitter from the noise module at the 4.0 GHz band, or the reason it cannot run."""
-    try:
-        noise = importlib.import_module("leyrelock.noise")
-    except ImportError as error:
-        return None, f"the noise budget module cannot be imported ({error})"
+    """Random jitter from the noise module at the 4.0 GHz band."""
     band, vd = nearest_band(params, F_OUT)
     loop = Loop(params.icp[COLD_N], params.kvco(band, vd), params.r, params.c1, params.c2, COLD_N,
                 latency(params))
-    return noise.run(corner, band, vd, loop, workdir), None
+    return noise.run(corner, band, vd, loop, workdir)
 
 
 def main():
@@ -259,15 +252,12 @@ def main():
     print(f"bw_icp_spread_high_mhz = {max(case[4] for case in spread) / 1e6:.4f}", flush=True)
 
     # Build the logic
-    # It goes under a short path, because the script host keeps only 64 characters of its
-    # script's path and the run folders under signoff are longer.
-    scratch = tempfile.TemporaryDirectory(prefix="leyrelock-")
-    vvp = importlib.import_module("leyrelock.logic").build(Path(scratch.name))
+    vvp = logic.build(corner.workdir / "logic")
 
     # Run cold start, relock and the noise budget side by side
     # The logic runs give the figures. The bench-sequence runs repeat them with the controls
     # from bench sources, so the loop's own settling can be told from the logic's.
-    with scratch, ProcessPoolExecutor(max(1, args.workers)) as pool:
+    with ProcessPoolExecutor(max(1, args.workers)) as pool:
         runs = {"noise": pool.submit(noise_budget, corner, params, corner.workdir),
                 "relock": pool.submit(logic_relock, params, vvp, corner.workdir),
                 "cold_start": pool.submit(logic_cold_start, params, vvp, corner.workdir),
@@ -295,14 +285,12 @@ def main():
         else:
             log(f"{name}_ns is not printed, since that run did not lock")
 
-    noise, reason = results.get("noise", ({}, None))
-    if noise is None:
-        problems.append(reason)
-    else:
-        for name, value in noise.items():
+    if "noise" in results:
+        budget = results["noise"]
+        for name, value in budget.items():
             if name.startswith("rj_"):
                 print(f"{name} = {value:.4f}")
-        log(f"random jitter is an {noise.get('method', 'estimate')}")
+        log(f"random jitter is an {budget.get('method', 'estimate')}")
 
     cpu = sum(usage.ru_utime + usage.ru_stime for usage in
               (resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)))
