@@ -346,7 +346,7 @@ Review of the updated plan
      - ``loop`` measures only what N = 16 needs, split runs where a corner
        passes 30 minutes, budgets set from measured times.
      - ``.ci/run`` prints its total CPU
-     - met: the total is printed at the end of ``.ci/run``, 116.1 minutes in the sign-off run recorded in the README
+     - met: the total is printed at the end of ``.ci/run``, 106.8 minutes in the sign-off run recorded in the README
    * - R4-2
      - No CI corner has both 0.665 V and −40 °C, where the servos and the
        complementary pairs have least headroom.

@@ -17,7 +17,7 @@ leyrelock is an integer-N charge-pump PLL IP on the ASAP7 predictive FinFET PDK 
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 40e10aa, which ended SIGNOFF OPEN. The transistor benches (`osc`, `pump`, `pump_dc`, `supply`, `loop`) simulate the schematic, since no layout is drawn. The `model` bench runs the behavioural loop with every parameter measured on the schematic at the same corner, and the `logic` bench runs the SystemVerilog around the behavioural loop. Rows that are not met, or not built, are listed in `signoff/pending` with their reasons. That run took 116.1 minutes of CPU in all (printed at the end of `.ci/run`) and 26 minutes on 8 cores, and the three planted faults were each caught. Later commits change only documents and the pending list.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 866908c, which ended SIGNOFF OPEN. The transistor benches (`osc`, `pump`, `pump_dc`, `supply`, `loop`) simulate the schematic, since no layout is drawn. The `model` bench runs the behavioural loop with every parameter measured on the schematic at the same corner, and the `logic` bench runs the SystemVerilog around the behavioural loop. Rows that are not met, or not built, are listed in `signoff/pending` with their reasons. That run took 106.8 minutes of CPU in all (printed at the end of `.ci/run`) and 28 minutes on 8 cores, and the three planted faults were each caught. Later commits change only documents and the pending list.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
