@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/leyrelock.toml
 
-.PHONY: setup model test loop loop-split signoff clean
+.PHONY: setup model test loop loop-split wire2 crossings signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -28,6 +28,14 @@ loop-split: setup model
 	for corner in ss ff; do \
 	    $(PYTHON) bench/loop.py --dev $$corner --run split --workdir $(CURDIR)/build/loop-split/$$corner || exit 1; \
 	done
+
+# Every bench at every corner with doubled wire loads, the layout stand-in
+wire2: setup model
+	$(PYTHON) -m leyrelock.offcorner wire2
+
+# Each block's shortest bench at the corner crossings
+crossings: setup model
+	$(PYTHON) -m leyrelock.offcorner crossings
 
 signoff: setup model
 	$(SIGNOFF) run $(CONFIG)
