@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/leyrelock.toml
 
-.PHONY: setup model test loop loop-split wire2 crossings signoff clean
+.PHONY: setup model test loop loop-split wire2 crossings margins signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -36,6 +36,10 @@ wire2: setup model
 # Each block's shortest bench at the corner crossings
 crossings: setup model
 	$(PYTHON) -m leyrelock.offcorner crossings
+
+# Margin tables of the datasheet from the recorded results
+margins:
+	$(PYTHON) -m leyrelock.margins
 
 signoff: setup model
 	$(SIGNOFF) run $(CONFIG)
