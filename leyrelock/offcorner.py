@@ -48,8 +48,8 @@ def commit():
 
 
 def run_case(case, benches, corner, at, jobs, outputs):
-    out = ROOT / "build" / "offcorner" / case
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", str(jobs), "--out", str(out)]
+    out = f"build/offcorner/{case}"
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", str(jobs), "--out", out]
     for item in at:
         command += ["--at", item]
     log(f"{case}: {' '.join(command)}")
@@ -60,7 +60,7 @@ def run_case(case, benches, corner, at, jobs, outputs):
         lines.append(line)
         print(f"{case}: {line}", flush=True)
     status = process.wait()
-    values = out / "spec" / "values.csv"
+    values = ROOT / out / "spec" / "values.csv"
     rows = []
     if values.exists():
         with values.open() as handle:
@@ -99,7 +99,7 @@ def write_suite(suite, outputs, revision):
         handle.write("\n".join(header) + "\n")
         for case, _, _, _ in SUITES[suite]:
             result = outputs[case]
-            handle.write(f"\n## {case}: exit {result['status']}\n$ {' '.join(result['command'][:1] + result['command'][1:])}\n")
+            handle.write(f"\n## {case}: exit {result['status']}\n$ {' '.join(result['command'])}\n")
             handle.write("\n".join(result["lines"]) + "\n")
     log(f"wrote {table.relative_to(ROOT)} and {transcript.relative_to(ROOT)}")
 

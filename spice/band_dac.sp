@@ -12,12 +12,20 @@ c_filter vbn_filtered vss {2.5p*cscale}
 nm_fast ib_osc band_fast vbn_filtered vss nmos_slvt l=20n nfin=4 $ a few kOhm against the filter capacitor
 
 * sink the band current
-nm_base vbp vbn_filtered vss vss nmos_lvt l=40n nfin=28 $ band 0 at -0.3 V stays below 2.43 GHz at ff and 125 C
-nm_unit0 drain0 vbn_filtered vss vss nmos_lvt l=40n nfin=4 $ one LSB, sets the span with the base
-nm_unit1 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=8 $ two LSB
-nm_unit2 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=16 $ four LSB
-nm_unit3 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=28 $ eight LSB less the band3 V2I slice
-nm_unit4 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=60 $ sixteen LSB less the band4 V2I slice
+* The ring speeds up with temperature at a low current density and slows down at a high one,
+* so the base is slvt, whose share of the lvt reference falls by about 17% from -40 to 125 C,
+* and every unit adds rvt fins, whose share rises, to the lvt fins that set its size.
+nm_base vbp vbn_filtered vss vss nmos_slvt l=40n nfin=11 $ band 0 at -0.3 V stays below 2.43 GHz at ff and 125 C
+nm_unit0 drain0 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ one LSB with its rvt part
+nm_rise0 drain0 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ about a sixth of the LSB at 25 C
+nm_unit1 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=6 $ two LSB
+nm_rise1 drain1 vbn_filtered vss vss nmos_rvt l=40n nfin=6 $ two LSB
+nm_unit2 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=12 $ four LSB
+nm_rise2 drain2 vbn_filtered vss vss nmos_rvt l=40n nfin=12 $ four LSB
+nm_unit3 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=21 $ eight LSB less the band3 V2I slice
+nm_rise3 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=21 $ eight LSB less the band3 V2I slice
+nm_unit4 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=45 $ sixteen LSB less the band4 V2I slice
+nm_rise4 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=45 $ sixteen LSB less the band4 V2I slice
 nm_switch0 vbp band0 drain0 vss nmos_lvt l=20n nfin=4 $ scaled with its unit
 nm_switch1 vbp band1 drain1 vss nmos_lvt l=20n nfin=8 $ scaled with its unit
 nm_switch2 vbp band2 drain2 vss nmos_lvt l=20n nfin=16 $ scaled with its unit

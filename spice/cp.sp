@@ -13,35 +13,34 @@ nm_enable pump_en_b pump_en vss vss nmos_lvt l=20n nfin=1 $ minimum, static
 r_enable vdd pump_en_b {1Meg*rscale} $ 0.7 uA while enabled
 
 * gate the steering signals
-* Transmission gates pass the PFD outputs while pump_en is high. Low, the resistors park
-* every output switch off and every idle switch on, and the pump keeps running into its
-* idle nodes. The resistors take about 3% off the gate swing.
+* Transmission gates pass the PFD outputs while pump_en is high. Low, the park devices
+* hold every output switch off and every idle switch on, and the pump keeps running into
+* its idle nodes.
 nm_pass_up_n up_gated pump_en up vss nmos_lvt l=20n nfin=2 $ about 10 ps into the switch gates
 nm_pass_up_p up_gated pump_en_b up vdd pmos_lvt l=20n nfin=2 $ about 10 ps into the switch gates
-r_park_up up_gated vss {200k*rscale} $ far above the pass resistance
 nm_pass_upb_n upb_gated pump_en upb vss nmos_lvt l=20n nfin=2 $ about 10 ps into the switch gates
 nm_pass_upb_p upb_gated pump_en_b upb vdd pmos_lvt l=20n nfin=2 $ about 10 ps into the switch gates
-r_park_upb vdd upb_gated {200k*rscale} $ far above the pass resistance
 nm_pass_dn_n dn_gated pump_en dn vss nmos_lvt l=20n nfin=2 $ about 10 ps into the switch gates
 nm_pass_dn_p dn_gated pump_en_b dn vdd pmos_lvt l=20n nfin=2 $ about 10 ps into the switch gates
-r_park_dn dn_gated vss {200k*rscale} $ far above the pass resistance
 nm_pass_dnb_n dnb_gated pump_en dnb vss nmos_lvt l=20n nfin=2 $ about 10 ps into the switch gates
 nm_pass_dnb_p dnb_gated pump_en_b dnb vdd pmos_lvt l=20n nfin=2 $ about 10 ps into the switch gates
-r_park_dnb vdd dnb_gated {200k*rscale} $ far above the pass resistance
 
 * vcp side
 * low fin density keeps source and sink in weak inversion, for a knee near 0.1 V
+* While one device of a side drives its output, the other collapses the idle node to a rail,
+* and the idle side's output switch leaks across the full remaining voltage. The PMOS
+* switches are rvt because their lvt leakage differs by 80 nA across the window at ff and 125 C.
 nm_source_p top_p ib_cp vdd vdd pmos_lvt l=40n nfin=96 $ 1:1 with the diode
-nm_up_out_p vcp upb_gated top_p vdd pmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
-nm_up_idle_p idle_p up_gated top_p vdd pmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
+nm_up_out_p vcp upb_gated top_p vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
+nm_up_idle_p idle_p up_gated top_p vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
 nm_dn_out_p vcp dn_gated bottom_p vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
 nm_dn_idle_p idle_p dnb_gated bottom_p vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
 nm_sink_p bottom_p sink_gate_p vss vss nmos_slvt l=40n nfin=96 $ slvt keeps the gate within the servo's reach
 
 * vcn side
 nm_source_n top_n ib_cp vdd vdd pmos_lvt l=40n nfin=96 $ 1:1 with the diode
-nm_dn_out_n vcn dnb_gated top_n vdd pmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
-nm_dn_idle_n idle_n dn_gated top_n vdd pmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
+nm_dn_out_n vcn dnb_gated top_n vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
+nm_dn_idle_n idle_n dn_gated top_n vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
 nm_up_out_n vcn up_gated bottom_n vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
 nm_up_idle_n idle_n upb_gated bottom_n vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
 nm_sink_n bottom_n sink_gate_n vss vss nmos_slvt l=40n nfin=96 $ slvt keeps the gate within the servo's reach
@@ -53,20 +52,21 @@ xservo_n idle_n vcn drive_n amp_bias vdd vss cp_servo
 * track and hold
 * The servo only sees a balanced idle node while neither UP nor DN is asserted, so each
 * sink gate is held on its capacitor for as long as either one is.
-nm_track_up_p drive_p upb_gated track_p vss nmos_slvt l=20n nfin=1 $ minimum for little charge into the hold capacitor
-nm_track_dn_p track_p dnb_gated sink_gate_p vss nmos_slvt l=20n nfin=1 $ minimum for little charge into the hold capacitor
-c_hold_p sink_gate_p vss {1p*cscale} $ sets the servo loop bandwidth
-nm_track_up_n drive_n upb_gated track_n vss nmos_slvt l=20n nfin=1 $ minimum for little charge into the hold capacitor
-nm_track_dn_n track_n dnb_gated sink_gate_n vss nmos_slvt l=20n nfin=1 $ minimum for little charge into the hold capacitor
-c_hold_n sink_gate_n vss {1p*cscale} $ sets the servo loop bandwidth
+nm_track_up_p drive_p upb_gated track_p vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
+nm_track_dn_p track_p dnb_gated sink_gate_p vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
+c_hold_p sink_gate_p vss {2p*cscale} $ halves the track switches' kick against 1 pF, and sets the servo loop bandwidth
+nm_track_up_n drive_n upb_gated track_n vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
+nm_track_dn_n track_n dnb_gated sink_gate_n vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
+c_hold_n sink_gate_n vss {2p*cscale} $ halves the track switches' kick against 1 pF, and sets the servo loop bandwidth
 
 * common-mode feedback
 xcmfb vcp vcn vref cmfb_out amp_bias ib_amp vdd vss cmfb_amp
-* The 2 MOhm pair lets the amplifier supply the common-mode load of a seeded pump in lock.
-* Its differential load also takes back most of the charge that each pulse moves into the
-* differential through the switches, so leave it matched to that charge.
-r_cm_p cmfb_out cm_p {2Meg*rscale}
-r_cm_n cmfb_out cm_n {2Meg*rscale}
+* The 3.3 MOhm pair lets the amplifier supply the common-mode load of a seeded pump in lock.
+* Its differential load (vd over 6.6 MOhm) flows whether UP, DN or neither is asserted, so it
+* reads as UP/DN mismatch at the window edges, about 0.35% at icp 10 with the resistors 20% low.
+* It also takes back part of the charge that each pulse moves into the differential.
+r_cm_p cmfb_out cm_p {3.3Meg*rscale}
+r_cm_n cmfb_out cm_n {3.3Meg*rscale}
 * lvt keeps their standby leakage far below the droop budget
 nm_connect_p cm_p pump_en vcp vss nmos_lvt l=20n nfin=1 $ carries nanoamperes only
 nm_connect_n cm_n pump_en vcn vss nmos_lvt l=20n nfin=1 $ carries nanoamperes only
@@ -75,6 +75,14 @@ nm_connect_n cm_n pump_en vcn vss nmos_lvt l=20n nfin=1 $ carries nanoamperes on
 * preset bypasses both resistors, so the amplifier follows vref with the filter as its load
 nm_preset_p cmfb_out preset vcp vss nmos_rvt l=20n nfin=4 $ rvt for low standby leakage
 nm_preset_n cmfb_out preset vcn vss nmos_rvt l=20n nfin=4 $ rvt for low standby leakage
+
+* standby park
+* Devices, not resistors, park the gated signals. A resistor loads the transmission gate and
+* leaves each output switch a little weaker than its idle switch.
+nm_park_up up_gated pump_en_b vss vss nmos_rvt l=20n nfin=1 $ minimum, rvt for little leakage while enabled
+nm_park_upb upb_gated pump_en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, rvt for little leakage while enabled
+nm_park_dn dn_gated pump_en_b vss vss nmos_rvt l=20n nfin=1 $ minimum, rvt for little leakage while enabled
+nm_park_dnb dnb_gated pump_en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, rvt for little leakage while enabled
 
 * wire load
 cw_amp_bias amp_bias vss {0.15f*wire}

@@ -21,4 +21,4 @@ The main V2I degeneration was lowered from 70 to 62 kOhm, which raised the gain 
 | ff, −40 °C | 8.1 | 0 | −211.1 MHz | −1.7 | 211.1 |
 | ff, 125 °C | 4.6 | 2 | +172.8 MHz | −77.5 | 212.6 |
 
-The drift is the frequency at the run's temperature less that at the other end. The exact margin holds at every corner, by 4.6 MHz at the least. The bound of the loop design table fails in every run at 125 °C and at ff and −40 °C. A band current whose base part falls and whose binary part rises with temperature would cancel most of the drift at both ends of the density range. It is not built.
+The drift is the frequency at the run's temperature less that at the other end. The exact margin holds at every corner, by 4.6 MHz at the least. The bound of the loop design table fails in every run at 125 °C and at ff and −40 °C. A band current whose base part falls and whose binary part rises with temperature cancels most of the drift at both ends of the density range. The band DAC now has one, built when the passive crossings closed the window (see the note "Control window at the passive crossings"), and the largest drift at the sign-off corners fell to 43 MHz.

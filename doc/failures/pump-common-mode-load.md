@@ -39,3 +39,5 @@ The transistor loop at tt (`python3 bench/loop.py --dev tt`, on the schematic) s
 ## Current devices on each output
 
 Current devices that drive each output on their own, set by the amplifier against a fixed opposite current, were not used. In a DC sweep at ss, a `pmos_lvt` device of 40 nm and two fins carrying 150 nA has a gm/I of about 25 /V, so the bench's 15 mV of threshold offset moves its current by about 37% (one sigma). With a source and a sink of that size on each output, the seeded differential current would have a sigma near 60 nA, which is several picoseconds of static phase error and adds up to about 0.5% to the seeded mismatch at icp 16. The resistors split the amplifier's current between the outputs with no mismatch of their own.
+
+The pair was later raised to 3.3 MΩ, because its differential load read as 0.55% of UP/DN mismatch at ff (see Systematic mismatch at the hot low-supply crossing).
