@@ -373,6 +373,9 @@ def deck(params, n, stop, *, logic=None, band=None, vd0=0.0, f_scale=None, kvco_
     # Each flop's delay is the measured one less the bridge, the pump level's half ramp
     # and, on ref, the time from mid-swing to the sampling level.
     overlap = max(params.pfd_reset - 2 * DIGITAL, DIGITAL)
+    # The AND gate falls as late as it rises: with a shorter fall, a pulse narrower than
+    # the overlap posts its fall before its pending rise, the reset then stays high and
+    # holds both flops cleared (seen after the standby exit at ff).
     fb_delay = params.pfd_delay - DIGITAL - PUMP_EDGE / 2
     ref_delay = fb_delay - (REF_SAMPLE - 0.5) * REF_EDGE
     if ref_delay < DIGITAL:
@@ -388,7 +391,7 @@ a_pfd_dn one_d fb_d NULL pfd_clear dn_d NULL pfd_flop_fb
 .model pfd_flop_ref d_dff(clk_delay={ref_delay:.4e} set_delay={DIGITAL} reset_delay={DIGITAL} rise_delay={DIGITAL} fall_delay={DIGITAL})
 .model pfd_flop_fb d_dff(clk_delay={fb_delay:.4e} set_delay={DIGITAL} reset_delay={DIGITAL} rise_delay={DIGITAL} fall_delay={DIGITAL})
 a_pfd_both [up_d dn_d] both_d pfd_and
-.model pfd_and d_and(rise_delay={overlap:.4e} fall_delay={DIGITAL})
+.model pfd_and d_and(rise_delay={overlap:.4e} fall_delay={overlap:.4e})
 a_pfd_clear [both_d pfd_rst_d] pfd_clear pfd_or
 .model pfd_or d_or(rise_delay={DIGITAL} fall_delay={DIGITAL})
 a_pfd_out [up_d dn_d] [up dn] pfd_level

@@ -386,6 +386,25 @@ def free_period(corner, band, vd, n, workdir):
     return 1 / f0
 
 
+def cycle_average(t, wave, edges, t0, t1):
+    """Frequency of the edges between t0 and t1, and the mean of wave over their whole cycles.
+
+    The ring's ripple on vbp is millivolts against a step of a fraction of one, so the mean
+    is taken from the first to the last edge: a window cut mid-cycle would add a share of
+    ripple that moves with the ring's phase.
+    """
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if t.size < 2 or wave.shape != t.shape or not (np.all(np.isfinite(wave)) and np.all(np.diff(t) > 0)):
+        raise NoiseError("garbled waveform for a cycle average")
+    edges = edges[(edges > t0) & (edges < t1)]
+    if edges.size < 3:
+        raise NoiseError(f"too few edges between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    grid = np.concatenate([[edges[0]], t[(t > edges[0]) & (t < edges[-1])], [edges[-1]]])
+    return measure.frequency(edges), np.trapezoid(np.interp(grid, t, wave), grid) / (edges[-1] - edges[0])
+
+
 def measure_isf(corner, band, vd, n, workdir):
     """Impulse sensitivity at the kicked nodes, cell bias waveforms and df/dvbp."""
     period = free_period(corner, band, vd, n, workdir)
@@ -458,15 +477,8 @@ def measure_isf(corner, band, vd, n, workdir):
                                           (wave["ckp"] + wave["ckn"]) / 2)))
 
     # Read the frequency and vbp before and after the current step
-    def window(t0, t1):
-        edges = up[(up > t0) & (up < t1)]
-        if edges.size < 3:
-            raise NoiseError(f"too few edges between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
-        inside = (t > t0) & (t < t1)
-        return measure.frequency(edges), np.trapezoid(wave["xvco.vbp"][inside], t[inside]) / (t1 - t0)
-
-    f_before, vbp_before = window(t_step - VBP_WINDOW, t_step)
-    f_after, vbp_after = window(t_step + VBP_SETTLE, stop)
+    f_before, vbp_before = cycle_average(t, wave["xvco.vbp"], up, t_step - VBP_WINDOW, t_step)
+    f_after, vbp_after = cycle_average(t, wave["xvco.vbp"], up, t_step + VBP_SETTLE, stop)
     if vbp_after == vbp_before:
         raise NoiseError("the current step did not move vbp")
     k_vbp = (f_after - f_before) / (vbp_after - vbp_before)

@@ -239,3 +239,44 @@ def test_run_refuses_a_garbled_control(tmp_path):
     for vd in (float("nan"), 0.9):
         with pytest.raises(noise.NoiseError):
             noise.run(None, 22, vd, loop, tmp_path)
+
+
+def test_cycle_average_drops_the_ripple_and_reads_the_frequency():
+    f0 = 4e9
+    t = np.arange(0, 3e-9, 1e-13)
+    ripple = 0.32 + 5e-3 * np.sin(2 * np.pi * f0 * t)
+    edges = np.arange(1, 12) / f0 + 0.1e-9
+    f, mean = noise.cycle_average(t, ripple, edges, 0.05e-9, 2.95e-9)
+    assert f == pytest.approx(f0, rel=1e-9)
+    assert mean == pytest.approx(0.32, abs=2e-6)
+    # A window cut mid-cycle would be off by more than the step being read
+    cut = (t > 0.05e-9) & (t < 2.95e-9)
+    assert abs(np.trapezoid(ripple[cut], t[cut]) / 2.9e-9 - 0.32) > 1e-5
+
+
+def test_cycle_average_follows_a_step_in_both_directions():
+    t = np.linspace(0, 4e-9, 40001)
+    edges = np.arange(1, 16) * 0.25e-9
+    for low, high in ((0.30, 0.31), (0.31, 0.30)):
+        wave = np.where(t < 2e-9, low, high)
+        _, before = noise.cycle_average(t, wave, edges, 0, 2e-9)
+        _, after = noise.cycle_average(t, wave, edges, 2e-9, 4e-9)
+        assert before == pytest.approx(low, abs=1e-6)
+        assert after == pytest.approx(high, abs=1e-6)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 2e-9]])
+def test_cycle_average_needs_three_edges(edges):
+    t = np.linspace(0, 3e-9, 301)
+    with pytest.raises(noise.NoiseError):
+        noise.cycle_average(t, np.zeros_like(t), edges, 0, 3e-9)
+
+
+def test_cycle_average_refuses_a_garbled_wave():
+    t = np.linspace(0, 3e-9, 301)
+    wave = np.zeros_like(t)
+    wave[7] = np.nan
+    with pytest.raises(noise.NoiseError):
+        noise.cycle_average(t, wave, [0.5e-9, 1e-9, 1.5e-9], 0, 3e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.cycle_average(t, wave[:-1], [0.5e-9, 1e-9, 1.5e-9], 0, 3e-9)
