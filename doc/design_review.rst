@@ -42,8 +42,9 @@ First review
      - The CMFB amplifier drives both outputs through equal resistors, always
        on, with its dominant pole at the filter.
      - ``pump`` bench: common-mode step with UP held and with lock-like pulses
-     - built, with 2 MΩ in place of 10 MΩ (R2-3); the common-mode step
-       with UP held is not built yet and is listed in the pending file
+     - built, with 3.3 MΩ in place of 10 MΩ (R2-3 and the pump note on
+       systematic mismatch when hot); the common-mode step with UP held is
+       not built yet and is listed in the pending file
    * - DR-3
      - A search that counts ``fb`` in the ``ref`` domain aliases 3.90 and
        4.10 GHz to the same count and rails to band 31.
@@ -164,7 +165,7 @@ Second review
        has about 60 nA of source-sink imbalance, more than 10 MΩ can carry
        from the CMFB amplifier, so the common mode drifts to a rail.
      - serious
-     - the CMFB resistors are 2 MΩ, and the pump bench compares the
+     - the CMFB resistors are 3.3 MΩ (2 MΩ when first fixed), and the pump bench compares the
        worst common-mode load of 20 seeds with lock-like pulses against what
        the amplifier can supply
      - ``pump`` bench: ``cm_headroom_na`` (own row ``cm_headroom``)
@@ -273,7 +274,8 @@ Review of the first loop
        pump codes.
      - ``pump`` offset at vd = −0.3, 0, +0.3 V for icp 10 and 16 (own row
        ``pump_offset`` at 20 ps)
-     - met at every corner
+     - met at every corner; the pair is now 3.3 MΩ, a 6.6 MΩ differential
+       load (pump note on systematic mismatch when hot)
    * - R3-3
      - Seeded mismatch is 5.62% at ss, because the servo offset times the
        output conductance at the slow window edge leaves no room.

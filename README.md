@@ -17,46 +17,49 @@ leyrelock is an integer-N charge-pump PLL IP on the ASAP7 predictive FinFET PDK 
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 866908c, which ended SIGNOFF OPEN. The transistor benches (`osc`, `pump`, `pump_dc`, `supply`, `loop`) simulate the schematic, since no layout is drawn. The `model` bench runs the behavioural loop with every parameter measured on the schematic at the same corner, and the `logic` bench runs the SystemVerilog around the behavioural loop. Rows that are not met, or not built, are listed in `signoff/pending` with their reasons. That run took 106.8 minutes of CPU in all (printed at the end of `.ci/run`) and 28 minutes on 8 cores, and the three planted faults were each caught. Later commits change only documents and the pending list.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit ed45d1e, which ended SIGNOFF OPEN. The transistor benches (`osc`, `pump`, `pump_dc`, `supply`, `loop`) simulate the schematic, since no layout is drawn. The `model` bench runs the behavioural loop with every parameter measured on the schematic at the same corner, and the `logic` bench runs the SystemVerilog around the behavioural loop. Rows that are not met, or not built, are listed in `signoff/pending` with their reasons. That run took 135.2 minutes of CPU in all (printed at the end of `.ci/run`), and the three planted faults were each caught. Later commits change only documents, generated tables and the pending list. `doc/datasheet.rst` gives every row's margin at these corners, with the wire loads doubled (`make wire2`) and at four corner crossings (`make crossings`).
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| `range_low` (−40 / 125 °C) | ≤ 2.5 GHz | 1.57 / 1.90 | 1.25 / 1.55 | 1.98 / 2.32 | `osc`, schematic | met |
-| `range_high` (−40 / 125 °C) | ≥ 4.0 GHz | 5.48 / 5.18 | 4.62 / 4.39 | 6.52 / 6.09 | `osc`, schematic | met |
-| `band_overlap` (−40 / 125 °C) | ≥ 20% | 79.4 / 74.7 | 81.1 / 76.4 | 77.8 / 73.5 | `osc`, schematic | met |
-| `window_margin` (own, −40 / 125 °C) | ≥ 0 MHz | 24.0 / 31.6 | 82.8 / 28.3 | 14.9 / 11.2 | `osc`, schematic | met |
-| `band_settle_enable` (own, worst of −40 / 125 °C) | ≤ 2000 ns | 50.7 | 80.8 | 31.6 | `osc`, schematic | met |
-| `band_settle_code` (own, worst of −40 / 125 °C) | ≤ 32 ns | 0.04 | 0.04 | 0.05 | `osc`, schematic | met |
-| `supply_jitter` | ≤ 12 ps | 5.16 | 5.02 | 5.77 | `supply`, schematic | met |
-| `supply_jitter_vdd` (own) | ≤ 12 ps | 0.52 | 1.12 | 0.28 | `supply`, schematic | met |
-| `pump_mismatch` (20 seeds) | ≤ 4% | 2.94 | 5.66 | 2.39 | `pump`, schematic | open (ss only) |
+| `range_low` (−40 / 125 °C) | ≤ 2.5 GHz | 1.65 / 1.78 | 1.32 / 1.45 | 2.08 / 2.17 | `osc`, schematic | met |
+| `range_high` (−40 / 125 °C) | ≥ 4.0 GHz | 5.18 / 5.04 | 4.37 / 4.27 | 6.17 / 5.93 | `osc`, schematic | met |
+| `band_overlap` (−40 / 125 °C) | ≥ 20% | 82.5 / 75.7 | 86.0 / 81.1 | 80.8 / 74.5 | `osc`, schematic | met |
+| `window_margin` (own, −40 / 125 °C) | ≥ 0 MHz | 148.7 / 129.7 | 146.9 / 115.1 | 208.9 / 122.2 | `osc`, schematic | met |
+| `window_margin_passives_low` (own, ss with R and C −20%, −40 / 125 °C) | ≥ 0 MHz | | 210.3 / 36.8 | | `osc`, schematic | met |
+| `window_margin_passives_high` (own, ff with R and C +20%, −40 / 125 °C) | ≥ 0 MHz | | | 84.5 / 65.2 | `osc`, schematic | met |
+| `band_settle_enable` (own, worst of −40 / 125 °C) | ≤ 2000 ns | 47.7 | 75.3 | 29.8 | `osc`, schematic | met |
+| `band_settle_code` (own, worst of −40 / 125 °C) | ≤ 32 ns | 0.04 | 0.04 | 0.04 | `osc`, schematic | met |
+| `supply_jitter` | ≤ 12 ps | 5.19 | 5.03 | 5.78 | `supply`, schematic | met |
+| `supply_jitter_vdd` (own) | ≤ 12 ps | 0.52 | 1.12 | 0.27 | `supply`, schematic | met |
+| `pump_mismatch` (20 seeds) | ≤ 4% | | 5.37 | | `pump`, schematic | open (ss only; the row is judged at ss) |
 | `cmfb_gain` (0.665 V, −40 °C) | ≥ 20 dB | 25.8 | 25.4 | 26.1 | `pump`, schematic | met |
-| `pump_offset` (own) | ≤ 20 ps | 5.22 | 6.77 | 4.74 | `pump`, schematic | met |
+| `pump_offset` (own) | ≤ 20 ps | 7.23 | 9.48 | 6.34 | `pump`, schematic | met |
 | `preset_settle` (own) | ≤ 2000 ns | 571 | 803 | 389 | `pump`, schematic | met |
-| `cm_headroom` (own) | ≥ 0 nA | 142 | 71.4 | 203 | `pump`, schematic | met |
-| `pump_systematic` (own) | ≤ 0.5% | 0.21 | 0.19 | 0.30 | `pump_dc`, schematic | met |
-| `pump_systematic_cold` (own, 0.665 V, −40 °C) | ≤ 0.5% | 0.18 | 0.17 | 0.22 | `pump_dc`, schematic | met |
-| `phase_margin` | ≥ 50° | 61.5 | 63.6 | 59.1 | `model` | met |
-| `bandwidth_low` | ≥ 4 MHz | 6.79 | 5.44 | 8.93 | `model` | met |
-| `bandwidth_high` | ≤ 16 MHz | 11.06 | 8.01 | 14.51 | `model` | met |
-| `bandwidth_low_tight` (stretch) | ≥ 5.66 MHz | 6.79 | 5.44 | 8.93 | `model` | missed at ss |
-| `bandwidth_high_tight` (stretch) | ≤ 11.3 MHz | 11.06 | 8.01 | 14.51 | `model` | missed at ff |
-| `random_jitter` (estimate) | ≤ 5 ps | 3.11 | 3.19 | 2.91 | `model` noise budget | met |
+| `cm_headroom` (own) | ≥ 0 nA | 72.3 | 39.0 | 90.6 | `pump`, schematic | met |
+| `pump_systematic` (own) | ≤ 0.5% | 0.29 | 0.17 | 0.39 | `pump_dc`, schematic | met |
+| `pump_systematic_cold` (own, 0.665 V, −40 °C) | ≤ 0.5% | 0.25 | 0.19 | 0.34 | `pump_dc`, schematic | met |
+| `pump_systematic_hot` (own, 0.665 V, 125 °C) | ≤ 0.5% | 0.29 | 0.17 | 0.42 | `pump_dc`, schematic | met |
+| `phase_margin` | ≥ 50° | 61.5 | 63.5 | 59.0 | `model` | met |
+| `bandwidth_low` | ≥ 4 MHz | 7.02 | 5.47 | 8.98 | `model` | met |
+| `bandwidth_high` | ≤ 16 MHz | 11.04 | 8.07 | 14.70 | `model` | met |
+| `bandwidth_low_tight` (stretch) | ≥ 5.66 MHz | 7.02 | 5.47 | 8.98 | `model` | missed at ss |
+| `bandwidth_high_tight` (stretch) | ≤ 11.3 MHz | 11.04 | 8.07 | 14.70 | `model` | missed at ff |
+| `random_jitter` (estimate) | ≤ 5 ps | 3.10 | 3.58 | 2.84 | `model` noise budget | met |
 | `relock` | ≤ 1500 ns | 48 | 60 | 44 | `model`, logic in d_cosim | met |
 | `divider_count` (own) | 1 | 1 | 1 | 1 | `model` block run, schematic | met |
 | `lock_typical` | 1 | 1 | | | `loop`, schematic | met |
 | `lock` | 1 | 1 | 1 | 1 | `loop`, schematic | met |
-| `static_phase_error` | ≤ 20 ps | 0.76 | 0.32 | 2.67 | `loop`, schematic | met |
-| `static_phase_error_stretch` | ≤ 8 ps | 0.76 | 0.32 | 2.67 | `loop`, schematic | met |
-| `reference_spur` | ≤ −33 dBc | −87.9 | −89.0 | −84.2 | `loop`, schematic | met |
+| `static_phase_error` | ≤ 20 ps | 0.06 | 1.34 | 1.38 | `loop`, schematic | met |
+| `static_phase_error_stretch` | ≤ 8 ps | 0.06 | 1.34 | 1.38 | `loop`, schematic | met |
+| `reference_spur` | ≤ −33 dBc | −86.1 | −83.6 | −70.4 | `loop`, schematic | met |
 | `power` | ≤ 12 mW | 1.73 | | | `loop`, schematic | met |
-| `model_agreement` | ≤ 20% | 4.72 | 5.44 | 3.74 | `loop` against `model` | met |
+| `model_agreement` | ≤ 20% | 4.23 | 5.20 | 2.40 | `loop` against `model` | met |
 | `logic_cases` | ≥ 6 | 17 | | | `logic`, model | met |
 | `logic_failures` | 0 | 0 | | | `logic`, model | met |
 | `logic_unknowns` | 0 | 0 | | | `logic`, Icarus | met |
 | `flow_violations`, `setup_slack`, `hold_slack` | | | | | | not built (pending) |
 
-The loop runs every analog block on transistors at every corner, from a 200 ps phase step at the locked band and control, in 40 ns segments until the phase error drifts by less than 0.2 ps a reference cycle. At tt it locked on band 19 at −59 mV of control with Kvco 0.92 GHz/V, ran 360 ns, and took 360 s of CPU. The random jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from charge kicks in one transient and `.noise` of the devices at points of the cycle), integrated from 10 kHz to 100 MHz at 4.0 GHz. At ss its largest shares are the ring (2.53 ps) and the band DAC after its filter (1.87 ps).
+The loop runs every analog block on transistors at every corner, from a 200 ps phase step at the locked band and control, in 40 ns segments until the phase error drifts by less than 0.2 ps a reference cycle. At tt it locked on band 21 at −52 mV of control with Kvco 0.92 GHz/V, ran 320 ns, and took 360 s of CPU. The random jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from charge kicks in one transient and `.noise` of the devices at points of the cycle), integrated from 10 kHz to 100 MHz at 4.0 GHz. At ss its largest shares are the ring (2.53 ps) and the band DAC after its filter (2.46 ps).
 
 The three planted faults of the circuits and the logic are patches under `tests/faults/` that signoff applies to a copy: the V2I degeneration resistor a decade low must fail `bandwidth_high`, one servo amplifier's inputs swapped must fail `pump_systematic`, and a lock detector that clears its sum every window must fail `logic_failures`.
 
@@ -65,13 +68,13 @@ The three planted faults of the circuits and the logic are patches under `tests/
 | Block | Files | Subcircuit ports | Devices |
 |---|---|---|---|
 | PFD | `spice/pfd.sp` | `ref fb pfd_rst up upb dn dnb vdd vss` | 50 |
-| Charge pump | `spice/cp.sp`, `cp_servo.sp`, `cmfb_amp.sp` | `up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd vss` | 63 |
+| Charge pump | `spice/cp.sp`, `cp_servo.sp`, `cmfb_amp.sp` | `up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd vss` | 67 |
 | Loop filter | `spice/lf.sp` | `vcp vcn vss` | 0 (R, C1, C2 a side) |
-| Oscillator | `spice/vco.sp`, `v2i.sp`, `delay_cell.sp`, `band_dac.sp` | `vcp vcn band0..band4 osc_en band_fast ib_osc ckp ckn vdd_osc vss` | 60 |
+| Oscillator | `spice/vco.sp`, `v2i.sp`, `delay_cell.sp`, `band_dac.sp` | `vcp vcn band0..band4 osc_en band_fast ib_osc ckp ckn vdd_osc vss` | 65 |
 | CML-to-CMOS buffer | `spice/cml2cmos.sp` | `inp inn out vdd vss` | 12 |
 | Divider, 10 to 16 | `spice/div.sp`, `tspc_dff.sp`, `tspc_sync.sp`, `tspc_and.sp`, `tspc_and3.sp` | `ck ndiv0..ndiv4 div_rst fb vdd vss` | 120 |
 | Bias generator | `spice/bias.sp` | `icp0..icp4 en ib_cp ib_osc ib_amp vref vdd vss` | 27 |
-| Top level | `spice/pll.sp` | `ref clk_out fb bias_en icp0..icp4 ndiv0..ndiv4 band0..band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc vss` | 344 |
+| Top level | `spice/pll.sp` | `ref clk_out fb bias_en icp0..icp4 ndiv0..ndiv4 band0..band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc vss` | 353 |
 | Control logic | `rtl/*.sv`, top `leyrelock_logic` | see `doc/logic.rst` | 197 flops after Yosys `synth` |
 
 Every net inside a block carries 0.15 fF of wire and every net between blocks 1 fF, both times the corner parameter `wire`. Resistors and capacitors are ideal and scaled by the corner's `rscale` and `cscale` (±20%), because ASAP7 has none.
@@ -89,7 +92,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 | `make loop` | The closed loop on transistors at the typical corner (`signoff sim signoff/leyrelock.toml loop --corner tt`), about 6 minutes of CPU |
 | `make test` | The unit tests of the measurements, the logic, the noise budget, the linear loop and the behavioural model |
 
-`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`, which also prints its total CPU. `make loop-split` runs the split loop of the specification (the settling run on the Verilog-A oscillator and ten transistor cycles) at ss and ff; CI does not need it, because the all-transistor loop fits in 30 minutes of CPU at every corner. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
+`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`, which also prints its total CPU. `make wire2` runs every bench at every corner with the wire loads doubled (about two hours of CPU by the benches' own counts), and `make crossings` runs the `osc`, `pump_dc` and `model` benches at four corner crossings (about an hour of CPU); each writes its figures and verdicts under `doc/results/`. `make margins` then fills the margin tables of `doc/datasheet.rst` from those files and from `doc/results/signoff.csv`, the figures of a sign-off run written by `python3 -m leyrelock.offcorner record`. `make loop-split` runs the split loop of the specification (the settling run on the Verilog-A oscillator and ten transistor cycles) at ss and ff; CI does not need it, because the all-transistor loop fits in 30 minutes of CPU at every corner. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
 
 ## Benches
 
