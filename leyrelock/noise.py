@@ -393,11 +393,15 @@ def cycle_average(t, wave, edges, t0, t1):
     is taken from the first to the last edge: a window cut mid-cycle would add a share of
     ripple that moves with the ring's phase.
     """
-    t = np.asarray(t, dtype=float)
-    wave = np.asarray(wave, dtype=float)
+    try:
+        t, wave = measure._series(t, wave)
+    except measure.MeasureError as error:
+        raise NoiseError(f"garbled waveform for a cycle average: {error}") from error
+
+    # Refuse repeated time points too, which the interpolation below cannot place
+    if not np.all(np.diff(t) > 0):
+        raise NoiseError("garbled waveform for a cycle average: a time point repeats")
     edges = np.asarray(edges, dtype=float)
-    if t.size < 2 or wave.shape != t.shape or not (np.all(np.isfinite(wave)) and np.all(np.diff(t) > 0)):
-        raise NoiseError("garbled waveform for a cycle average")
     edges = edges[(edges > t0) & (edges < t1)]
     if edges.size < 3:
         raise NoiseError(f"too few edges between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
