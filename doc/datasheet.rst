@@ -12,6 +12,185 @@ SystemVerilog logic runs start-up, band calibration, lock detection, the
 registers and standby. The IP is pre-layout: every analog block is a SPICE
 subcircuit on the PDK's BSIM-CMG models, and no analog layout is drawn.
 
+Block diagram
+-------------
+
+.. code-block:: text
+
+    ref ──►┌─────┐ up,upb ┌──────────────┐ vcp ┌────┐     ┌────────────────┐ ckp,ckn ┌──────────┐ clk_out
+           │ PFD │───────►│ FD pump      │────►│ LF │────►│ V2I + 4-stage  │────────►│ CML→CMOS │────────►
+    fb ───►│     │ dn,dnb │ servo amps   │ vcn │    │     │ ring, band DAC │    │    └──────────┘
+     ▲     └─────┘───────►│ CMFB         │────►│    │     └────────────────┘    │    ┌──────────┐ ck_div
+     │                    └──────────────┘     └────┘                           └───►│ CML→CMOS │───┐
+     │    ┌────────────────────────┐                                                 └──────────┘   │
+     └────│ TSPC counter ÷10…16    │◄───────────────────────────────────────────────────────────────┘
+          └────────────────────────┘
+      bias generator: pump current icp × 3.125 uA, oscillator and amplifier currents, vref = vdd/2
+      control logic: start-up, band search, lock detection, registers, standby
+
+The pump current follows the divide ratio (``icp`` equals ``ndiv``), so the
+loop gain stays nearly constant from N = 10 to 16. The filter has a series R
+and C1 with a shunt C2 on each side, and the common-mode feedback holds the
+mean of ``vcp`` and ``vcn`` at ``vref``. The ring is tuned by the differential
+control ``vd = vcp − vcn`` within ±0.3 V, on top of one of 32 band currents.
+
+Pins
+----
+
+The analog macro (subcircuit ``pll``) and the control logic (module
+``leyrelock_logic``) are delivered apart. You connect the logic's control
+outputs to the macro's pins of the same names, and the macro's ``fb`` back to
+the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Block
+     - Use
+   * - ``ref``
+     - in
+     - macro
+     - 250 MHz reference, CMOS levels
+   * - ``clk_out``
+     - out
+     - macro
+     - 2.5 to 4.0 GHz output, CMOS levels
+   * - ``fb``
+     - out
+     - macro
+     - Divider output, to the logic's ``fb``
+   * - ``vdd``
+     - supply
+     - macro
+     - 0.7 V ±5% for the PFD, pump, bias, divider and buffers
+   * - ``vdd_osc``
+     - supply
+     - macro
+     - 0.7 V ±5% for the ring, its V2I and the band DAC
+   * - ``vss``
+     - supply
+     - macro
+     - Ground
+   * - ``ref_clk``
+     - in
+     - logic
+     - The same reference as ``ref``
+   * - ``rst_n``
+     - in
+     - logic
+     - Asynchronous reset, active low
+   * - ``bus_sel``, ``bus_write``, ``bus_addr[1:0]``, ``bus_wdata[7:0]``
+     - in
+     - logic
+     - Register bus, sampled on the rising edge of ``ref_clk``
+   * - ``bus_rdata[7:0]``
+     - out
+     - logic
+     - Read data
+   * - ``locked``
+     - out
+     - logic
+     - Lock indication (STATUS bit 0)
+   * - ``bias_en``
+     - logic to macro
+     - both
+     - Bias generator enable
+   * - ``osc_en``
+     - logic to macro
+     - both
+     - Ring tail enable
+   * - ``band[4:0]``
+     - logic to macro
+     - both
+     - Oscillator band (``band0`` to ``band4`` on the macro)
+   * - ``band_fast``
+     - logic to macro
+     - both
+     - Bypass of the band DAC gate filter during the search
+   * - ``ndiv[4:0]``
+     - logic to macro
+     - both
+     - Divide ratio
+   * - ``icp[4:0]``
+     - logic to macro
+     - both
+     - Pump current code
+   * - ``pump_en``
+     - logic to macro
+     - both
+     - Pump and common-mode resistor enable
+   * - ``preset``
+     - logic to macro
+     - both
+     - Common-mode preset of the filter
+   * - ``pfd_rst``
+     - logic to macro
+     - both
+     - PFD reset, high whenever the pump is off
+   * - ``div_rst``
+     - logic to macro
+     - both
+     - Divider reset
+
+Every control output of the logic is a flop output in the reference domain,
+so the lines change together on one reference edge. The control logic user
+guide (section Ports) gives the bus timing.
+
+Registers
+---------
+
+========  =======  ====  =====  ====================================================
+Register  Address  Bits  Reset  Meaning
+========  =======  ====  =====  ====================================================
+CTRL      0        0     0      ``enable``: runs the start-up sequence; 0 turns everything off
+\                  1     0      ``standby``
+\                  2     0      ``override``: use BAND instead of a search
+\                  3     0      ``recal``: write 1 to calibrate again (reads 0)
+NDIV      1        4:0   16     Divide ratio, 10 to 16
+BAND      2        4:0   16     Write: band used with ``override``. Read: band in use
+STATUS    3        0     0      ``locked``
+\                  1     0      ``lost``: lock was lost (sticky)
+\                  2     0      ``cal_err``: calibration failed
+\                  3     0      ``busy``: start-up or calibration running
+\                  4     0      ``err``: a ratio outside 10 to 16 was refused (sticky)
+\                  5     0      ``ref_lost``: the reference stopped (sticky)
+========  =======  ====  =====  ====================================================
+
+Writing 1 to a sticky STATUS bit clears it. A good NDIV write or a ``recal``
+write restarts calibration, and the new ratio reaches the macro only when that
+calibration starts.
+
+Start-up
+--------
+
+1. Apply both supplies and the reference, and release ``rst_n``.
+2. Write NDIV if you need a ratio other than 16, then set ``enable``.
+3. The logic turns on the bias with ``band_fast`` and ``preset`` high, starts
+   the ring and releases the divider 16 reference cycles later, and then waits
+   512 cycles (2.05 µs) while the preset brings both filter outputs to
+   ``vref`` and the band current settles.
+4. A binary search over the five band bits counts ``fb`` against the
+   reference, and the nearer of the chosen band and its neighbour is kept.
+5. On one reference edge ``band_fast`` and ``preset`` fall and the pump and
+   PFD start. ``locked`` is set after four clean 64-cycle windows.
+
+Cold start to ``locked`` takes about 7.8 µs in the model. If no band comes
+within 3.1% of the target, ``cal_err`` is set and the pump stays off until you
+write ``recal`` or NDIV.
+
+Standby
+-------
+
+Setting ``standby`` stops the ring tails and the pump, holds ``pfd_rst`` and
+``div_rst`` and clears ``locked``. The bias, the band and the filter charge
+are kept, so the filter droops only by its leakage. Clearing ``standby``
+starts the ring first, and eight reference cycles later releases the PFD, the
+divider and the pump together. The ``relock`` row bounds the time from that
+exit to a phase error that stays under 25 ps, after 100 µs of standby. A
+ratio written in standby takes effect on exit through a full calibration.
+
 Operating conditions
 --------------------
 
@@ -28,6 +207,345 @@ tt       TT       0.70 V     25 °C         1.0     1.0     1
 ss       SS       0.665 V    125 °C        1.2     1.2     1
 ff       FF       0.735 V    −40 °C        0.8     0.8     1
 =======  =======  =========  ============  ======  ======  ======
+
+Results
+-------
+
+Every figure below comes from the sign-off run of commit RUNCOMMIT
+(``.ci/run`` on a clean clone, which ended SIGNOFF OPEN with only the rows of
+``signoff/pending`` open). The transistor benches simulate the schematic,
+because no analog layout is drawn. The ``model`` rows come from the
+behavioural loop with every parameter measured on the schematic at the same
+corner, the ``logic`` rows from the SystemVerilog around that loop, and the
+``flow`` rows from the routed layout of the control logic. The random jitter
+is an estimate from simulated sensitivities and device noise. Where a row
+runs at both ends of the temperature range, its cell gives −40 °C first.
+
+.. begin generated: results
+..
+   Generated by `make margins` (leyrelock/margins.py) from doc/results; do not edit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+     - Status
+   * - range_low
+     - ≤ 2.5 GHz
+     - 1.65 / 1.78
+     - 1.32 / 1.45
+     - 2.08 / 2.17
+     - ``osc``, schematic
+     - met
+   * - range_high
+     - ≥ 4 GHz
+     - 5.18 / 5.04
+     - 4.37 / 4.27
+     - 6.17 / 5.93
+     - ``osc``, schematic
+     - met
+   * - band_overlap
+     - ≥ 20 %
+     - 82.4 / 75.7
+     - 86 / 81.1
+     - 80.8 / 74.5
+     - ``osc``, schematic
+     - met
+   * - supply_jitter
+     - ≤ 12 ps
+     - 5.19
+     - 5.03
+     - 5.78
+     - ``supply``, schematic
+     - met
+   * - pump_mismatch
+     - ≤ 4 %
+     -  
+     - 5.37
+     -  
+     - ``pump``, schematic
+     - missed at ss (pending)
+   * - cmfb_gain
+     - ≥ 20 dB
+     - 25.8
+     - 25.4
+     - 26.1
+     - ``pump``, schematic
+     - met
+   * - phase_margin
+     - ≥ 50 deg
+     - 61.5
+     - 63.5
+     - 59
+     - ``model``, model
+     - met
+   * - bandwidth_low
+     - ≥ 4 MHz
+     - 7.02
+     - 5.47
+     - 8.98
+     - ``model``, model
+     - met
+   * - bandwidth_high
+     - ≤ 16 MHz
+     - 11
+     - 8.07
+     - 14.7
+     - ``model``, model
+     - met
+   * - bandwidth_low_tight (stretch)
+     - ≥ 5.66 MHz
+     - 7.02
+     - 5.47
+     - 8.98
+     - ``model``, model
+     - stretch, missed at ss
+   * - bandwidth_high_tight (stretch)
+     - ≤ 11.3 MHz
+     - 11
+     - 8.07
+     - 14.7
+     - ``model``, model
+     - stretch, missed at ff
+   * - random_jitter
+     - ≤ 5 ps
+     - 3.1
+     - 3.58
+     - 2.84
+     - ``model``, model
+     - met
+   * - relock
+     - ≤ 1500 ns
+     - 48
+     - 60
+     - 44
+     - ``model``, model
+     - met
+   * - lock_typical
+     - ≥ 1
+     - 1
+     -  
+     -  
+     - ``loop``, schematic
+     - met
+   * - lock
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - ``loop``, schematic
+     - met
+   * - static_phase_error
+     - ≤ 20 ps
+     - 0.061
+     - 1.34
+     - 1.38
+     - ``loop``, schematic
+     - met
+   * - static_phase_error_stretch (stretch)
+     - ≤ 8 ps
+     - 0.061
+     - 1.34
+     - 1.38
+     - ``loop``, schematic
+     - met
+   * - reference_spur
+     - ≤ -33 dBc
+     - -86.1
+     - -83.6
+     - -70.4
+     - ``loop``, schematic
+     - met
+   * - power
+     - ≤ 12 mW
+     - 1.73
+     -  
+     -  
+     - ``loop``, schematic
+     - met
+   * - model_agreement
+     - ≤ 20 %
+     - 4.23
+     - 5.2
+     - 2.4
+     - ``loop``, schematic
+     - met
+   * - logic_cases
+     - ≥ 6
+     - 17
+     -  
+     -  
+     - ``logic``, model
+     - met
+   * - logic_failures
+     - ≤ 0
+     - 0
+     -  
+     -  
+     - ``logic``, model
+     - met
+   * - logic_unknowns
+     - ≤ 0
+     - 0
+     -  
+     -  
+     - ``logic``, model
+     - met
+   * - flow_violations
+     - ≤ 0 markers
+     -  
+     -  
+     -  
+     - ``flow``, routed logic layout
+     - not built (pending)
+   * - setup_slack
+     - ≥ 0 ns
+     -  
+     -  
+     -  
+     - ``flow``, routed logic layout
+     - not built (pending)
+   * - hold_slack
+     - ≥ 0 ns
+     -  
+     -  
+     -  
+     - ``flow``, routed logic layout
+     - not built (pending)
+   * - band_settle_enable (own)
+     - ≤ 2000 ns
+     - 44.9 / 47.7
+     - 74.5 / 75.3
+     - 27.2 / 29.8
+     - ``osc``, schematic
+     - met
+   * - band_settle_code (own)
+     - ≤ 32 ns
+     - 0.0275 / 0.0375
+     - 0.0275 / 0.0375
+     - 0.0275 / 0.0375
+     - ``osc``, schematic
+     - met
+   * - preset_settle (own)
+     - ≤ 2000 ns
+     - 570
+     - 803
+     - 389
+     - ``pump``, schematic
+     - met
+   * - cm_headroom (own)
+     - ≥ 0 nA
+     - 72.3
+     - 39
+     - 90.6
+     - ``pump``, schematic
+     - met
+   * - pump_offset (own)
+     - ≤ 20 ps
+     - 7.23
+     - 9.48
+     - 6.34
+     - ``pump``, schematic
+     - met
+   * - pump_systematic (own)
+     - ≤ 0.5 %
+     - 0.286
+     - 0.169
+     - 0.391
+     - ``pump_dc``, schematic
+     - met
+   * - pump_systematic_cold (own)
+     - ≤ 0.5 %
+     - 0.253
+     - 0.192
+     - 0.343
+     - ``pump_dc``, schematic
+     - met
+   * - pump_systematic_hot (own)
+     - ≤ 0.5 %
+     - 0.286
+     - 0.169
+     - 0.416
+     - ``pump_dc``, schematic
+     - met
+   * - divider_count (own)
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - ``model``, model
+     - met
+   * - window_margin (own)
+     - ≥ 0 MHz
+     - 149 / 130
+     - 147 / 115
+     - 209 / 122
+     - ``osc``, schematic
+     - met
+   * - window_margin_passives_high (own)
+     - ≥ 0 MHz
+     -  
+     -  
+     - 84.5 / 65.2
+     - ``osc``, schematic
+     - met
+   * - window_margin_passives_low (own)
+     - ≥ 0 MHz
+     -  
+     - 210 / 36.8
+     -  
+     - ``osc``, schematic
+     - met
+   * - supply_jitter_vdd (own)
+     - ≤ 12 ps
+     - 0.519
+     - 1.12
+     - 0.269
+     - ``supply``, schematic
+     - met
+
+.. end generated: results
+
+Plots
+-----
+
+The plots are generated by ``make plots`` (``leyrelock/plots.py``) from the
+bench outputs of the sign-off run named above.
+
+.. figure:: plots/tuning.png
+
+   Frequency of every band against the differential control at both ends of
+   the temperature range, ``osc`` bench, schematic.
+
+.. figure:: plots/lock_transient.png
+
+   Phase error and differential control of the transistor loop after a
+   phase step from the locked band and control, ``loop`` bench, schematic.
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise at 4.0 GHz by source, from the noise budget of the ``model``
+   bench. It is an estimate from simulated sensitivities and device noise,
+   because ngspice has no periodic noise analysis.
+
+.. figure:: plots/logic_layout.png
+
+   The control logic after the stock OpenROAD flow on the ASAP7 cells,
+   ``flow`` bench.
+
+Control logic layout
+--------------------
+
+The control logic goes through the stock OpenROAD flow of the PDK by one
+script (``flow/``). It is synthesised at the slow corner and timed at the slow
+and fast corners with a 5% derate, with ``ref_clk`` at 250 MHz and ``fb`` at
+617 MHz. That is the top band at ff and −40 °C (6.17 GHz) over the lowest
+ratio of 10, above any ``fb`` the loop can make. FLOWTEXT
 
 Doubled wire loads
 ------------------

@@ -96,3 +96,59 @@ def test_crossing_table_columns():
     assert lines[1][2] == "-50 (margin 17)"
     assert lines[1][3] == "-30 (margin -3)"
     assert lines[1][4] == "no figure"
+
+
+# Results of one sign-off run
+TEMP_ROW = dict(name="range_high", figure="osc.cover_high_ghz", min=4.0, unit="GHz")
+MODEL_ROW = dict(name="phase_margin", figure="model.pm_deg", min=50, unit="deg")
+STRETCH_ROW = dict(name="tight", figure="model.bw_high_mhz", max=11.3, unit="MHz", stretch=True)
+PENDING_ROW = dict(name="pump_mismatch", figure="pump.mismatch_pct", max=4, unit="%")
+FLOW_ROW = dict(name="setup_slack", figure="flow.setup_slack_ns", min=0, unit="ns")
+
+
+def test_results_cells_by_corner_and_temperature():
+    records = [dict(row="range_high", where="ss temp=125", value="4.27"),
+               dict(row="range_high", where="ss temp=-40", value="4.37"),
+               dict(row="range_high", where="tt temp=-40", value="5.18")]
+    cells = margins.results_table([TEMP_ROW], records)[1]
+    assert cells[2] == "5.18"
+    assert cells[3] == "4.37 / 4.27"
+    assert cells[4] == ""
+    assert cells[5] == "``osc``, schematic"
+    assert cells[6] == "met"
+
+
+def test_results_status_of_misses():
+    records = [dict(row="phase_margin", where="ff", value="48"), dict(row="phase_margin", where="tt", value="49"),
+               dict(row="tight", where="ff", value="14.7"), dict(row="pump_mismatch", where="ss", value="5.37")]
+    lines = margins.results_table([MODEL_ROW, STRETCH_ROW, PENDING_ROW, FLOW_ROW], records, {"pump_mismatch", "setup_slack"})
+    assert lines[1][5] == "``model``, model"
+    assert lines[1][6] == "missed at tt, ff"
+    assert lines[2][0] == "tight (stretch)" and lines[2][6] == "stretch, missed at ff"
+    assert lines[3][6] == "missed at ss (pending)"
+    assert lines[4][5] == "``flow``, routed logic layout" and lines[4][6] == "not built (pending)"
+
+
+def test_read_pending_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("leyrelock:spec:pump_mismatch   5.37% at ss\ndatasheet   not written\n\nleyrelock:mutants  x\n")
+    assert margins.read_pending(path) == {"pump_mismatch"}
+    with pytest.raises(FileNotFoundError):
+        margins.read_pending(tmp_path / "missing")
+
+
+def test_markdown_table_and_splice():
+    lines = [["Row", "tt", "Run"], ["power", "1.73", "``loop``, schematic"]]
+    text = margins.markdown(lines)
+    assert text == ["| Row | tt | Run |", "|---|---|---|", "| power | 1.73 | `loop`, schematic |"]
+    readme = "# Title\n<!-- begin generated: results -->\nold\n<!-- end generated: results -->\nTail\n"
+    result = margins.splice(readme, "results", text, markdown=True)
+    assert "| power | 1.73 | `loop`, schematic |" in result and "old" not in result and result.endswith("Tail\n")
+
+
+def test_own_rows_are_marked():
+    own = dict(TEMP_ROW, name="window_margin", own=True)
+    lines = margins.results_table([TEMP_ROW, own], [])
+    assert lines[1][0] == "range_high" and lines[2][0] == "window_margin (own)"
+    names = {row["name"]: row["own"] for row in margins.rows()}
+    assert names["range_high"] is False and names["window_margin"] is True
