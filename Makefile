@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/leyrelock.toml
 
-.PHONY: setup model test loop loop-split wire2 crossings margins signoff clean
+.PHONY: setup model test loop flow loop-split wire2 crossings margins signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,9 @@ test: setup model
 loop: setup model
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
+
 # Settling run on the Verilog-A oscillator and ten transistor cycles, at the corners that a full run would not fit
 loop-split: setup model
 	for corner in ss ff; do \
@@ -36,6 +39,13 @@ wire2: setup model
 # Each block's shortest bench at the corner crossings
 crossings: setup model
 	$(PYTHON) -m leyrelock.offcorner crossings
+
+# Datasheet plots from the benches' folders of a sign-off run, with LABEL naming the run
+.PHONY: plots
+PLOTS_RUN ?= build/signoff/leyrelock/spec
+plots: setup
+	@test -n "$(LABEL)" || { echo 'make plots: set LABEL, for example LABEL="sign-off run of commit abc1234"'; exit 1; }
+	$(PYTHON) -m leyrelock.plots --run $(PLOTS_RUN) --label "$(LABEL)" $(if $(PLOTS_FLOW),--flow $(PLOTS_FLOW))
 
 # Margin tables of the datasheet from the recorded results
 margins:

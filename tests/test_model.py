@@ -438,3 +438,19 @@ def test_agreement_sees_a_factor_of_two_and_a_sign():
 def test_agreement_refuses_missing_or_garbled_input(model_errors, transistor, step):
     with pytest.raises(measure.MeasureError):
         model.agreement(model_errors, transistor, step)
+
+
+
+def test_progress_lines_of_a_paused_run(tmp_path, capsys):
+    assert model.progress_time("@@reached 2429.1\n") == pytest.approx(2429.1)
+    assert model.progress_time("reached_ns = 5.049e+03\n") is None
+    script = model.control_script(5e-6, ("v(ref)", "v(fb)"), tmp_path / "run.dat", points=1000)
+    assert script.count("resume") == 1 and script.count("\nrun\n") == 1
+    assert "while progress_reached < 4.999999995e-06" in script
+
+    # A short run pauses a few times, prints where it is and still reaches its end
+    body = model.deck(example_params(), 16, 60e-9, band=26)
+    columns, _ = model.simulate(body, tmp_path, "paused", 60e-9, points=1000)
+    lines = [line for line in capsys.readouterr().out.splitlines() if "reached" in line]
+    assert len(lines) >= 2 and all(line.endswith("of 60 ns") for line in lines)
+    assert columns[-1, 0] == pytest.approx(60e-9)
