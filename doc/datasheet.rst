@@ -522,16 +522,38 @@ bench outputs of the sign-off run named above.
    Frequency of every band against the differential control at both ends of
    the temperature range, ``osc`` bench, schematic.
 
-.. figure:: plots/lock_transient.png
+.. figure:: plots/lock_tt.png
 
-   Phase error and differential control of the transistor loop after a
-   phase step from the locked band and control, ``loop`` bench, schematic.
+   Phase error and differential control of the transistor loop at tt, after
+   a phase step from the locked band and control, ``loop`` bench, schematic.
 
-.. figure:: plots/phase_noise.png
+.. figure:: plots/lock_ss.png
 
-   Phase noise at 4.0 GHz by source, from the noise budget of the ``model``
-   bench. It is an estimate from simulated sensitivities and device noise,
-   because ngspice has no periodic noise analysis.
+   Phase error and differential control of the transistor loop at ss, after
+   a phase step from the locked band and control, ``loop`` bench, schematic.
+
+.. figure:: plots/lock_ff.png
+
+   Phase error and differential control of the transistor loop at ff, after
+   a phase step from the locked band and control, ``loop`` bench, schematic.
+
+.. figure:: plots/noise_tt.png
+
+   Phase noise at 4.0 GHz by source at tt, from the noise budget of the
+   ``model`` bench. It is an estimate from simulated sensitivities and device
+   noise, because ngspice has no periodic noise analysis.
+
+.. figure:: plots/noise_ss.png
+
+   Phase noise at 4.0 GHz by source at ss, from the noise budget of the
+   ``model`` bench. It is an estimate from simulated sensitivities and device
+   noise, because ngspice has no periodic noise analysis.
+
+.. figure:: plots/noise_ff.png
+
+   Phase noise at 4.0 GHz by source at ff, from the noise budget of the
+   ``model`` bench. It is an estimate from simulated sensitivities and device
+   noise, because ngspice has no periodic noise analysis.
 
 .. figure:: plots/logic_layout.png
 

@@ -68,7 +68,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 
 The loop runs every analog block on transistors at every corner, from a 200 ps phase step at the locked band and control, in 40 ns segments until the phase error drifts by less than 0.2 ps a reference cycle. At tt it locked on band 21 at −52 mV of control with Kvco 0.92 GHz/V, ran 320 ns, and took 360 s of CPU. The random jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from charge kicks in one transient and `.noise` of the devices at points of the cycle), integrated from 10 kHz to 100 MHz at 4.0 GHz. At ss its largest shares are the ring (2.53 ps) and the band DAC after its filter (2.46 ps).
 
-The three planted faults of the circuits and the logic are patches under `tests/faults/` that signoff applies to a copy: the V2I degeneration resistor a decade low must fail `bandwidth_high`, one servo amplifier's inputs swapped must fail `pump_systematic`, and a lock detector that clears its sum every window must fail `logic_failures`.
+The four planted faults are patches under `tests/faults/` that signoff applies to a copy: the V2I degeneration resistor a decade low must fail `bandwidth_high`, one servo amplifier's inputs swapped must fail `pump_systematic`, a lock detector that clears its sum every window must fail `logic_failures`, and the reference period written in ns in the flow's constraints, which are in ps, must fail `setup_slack`.
 
 ## Blocks
 
@@ -90,7 +90,7 @@ The behavioural model is in `model/` (Verilog-A oscillator with every band and t
 
 ## Running it
 
-You need the tools that the machine image provides: ngspice with OSDI and XSPICE `d_cosim`, OpenVAF, Icarus Verilog, Python 3 with pip, and `signoff`, the sign-off command of this project. `signoff` judges every figure against the specification's limits, which are kept in `signoff/leyrelock.limits.toml` and included unchanged by `signoff/leyrelock.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+You need the tools that the machine image provides: ngspice with OSDI and XSPICE `d_cosim`, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`), Python 3 with pip and the KLayout module, and `signoff`, the sign-off command of this project. `signoff` judges every figure against the specification's limits, which are kept in `signoff/leyrelock.limits.toml` and included unchanged by `signoff/leyrelock.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
 Each of these commands does its own set-up (Python packages and the compiled Verilog-A models):
 
@@ -98,8 +98,9 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 |---|---|
 | `make loop` | The closed loop on transistors at the typical corner (`signoff sim signoff/leyrelock.toml loop --corner tt`), about 6 minutes of CPU |
 | `make test` | The unit tests of the measurements, the logic, the noise budget, the linear loop and the behavioural model |
+| `make flow` | The control logic through the stock OpenROAD flow (`signoff sim signoff/leyrelock.toml flow --corner tt`), about 6 minutes of CPU |
 
-`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`, which also prints its total CPU. `make wire2` runs every bench at every corner with the wire loads doubled (about two hours of CPU by the benches' own counts), and `make crossings` runs the `osc`, `pump_dc` and `model` benches at four corner crossings (about an hour of CPU); each writes its figures and verdicts under `doc/results/`. `make margins` then fills the margin tables of `doc/datasheet.rst` from those files and from `doc/results/signoff.csv`, the figures of a sign-off run written by `python3 -m leyrelock.offcorner record`. `make loop-split` runs the split loop of the specification (the settling run on the Verilog-A oscillator and ten transistor cycles) at ss and ff; CI does not need it, because the all-transistor loop fits in 30 minutes of CPU at every corner. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
+`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`, which also prints its total CPU. `make wire2` runs every bench at every corner with the wire loads doubled (about two hours of CPU by the benches' own counts), and `make crossings` runs the `osc`, `pump_dc` and `model` benches at four corner crossings (about an hour of CPU); each writes its figures and verdicts under `doc/results/`. `make margins` then fills the margin tables of `doc/datasheet.rst` from those files and from `doc/results/signoff.csv`, the figures of a sign-off run written by `python3 -m leyrelock.offcorner record`. `make plots LABEL="sign-off run of commit …"` draws the datasheet's plots under `doc/plots/` from the bench folders of a sign-off run (`RUN=…/spec`, by default `build/signoff/leyrelock/spec`). `make loop-split` runs the split loop of the specification (the settling run on the Verilog-A oscillator and ten transistor cycles) at ss and ff; CI does not need it, because the all-transistor loop fits in 30 minutes of CPU at every corner. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
 
 ## Benches
 
@@ -112,6 +113,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 | `supply` | `python3 bench/supply.py` | Ring and output buffer at 4.0 GHz with 5 mV peak of 100 MHz on `vdd_osc` (`jitter_pp_ps`) and on `vdd` (`jitter_vdd_pp_ps`), through 1 Ω and 100 pF of decoupling, and `supply_sens_ghz_v` |
 | `model` | `python3 bench/model.py` | Block measurements at the corner, `pm_deg`, `bw_low_mhz`, `bw_high_mhz` over every band in use and N = 10 to 16, cold start and `relock_ns` with the logic in `d_cosim`, `div_count_ok`, and the noise budget (`rj_ps` and each source) |
 | `logic` | `python3 bench/logic.py` | `cases`, `failures` and `unknowns` of the self-checking cases around the behavioural loop and of the Icarus reset test |
+| `flow` | `python3 bench/flow.py` | The control logic through the stock OpenROAD flow on the PDK's cells: `violations` (routing, design-rule and antenna markers), `setup_slack_ns` and `hold_slack_ns`, the worst of the slow and fast corners with a 5% derate, cells and area |
 | `bias` (design bench, not in sign-off) | `python3 bench/bias.py --dev tt` | Pump, oscillator and amplifier currents, `vref`, start-up |
 | `div_pfd` (design bench, not in sign-off) | `python3 bench/div_pfd.py --dev tt` | Divide ratios 10 to 16, `div_rst` retiming, PFD reset overlap and dead zone |
 
