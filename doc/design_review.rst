@@ -283,8 +283,9 @@ Review of the first loop
      - More parallel instances in the servo pair and mirror, or an
        offset-cancelled servo.
      - ``pump_mismatch`` at ss, 20 seeds
-     - open, with three attempts recorded in the pump's design notes; taken
-       up again once the rest of the specification is built
+     - met: each servo is four of the earlier amplifiers in parallel, and
+       the worst seed at ss reads 2.87% (pump note on the servo amplifier of
+       four sections)
    * - R3-4
      - The run length follows the linear model's slowest pole, the tt run
        takes 38 minutes of CPU, and the transistor loop lags the linear loop

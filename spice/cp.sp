@@ -54,10 +54,10 @@ xservo_n idle_n vcn drive_n amp_bias vdd vss cp_servo
 * sink gate is held on its capacitor for as long as either one is.
 nm_track_up_p drive_p upb_gated track_p vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
 nm_track_dn_p track_p dnb_gated sink_gate_p vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
-c_hold_p sink_gate_p vss {2p*cscale} $ halves the track switches' kick against 1 pF, and sets the servo loop bandwidth
+c_hold_p sink_gate_p vss {8p*cscale} $ four times the servo gm, so four times 2 pF keeps the servo loop bandwidth and the track switches' kick small
 nm_track_up_n drive_n upb_gated track_n vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
 nm_track_dn_n track_n dnb_gated sink_gate_n vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
-c_hold_n sink_gate_n vss {2p*cscale} $ halves the track switches' kick against 1 pF, and sets the servo loop bandwidth
+c_hold_n sink_gate_n vss {8p*cscale} $ four times the servo gm, so four times 2 pF keeps the servo loop bandwidth and the track switches' kick small
 
 * common-mode feedback
 xcmfb vcp vcn vref cmfb_out amp_bias ib_amp vdd vss cmfb_amp
