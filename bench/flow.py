@@ -117,7 +117,7 @@ def figures(run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--jobs", type=int, help="cores for the flow (default: the cores given)")
+    parser.add_argument("--jobs", type=int, help="cores for the flow (default: two, or fewer if fewer are given)")
     parser.add_argument("--timeout", type=float, default=1500, help="longest flow run in seconds")
     args = parser.parse_args()
 
@@ -126,7 +126,9 @@ def main():
         sys.exit("give --workdir, or run under signoff")
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    jobs = args.jobs or len(os.sched_getaffinity(0))
+    # Route on two threads at most, since the detailed router spends far more CPU on eight
+    # (about 600 s against 370 s) for the same result
+    jobs = args.jobs or min(2, len(os.sched_getaffinity(0)))
     log(f"flow of {DESIGN} in {workdir}, {jobs} cores")
 
     run_flow(workdir, jobs, args.timeout)

@@ -567,7 +567,47 @@ The control logic goes through the stock OpenROAD flow of the PDK by one
 script (``flow/``). It is synthesised at the slow corner and timed at the slow
 and fast corners with a 5% derate, with ``ref_clk`` at 250 MHz and ``fb`` at
 617 MHz. That is the top band at ff and −40 °C (6.17 GHz) over the lowest
-ratio of 10, above any ``fb`` the loop can make. FLOWTEXT
+ratio of 10, above any ``fb`` the loop can make.
+
+The crossings are constrained as the logic builds them, each with a maximum
+delay that ignores clock latency and no hold check:
+
+- The Gray count of ``fb`` edges reaches the first stage of its two-flop
+  synchroniser in the reference domain within one ``fb`` period, so its
+  bits cannot be sampled two moves apart.
+- The reference toggle reaches the watchdog's synchroniser in the ``fb``
+  domain within one ``fb`` period.
+- The watchdog flag reaches every reference-domain endpoint within one
+  reference period. Note that it clears ``locked`` at the output and in the
+  STATUS read data without a synchroniser, so a STATUS read on the edge at
+  which the reference stops can return a metastable bit 0.
+- ``rst_n`` is bounded by one ``fb`` period, since its release is retimed in
+  each domain.
+
+The bus and control ports have 40% of the reference period as input and
+output delay. The flow bench reads its figures from the flow's own reports:
+the routing and design-rule markers of the final detailed route and the nets
+over the antenna ratio (``violations``), and the worst setup and hold slack
+of the slow and fast corners, each timed with one corner loaded and the
+extracted parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack
+     - FLOW_SETUP_SLOW ns
+     - FLOW_SETUP_FAST ns
+   * - Hold slack
+     - FLOW_HOLD_SLOW ns
+     - FLOW_HOLD_FAST ns
+
+The routed block holds FLOW_CELLS cells (FLOW_FLOPS flops) on
+FLOW_AREA µm² of cells at FLOW_UTIL% utilisation, with FLOW_VIOLATIONS
+violations. These figures come from the ``flow`` bench of the sign-off run
+named under Results, on the routed layout of the logic.
 
 Doubled wire loads
 ------------------
