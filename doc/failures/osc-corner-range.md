@@ -7,13 +7,13 @@ The sign-off run of commit 3f4bc1a (`.ci/run` on a clean clone, schematic, stopp
 | ss, 125 °C | 1.82 GHz | 3.95 GHz |
 | ss, −40 °C | 1.61 GHz | 4.05 GHz |
 | ff, 125 °C | 2.71 GHz | 5.57 GHz |
-| ff, −40 °C | 2.42 GHz | not reached (the run stopped at band 24, see operating-point-ff-cold) |
+| ff, −40 °C | 2.42 GHz | not reached (the run stopped at band 24, see Operating point at ff and −40 °C) |
 
 The band DAC spans a frequency ratio of about 2.1 from band 0 to band 31, while the slow and fast corners move the ring by about 1.5 at a fixed code, because the tail current follows 1/rscale and the devices add their own spread. Covering 2.5 to 4.0 GHz at both ends needs a span of about 2.4, and about 2.5 with 3% to spare at each end.
 
 ## Fix
 
-The base sink was halved to 7 fins and the reference diode cut from 25 to 21 fins, which raises the LSB and every unit from 2.0 to 2.4 uA a fin. Band 0 now draws about 26 uA and band 31 about 100 uA at the summing diode at zero control, a ratio of 3.8 against 2.7 before. The ring's input pair was made lighter at the same time (see osc-supply-sensitivity), which raised the top band by about 9%, and the V2I was changed to hold its gain (see osc-kvco-cold). The limits with 3% to spare are 2.425 GHz for band 0 at −0.3 V and 4.12 GHz for band 31 at +0.3 V.
+The base sink was halved to 7 fins and the reference diode cut from 25 to 21 fins, which raises the LSB and every unit from 2.0 to 2.4 uA a fin. Band 0 now draws about 26 uA and band 31 about 100 uA at the summing diode at zero control, a ratio of 3.8 against 2.7 before. The ring's input pair was made lighter at the same time (see Ring frequency following vdd_osc), which raised the top band by about 9%, and the V2I was changed to hold its gain (see Oscillator gain above 1 GHz/V when cold). The limits with 3% to spare are 2.425 GHz for band 0 at −0.3 V and 4.12 GHz for band 31 at +0.3 V.
 
 Schematic, `signoff sim signoff/leyrelock.toml osc --corner C` for C in ss, ff and tt, each at −40 and 125 °C:
 
@@ -26,4 +26,4 @@ Schematic, `signoff sim signoff/leyrelock.toml osc --corner C` for C in ss, ff a
 | ff, −40 °C | 1.96 GHz | 6.45 GHz | 77.8% | 161 MHz |
 | ff, 125 °C | 2.30 GHz | 6.05 GHz | 73.6% | 142 MHz |
 
-The tightest ends are band 0 at ff and 125 °C, 5% under the 2.425 GHz limit, and band 31 at ss and 125 °C, 6% over the 4.12 GHz limit. The larger step was checked against the control window after a temperature drift, which holds at every corner (see osc-window-drift).
+The tightest ends are band 0 at ff and 125 °C, 5% under the 2.425 GHz limit, and band 31 at ss and 125 °C, 6% over the 4.12 GHz limit. The larger step was checked against the control window after a temperature drift, which holds at every corner (see Band drift against the control window).

@@ -4,7 +4,7 @@ Once the band DAC had been widened (base of 7 fins, LSB of 2.4 uA), development 
 
 ## Fix
 
-The V2I input pair is now slvt at 20 nm with 32 fins, the same gate area as before, which lowers the gate-source drop by the short-channel threshold and the doubled width. The slices moved to the same length (8 fins) and their resistors fell from 200 and 80 kOhm to 120 and 50 kOhm, so that the upper bands keep their gain against the lower bands. The main degeneration ended at 62 kOhm. At 70 kOhm the widest gain was 1.13 GHz/V, but the control window after a temperature drift then closed at ff (see osc-window-drift), and the window is the harder limit of the two because a calibration outside it never locks.
+The V2I input pair is now slvt at 20 nm with 32 fins, the same gate area as before, which lowers the gate-source drop by the short-channel threshold and the doubled width. The slices moved to the same length (8 fins) and their resistors fell from 200 and 80 kOhm to 120 and 50 kOhm, so that the upper bands keep their gain against the lower bands. The main degeneration ended at 62 kOhm. At 70 kOhm the widest gain was 1.13 GHz/V, but the control window after a temperature drift then closed at ff (see Band drift against the control window), and the window is the harder limit of the two because a calibration outside it never locks.
 
 | Development run, band 0 at ff and −40 °C | Window | Lower half | Upper half |
 |---|---|---|---|

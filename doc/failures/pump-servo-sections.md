@@ -14,7 +14,7 @@ The stage adds 18 devices a side, so the pump has 103 devices against 67, and th
 
 ## Results
 
-Every figure below is from the schematic. The new figures are from `signoff sim signoff/leyrelock.toml pump --corner C` and `signoff sim signoff/leyrelock.toml pump_dc --corner C` at commit 87c9525. The CMFB gain is the row's run at 0.665 V and −40 °C. The earlier figures are those of the sign-off run of commit ed45d1e, and the earlier standby droop and common-mode current in lock are those of the note on systematic mismatch at the hot low-supply crossing.
+Every figure below is from the schematic. The new figures are from `signoff sim signoff/leyrelock.toml pump --corner C` and `signoff sim signoff/leyrelock.toml pump_dc --corner C` with the circuit of commit b616d18. The CMFB gain is the row's run at 0.665 V and −40 °C. The earlier figures are those of the sign-off run of commit ed45d1e, and the earlier standby droop and common-mode current in lock are those of the note on systematic mismatch at the hot low-supply crossing.
 
 | Figure | tt | ss | ff | tt before | ss before | ff before |
 |---|---|---|---|---|---|---|
@@ -33,4 +33,6 @@ In the bench's log of each seed, the worst seed at ss is now seed 13 at vd = +0.
 
 Note that the seeded figures are not comparable seed by seed with earlier runs. The bench draws one offset after another for the servo copies, the CMFB amplifier and then the pump's own devices, so the 36 new servo devices shift the draws of every device that follows. The common-mode headroom at tt and ff fell for that reason. A copy of the bench that draws the servo devices from a separate stream, which leaves every other device with its earlier offset, was run at the tt development corner. It gives a worst seeded mismatch of 1.09% against 2.82% for the earlier servo, and a worst common-mode load of 31.9 nA against 30.4 nA. That rise follows the seed-free common-mode current with lock-like pulses, which rose by 1.4 nA at tt and 1.6 nA at ff.
 
-The transistor loop at tt (`signoff sim signoff/leyrelock.toml loop --corner tt` at commit 87c9525, schematic) locks on band 21 at −52 mV of control, with 389 devices against 353. It reads a static phase error of 0.349 ps, a reference spur of −82.4 dBc, 1.73 mW and a model agreement of 4.34%, against 0.061 ps, −86.1 dBc, 1.73 mW and 4.23% in the sign-off run of commit ed45d1e. The run took 592 s of CPU over the same 320 ns. The earlier pump in the same bench at the tt development corner (`python3 bench/loop.py --dev tt`, schematic), run on this machine under a similar load, took 513 s, so the new devices cost about 15% of CPU at tt. The 360 s of the sign-off run of commit ed45d1e is not comparable with either.
+The transistor loop at tt (`signoff sim signoff/leyrelock.toml loop --corner tt` with the circuit of commit b616d18, schematic) locks on band 21 at −52 mV of control, with 389 devices against 353. It reads a static phase error of 0.349 ps, a reference spur of −82.4 dBc, 1.73 mW and a model agreement of 4.34%, against 0.061 ps, −86.1 dBc, 1.73 mW and 4.23% in the sign-off run of commit ed45d1e. The run took 592 s of CPU over the same 320 ns. The earlier pump in the same bench at the tt development corner (`python3 bench/loop.py --dev tt`, schematic), run on this machine under a similar load, took 513 s, so the new devices cost about 15% of CPU at tt. The 360 s of the sign-off run of commit ed45d1e is not comparable with either.
+
+At ss and ff the transistor loop (`signoff sim signoff/leyrelock.toml loop --corner C` at commit b616d18, schematic) locks as well. At ss it locks on band 30 with a static phase error of 2.48 ps, a spur of −76.4 dBc and a model agreement of 5.22%, in 688 s of CPU. At ff it locks on band 13 with 0.94 ps, −73.2 dBc and 2.38%, in 638 s of CPU.
