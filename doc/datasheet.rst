@@ -211,9 +211,9 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit RUNCOMMIT
-(``.ci/run`` on a clean clone, which ended SIGNOFF OPEN with only the rows of
-``signoff/pending`` open). The transistor benches simulate the schematic,
+Every figure below comes from the sign-off run of commit 51ad441
+(``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
+is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
 behavioural loop with every parameter measured on the schematic at the same
 corner, the ``logic`` rows from the SystemVerilog around that loop, and the
@@ -266,10 +266,10 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
    * - pump_mismatch
      - ≤ 4 %
      -  
-     - 5.37
+     - 2.87
      -  
      - ``pump``, schematic
-     - missed at ss (pending)
+     - met
    * - cmfb_gain
      - ≥ 20 dB
      - 25.8
@@ -322,7 +322,7 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
    * - relock
      - ≤ 1500 ns
      - 48
-     - 60
+     - 56
      - 44
      - ``model``, model
      - met
@@ -342,23 +342,23 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - static_phase_error
      - ≤ 20 ps
-     - 0.061
-     - 1.34
-     - 1.38
+     - 0.349
+     - 2.48
+     - 0.942
      - ``loop``, schematic
      - met
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 0.061
-     - 1.34
-     - 1.38
+     - 0.349
+     - 2.48
+     - 0.942
      - ``loop``, schematic
      - met
    * - reference_spur
      - ≤ -33 dBc
-     - -86.1
-     - -83.6
-     - -70.4
+     - -82.4
+     - -76.4
+     - -73.2
      - ``loop``, schematic
      - met
    * - power
@@ -370,9 +370,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - model_agreement
      - ≤ 20 %
-     - 4.23
-     - 5.2
-     - 2.4
+     - 4.34
+     - 5.22
+     - 2.38
      - ``loop``, schematic
      - met
    * - logic_cases
@@ -398,25 +398,25 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - flow_violations
      - ≤ 0 markers
-     -  
+     - 0
      -  
      -  
      - ``flow``, routed logic layout
-     - not built (pending)
+     - met
    * - setup_slack
      - ≥ 0 ns
-     -  
+     - 0.932
      -  
      -  
      - ``flow``, routed logic layout
-     - not built (pending)
+     - met
    * - hold_slack
      - ≥ 0 ns
-     -  
+     - 0.0179
      -  
      -  
      - ``flow``, routed logic layout
-     - not built (pending)
+     - met
    * - band_settle_enable (own)
      - ≤ 2000 ns
      - 44.9 / 47.7
@@ -440,37 +440,37 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - cm_headroom (own)
      - ≥ 0 nA
-     - 72.3
-     - 39
-     - 90.6
+     - 62.2
+     - 45.9
+     - 77.8
      - ``pump``, schematic
      - met
    * - pump_offset (own)
      - ≤ 20 ps
-     - 7.23
-     - 9.48
-     - 6.34
+     - 6.26
+     - 8.55
+     - 5.51
      - ``pump``, schematic
      - met
    * - pump_systematic (own)
      - ≤ 0.5 %
-     - 0.286
-     - 0.169
-     - 0.391
+     - 0.271
+     - 0.162
+     - 0.36
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_cold (own)
      - ≤ 0.5 %
-     - 0.253
-     - 0.192
-     - 0.343
+     - 0.243
+     - 0.187
+     - 0.324
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_hot (own)
      - ≤ 0.5 %
-     - 0.286
-     - 0.169
-     - 0.416
+     - 0.273
+     - 0.162
+     - 0.394
      - ``pump_dc``, schematic
      - met
    * - divider_count (own)
@@ -598,14 +598,14 @@ extracted parasitics.
      - Slow corner
      - Fast corner
    * - Setup slack
-     - FLOW_SETUP_SLOW ns
-     - FLOW_SETUP_FAST ns
+     - 0.932 ns
+     - 1.266 ns
    * - Hold slack
-     - FLOW_HOLD_SLOW ns
-     - FLOW_HOLD_FAST ns
+     - 0.062 ns
+     - 0.018 ns
 
-The routed block holds FLOW_CELLS cells (FLOW_FLOPS flops) on
-FLOW_AREA µm² of cells at FLOW_UTIL% utilisation, with FLOW_VIOLATIONS
+The routed block holds 1,784 cells (198 flops) on
+203 µm² of cells at 48% utilisation, with no
 violations. These figures come from the ``flow`` bench of the sign-off run
 named under Results, on the routed layout of the logic.
 
@@ -705,11 +705,11 @@ that margin.
      - -0.02 (-0%)
    * - pump_mismatch
      - ≤ 4 %
-     - 5.37 (ss)
+     - 2.87 (ss)
      - 5.37 (ss wire=2.0)
+     - 1.13
      - -1.37
-     - -1.37
-     - +0.0002 (+0%)
+     - -2.49 (-221%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -723,49 +723,49 @@ that margin.
      - 59 (ff wire=2.0)
      - 8.97
      - 8.97
-     - -0.003 (-0%)
+     - +0 (+0%)
    * - bandwidth_low
      - ≥ 4 MHz
      - 5.47 (ss)
      - 5.44 (ss wire=2.0)
      - 1.47
      - 1.44
-     - -0.0283 (-2%)
+     - -0.0288 (-2%)
    * - bandwidth_high
      - ≤ 16 MHz
      - 14.7 (ff)
      - 14.6 (ff wire=2.0)
      - 1.3
      - 1.38
-     - +0.0765 (+6%)
+     - +0.0811 (+6%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
      - 5.47 (ss)
      - 5.44 (ss wire=2.0)
      - -0.188
      - -0.216
-     - -0.0283 (-15%)
+     - -0.0288 (-15%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 14.7 (ff)
      - 14.6 (ff wire=2.0)
      - -3.4
      - -3.32
-     - +0.0765 (+2%)
+     - +0.0811 (+2%)
    * - random_jitter
      - ≤ 5 ps
      - 3.58 (ss)
      - 3.64 (ss wire=2.0)
      - 1.42
      - 1.36
-     - -0.0628 (-4%)
+     - -0.063 (-4%)
    * - relock
      - ≤ 1500 ns
-     - 60 (ss)
+     - 56 (ss)
      - 64 (ss wire=2.0)
      - 1.44e+03
      - 1.44e+03
-     - -4 (-0%)
+     - -8 (-1%)
    * - lock_typical
      - ≥ 1
      - 1 (tt)
@@ -782,39 +782,39 @@ that margin.
      - +0
    * - static_phase_error
      - ≤ 20 ps
-     - 1.38 (ff)
+     - 2.48 (ss)
      - 2.65 (ss wire=2.0)
-     - 18.6
+     - 17.5
      - 17.4
-     - -1.27 (-7%)
+     - -0.171 (-1%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 1.38 (ff)
+     - 2.48 (ss)
      - 2.65 (ss wire=2.0)
-     - 6.62
+     - 5.52
      - 5.35
-     - -1.27 (-19%)
+     - -0.171 (-3%)
    * - reference_spur
      - ≤ -33 dBc
-     - -70.4 (ff)
+     - -73.2 (ff)
      - -70.4 (ss wire=2.0)
+     - 40.2
      - 37.4
-     - 37.4
-     - -0.01 (-0%)
+     - -2.81 (-7%)
    * - power
      - ≤ 12 mW
      - 1.73 (tt)
      - 1.85 (ff wire=2.0)
      - 10.3
      - 10.1
-     - -0.127 (-1%)
+     - -0.123 (-1%)
    * - model_agreement
      - ≤ 20 %
-     - 5.2 (ss)
+     - 5.22 (ss)
      - 3.67 (tt wire=2.0)
      - 14.8
      - 16.3
-     - +1.53 (+10%)
+     - +1.55 (+10%)
    * - logic_cases
      - ≥ 6
      - 17 (tt)
@@ -838,23 +838,23 @@ that margin.
      -  
    * - flow_violations
      - ≤ 0 markers
+     - 0 (tt)
      - no figure
-     - no figure
-     - no figure
+     - 0
      - no figure
      -  
    * - setup_slack
      - ≥ 0 ns
+     - 0.932 (tt)
      - no figure
-     - no figure
-     - no figure
+     - 0.932
      - no figure
      -  
    * - hold_slack
      - ≥ 0 ns
+     - 0.0179 (tt)
      - no figure
-     - no figure
-     - no figure
+     - 0.0179
      - no figure
      -  
    * - band_settle_enable
@@ -880,39 +880,39 @@ that margin.
      - -0.1 (-0%)
    * - cm_headroom
      - ≥ 0 nA
-     - 39 (ss)
+     - 45.9 (ss)
      - 40.8 (ss wire=2.0)
-     - 39
+     - 45.9
      - 40.8
-     - +1.78 (+5%)
+     - -5.07 (-11%)
    * - pump_offset
      - ≤ 20 ps
-     - 9.48 (ss)
+     - 8.55 (ss)
      - 9.73 (ss wire=2.0)
-     - 10.5
+     - 11.5
      - 10.3
-     - -0.254 (-2%)
+     - -1.19 (-10%)
    * - pump_systematic
      - ≤ 0.5 %
-     - 0.391 (ff)
+     - 0.36 (ff)
      - 0.389 (ff wire=2.0)
-     - 0.109
+     - 0.14
      - 0.111
-     - +0.0024 (+2%)
+     - -0.0292 (-21%)
    * - pump_systematic_cold
      - ≤ 0.5 %
-     - 0.343 (ff temp=-40 vdd=0.665)
+     - 0.324 (ff temp=-40 vdd=0.665)
      - 0.336 (ff temp=-40 vdd=0.665 wire=2.0)
-     - 0.157
+     - 0.176
      - 0.164
-     - +0.0065 (+4%)
+     - -0.012 (-7%)
    * - pump_systematic_hot
      - ≤ 0.5 %
-     - 0.416 (ff temp=125 vdd=0.665)
+     - 0.394 (ff temp=125 vdd=0.665)
      - 0.417 (ff temp=125 vdd=0.665 wire=2.0)
-     - 0.0841
+     - 0.106
      - 0.0826
-     - -0.0015 (-2%)
+     - -0.0232 (-22%)
    * - divider_count
      - ≥ 1
      - 1 (tt)
