@@ -407,3 +407,87 @@ Review of the updated plan
      - ``ref_lost`` sticky, cleared by writing 1.
      - ``logic`` case reading the bit after ``ref`` returns
      - met (``ref_stop``)
+
+Review of the layout stand-in
+-----------------------------
+
+The design at commit 572a397 was reviewed after the doubled wire loads and
+the corner crossings, and the planned change to the pump after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R5-1
+     - For errors under 20 ps the PFD and pump give 0.52 (ss) to 0.56 (tt,
+       ff) of the DC pump current per unit of error, because each idle node
+       collapses to a rail in the one-sided part of every pulse, while the
+       model's margin and bandwidth sweep and the noise budget use the DC
+       current.
+     - serious
+     - Hold every idle drain at its output through every pulse, and read
+       bandwidth, margin and jitter at the measured in-lock gain.
+     - own row on the in-lock gain; ``phase_margin``, ``bandwidth_low``,
+       ``bandwidth_high`` and ``random_jitter`` at that gain
+     - open, listed in the pending file. With the servo of four sections
+       the loop bench reads a small-error gain of 0.65 at ss and 0.64 at ff
+       (``charge_small_gain`` in the sign-off run recorded in the README)
+   * - R5-2
+     - The static phase error is read while the tail still moves.
+     - moderate
+     - Read the settled error from a fit of the tail, or run until the drift
+       is under 0.02 ps a cycle, and print the residual.
+     - ``loop`` at every corner
+     - open, listed in the pending file
+   * - R5-3
+     - A standby set during the eight-cycle wake-up is ignored, so the pump,
+       PFD and divider run for one reference cycle inside standby.
+     - serious
+     - Standby wins in the wake state as in every running state.
+     - ``logic`` case with two standby pulses within eight cycles
+     - open, listed in the pending file
+   * - R5-4
+     - ``locked`` reads 1 for one reference cycle after the ring and pump
+       have stopped.
+     - moderate
+     - ``locked`` falls on the same edge as the lines that it describes.
+     - ``logic`` case reading ``locked`` on that edge
+     - open, listed in the pending file
+   * - R5-5
+     - ``.ci/run`` needs more CPU than a 2-core machine gives in CI's
+       120 minutes, largely because faults rerun long benches at every
+       corner.
+     - serious
+     - Faults aimed at benches of a few minutes, and the whole of CI within
+       150 minutes of CPU.
+     - ``.ci/run`` prints its CPU; each fault still caught
+     - open, listed in the pending file: the sign-off run recorded in the
+       README printed 247.6 minutes
+   * - R5-6
+     - Documents out of step, and the top-level ``locked`` includes the
+       ``fb``-domain watchdog flag without a synchroniser, which feeds the
+       STATUS read flop.
+     - minor
+     - Bring the table and the description up to date, and synchronise or
+       document the path.
+     - read at the next review
+     - open, listed in the pending file. The flow constrains the path with
+       one reference period, and the datasheet describes it
+   * - R6-1 to R6-5
+     - A buffer or a mirrored replica branch that holds the idle node
+       through the pulse fails at this supply by headroom, speed or mirror
+       offset, and the change as first written doubles the pump's devices.
+     - serious
+     - A hold capacitor of about 30 to 40 fF on each idle node under the
+       self-referenced servo, and amplifier instances only where an offset
+       reaches the mismatch.
+     - in-lock gain row; ``pump_mismatch``; standby droop and ``relock``;
+       loop CPU
+     - open, listed in the pending file. ``pump_mismatch`` is met with the
+       servo of four sections (2.87% at ss)
