@@ -621,13 +621,11 @@ around a behavioural loop whose parameters are case inputs and carry no wire
 load.
 
 The figures at ``wire = 1`` are those of the sign-off run of commit
-ed45d1e (``.ci/run`` on a clean clone, SIGNOFF OPEN with only the pending
-rows open), and those at ``wire = 2`` come from ``make wire2`` at the same
-commit; both simulate the schematic, since no layout is drawn. Every row that
-CI holds also held with the wire loads doubled. The only misses at
-``wire = 2`` are the rows that miss at ``wire = 1`` too: ``pump_mismatch``
-(5.37% at ss, listed in ``signoff/pending``) and the two stretch bandwidth
-rows.
+51ad441 named under Results, and those at ``wire = 2`` come from
+``make wire2`` at the same commit. Both simulate the schematic, since no
+layout is drawn. Every row that CI holds also held with the wire loads
+doubled. The only misses at ``wire = 2`` are the two stretch bandwidth rows,
+which miss at ``wire = 1`` too.
 
 Few margins moved, because the added loads are small: 0.15 fF more on each
 net inside a block and 1 fF more on each net between blocks. The ring, whose
@@ -637,18 +635,18 @@ nodes switch at the output frequency, moved most.
   buffers, so ``range_high`` lost 26 MHz of its 266 MHz margin at ss and
   125 °C (the largest relative change, −10%), and ``range_low`` gained
   13 MHz at ff.
-- ``static_phase_error`` rose from 1.38 ps to 2.65 ps worst case, and the
+- ``static_phase_error`` rose from 2.48 ps to 2.97 ps worst case, and the
   ``reference_spur`` and ``model_agreement`` figures moved by a few dB and
   a few percent. These rows come from one locked run of the transistor
   loop at each corner, and their figures vary with the phase at which that
-  run stops (−86.1, −83.6 and −70.4 dBc of spur at ``wire = 1``, −79.1,
-  −70.4 and −73.8 dBc at ``wire = 2``). They keep at least 17 ps and
-  37 dB of margin.
+  run stops (−82.4, −76.4 and −73.2 dBc of spur at tt, ss and ff at
+  ``wire = 1``, −78.2, −70.4 and −74.8 dBc at ``wire = 2``). They keep at
+  least 17 ps and 37 dB of margin.
 - ``window_margin`` and its two passive rows moved by 3 to 4 MHz, in
   either direction.
-- The pump rows moved by at most 0.25 ps of offset, 0.007% of systematic
-  mismatch and 2 nA of headroom, a few percent of their margins, and the
-  band current's settling by at most 0.03 ns.
+- The pump rows moved by at most 0.23 ps of offset, 0.003% of systematic
+  mismatch and 1.7 nA of headroom, a few percent of their margins. The
+  seeded mismatch stayed at 2.87% at ss.
 
 ``make wire2`` runs the rows that the specification gives to one corner
 (``window_margin_passives_high`` and ``_low``, ``lock_typical``, ``power``)
@@ -706,10 +704,10 @@ that margin.
    * - pump_mismatch
      - ≤ 4 %
      - 2.87 (ss)
-     - 5.37 (ss wire=2.0)
+     - 2.87 (ss wire=2.0)
      - 1.13
-     - -1.37
-     - -2.49 (-221%)
+     - 1.13
+     - +0 (+0%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -722,43 +720,43 @@ that margin.
      - 59 (ff)
      - 59 (ff wire=2.0)
      - 8.97
-     - 8.97
-     - +0 (+0%)
+     - 8.96
+     - -0.003 (-0%)
    * - bandwidth_low
      - ≥ 4 MHz
      - 5.47 (ss)
      - 5.44 (ss wire=2.0)
      - 1.47
      - 1.44
-     - -0.0288 (-2%)
+     - -0.0282 (-2%)
    * - bandwidth_high
      - ≤ 16 MHz
      - 14.7 (ff)
      - 14.6 (ff wire=2.0)
      - 1.3
-     - 1.38
-     - +0.0811 (+6%)
+     - 1.37
+     - +0.0768 (+6%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
      - 5.47 (ss)
      - 5.44 (ss wire=2.0)
      - -0.188
      - -0.216
-     - -0.0288 (-15%)
+     - -0.0282 (-15%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 14.7 (ff)
      - 14.6 (ff wire=2.0)
      - -3.4
-     - -3.32
-     - +0.0811 (+2%)
+     - -3.33
+     - +0.0768 (+2%)
    * - random_jitter
      - ≤ 5 ps
      - 3.58 (ss)
      - 3.64 (ss wire=2.0)
      - 1.42
      - 1.36
-     - -0.063 (-4%)
+     - -0.0629 (-4%)
    * - relock
      - ≤ 1500 ns
      - 56 (ss)
@@ -783,38 +781,38 @@ that margin.
    * - static_phase_error
      - ≤ 20 ps
      - 2.48 (ss)
-     - 2.65 (ss wire=2.0)
+     - 2.97 (ss wire=2.0)
      - 17.5
-     - 17.4
-     - -0.171 (-1%)
+     - 17
+     - -0.488 (-3%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
      - 2.48 (ss)
-     - 2.65 (ss wire=2.0)
+     - 2.97 (ss wire=2.0)
      - 5.52
-     - 5.35
-     - -0.171 (-3%)
+     - 5.03
+     - -0.488 (-9%)
    * - reference_spur
      - ≤ -33 dBc
      - -73.2 (ff)
      - -70.4 (ss wire=2.0)
      - 40.2
      - 37.4
-     - -2.81 (-7%)
+     - -2.85 (-7%)
    * - power
      - ≤ 12 mW
      - 1.73 (tt)
-     - 1.85 (ff wire=2.0)
+     - 1.86 (ff wire=2.0)
      - 10.3
      - 10.1
-     - -0.123 (-1%)
+     - -0.128 (-1%)
    * - model_agreement
      - ≤ 20 %
      - 5.22 (ss)
-     - 3.67 (tt wire=2.0)
+     - 3.81 (tt wire=2.0)
      - 14.8
-     - 16.3
-     - +1.55 (+10%)
+     - 16.2
+     - +1.41 (+10%)
    * - logic_cases
      - ≥ 6
      - 17 (tt)
@@ -881,38 +879,38 @@ that margin.
    * - cm_headroom
      - ≥ 0 nA
      - 45.9 (ss)
-     - 40.8 (ss wire=2.0)
+     - 44.1 (ss wire=2.0)
      - 45.9
-     - 40.8
-     - -5.07 (-11%)
+     - 44.1
+     - -1.74 (-4%)
    * - pump_offset
      - ≤ 20 ps
      - 8.55 (ss)
-     - 9.73 (ss wire=2.0)
+     - 8.78 (ss wire=2.0)
      - 11.5
-     - 10.3
-     - -1.19 (-10%)
+     - 11.2
+     - -0.234 (-2%)
    * - pump_systematic
      - ≤ 0.5 %
      - 0.36 (ff)
-     - 0.389 (ff wire=2.0)
+     - 0.357 (ff wire=2.0)
      - 0.14
-     - 0.111
-     - -0.0292 (-21%)
+     - 0.143
+     - +0.0023 (+2%)
    * - pump_systematic_cold
      - ≤ 0.5 %
      - 0.324 (ff temp=-40 vdd=0.665)
-     - 0.336 (ff temp=-40 vdd=0.665 wire=2.0)
+     - 0.322 (ff temp=-40 vdd=0.665 wire=2.0)
      - 0.176
-     - 0.164
-     - -0.012 (-7%)
+     - 0.178
+     - +0.002 (+1%)
    * - pump_systematic_hot
      - ≤ 0.5 %
      - 0.394 (ff temp=125 vdd=0.665)
-     - 0.417 (ff temp=125 vdd=0.665 wire=2.0)
+     - 0.394 (ff temp=125 vdd=0.665 wire=2.0)
      - 0.106
-     - 0.0826
-     - -0.0232 (-22%)
+     - 0.106
+     - +0.0004 (+0%)
    * - divider_count
      - ≥ 1
      - 1 (tt)
