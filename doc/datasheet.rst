@@ -972,8 +972,10 @@ transistors before it runs the behavioural loop with the parameters that it
 measured. Where a crossing sets the temperature, the oscillator rows run at
 that temperature alone. Each cell gives the worst figure and its margin.
 
-Every crossing ran once at commit ed45d1e (schematic block measurements;
-the ``model`` bench runs the behavioural loop on them). Every row that CI
+Every crossing ran once at commit 51ad441 (schematic block measurements;
+the ``model`` bench runs the behavioural loop on them). The results files
+say that the tree held uncommitted changes, which were the doubled-wire
+results that ``make wire2`` had just written into it. Every row that CI
 holds held at every crossing. The one miss is the stretch row
 ``bandwidth_high_tight``, 11.8 MHz against 11.3 MHz at ss and −40 °C; it
 gates nothing, and it misses at the ff sign-off corner too (14.7 MHz).
@@ -1000,14 +1002,14 @@ that is now held by a row of the project's configuration:
 - With that band DAC the ``model`` bench first gave no relock figure at ff:
   the behavioural PFD stalled in reset after the standby exit, a fault of
   the model and not of the circuit (the note on the behavioural PFD stalled
-  in reset). The mended model relocks in 44 to 60 ns at every corner and
+  in reset). The mended model relocks in 44 to 56 ns at every corner and
   crossing.
 
 The pump_dc rows print the same sweep under three names, and where a
 crossing sets the temperature or the supply it overrides the row's own,
 so the three pump rows of a crossing can show the same figure. The smallest
 margins at the crossings are ``pump_systematic`` at the hot low-supply
-crossing (0.084%), ``window_margin`` at ss with R and C low (36.8 MHz) and
+crossing (0.106%), ``window_margin`` at ss with R and C low (36.8 MHz) and
 ``range_high`` at ss cold (370 MHz).
 
 .. begin generated: crossings
@@ -1057,8 +1059,8 @@ crossing (0.084%), ``window_margin`` at ss with R and C low (36.8 MHz) and
      - ≤ 16 MHz
      - 11.8 (margin 4.18)
      - 10.7 (margin 5.29)
-     - 10.5 (margin 5.45)
-     - 10.7 (margin 5.32)
+     - 10.6 (margin 5.45)
+     - 10.7 (margin 5.31)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
      - 6.03 (margin 0.372)
@@ -1067,10 +1069,10 @@ crossing (0.084%), ``window_margin`` at ss with R and C low (36.8 MHz) and
      - 6.83 (margin 1.17)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 11.8 (margin -0.523)
-     - 10.7 (margin 0.589)
-     - 10.5 (margin 0.751)
-     - 10.7 (margin 0.616)
+     - 11.8 (margin -0.524)
+     - 10.7 (margin 0.587)
+     - 10.6 (margin 0.75)
+     - 10.7 (margin 0.614)
    * - random_jitter
      - ≤ 5 ps
      - 2.94 (margin 2.06)
@@ -1082,7 +1084,7 @@ crossing (0.084%), ``window_margin`` at ss with R and C low (36.8 MHz) and
      - 48 (margin 1.45e+03)
      - 48 (margin 1.45e+03)
      - 52 (margin 1.45e+03)
-     - 48 (margin 1.45e+03)
+     - 44 (margin 1.46e+03)
    * - band_settle_enable
      - ≤ 2000 ns
      - 74.5 (margin 1.93e+03)
@@ -1097,22 +1099,22 @@ crossing (0.084%), ``window_margin`` at ss with R and C low (36.8 MHz) and
      - 0.0375 (margin 32)
    * - pump_systematic
      - ≤ 0.5 %
-     - 0.192 (margin 0.308)
-     - 0.416 (margin 0.0841)
-     - 0.338 (margin 0.162)
-     - 0.261 (margin 0.239)
+     - 0.187 (margin 0.313)
+     - 0.394 (margin 0.106)
+     - 0.326 (margin 0.174)
+     - 0.239 (margin 0.261)
    * - pump_systematic_cold
      - ≤ 0.5 %
-     - 0.192 (margin 0.308)
-     - 0.416 (margin 0.0841)
-     - 0.296 (margin 0.204)
-     - 0.224 (margin 0.276)
+     - 0.187 (margin 0.313)
+     - 0.394 (margin 0.106)
+     - 0.287 (margin 0.213)
+     - 0.212 (margin 0.288)
    * - pump_systematic_hot
      - ≤ 0.5 %
-     - 0.192 (margin 0.308)
-     - 0.416 (margin 0.0841)
-     - 0.338 (margin 0.162)
-     - 0.253 (margin 0.247)
+     - 0.187 (margin 0.313)
+     - 0.394 (margin 0.106)
+     - 0.326 (margin 0.174)
+     - 0.24 (margin 0.26)
    * - divider_count
      - ≥ 1
      - 1 (margin 0)
