@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from leyrelock import flow
+from leyrelock import flow, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
@@ -121,11 +121,10 @@ def main():
     parser.add_argument("--timeout", type=float, default=1500, help="longest flow run in seconds")
     args = parser.parse_args()
 
-    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or "")
-    if not str(workdir) or str(workdir) == ".":
-        sys.exit("give --workdir, or run under signoff")
-    workdir = workdir.resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        workdir = sim.run_folder(args.workdir)
+    except sim.SimError as error:
+        sys.exit(str(error))
     # Route on two threads at most, since the detailed router spends far more CPU on eight
     # (about 600 s against 370 s) for the same result
     jobs = args.jobs or min(2, len(os.sched_getaffinity(0)))

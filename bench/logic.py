@@ -374,11 +374,10 @@ def main():
     parser.add_argument("--only", nargs="*", help="run only these runs")
     args = parser.parse_args()
 
-    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or "")
-    if not str(workdir) or str(workdir) == ".":
-        sys.exit("give --workdir, or run under signoff")
-    workdir = workdir.resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        workdir = sim.run_folder(args.workdir)
+    except sim.SimError as error:
+        sys.exit(str(error))
     jobs = args.jobs or len(os.sched_getaffinity(0))
 
     params = model.Params.from_json(Path(args.params))

@@ -38,6 +38,16 @@ class SimError(RuntimeError):
     pass
 
 
+def run_folder(workdir=None):
+    """Run folder of a bench with no corner: the one given, else signoff's, made if missing."""
+    folder = workdir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SimError("give --workdir, or run under signoff")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 class Corner:
     """Corner of a run: from signoff's environment, or a named development corner."""
 

@@ -1,6 +1,6 @@
 import pytest
 
-from leyrelock import netlist
+from leyrelock import netlist, sim
 
 
 def test_count_follows_instances(tmp_path):
@@ -20,3 +20,14 @@ def test_unknown_subcircuit_fails(tmp_path):
     top.write_text(".subckt top a vss\nx1 a vss missing\n.ends\n")
     with pytest.raises(KeyError):
         netlist.count(netlist.subcircuits([top]), "top")
+
+
+def test_run_folder_from_argument_or_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(sim.SimError):
+        sim.run_folder(None)
+    assert sim.run_folder(str(tmp_path / "given")) == (tmp_path / "given").resolve()
+    assert (tmp_path / "given").is_dir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    assert sim.run_folder(None) == (tmp_path / "signoff").resolve()
+    assert sim.run_folder(str(tmp_path / "given")) == (tmp_path / "given").resolve()
