@@ -344,7 +344,7 @@ def main(argv=None):
     osc = osc_runs(runs, corners)
     locks = corner_runs(runs, "loop", corners, read_lock)
     noises = corner_runs(runs, "model", corners, lambda folder: read_noise(folder / "noise_phase.csv"))
-    flow = args.flow or (flow_run(runs) if LAYOUT_SCRIPT.is_file() else None)
+    flow = args.flow or flow_run(runs)
 
     # Draw the plots
     args.out.mkdir(parents=True, exist_ok=True)
@@ -353,9 +353,7 @@ def main(argv=None):
         lock_plot(locks[corner], args.label, args.out / f"lock_{corner}.png")
         noise_plot(noises[corner], args.label, args.out / f"noise_{corner}.png")
 
-    # Draw the routed logic whenever the flow's drawing script is in the tree
-    if flow is not None:
-        layout_plot(flow, args.label, args.out / "logic_layout.png")
+    layout_plot(flow, args.label, args.out / "logic_layout.png")
 
 
 if __name__ == "__main__":

@@ -440,7 +440,6 @@ def test_agreement_refuses_missing_or_garbled_input(model_errors, transistor, st
         model.agreement(model_errors, transistor, step)
 
 
-
 def test_progress_lines_of_a_paused_run(tmp_path, capsys):
     assert model.progress_time("@@reached 2429.1\n") == pytest.approx(2429.1)
     assert model.progress_time("reached_ns = 5.049e+03\n") is None

@@ -100,13 +100,24 @@ def test_missing_corner_raises(tmp_path):
         plots.corner_runs([spec], "loop", ["tt", "ss"], plots.read_lock)
 
 
+def fake_layout_script(tmp_path, monkeypatch):
+    """A stand-in for the flow's drawing script that writes a small gradient."""
+    script = tmp_path / "layout_png.py"
+    script.write_text("import sys\nimport numpy as np\nimport matplotlib\nmatplotlib.use('Agg')\n"
+                      "import matplotlib.pyplot as plt\n"
+                      "plt.imsave(sys.argv[2], np.linspace(0, 1, 4000).reshape(50, 80))\n")
+    monkeypatch.setattr(plots, "LAYOUT_SCRIPT", script)
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+
+
 def test_plots_from_a_run_folder(tmp_path, monkeypatch):
     spec = run_folder(tmp_path)
+    (spec / "flow" / "tt" / "run").mkdir(parents=True)
     out = tmp_path / "plots"
-    monkeypatch.setattr(plots, "LAYOUT_SCRIPT", tmp_path / "layout_png.py")
+    fake_layout_script(tmp_path, monkeypatch)
     plots.main(["--run", str(spec), "--label", "test run", "--out", str(out), "--corners", "tt"])
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["lock_tt.png", "noise_tt.png", "tuning.png"]
+    assert names == ["lock_tt.png", "logic_layout.png", "noise_tt.png", "tuning.png"]
     for path in out.iterdir():
         data = path.read_bytes()
         assert data.startswith(b"\x89PNG") and len(data) < 150 * 1024
@@ -137,16 +148,16 @@ def test_loop_bench_writes_what_the_plots_read(tmp_path):
 
 def test_routed_logic_needs_its_flow_run(tmp_path, monkeypatch):
     spec = run_folder(tmp_path)
-    script = tmp_path / "layout_png.py"
-    script.write_text("import sys\nimport numpy as np\nimport matplotlib\nmatplotlib.use('Agg')\n"
-                      "import matplotlib.pyplot as plt\n"
-                      "plt.imsave(sys.argv[2], np.linspace(0, 1, 4000).reshape(50, 80))\n")
-    monkeypatch.setattr(plots, "LAYOUT_SCRIPT", script)
-    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    fake_layout_script(tmp_path, monkeypatch)
     arguments = ["--run", str(spec), "--label", "test run", "--out", str(tmp_path / "plots"), "--corners", "tt"]
     with pytest.raises(plots.PlotError, match="no flow folder"):
         plots.main(arguments)
 
+    # A missing drawing script fails too, rather than leaving the picture out
     (spec / "flow" / "tt" / "run").mkdir(parents=True)
+    monkeypatch.setattr(plots, "LAYOUT_SCRIPT", tmp_path / "missing.py")
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.main(arguments)
+    fake_layout_script(tmp_path, monkeypatch)
     plots.main(arguments)
     assert (tmp_path / "plots" / "logic_layout.png").stat().st_size > 1000
