@@ -17,7 +17,7 @@ PENDING = ROOT / "signoff" / "pending"
 CORNERS = ["tt", "ss", "ff"]
 
 # What each bench simulates
-SOURCES = {"model": "model", "logic": "model", "flow": "routed logic layout"}
+SOURCES = {"model": "model", "logic": "model", "logic_rtl": "RTL, ideal loop", "flow": "routed logic layout"}
 
 
 def rows(config=CONFIG):
