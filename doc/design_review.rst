@@ -180,8 +180,9 @@ Second review
      - Accumulate the count difference across windows without reset, declare
        loss at two, and qualify lock over a longer interval with a bounded
        accumulated difference.
-     - ``logic`` case ``stuck_low``
-     - met; the planted fault ``lock_detector_clears`` must fail it
+     - ``logic`` and ``logic_rtl`` cases ``stuck_low``
+     - met; the planted fault ``lock_detector_clears`` must fail the
+       ``logic_rtl`` one
    * - R2-5
      - If ``fb`` stops, the count never returns, so ``locked`` stays set and a
        search leaves ``busy`` set forever.

@@ -243,5 +243,42 @@ once::
 
     python3 bench/logic.py --workdir build/dev/logic/run1 --jobs 2
 
+The bench ``bench/logic_rtl.py`` runs the RTL alone in Icarus, with the same
+host, around the ideal loop of the unit tests. It costs about a second of CPU
+against about 12 minutes for the bench above. Each case is a script
+``tests/cases/logic/rtl_*.txt`` whose header line ``# testbench:`` holds the
+plusargs of the testbench, among them the simulated stop time (``+stop_us``).
+The bench compiles the logic once, runs the cases one after another and prints
+every check, then ``cases``, ``failures`` and ``cpu_s``. A check that a script
+names but the run never reports counts as a failure. A missing ``iverilog`` or
+``vvp``, a compile error, a garbled script, or a case that stops before its
+script ends or runs past the 300 s guard makes the bench exit non-zero.
+
+==================  ====================================================================
+Case                What it shows
+==================  ====================================================================
+cold_start_n16      From reset: band 24, the nearest to 4.0 GHz, then ``locked``
+cold_start_n10      Band 3, the nearest to 2.5 GHz, then ``locked``
+ndiv_writes         9 and 17 refused in lock with ``err``, 15 read back and
+                    recalibrating
+count_error         One edge short at every other window boundary for 30 windows:
+                    lock held
+stuck_low           Oscillator stuck 1.25% low after lock: ``lost`` set and
+                    ``locked`` cleared within 2 us
+standby             ``locked`` low throughout standby, NDIV written and the band kept,
+                    then a search at N = 15 and lock again
+ref_stop            Reference stopped for 1 us in lock: ``ref_lost`` set, lock regained
+                    on the same band, the sticky flags cleared by a write
+fb_stop             ``fb`` stopped in lock: ``lost``, then ``cal_err`` with the band kept
+                    and no search
+cal_impossible      Oscillator at 0.7 of its bands: ``cal_err`` and no search afterwards
+==================  ====================================================================
+
+To run it by hand, give it a folder of your own::
+
+    python3 bench/logic_rtl.py --workdir build/dev/logic_rtl
+
 The planted fault ``tests/faults/lock_detector_clears.patch`` clears the sum at
-every window. The ``stuck_low`` case must then fail.
+every window, so a steady error below one count a window is never declared a
+loss. The ``stuck_low`` cases of both benches must then fail. Sign-off applies
+the fault to the RTL bench only.
