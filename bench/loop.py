@@ -417,7 +417,7 @@ def model_params(corner, band, vd0, div_delay, charges):
     """Behavioural loop parameters for N = 16 on the locked band, from this bench's own measurements."""
     log(f"model parameters: band {band} at the table's controls, PFD timing, filter from the netlist")
     high = 1 / (osc.STEPS_PER_CYCLE * MAX_STEP)
-    row = osc.measure_band(corner, "model_band", band, F_TARGET / 1.3, high, control=model.CONTROL)
+    row = osc.measure_band(corner, "model_band", band, F_TARGET / 1.3, high, control=model.CONTROL)[0]
     values = blocks.filter_values(corner)
     reset, pfd_delay = blocks.pfd_timing(corner, div_pfd.leaf_includes(corner))
     icp, _ = charge.linear_fit(charge.ERRORS, charges, 50e-12)

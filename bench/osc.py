@@ -23,6 +23,8 @@ ORDER = (1, 0, 2)
 CYCLES = 6
 STEPS_PER_CYCLE = 50
 START = 6e-9
+WARM_START = 3e-9
+BUFFER_BIAS = ("xbuf_out.pbias", "xbuf_div.pbias")
 SETTLE = 0.3e-9
 RAMP = 50e-12
 RANGE = (2.5, 4.0)
@@ -45,11 +47,11 @@ def log(text):
     print(f"osc: {text}", flush=True)
 
 
-def schedule(period, points=len(CONTROL)):
+def schedule(period, points=len(CONTROL), start=START):
     """Start and end of each control segment, for an estimated longest period."""
     length = SETTLE + (CYCLES + 1) * period
     segments = []
-    t = START
+    t = start
     for _ in range(points):
         segments.append((t, t + length))
         t += length + RAMP
@@ -68,9 +70,10 @@ def control_source(segments, control=CONTROL):
     return f"vcp vcp 0 pwl({pwl_p})\nvcn vcn 0 pwl({pwl_n})"
 
 
-def deck(band, segments, control=CONTROL, supply=0.0):
+def deck(band, segments, control=CONTROL, supply=0.0, warm=None):
     codes = {**decks.bits("band", band), **decks.bits("icp", ICP_CODE),
              "bias_en": 1, "osc_en": 1, "band_fast": 0}
+    held = "".join(f" v({node})={warm[node]:.5f}" for node in BUFFER_BIAS) if warm else ""
     return f"""
 vdd vdd 0 {{vdd}}
 vdd_osc vdd_osc 0 {{vdd+({supply})}}
@@ -79,22 +82,25 @@ vdd_osc vdd_osc 0 {{vdd+({supply})}}
 {control_source(segments, control)}
 {decks.OSCILLATOR}
 * start the ring from a split instead of from numerical noise
-.ic v(ckp)=0.3 v(ckn)=0
+.ic v(ckp)=0.3 v(ckn)=0{held}
 .option method=trap
 """
 
 
-def run_band(corner, name, band, period, step, control=CONTROL, supply=0.0):
-    """Frequencies of one band at each control value, or None where it does not run.
+def run_band(corner, name, band, period, step, control=CONTROL, supply=0.0, warm=None):
+    """Frequencies of one band at each control value, or None where it does not run, and the buffer bias at the end.
 
     The ring output is read differentially at ckp and ckn, with both buffers as its load.
     """
-    segments = schedule(period, len(control))
+    segments = schedule(period, len(control), WARM_START if warm else START)
     stop = segments[-1][1]
     data = corner.workdir / f"{name}.dat"
-    commands = (f"save v(ckp) v(ckn)\ntran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+    ends = "".join(f"meas tran end{k} find v({node}) at={stop - 2 * step:.4e}\nprint end{k}\n"
+                   for k, node in enumerate(BUFFER_BIAS))
+    commands = (f"save v(ckp) v(ckn) {' '.join(f'v({node})' for node in BUFFER_BIAS)}\n"
+                f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\n{ends}"
                 f"wrdata {data} v(ckp)-v(ckn)")
-    sim.run(corner, name, deck(band, segments, control, supply), commands, stop=stop)
+    figures = sim.run(corner, name, deck(band, segments, control, supply, warm), commands, stop=stop)
     t, v = sim.wrdata(data, 1)
     rising = measure.edges(t, v, 0.0)
     frequencies = []
@@ -104,16 +110,21 @@ def run_band(corner, name, band, period, step, control=CONTROL, supply=0.0):
             frequencies.append(None)
         else:
             frequencies.append(measure.frequency(inside[:CYCLES + 1]))
-    return frequencies
+    return frequencies, {node: figures[f"end{k}"] for k, node in enumerate(BUFFER_BIAS)}
 
 
-def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0):
-    """Frequencies in GHz, sized from a frequency estimate and retried with longer runs."""
+def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0, warm=None):
+    """Frequencies in GHz and the buffer bias at the end, sized from a frequency estimate and retried with longer runs.
+
+    With warm, the buffers' bias starts where a run of a neighbouring band left it, so the
+    run waits WARM_START instead of START before it counts.
+    """
     period = 1 / low
     for _ in range(ATTEMPTS):
-        frequencies = run_band(corner, name, band, period, 1 / (STEPS_PER_CYCLE * high), control, supply)
+        frequencies, ends = run_band(corner, name, band, period, 1 / (STEPS_PER_CYCLE * high), control, supply,
+                                     warm)
         if all(f is not None for f in frequencies):
-            return [f / 1e9 for f in frequencies]
+            return [f / 1e9 for f in frequencies], ends
         period *= 2
     raise sim.SimError(f"band {band} ({name}) does not oscillate at every control value")
 
@@ -328,8 +339,10 @@ def main():
     # after the same start-up of the buffers' bias.
     table = []
     low, high = FIRST_GUESS
+    warm = None
     for band in range(BANDS):
-        measured = measure_band(corner, f"band{band:02d}", band, low, high, [CONTROL[k] for k in ORDER])
+        measured, warm = measure_band(corner, f"band{band:02d}", band, low, high, [CONTROL[k] for k in ORDER],
+                                      warm=warm)
         row = [measured[ORDER.index(k)] for k in range(len(CONTROL))]
         table.append(row)
         low, high = 1e9 * min(row) / 1.05, 1.05e9 * max(row)
@@ -348,9 +361,11 @@ def main():
     # Rerun the bands in use at the other temperature end
     far = at_temperature(corner, other_end(corner.temp))
     other = {}
+    warm = None
     for band in bands_in_use(table):
         low, high = 1e9 * min(table[band]) / 1.05, 1.05e9 * max(table[band])
-        other[band] = measure_band(far, f"far{band:02d}", band, low, high, control=(0.0,))[0]
+        measured, warm = measure_band(far, f"far{band:02d}", band, low, high, control=(0.0,), warm=warm)
+        other[band] = measured[0]
         log(f"band {band:2d} at 0 V runs at {other[band]:.4f} GHz at {far.temp:.0f} C, "
             f"{1e3 * (other[band] - table[band][1]):+.1f} MHz ({time.time() - start:.0f} s)")
     figures.update(window_margin(table, other))
@@ -360,7 +375,7 @@ def main():
     band = min(range(BANDS), key=lambda k: abs(table[k][1] - SUPPLY_TARGET))
     centre = 1e9 * table[band][1]
     supplied = [measure_band(corner, f"supply{sign:+d}", band, centre / 1.1, centre * 1.1,
-                             control=(0.0,), supply=sign * SUPPLY_STEP)[0] for sign in (-1, 1)]
+                             control=(0.0,), supply=sign * SUPPLY_STEP)[0][0] for sign in (-1, 1)]
     figures["vdd_osc_sens_ghz_v"] = (supplied[1] - supplied[0]) / (2 * SUPPLY_STEP)
     figures["vdd_osc_sens_band"] = band
     log(f"band {band} at 0 V runs at {supplied[0]:.4f} and {supplied[1]:.4f} GHz "

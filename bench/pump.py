@@ -229,7 +229,9 @@ def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=Fals
     body += [pump_instance(k, code, vd, cell, bias) for k, vd in enumerate(levels)]
     body.append(".option method=trap")
     up_from, dn_from = SWAP - WINDOW, STOP - WINDOW
-    control = [f"tran 2p {STOP:.4e} 0 5p"]
+    # Each figure is an average over a settled 0.5 ns window, which reads the same to six
+    # digits with a 5 ps step limit as with 20 ps, so the longer limit is used
+    control = [f"tran 5p {STOP:.4e} 0 20p"]
     for k in range(len(levels)):
         # ngspice counts source current from + through the source, which is the current
         # that the pump pushes into the held output
@@ -506,15 +508,8 @@ v_load load 0 0.3
     return measure.worst(gains, largest=False), gains
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dev", help="development corner, for example tt or ss@-40")
-    parser.add_argument("--workdir", help="run folder of a development corner")
-    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds to run")
-    args = parser.parse_args()
-    corner = sim.Corner(args.dev, args.workdir) if args.dev else sim.Corner()
-    log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, in {corner.workdir}")
-
+def offset_and_seeds(corner, seeds):
+    """Static offset with lock-like pulses, then the seeded mismatch and common-mode loads."""
     # measure the static offset with lock-like pulses
     points = static_offset(corner)
     for code, current in sorted({(p.code, p.current) for p in points}):
@@ -531,7 +526,7 @@ def main():
 
     # measure the seeded mismatch
     seeded, loads = [], []
-    for seed in list(SEEDS)[:args.seeds]:
+    for seed in list(SEEDS)[:seeds]:
         path = corner.workdir / f"pump_seed{seed}.sp"
         seeded_netlist(corner, seed, path)
         for code in SEED_CODES:
@@ -546,11 +541,31 @@ def main():
             loads.append(load)
     print(f"mismatch_pct = {measure.worst(seeded):.4f}", flush=True)
     print(f"cm_seed_na = {measure.worst(loads) * 1e9:.2f}", flush=True)
+    return seeded, loads
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dev", help="development corner, for example tt or ss@-40")
+    parser.add_argument("--workdir", help="run folder of a development corner")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds to run")
+    args = parser.parse_args()
+    corner = sim.Corner(args.dev, args.workdir) if args.dev else sim.Corner()
+    log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, in {corner.workdir}")
+
+    # The offset and seeded rows are judged at each corner's own supply and temperature,
+    # so a run moved off them (a crossing, where only the CMFB gain is judged) leaves them out
+    own = corner.at_own_conditions()
+    if not own:
+        log(f"lock pulses and seeds left out at {corner.vdd} V and {corner.temp:g} C, off the {corner.name} "
+            f"corner's own supply and temperature")
+    loads = offset_and_seeds(corner, args.seeds)[1] if own else []
 
     # measure what the CMFB can supply
     supply = cmfb_range(corner)
     print(f"cmfb_range_na = {supply * 1e9:.2f}", flush=True)
-    print(f"cm_headroom_na = {(supply - measure.worst(loads)) * 1e9:.2f}", flush=True)
+    if own:
+        print(f"cm_headroom_na = {(supply - measure.worst(loads)) * 1e9:.2f}", flush=True)
 
     # measure preset and standby
     settle, residue = preset_time(corner)

@@ -32,10 +32,11 @@ def log(message):
 
 # Band frequencies
 
-def band_row(corner, band, guess):
-    """Frequencies (Hz) of one band at the model's control points, read as the osc bench reads them."""
+def band_row(corner, band, guess, warm=None):
+    """Frequencies (Hz) of one band at the model's control points, read as the osc bench reads them, and the buffer bias at the end."""
     low, high = guess
-    return [f * 1e9 for f in osc.measure_band(corner, f"band{band:02d}", band, low, high, control=CONTROL)]
+    row, ends = osc.measure_band(corner, f"band{band:02d}", band, low, high, control=CONTROL, warm=warm)
+    return [f * 1e9 for f in row], ends
 
 
 def band_table(corner, workers=2):
@@ -60,8 +61,9 @@ def band_table(corner, workers=2):
 def band_group(corner, bands):
     rows = []
     guess = osc.FIRST_GUESS
+    warm = None
     for band in bands:
-        row = band_row(corner, band, guess)
+        row, warm = band_row(corner, band, guess, warm)
         rows.append(row)
         guess = (min(row) / 1.1, 1.1 * max(row))
         log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f / 1e9:.4f}" for v, f in zip(CONTROL, row)) + " GHz")

@@ -90,6 +90,13 @@ class Corner:
             self.cells.append(str(kit))
         self.workdir.mkdir(parents=True, exist_ok=True)
 
+    def at_own_conditions(self):
+        """True unless the run's supply or temperature is moved off its corner's own, as at a crossing."""
+        own = CORNERS.get(self.name)
+        if own is None:
+            return True
+        return abs(self.vdd - own["vdd"]) < 1e-6 and abs(self.temp - own["temp"]) < 1e-6
+
     def includes(self, parents=PARENTS):
         files = self.header + self.cells + [str(SPICE / f"{p}.sp") for p in parents
                                             if (SPICE / f"{p}.sp").exists()]

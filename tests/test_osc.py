@@ -162,3 +162,20 @@ def test_header_without_temperature_fails(tmp_path):
     Path(corner.header[0]).write_text("* ss\n.include models.pm\n")
     with pytest.raises(osc.sim.SimError):
         osc.at_temperature(corner, -40.0)
+
+
+def test_warm_run_starts_the_buffer_bias_where_it_was_left():
+    segments = osc.schedule(0.4e-9, 1, osc.WARM_START)
+    warm = {"xbuf_out.pbias": 0.3585, "xbuf_div.pbias": 0.3591}
+    text = osc.deck(10, segments, control=(0.0,), warm=warm)
+    line = next(line for line in text.splitlines() if line.startswith(".ic"))
+    assert line == ".ic v(ckp)=0.3 v(ckn)=0 v(xbuf_out.pbias)=0.35850 v(xbuf_div.pbias)=0.35910"
+    assert segments[0][0] == pytest.approx(osc.WARM_START)
+
+
+def test_cold_run_waits_the_full_start():
+    segments = osc.schedule(0.4e-9, 3)
+    text = osc.deck(10, segments)
+    assert ".ic v(ckp)=0.3 v(ckn)=0\n" in text
+    assert segments[0][0] == pytest.approx(osc.START) and osc.WARM_START < osc.START
+    assert all(b[0] > a[1] for a, b in zip(segments, segments[1:]))

@@ -145,3 +145,18 @@ def test_cpu_seconds_count_finished_children():
     before = pump.cpu_seconds()
     subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
     assert pump.cpu_seconds() > before
+
+
+@pytest.mark.parametrize("corner, vdd, temp, own", [
+    ("ss", "0.665", "125", True),
+    ("tt", "0.665", "-40", False),
+    ("tt", "0.7", "-40", False),
+    ("ff", "0.735", "-40", True),
+    ("ff", "0.665", "-40", False),
+])
+def test_seeded_rows_run_only_at_the_corner_own_conditions(tmp_path, monkeypatch, corner, vdd, temp, own):
+    for key, value in {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+                       "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner,
+                       "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}.items():
+        monkeypatch.setenv(key, value)
+    assert sim.Corner().at_own_conditions() is own
