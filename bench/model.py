@@ -2,6 +2,7 @@
 """Behavioural loop bench"""
 
 import argparse
+import copy
 import math
 import resource
 import sys
@@ -21,14 +22,10 @@ CASE = ROOT / "tests" / "cases" / "model" / "params_tt.json"
 RATIOS = range(10, 17)
 LOCK_BAND = 25e-12
 COLD_N = 16
-WAIT_CYCLES = 512
-COLD_SETTLE = 3e-6
 STANDBY = 100e-6
-RESTART = 20e-9
-RELEASE_DELAY = 50e-12
+HOLD = 2e-6
 RELOCK_SETTLE = 2.5e-6
 LOGIC_LOCK = 12e-6
-EDGE = 20e-12
 F_OUT = 4.0e9
 # pump current spread that the margin sweep also covers
 ICP_SPREAD = (0.9, 1.1)
@@ -73,34 +70,6 @@ def nearest_band(params, frequency):
     return band, vd
 
 
-def reference_edge_after(time_s):
-    """A moment just after the first reference edge at or after time_s, as the logic releases the resets."""
-    first = 1e-9 + model.REF_EDGE
-    return first + math.ceil((time_s - first) / model.PERIOD) * model.PERIOD + RELEASE_DELAY
-
-
-def step(at, before, after):
-    return [(0.0, before), (at, before), (at + EDGE, after)]
-
-
-def cold_start(params, workdir):
-    """Cold start at N = 16 from a discharged filter, the controls from bench sources.
-
-    The bench plays the start-up sequence: bias and oscillator on with preset and
-    band_fast high for the 512-cycle wait, then the band that calibration would
-    choose, preset and band_fast low, and the pump enabled.
-    """
-    band, _ = nearest_band(params, COLD_N * model.F_REF)
-    release = reference_edge_after(WAIT_CYCLES * model.PERIOD)
-    stop = release + COLD_SETTLE
-    levels = {"osc_en": step(1e-9, 0, 1), "preset": step(release, 1, 0),
-              "band_fast": step(release, 1, 0), "pump_en": step(release, 0, 1),
-              "pfd_rst": step(release, 1, 0), "div_rst": step(release, 1, 0)}
-    body = model.deck(params, COLD_N, stop, band=band, vcp0=0.0, vcn0=0.0, levels=levels)
-    columns, _ = model.simulate(body, workdir, "cold_start", stop)
-    return settle(params, columns, 1e-9, "cold start"), band
-
-
 def logic_run(params, vvp, workdir, name, script, stop, vcp0, vcn0):
     """Behavioural loop with the logic in d_cosim playing a bus script."""
     path = Path(workdir) / f"{name}.script"
@@ -115,36 +84,44 @@ def logic_run(params, vvp, workdir, name, script, stop, vcp0, vcn0):
     return columns, dict(checks)
 
 
-def logic_cold_start(params, vvp, workdir):
-    """Cold start at N = 16 from a discharged filter, with the logic in d_cosim."""
-    script = (f"0.05 write NDIV {COLD_N}\n0.1 write CTRL enable\n"
-              f"0.15 poll STATUS locked=1 {LOGIC_LOCK * 1e6:.1f} cold_start_locked\n")
-    columns, checks = logic_run(params, vvp, workdir, "logic_cold_start", script, LOGIC_LOCK + 1e-6, 0.0, 0.0)
-    enable = first_rise(columns[:, 0], columns[:, 5], params.vdd)
-    settled = settle(params, columns, enable, "cold start with the logic")
-    return settled if checks.get("cold_start_locked") else None
+def logic_start_and_relock(params, vvp, workdir):
+    """Cold start at N = 16 from a discharged filter, lock, standby and exit, with the logic in d_cosim.
 
-
-def logic_relock(params, vvp, workdir):
-    """Lock, 100 us of standby and exit at N = 16, with the logic in d_cosim."""
+    Returns the cold start's and the relock's settling times, each None where the
+    logic never reported lock. The run holds standby for HOLD and scales the filter's
+    standby leak by STANDBY over HOLD, so the filter keeps the charge that 100 us of
+    standby leaves. Nothing else in the loop moves in standby: the ring and divider are
+    stopped, the band is held and the logic only waits for the exit.
+    """
     entry = LOGIC_LOCK
-    leave = entry + STANDBY
+    leave = entry + HOLD
     script = (f"0.05 write NDIV {COLD_N}\n0.1 write CTRL enable\n"
-              f"0.15 poll STATUS locked=1 {LOGIC_LOCK * 1e6 - 0.5:.1f} first_lock\n"
+              f"0.15 poll STATUS locked=1 {LOGIC_LOCK * 1e6 - 0.3:.1f} cold_start_locked\n"
               f"{entry * 1e6:.2f} write CTRL enable,standby\n"
               f"{entry * 1e6 + 0.05:.2f} read STATUS locked=0 locked_clears_in_standby\n"
               f"{leave * 1e6:.2f} write CTRL enable\n"
               f"{leave * 1e6 + 0.01:.2f} poll STATUS locked=1 {RELOCK_SETTLE * 1e6:.1f} relocked\n")
     stop = leave + RELOCK_SETTLE + 1e-6
-    columns, checks = logic_run(params, vvp, workdir, "logic_relock", script, stop, params.vdd / 2, params.vdd / 2)
+    held = copy.copy(params)
+    held.leak_conductance = params.leak_conductance * STANDBY / HOLD
+    columns, checks = logic_run(held, vvp, workdir, "logic_relock", script, stop, 0.0, 0.0)
+    if not checks.get("cold_start_locked"):
+        return None, None
+
+    # Read the cold start up to the standby entry
     t = columns[:, 0]
+    enable = first_rise(t, columns[:, 5], params.vdd)
+    cold = settle(params, columns[t < entry], enable, "cold start with the logic")
+
+    # Read the relock from the ring's restart
     starts = measure.edges(t, columns[:, 5], params.vdd / 2)
     starts = starts[starts > entry]
     if starts.size == 0:
         raise measure.MeasureError("the oscillator never restarted after the standby")
-    exit_time = starts[0]
-    settled = settle(params, columns, exit_time, "relock with the logic")
-    return settled if checks.get("first_lock") else None
+    vd = columns[:, 3] - columns[:, 4]
+    log(f"standby droop takes vd from {1e3 * np.interp(entry, t, vd):.2f} to "
+        f"{1e3 * np.interp(starts[0], t, vd):.2f} mV")
+    return cold, settle(params, columns, starts[0], "relock with the logic")
 
 
 def first_rise(t, v, vdd):
@@ -158,26 +135,6 @@ def standby_droop(params, vd):
     """Differential control after the standby, from the model filter's measured leakage."""
     side = params.c1 + params.c2
     return vd * math.exp(-2 * params.leak_conductance * STANDBY / side)
-
-
-def relock(params, workdir):
-    """Exit from a 100 us standby at N = 16 with the drooped control, the controls from bench sources.
-
-    The run starts at the end of the standby: ring stopped, PFD and divider held, pump
-    off, and the filter at the locked common mode with the drooped differential. The
-    ring starts first, and PFD and divider are released together on a reference edge.
-    """
-    band, vd = nearest_band(params, COLD_N * model.F_REF)
-    drooped = standby_droop(params, vd)
-    leave = 1e-9
-    release = reference_edge_after(leave + RESTART)
-    stop = release + RELOCK_SETTLE
-    levels = {"osc_en": step(leave, 0, 1), "pump_en": step(release, 0, 1),
-              "pfd_rst": step(release, 1, 0), "div_rst": step(release, 1, 0)}
-    body = model.deck(params, COLD_N, stop, band=band, vd0=drooped, levels=levels)
-    columns, _ = model.simulate(body, workdir, "relock", stop)
-    settled = settle(params, columns, leave, "relock")
-    return settled, vd, drooped
 
 
 def settle(params, columns, start, name):
@@ -254,15 +211,10 @@ def main():
     # Build the logic
     vvp = logic.build(corner.workdir / "logic")
 
-    # Run cold start, relock and the noise budget side by side
-    # The logic runs give the figures. The bench-sequence runs repeat them with the controls
-    # from bench sources, so the loop's own settling can be told from the logic's.
+    # Run the logic's cold start and relock beside the noise budget
     with ProcessPoolExecutor(max(1, args.workers)) as pool:
         runs = {"noise": pool.submit(noise_budget, corner, params, corner.workdir),
-                "relock": pool.submit(logic_relock, params, vvp, corner.workdir),
-                "cold_start": pool.submit(logic_cold_start, params, vvp, corner.workdir),
-                "cold_start_sequence": pool.submit(cold_start, params, corner.workdir),
-                "relock_sequence": pool.submit(relock, params, corner.workdir)}
+                "logic": pool.submit(logic_start_and_relock, params, vvp, corner.workdir)}
         results = {}
         for name, run in runs.items():
             try:
@@ -270,15 +222,12 @@ def main():
             except (RuntimeError, ValueError) as error:
                 problems.append(f"{name}: {error}")
 
-    if "cold_start_sequence" in results and "relock_sequence" in results:
-        band = results["cold_start_sequence"][1]
-        vd, drooped = results["relock_sequence"][1:]
-        log(f"bench sequence: cold start on band {band}, standby droop takes vd from "
-            f"{vd * 1e3:.2f} to {drooped * 1e3:.2f} mV")
-    for name in ("cold_start_sequence", "relock_sequence", "cold_start", "relock"):
+    if "logic" in results:
+        results["cold_start"], results["relock"] = results.pop("logic")
+    for name in ("cold_start", "relock"):
         if name not in results:
             continue
-        value = results[name][0] if name.endswith("sequence") else results[name]
+        value = results[name]
         print(f"{name}_locked = {int(value is not None)}")
         if value is not None:
             print(f"{name}_ns = {value * 1e9:.1f}")

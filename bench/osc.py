@@ -23,7 +23,7 @@ ORDER = (1, 0, 2)
 CYCLES = 6
 STEPS_PER_CYCLE = 50
 START = 6e-9
-WARM_START = 3e-9
+WARM_START = 2e-9
 BUFFER_BIAS = ("xbuf_out.pbias", "xbuf_div.pbias")
 SETTLE = 0.3e-9
 RAMP = 50e-12
@@ -37,8 +37,10 @@ SUPPLY_TARGET = 4.0
 SUPPLY_STEP = 0.01
 SETTLE_ENABLE = 2e-9
 SETTLE_CODE_UP = 0.4e-6
-SETTLE_CODE_DOWN = 0.5e-6
-SETTLE_STOP = 0.6e-6
+SETTLE_CODE_DOWN = 0.45e-6
+SETTLE_STOP = 0.5e-6
+CODE_STEP_UP = 2e-9
+CODE_STEP_WINDOW = 50e-9
 SETTLE_BAND = 0.01
 SETTLE_MARGIN = 20e-9
 
@@ -47,12 +49,12 @@ def log(text):
     print(f"osc: {text}", flush=True)
 
 
-def schedule(period, points=len(CONTROL), start=START):
-    """Start and end of each control segment, for an estimated longest period."""
-    length = SETTLE + (CYCLES + 1) * period
+def schedule(periods, start=START):
+    """Start and end of each control segment, for an estimated longest period at each control value."""
     segments = []
     t = start
-    for _ in range(points):
+    for period in periods:
+        length = SETTLE + (CYCLES + 1) * period
         segments.append((t, t + length))
         t += length + RAMP
     return segments
@@ -87,12 +89,12 @@ vdd_osc vdd_osc 0 {{vdd+({supply})}}
 """
 
 
-def run_band(corner, name, band, period, step, control=CONTROL, supply=0.0, warm=None):
+def run_band(corner, name, band, periods, step, control=CONTROL, supply=0.0, warm=None):
     """Frequencies of one band at each control value, or None where it does not run, and the buffer bias at the end.
 
     The ring output is read differentially at ckp and ckn, with both buffers as its load.
     """
-    segments = schedule(period, len(control), WARM_START if warm else START)
+    segments = schedule(periods, WARM_START if warm else START)
     stop = segments[-1][1]
     data = corner.workdir / f"{name}.dat"
     ends = "".join(f"meas tran end{k} find v({node}) at={stop - 2 * step:.4e}\nprint end{k}\n"
@@ -116,16 +118,20 @@ def run_band(corner, name, band, period, step, control=CONTROL, supply=0.0, warm
 def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0, warm=None):
     """Frequencies in GHz and the buffer bias at the end, sized from a frequency estimate and retried with longer runs.
 
+    low is the lowest frequency expected, one for every control value or one for them all.
     With warm, the buffers' bias starts where a run of a neighbouring band left it, so the
     run waits WARM_START instead of START before it counts.
     """
-    period = 1 / low
+    lows = list(low) if np.ndim(low) else [low] * len(control)
+    if len(lows) != len(control):
+        raise sim.SimError(f"{len(lows)} frequency estimates for {len(control)} control values")
+    periods = [1 / f for f in lows]
     for _ in range(ATTEMPTS):
-        frequencies, ends = run_band(corner, name, band, period, 1 / (STEPS_PER_CYCLE * high), control, supply,
+        frequencies, ends = run_band(corner, name, band, periods, 1 / (STEPS_PER_CYCLE * high), control, supply,
                                      warm)
         if all(f is not None for f in frequencies):
             return [f / 1e9 for f in frequencies], ends
-        period *= 2
+        periods = [2 * period for period in periods]
     raise sim.SimError(f"band {band} ({name}) does not oscillate at every control value")
 
 
@@ -283,24 +289,30 @@ def settle_times(t, current, windows, band=SETTLE_BAND, margin=SETTLE_MARGIN):
     return times
 
 
-def settle_deck(corner):
-    """Bias and band DAC alone, band_fast high, enable and then two code steps."""
+def settle_deck(corner, enable=SETTLE_ENABLE, up=SETTLE_CODE_UP, down=SETTLE_CODE_DOWN):
+    """Bias and band DAC alone, band_fast high, enable and then two code steps.
+
+    With enable None the bias is on from the operating point and only the code steps.
+    """
     vdd = corner.vdd
     rise = 20e-12
     fixed = {**decks.bits("icp", ICP_CODE), "osc_en": 1, "band_fast": 1}
+    if enable is None:
+        fixed["bias_en"] = 1
     lines = [decks.code_sources(fixed)]
 
     # Step every band bit together
-    steps = [(0.0, 0), (SETTLE_CODE_UP, 1), (SETTLE_CODE_DOWN, 0)]
+    steps = [(0.0, 0), (up, 1), (down, 0)]
     points = [f"0 {steps[0][1] * vdd}"]
     for (at, level), (_, previous) in zip(steps[1:], steps):
         points += [f"{at * 1e9:.3f}n {previous * vdd}", f"{(at + rise) * 1e9:.3f}n {level * vdd}"]
     for k in range(5):
         lines.append(f"v_band{k} band{k}_src 0 pwl({' '.join(points)})")
         lines.append(f"r_band{k} band{k}_src band{k} 1k")
-    lines.append(f"v_bias_en bias_en_src 0 pwl(0 0 {SETTLE_ENABLE * 1e9:.3f}n 0 "
-                 f"{(SETTLE_ENABLE + rise) * 1e9:.3f}n {vdd})")
-    lines.append("r_bias_en bias_en_src bias_en 1k")
+    if enable is not None:
+        lines.append(f"v_bias_en bias_en_src 0 pwl(0 0 {enable * 1e9:.3f}n 0 "
+                     f"{(enable + rise) * 1e9:.3f}n {vdd})")
+        lines.append("r_bias_en bias_en_src bias_en 1k")
     return "\n".join(lines) + f"""
 vdd vdd 0 {{vdd}}
 vdd_osc vdd_osc 0 {{vdd}}
@@ -308,26 +320,37 @@ vdd_osc vdd_osc 0 {{vdd}}
 """
 
 
-def dac_settle(corner):
-    """Settling of the band current after enable and after each code step.
-
-    The current is read at vdd_osc, which feeds only the DAC's summing diode here.
-    """
-    data = corner.workdir / "dac_settle.dat"
-    commands = (f"tran 5p {SETTLE_STOP:.4e} 0 5p\n"
+def settle_run(corner, name, deck_text, windows, stop):
+    """Band current read at vdd_osc, which feeds only the DAC's summing diode here, and its settling in each window."""
+    data = corner.workdir / f"{name}.dat"
+    commands = (f"tran 5p {stop:.4e} 0 5p\n"
                 f"let band_current = -i(vdd_osc)\n"
                 f"wrdata {data} band_current")
-    sim.run(corner, "dac_settle", settle_deck(corner), commands, stop=SETTLE_STOP)
+    sim.run(corner, name, deck_text, commands, stop=stop)
     t, current = sim.wrdata(data, 1)
-    return settle_times(t, current, [("enable", SETTLE_ENABLE, SETTLE_CODE_UP),
-                                     ("code_up", SETTLE_CODE_UP, SETTLE_CODE_DOWN),
-                                     ("code_down", SETTLE_CODE_DOWN, SETTLE_STOP)])
+    return settle_times(t, current, windows)
+
+
+def dac_settle(corner):
+    """Settling of the band current after enable and after each code step."""
+    return settle_run(corner, "dac_settle", settle_deck(corner),
+                      [("enable", SETTLE_ENABLE, SETTLE_CODE_UP), ("code_up", SETTLE_CODE_UP, SETTLE_CODE_DOWN),
+                       ("code_down", SETTLE_CODE_DOWN, SETTLE_STOP)], SETTLE_STOP)
+
+
+def code_settle(corner):
+    """Settling of the band current after each code step, the bias on from the start."""
+    up, down, stop = CODE_STEP_UP, CODE_STEP_UP + CODE_STEP_WINDOW, CODE_STEP_UP + 2 * CODE_STEP_WINDOW
+    return settle_run(corner, "code_settle", settle_deck(corner, None, up, down),
+                      [("code_up", up, down), ("code_down", down, stop)], stop)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dev", help="development corner, for example tt@125")
     parser.add_argument("--workdir")
+    parser.add_argument("--window", action="store_true",
+                        help="band sweep, reruns at the other end and window margin only")
     args = parser.parse_args()
     corner = sim.Corner(args.dev, args.workdir)
     start = time.time()
@@ -345,7 +368,7 @@ def main():
                                       warm=warm)
         row = [measured[ORDER.index(k)] for k in range(len(CONTROL))]
         table.append(row)
-        low, high = 1e9 * min(row) / 1.05, 1.05e9 * max(row)
+        low, high = [1e9 * row[k] / 1.05 for k in ORDER], 1.05e9 * max(row)
         log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f:.4f}" for v, f in zip(CONTROL, row))
             + f" GHz ({time.time() - start:.0f} s)")
 
@@ -363,13 +386,17 @@ def main():
     other = {}
     warm = None
     for band in bands_in_use(table):
-        low, high = 1e9 * min(table[band]) / 1.05, 1.05e9 * max(table[band])
+        low, high = 1e9 * table[band][1] / 1.05, 1.05e9 * max(table[band])
         measured, warm = measure_band(far, f"far{band:02d}", band, low, high, control=(0.0,), warm=warm)
         other[band] = measured[0]
         log(f"band {band:2d} at 0 V runs at {other[band]:.4f} GHz at {far.temp:.0f} C, "
             f"{1e3 * (other[band] - table[band][1]):+.1f} MHz ({time.time() - start:.0f} s)")
     figures.update(window_margin(table, other))
     figures["drift_max_mhz"] = max(abs(1e3 * (table[k][1] - other[k])) for k in other)
+
+    if args.window:
+        finish(figures, start)
+        return
 
     # Step vdd_osc at the band nearest the top of the range
     band = min(range(BANDS), key=lambda k: abs(table[k][1] - SUPPLY_TARGET))
@@ -388,6 +415,10 @@ def main():
     figures["band_settle_enable_ns"] = settle["enable"] * 1e9
     figures["band_settle_code_ns"] = max(settle["code_up"], settle["code_down"]) * 1e9
 
+    finish(figures, start)
+
+
+def finish(figures, start):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -188,8 +188,11 @@ Setting ``standby`` stops the ring tails and the pump, holds ``pfd_rst`` and
 are kept, so the filter droops only by its leakage. Clearing ``standby``
 starts the ring first, and eight reference cycles later releases the PFD, the
 divider and the pump together. The ``relock`` row bounds the time from that
-exit to a phase error that stays under 25 ps, after 100 µs of standby. A
-ratio written in standby takes effect on exit through a full calibration.
+exit to a phase error that stays under 25 ps, after 100 µs of standby. The
+``model`` bench holds standby for 2 µs with the filter's leakage scaled by 50,
+which leaves the charge of 100 µs, since nothing else in the loop moves in
+standby. The same run starts from a discharged filter and gives the cold start.
+A ratio written in standby takes effect on exit through a full calibration.
 
 Operating conditions
 --------------------

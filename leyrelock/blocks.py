@@ -65,7 +65,7 @@ def band_group(corner, bands):
     for band in bands:
         row, warm = band_row(corner, band, guess, warm)
         rows.append(row)
-        guess = (min(row) / 1.1, 1.1 * max(row))
+        guess = ([f / 1.1 for f in row], 1.1 * max(row))
         log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f / 1e9:.4f}" for v, f in zip(CONTROL, row)) + " GHz")
     return rows
 
@@ -249,7 +249,7 @@ def measure_all(corner, workers=2):
     log(f"standby droop {droop * 1e3:.3f} mV, preset {settle * 1e9:.1f} ns")
 
     log("band DAC settling with band_fast high")
-    dac = osc.dac_settle(corner)
+    dac = osc.code_settle(corner)
     fast_tau = max(dac["code_up"], dac["code_down"]) / math.log(1 / osc.SETTLE_BAND)
 
     log("band table")

@@ -13,7 +13,7 @@ CONFIG = "signoff/leyrelock.toml"
 RESULTS = ROOT / "doc" / "results"
 
 # The logic bench is left out of the wire runs, since its case inputs carry no wire load
-WIRE_BENCHES = ["loop", "osc", "pump", "pump_dc", "supply", "model"]
+WIRE_BENCHES = ["loop", "osc", "pump", "pump_dc", "supply", "model", "v2i"]
 
 # Shortest bench of each block: osc for the ring, V2I, band DAC and buffers, pump_dc for
 # the pump, CMFB amplifier, filter and bias, model for the PFD and the divider

@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 import sys
@@ -183,6 +184,19 @@ def test_standby_droop_follows_the_leak(tmp_path, monkeypatch):
     assert vd == pytest.approx(0.3 * math.exp(-2 * params.leak_conductance * stop / side), rel=2e-3)
     monkeypatch.setattr(model_bench, "STANDBY", stop)
     assert model_bench.standby_droop(params, 0.3) == pytest.approx(vd, rel=2e-3)
+
+
+def test_held_standby_leaves_the_charge_of_the_whole_standby(tmp_path):
+    params = example_params()
+    params.leak_conductance = 2e-10
+    held = copy.copy(params)
+    held.leak_conductance = params.leak_conductance * model_bench.STANDBY / model_bench.HOLD
+    levels = {"pump_en": [(0, 0)], "osc_en": [(0, 0)], "pfd_rst": [(0, 1)], "div_rst": [(0, 1)]}
+    body = model.deck(held, 16, model_bench.HOLD, band=26, vd0=0.3, levels=levels)
+    columns, _ = model.simulate(body, tmp_path, "held", model_bench.HOLD)
+    vd = columns[-1, 3] - columns[-1, 4]
+    assert vd == pytest.approx(model_bench.standby_droop(params, 0.3), rel=2e-3)
+    assert vd < 0.3 * (1 - 2e-3)
 
 
 def test_preset_takes_a_discharged_filter_to_vref(tmp_path):

@@ -165,7 +165,7 @@ def test_header_without_temperature_fails(tmp_path):
 
 
 def test_warm_run_starts_the_buffer_bias_where_it_was_left():
-    segments = osc.schedule(0.4e-9, 1, osc.WARM_START)
+    segments = osc.schedule([0.4e-9], osc.WARM_START)
     warm = {"xbuf_out.pbias": 0.3585, "xbuf_div.pbias": 0.3591}
     text = osc.deck(10, segments, control=(0.0,), warm=warm)
     line = next(line for line in text.splitlines() if line.startswith(".ic"))
@@ -174,8 +174,22 @@ def test_warm_run_starts_the_buffer_bias_where_it_was_left():
 
 
 def test_cold_run_waits_the_full_start():
-    segments = osc.schedule(0.4e-9, 3)
+    segments = osc.schedule([0.4e-9] * 3)
     text = osc.deck(10, segments)
     assert ".ic v(ckp)=0.3 v(ckn)=0\n" in text
     assert segments[0][0] == pytest.approx(osc.START) and osc.WARM_START < osc.START
     assert all(b[0] > a[1] for a, b in zip(segments, segments[1:]))
+
+
+def test_segments_follow_each_control_value_period():
+    segments = osc.schedule([0.5e-9, 0.25e-9])
+    lengths = [end - start for start, end in segments]
+    assert lengths[0] == pytest.approx(osc.SETTLE + (osc.CYCLES + 1) * 0.5e-9)
+    assert lengths[1] == pytest.approx(osc.SETTLE + (osc.CYCLES + 1) * 0.25e-9)
+    assert segments[1][0] == pytest.approx(segments[0][1] + osc.RAMP)
+
+
+def test_estimates_must_match_the_control_values(tmp_path):
+    corner = type("Corner", (), {"workdir": tmp_path})()
+    with pytest.raises(osc.sim.SimError):
+        osc.measure_band(corner, "band00", 0, [2e9, 2.5e9], 3e9, control=(-0.3, 0.0, 0.3))

@@ -10,4 +10,4 @@ The bench now waits 6 ns before it counts, runs zero control first in every band
 
 ## Warm start
 
-Waiting 6 ns in every run cost about a third of the bench's CPU, because every band and every rerun at the other temperature starts from the operating point, where the buffers' bias sits about 50 mV from its running value (0.320 V against 0.372 V in band 5 at tt and −40 °C). A run now ends by reading both buffers' bias node, and the next band's run starts them there with `.ic` and waits 3 ns. Neighbouring bands differ in that node by a few millivolts. The first band of a sweep still starts cold and waits 6 ns. In development runs at tt and −40 °C, bands 0 to 9 read within 0.7 MHz of the cold-started sign-off run of commit 51ad441, and the reruns of bands 2 to 10 at 125 °C within 0.15 MHz, which is the spread that the start phase alone gives. A band run took 20 to 30% less CPU.
+Waiting 6 ns in every run cost about a third of the bench's CPU, because every band and every rerun at the other temperature starts from the operating point, where the buffers' bias sits about 50 mV from its running value (0.320 V against 0.372 V in band 5 at tt and −40 °C). A run now ends by reading both buffers' bias node, and the next band's run starts them there with `.ic` and waits 2 ns. Neighbouring bands differ in that node by a few millivolts. The first band of a sweep still starts cold and waits 6 ns. In development runs at tt and −40 °C, bands 0 to 9 read within 0.7 MHz of the cold-started sign-off run of commit 51ad441 with a 3 ns wait, and the reruns of bands 2 to 10 at 125 °C within 0.15 MHz, which is the spread that the start phase alone gives. At ff and 125 °C, where the bias settles slowest, bands 1 to 3 started warm read within 0.2 MHz of cold runs after 3 ns and within 0.42 MHz after 2 ns.
