@@ -127,8 +127,17 @@ def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0, war
         raise sim.SimError(f"{len(lows)} frequency estimates for {len(control)} control values")
     periods = [1 / f for f in lows]
     for _ in range(ATTEMPTS):
-        frequencies, ends = run_band(corner, name, band, periods, 1 / (STEPS_PER_CYCLE * high), control, supply,
-                                     warm)
+        try:
+            frequencies, ends = run_band(corner, name, band, periods, 1 / (STEPS_PER_CYCLE * high), control,
+                                         supply, warm)
+        except sim.SimError as error:
+            # ngspice can fail at the first time point of a warm start, so that run starts cold
+            if warm is None:
+                raise
+            log(f"{error}; rerun from the operating point")
+            warm = None
+            frequencies, ends = run_band(corner, name, band, periods, 1 / (STEPS_PER_CYCLE * high), control,
+                                         supply)
         if all(f is not None for f in frequencies):
             return [f / 1e9 for f in frequencies], ends
         periods = [2 * period for period in periods]
