@@ -214,7 +214,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 51ad441
+Every figure below comes from the sign-off run of commit ec23d69
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -255,8 +255,8 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
    * - band_overlap
      - ≥ 20 %
      - 82.4 / 75.7
-     - 86 / 81.1
-     - 80.8 / 74.5
+     - 86 / 81
+     - 81 / 74.5
      - ``osc``, schematic
      - met
    * - supply_jitter
@@ -289,9 +289,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 7.02
+     - 7.04
      - 5.47
-     - 8.98
+     - 8.93
      - ``model``, model
      - met
    * - bandwidth_high
@@ -303,9 +303,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 7.02
+     - 7.04
      - 5.47
-     - 8.98
+     - 8.93
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
@@ -420,6 +420,13 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      -  
      - ``flow``, routed logic layout
      - met
+   * - v2i_gain_spread (own)
+     - ≤ 2
+     - 1.63
+     - 1.44
+     - 1.75
+     - ``v2i``, schematic
+     - met
    * - band_settle_enable (own)
      - ≤ 2000 ns
      - 44.9 / 47.7
@@ -447,6 +454,20 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - 45.9
      - 77.8
      - ``pump``, schematic
+     - met
+   * - rtl_cases (own)
+     - ≥ 9
+     - 9
+     -  
+     -  
+     - ``logic_rtl``, RTL, ideal loop
+     - met
+   * - rtl_failures (own)
+     - ≤ 0
+     - 0
+     -  
+     -  
+     - ``logic_rtl``, RTL, ideal loop
      - met
    * - pump_offset (own)
      - ≤ 20 ps
@@ -487,22 +508,22 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - ≥ 0 MHz
      - 149 / 130
      - 147 / 115
-     - 209 / 122
+     - 210 / 122
      - ``osc``, schematic
      - met
    * - window_margin_passives_high (own)
      - ≥ 0 MHz
      -  
      -  
-     - 84.5 / 65.2
-     - ``osc``, schematic
+     - 84.7 / 65.3
+     - ``osc_window``, schematic
      - met
    * - window_margin_passives_low (own)
      - ≥ 0 MHz
      -  
-     - 210 / 36.8
+     - 210 / 36.7
      -  
-     - ``osc``, schematic
+     - ``osc_window``, schematic
      - met
    * - supply_jitter_vdd (own)
      - ≤ 12 ps
@@ -624,9 +645,14 @@ around a behavioural loop whose parameters are case inputs and carry no wire
 load.
 
 The figures at ``wire = 1`` are those of the sign-off run of commit
-51ad441 named under Results, and those at ``wire = 2`` come from
-``make wire2`` at the same commit. Both simulate the schematic, since no
-layout is drawn. Every row that CI holds also held with the wire loads
+ec23d69 named under Results, and those at ``wire = 2`` come from
+``make wire2`` at commit 51ad441. Both simulate the schematic, since no
+layout is drawn. ``make wire2`` was not run again after the changes that
+cut the CPU of sign-off (warm band runs, the model's held standby and the
+``osc_window`` bench). In the sign-off runs of both commits those changes
+moved the oscillator figures by under 1 MHz and the model's bandwidth by
+under 1%. The ``v2i``, ``logic_rtl`` and ``osc_window`` benches came later
+than that ``make wire2`` run, so their rows have no ``wire = 2`` figure. Every row that CI holds also held with the wire loads
 doubled. The only misses at ``wire = 2`` are the two stretch bandwidth rows,
 which miss at ``wire = 1`` too.
 
@@ -689,14 +715,14 @@ that margin.
      - 4.24 (ss temp=125 wire=2.0)
      - 0.266
      - 0.241
-     - -0.0255 (-10%)
+     - -0.0252 (-9%)
    * - band_overlap
      - ≥ 20 %
      - 74.5 (ff temp=125)
      - 74.5 (ff temp=125 wire=2.0)
      - 54.5
      - 54.5
-     - +0.0585 (+0%)
+     - +0.033 (+0%)
    * - supply_jitter
      - ≤ 12 ps
      - 5.78 (ff)
@@ -731,7 +757,7 @@ that margin.
      - 5.44 (ss wire=2.0)
      - 1.47
      - 1.44
-     - -0.0282 (-2%)
+     - -0.0242 (-2%)
    * - bandwidth_high
      - ≤ 16 MHz
      - 14.7 (ff)
@@ -743,9 +769,9 @@ that margin.
      - ≥ 5.66 MHz
      - 5.47 (ss)
      - 5.44 (ss wire=2.0)
-     - -0.188
+     - -0.192
      - -0.216
-     - -0.0282 (-15%)
+     - -0.0242 (-13%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 14.7 (ff)
@@ -759,7 +785,7 @@ that margin.
      - 3.64 (ss wire=2.0)
      - 1.42
      - 1.36
-     - -0.0629 (-4%)
+     - -0.061 (-4%)
    * - relock
      - ≤ 1500 ns
      - 56 (ss)
@@ -858,6 +884,13 @@ that margin.
      - 0.0179
      - no figure
      -  
+   * - v2i_gain_spread
+     - ≤ 2
+     - 1.75 (ff)
+     - no figure
+     - 0.254
+     - no figure
+     -  
    * - band_settle_enable
      - ≤ 2000 ns
      - 75.3 (ss temp=125)
@@ -886,6 +919,20 @@ that margin.
      - 45.9
      - 44.1
      - -1.74 (-4%)
+   * - rtl_cases
+     - ≥ 9
+     - 9 (tt)
+     - no figure
+     - 0
+     - no figure
+     -  
+   * - rtl_failures
+     - ≤ 0
+     - 0 (tt)
+     - no figure
+     - 0
+     - no figure
+     -  
    * - pump_offset
      - ≤ 20 ps
      - 8.55 (ss)
@@ -927,21 +974,21 @@ that margin.
      - 118 (ss temp=125 wire=2.0)
      - 115
      - 118
-     - +3.4 (+3%)
+     - +3.46 (+3%)
    * - window_margin_passives_high
      - ≥ 0 MHz
-     - 65.2 (ff cscale=1.2 rscale=1.2 temp=125)
+     - 65.3 (ff cscale=1.2 rscale=1.2 temp=125)
      - 61.7 (ff cscale=1.2 rscale=1.2 temp=125 wire=2.0)
-     - 65.2
+     - 65.3
      - 61.7
-     - -3.56 (-5%)
+     - -3.61 (-6%)
    * - window_margin_passives_low
      - ≥ 0 MHz
-     - 36.8 (ss cscale=0.8 rscale=0.8 temp=125)
+     - 36.7 (ss cscale=0.8 rscale=0.8 temp=125)
      - 40.3 (ss cscale=0.8 rscale=0.8 temp=125 wire=2.0)
-     - 36.8
+     - 36.7
      - 40.3
-     - +3.54 (+10%)
+     - +3.65 (+10%)
    * - supply_jitter_vdd
      - ≤ 12 ps
      - 1.12 (ss)

@@ -18,4 +18,20 @@ The detailed router of the flow spent about 600 s of CPU on eight threads agains
 
 ## Fix
 
-Not made yet. A V2I transfer bench of a few minutes, with a row of its own on the V2I gain, would take the V2I fault from 43 minutes to a few, and a logic bench on the RTL alone in Icarus would do the same for the lock detector fault. That leaves about 200 minutes, so the `osc` or `pump` bench must also give up about 15 minutes without losing a row or a corner. The item stays in the pending list.
+These changes cut the CPU without easing a row or dropping a corner:
+
+| Change | Effect |
+|---|---|
+| The lock detector fault is aimed at `rtl_failures` of a new `logic_rtl` bench, nine self-checking cases of the RTL around an ideal loop in Icarus | 12.2 minutes of `logic` rerun become about a second |
+| The `model` bench runs one logic transient for the cold start from a discharged filter and the relock, and holds standby for 2 µs with the filter's standby leakage scaled by 50, which leaves the charge of 100 µs | about 190 s of CPU a run, at each of the three corners and again under the V2I fault |
+| The `model` bench drops its two bench-sequence runs and reads the band DAC's code-step settling from a 100 ns run instead of the osc bench's 600 ns one | about 65 s a run |
+| Band runs after the first start from the buffer bias of the band before and wait 2 ns instead of 6 ns, and each control value's segment is sized for its own frequency (note on the buffer's start-up) | 20 to 30% of a band run |
+| The passive-spread rows run on an `osc_window` bench that sweeps the bands and reruns them at the other temperature end, without the band settling and supply steps | about 70 s at each of four runs |
+| At a crossing (0.665 V and −40 °C), where only the CMFB gain is judged, the `pump` bench leaves out its lock pulses and 20 seeds | about 320 s at each of three runs |
+| The osc bench's two code-step windows are 50 ns each instead of 100 ns | about 10 s at each of six runs |
+
+The V2I fault still reruns `model` at three corners, because the specification asks that one circuit fault move a row of the model. A `v2i` transfer bench was built with an own row on the gain spread across the window. Under the fault it read 304, 50 and 2196 at tt, ss and ff in development runs on a copy with the patch applied (against at most 2), so a fault aimed there would cost seconds. The fault was left on `bandwidth_high` for the specification's sake.
+
+Two attempts failed and were taken back. A 20 ps step limit in the pump's held-current sweeps read the same currents to six digits, but ngspice gave up as the hold opened in three of seven seeds at tt, so the 5 ps limit stays. A coarser step limit in the band DAC's settling run failed at the bias enable in the same way.
+
+The sign-off run of commit ec23d69 printed 223.5 minutes (spec 1417 s and faults 899 s of wall time, 39 minutes in all). The machine was slower than at commit 51ad441: `loop`, `supply`, `logic` and `flow`, which did not change, took 22 to 36% more CPU. Scaled by that, the run would have printed about 168 minutes at the speed of the earlier run, but this is an estimate. The printed figure is still above the 150 minutes of the plan, so the item stays in the pending list.
