@@ -229,7 +229,7 @@ def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=Fals
     body += [pump_instance(k, code, vd, cell, bias) for k, vd in enumerate(levels)]
     body.append(".option method=trap")
     up_from, dn_from = SWAP - WINDOW, STOP - WINDOW
-    control = []
+    control = [f"tran 2p {STOP:.4e} 0 5p"]
     for k in range(len(levels)):
         # ngspice counts source current from + through the source, which is the current
         # that the pump pushes into the held output
@@ -242,7 +242,6 @@ def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=Fals
             f"meas tran dn_n{k} avg i(v_n{k}) from={dn_from:.4e} to={STOP:.4e}",
         ]
         control += [f"print {phase}_{side}{k}" for phase in ("idle", "up", "dn") for side in "pn"]
-    control.insert(0, f"tran 2p {STOP:.4e} 0 5p")
     figures = sim.run(corner, name, "\n".join(body), "\n".join(control), stop=STOP)
     return sweep_points(figures, len(levels), name)
 

@@ -33,7 +33,10 @@ def log(message):
 # Band frequencies
 
 def band_row(corner, band, guess, warm=None):
-    """Frequencies (Hz) of one band at the model's control points, read as the osc bench reads them, and the buffer bias at the end."""
+    """Frequencies (Hz) of one band at the model's control points, read as the osc bench reads them.
+
+    Also returns the buffer bias at the end of the run, for a warm start of the next band.
+    """
     low, high = guess
     row, ends = osc.measure_band(corner, f"band{band:02d}", band, low, high, control=CONTROL, warm=warm)
     return [f * 1e9 for f in row], ends
