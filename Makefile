@@ -11,10 +11,14 @@ setup:
 
 MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-model: $(MODELS)
+model: $(MODELS) build/bench/step_window.osdi
 
 build/model/%.osdi: model/%.va
 	mkdir -p build/model
+	openvaf $< -o $@
+
+build/bench/step_window.osdi: bench/step_window.va
+	mkdir -p build/bench
 	openvaf $< -o $@
 
 test: setup model

@@ -38,6 +38,14 @@ PERIOD = 4e-9
 LOCK_CYCLES = 3
 LOCK_WIDTH = 60e-12
 LOCK_START = 2e-9
+# Steps of 2 ps from 20 ps before each pulse until 400 ps after it, 20 ps between pulses.
+# At tt this reads every pulse charge within 0.0005 fC and the common-mode current within
+# 0.6 nA of a run at 2 ps throughout, in a quarter of the CPU, while 5 ps throughout moves
+# the pulse charge by 0.02 fC.
+LOCK_FINE = 2e-12
+LOCK_COARSE = 20e-12
+LOCK_LEAD = 20e-12
+LOCK_WINDOW = 400e-12
 LEVELS = (-0.3, 0.0, 0.3)
 # longest UP and DN overlap of the PFD reset, for the common-mode load of the seeds
 OVERLAP = 85e-12
@@ -223,11 +231,21 @@ def pump_instance(k, code, control, cell="cp", bias=False):
     return "\n".join(lines)
 
 
-def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=False):
-    """SweepPoints of one code at each control level, UP held and then DN held."""
+def sweep_body(code, levels=CONTROL, cell="cp", extra="", bias=False):
     body = [extra, "vdd vdd 0 {vdd}", logic_sources()]
     body += [pump_instance(k, code, vd, cell, bias) for k, vd in enumerate(levels)]
     body.append(".option method=trap")
+    return body
+
+
+def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=False, start=None):
+    """SweepPoints of one code at each control level, UP held and then DN held.
+
+    start maps nodes to voltages from which the operating point is solved.
+    """
+    body = sweep_body(code, levels, cell, extra, bias)
+    if start:
+        body.append(sim.nodesets(start))
     up_from, dn_from = SWAP - WINDOW, STOP - WINDOW
     control = [f"tran 2p {STOP:.4e} 0 5p"]
     for k in range(len(levels)):
@@ -246,9 +264,9 @@ def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=Fals
     return sweep_points(figures, len(levels), name)
 
 
-def sweep(corner, name, code, cell="cp", extra=""):
+def sweep(corner, name, code, cell="cp", extra="", start=None):
     """Worst UP/DN mismatch over the control sweep in percent, each point's, and each overlap current."""
-    points = sweep_run(corner, name, code, CONTROL, cell, extra)
+    points = sweep_run(corner, name, code, CONTROL, cell, extra, start=start)
     mismatch = [mismatch_pct(p.up, p.dn) for p in points]
     return measure.worst(mismatch), mismatch, [p.overlap for p in points]
 
@@ -300,12 +318,13 @@ def static_offset(corner, codes=CODES, levels=LEVELS, bias=True, cell="cp", extr
     body = [extra, "vdd vdd 0 {vdd}", pulses("up"), pulses("dn"),
             "v_pump_en pump_en_src 0 {vdd}", "v_preset preset_src 0 0", "v_ref vref_src 0 {vdd/2}"]
     body += [pump_instance(k, code, vd, cell, bias) for k, (code, vd) in enumerate(cases)]
+    body.append(sim.step_window(PERIOD, LOCK_START - LOCK_LEAD, LOCK_WINDOW, LOCK_FINE, LOCK_COARSE))
     body.append(".option method=trap")
 
     # skip the first cycle, in which the drain nodes settle
     t0, t1 = LOCK_START + PERIOD - 0.2e-9, stop - 0.2e-9
     b0, b1 = LOCK_START - 1.0e-9, LOCK_START - 0.1e-9
-    control = [f"tran 1p {stop:.4e} 0 2p"]
+    control = [f"tran 1p {stop:.4e} 0 {LOCK_COARSE:.3e}"]
     for k in range(len(cases)):
         for side in "pn":
             control += [f"meas tran q_{side}{k} integ i(v_{side}{k}) from={t0:.4e} to={t1:.4e}",
@@ -522,6 +541,12 @@ def offset_and_seeds(corner, seeds):
     print(f"cm_lock_na = {max(abs(p.common_current) for p in points) * 1e9:.2f}", flush=True)
     dynamic = {(p.code, round(p.control, 1)): p.common_current for p in points}
 
+    # Solve each seeded operating point from the seed-free one
+    # The seeded copies keep every instance name, so the nodes match. Without a start
+    # ngspice falls back to gmin stepping, about half of each seeded run.
+    starts = {code: sim.operating_point(corner, f"seed_start_icp{code}", "\n".join(sweep_body(code)))
+              for code in SEED_CODES}
+
     # measure the seeded mismatch
     seeded, loads = [], []
     for seed in list(SEEDS)[:seeds]:
@@ -529,7 +554,7 @@ def offset_and_seeds(corner, seeds):
         seeded_netlist(corner, seed, path)
         for code in SEED_CODES:
             worst, _, overlap = sweep(corner, f"seed{seed}_icp{code}", code, "cp_seeded",
-                                      f".include {path}")
+                                      f".include {path}", starts[code])
             # lock-like common-mode load: the seed's overlap current plus the pulse charge
             load = max(abs(dynamic.get((code, round(vd, 1)), 0.0) + current * OVERLAP / PERIOD)
                        for vd, current in zip(CONTROL, overlap))

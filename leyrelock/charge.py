@@ -19,6 +19,13 @@ REPEAT = 2
 # 50 steps across a 250 ps pulse; 2 ps moves no charge by more than 0.02 fC
 MAX_STEP = 5e-12
 ATTEMPTS = [("trap", MAX_STEP), ("trap", 0.7 * MAX_STEP), ("gear", MAX_STEP)]
+# Those steps are taken from LEAD before each clock edge, rising or falling, until the
+# window closes after the latest feedback edge, the reset and the pump's settling; the
+# quiet rest of each cycle is stepped at COARSE.
+LEAD = 250e-12
+RISE_WINDOW = 1.0e-9
+FALL_WINDOW = 0.5e-9
+COARSE = 20e-12
 # accepted difference between the requested error and the one seen at the PFD inputs
 ALIGNMENT = 1e-12
 # phase errors at which the loop and the model read the curve
@@ -116,11 +123,13 @@ def charge_curve(corner, errors_s, vd=0.0, name="charge"):
     print(f"charge: {len(read)} errors at {corner.name}, vd {vd:+.3f} V, {stop * 1e9:.0f} ns", flush=True)
     # Retry with another step limit or method where ngspice gives up on a timestep
     for method, step in ATTEMPTS:
+        windows = (sim.step_window(PERIOD, edges[0] - LEAD, RISE_WINDOW, step, COARSE, "rise_window") + "\n"
+                   + sim.step_window(PERIOD, edges[0] + PERIOD / 2 - LEAD, FALL_WINDOW, step, COARSE, "fall_window"))
         control = (f"set wr_singlescale\nsave {vectors}\noption method={method}\n"
-                   f"tran 1p {stop:.6e} 0 {step:.3e}\n"
+                   f"tran 1p {stop:.6e} 0 {COARSE:.3e}\n"
                    f"wrdata {data} {vectors}")
         try:
-            sim.run(corner, name, deck(corner, edges, fb_edges, vd), control, stop=stop)
+            sim.run(corner, name, deck(corner, edges, fb_edges, vd) + windows, control, stop=stop)
             break
         except sim.SimError:
             text = (corner.workdir / f"{name}.log").read_text(errors="replace")

@@ -30,6 +30,10 @@ VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # divider's dynamic nodes otherwise defeat gmin and source stepping at the operating point
 CONVERGENCE = ".option rshunt=1e10 gmin=1e-11"
 
+# Bench-only Verilog-A that bounds the time step, connected to no block
+STEP_WINDOW_SOURCE = ROOT / "bench" / "step_window.va"
+STEP_WINDOW_OSDI = ROOT / "build" / "bench" / "step_window.osdi"
+
 KIT_CELLS = ["INVx2_ASAP7_75t_R"]
 KIT_NETLIST = f"{PDK_ROOT}/asap7/netlist/asap7sc7p5t_28_R.sp"
 
@@ -103,6 +107,60 @@ class Corner:
         return "".join(f".include {f}\n" for f in files)
 
 
+def step_window(period, first, width, fine, coarse, name="step_window"):
+    """Deck lines that hold the time step to fine in a window of width every period from first, else to coarse.
+
+    ngspice takes one step limit for a whole transient, so a pulsed bench would
+    otherwise step as finely between its pulses as across them. The instance has
+    a node of its own and touches no block.
+    """
+    values = (period, first, width, fine, coarse)
+    if not all(np.isfinite(v) for v in values) or min(period, width, fine, coarse) <= 0 or first < 0:
+        raise SimError(f"step window needs positive times, not {values}")
+    if width >= period or fine > coarse:
+        raise SimError(f"a step window of {width} s every {period} s, fine {fine} s and coarse {coarse} s overlap")
+    return (f"n_{name} {name}_guard {name}_model\n"
+            f".model {name}_model step_window period={period:.6e} first={first:.6e} width={width:.6e} "
+            f"fine={fine:.4e} coarse={coarse:.4e}")
+
+
+def build_step_window():
+    """Compile the step window module if its OSDI file is missing or older than its source."""
+    target = STEP_WINDOW_OSDI
+    if target.exists() and target.stat().st_mtime >= STEP_WINDOW_SOURCE.stat().st_mtime:
+        return target
+    target.parent.mkdir(parents=True, exist_ok=True)
+    # Compile to a file of this process and rename it, since benches may build it at once
+    partial = target.with_suffix(f".{os.getpid()}.osdi")
+    result = subprocess.run(["openvaf", str(STEP_WINDOW_SOURCE), "-o", str(partial)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimError(f"openvaf failed on {STEP_WINDOW_SOURCE}:\n{result.stdout}{result.stderr}")
+    os.replace(partial, target)
+    return target
+
+
+# ngspice's constants, which print all lists when the operating point gives no vector
+CONSTANTS = {"boltz", "c", "e", "echarge", "false", "kelvin", "no", "pi", "planck", "true", "yes"}
+
+
+def operating_point(corner, name, body):
+    """Node voltages (V) of the deck's operating point, by name."""
+    figures = run(corner, name, body, "op\nprint all")
+    voltages = {key: value for key, value in figures.items() if key not in CONSTANTS}
+    if not voltages:
+        raise SimError(f"{name}: the operating point printed no node voltage")
+    return voltages
+
+
+def nodesets(voltages):
+    """Deck lines that start the operating point from known node voltages.
+
+    ngspice solves first with each node held near its value and then lets go, so
+    the answer is the deck's own operating point, reached in a few iterations.
+    """
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
+
+
 def run(corner, name, body, control, stop=None, timeout=3600):
     """Run one deck and return its printed 'name = value' figures.
 
@@ -111,9 +169,10 @@ def run(corner, name, body, control, stop=None, timeout=3600):
     """
     deck = corner.workdir / f"{name}.sp"
     log = corner.workdir / f"{name}.log"
+    extra = f"pre_osdi {build_step_window()}\n" if re.search(r"^\.model \S+ step_window ", body, re.M) else ""
     deck.write_text(
         f"* {name}\n{corner.includes()}{body}\n{CONVERGENCE}\n"
-        f".control\npre_osdi {OSDI}\nset num_threads=1\n{control}\n"
+        f".control\npre_osdi {OSDI}\n{extra}set num_threads=1\n{control}\n"
         + ("let reached_ns = time[length(time)-1]*1e9\nprint reached_ns\n" if stop else "")
         + ".endc\n.end\n")
     try:

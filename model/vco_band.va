@@ -55,6 +55,8 @@ module vco_band(vcp, vcn, band0, band1, band2, band3, band4, osc_en, band_fast,
     parameter real sharp = 40;
     parameter real floor_ratio = 0.1;
     parameter real fine_step = 1e-12;
+    // fb swings from 12% to 88% within 0.004 of a cycle of its crossing at sharp = 40
+    parameter real fine_zone = 0.004;
 
     real code, ratio, tau, vd, f_band, freq, rate, reset, running, theta, gate, edge_distance;
     real target0, target1, target2, target3, target4, f0, f1, f2, f3, f4;
@@ -161,12 +163,14 @@ module vco_band(vcp, vcn, band0, band1, band2, band3, band4, osc_en, band_fast,
         V(fb) <+ vdd * gate * 0.5 * (1 + tanh(sharp * sin(`M_TWO_PI * theta)));
 
         // resolve each fb edge finely and take long steps between them
+        // Outside the fine zone each step covers at most half the way to the middle of the
+        // zone, so the steps shrink geometrically towards it and none jumps over an edge.
         edge_distance = abs(theta - floor(theta + 0.5));
         if (running * (1 - reset) > 0.5 && freq > 0) begin
-            if (edge_distance < 0.03)
+            if (edge_distance < fine_zone)
                 $bound_step(fine_step);
             else
-                $bound_step(0.5 * (edge_distance - 0.02) * ratio / freq + fine_step);
+                $bound_step(0.5 * (edge_distance - 0.5 * fine_zone) * ratio / freq + fine_step);
         end
     end
 endmodule

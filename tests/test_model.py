@@ -463,7 +463,7 @@ def test_progress_lines_of_a_paused_run(tmp_path, capsys):
 
     # A short run pauses a few times, prints where it is and still reaches its end
     body = model.deck(example_params(), 16, 60e-9, band=26)
-    columns, _ = model.simulate(body, tmp_path, "paused", 60e-9, points=1000)
+    columns, _ = model.simulate(body, tmp_path, "paused", 60e-9, points=300)
     lines = [line for line in capsys.readouterr().out.splitlines() if "reached" in line]
     assert len(lines) >= 2 and all(line.endswith("of 60 ns") for line in lines)
     assert columns[-1, 0] == pytest.approx(60e-9)
