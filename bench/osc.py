@@ -20,7 +20,8 @@ BANDS = 32
 ICP_CODE = 16
 CONTROL = (-0.3, 0.0, 0.3)
 ORDER = (1, 0, 2)
-CYCLES = 6
+# An even count of periods cancels the odd-even alternation of about 0.2 ps that the step leaves
+CYCLES = 4
 STEPS_PER_CYCLE = 50
 START = 6e-9
 WARM_START = 2e-9

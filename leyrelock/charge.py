@@ -18,14 +18,19 @@ WARMUP = 3
 REPEAT = 2
 # 50 steps across a 250 ps pulse; 2 ps moves no charge by more than 0.02 fC
 MAX_STEP = 5e-12
-ATTEMPTS = [("trap", MAX_STEP), ("trap", 0.7 * MAX_STEP), ("gear", MAX_STEP)]
-# Those steps are taken from LEAD before each clock edge, rising or falling, until the
-# window closes after the latest feedback edge, the reset and the pump's settling; the
-# quiet rest of each cycle is stepped at COARSE.
+# The fine steps are taken from LEAD before each clock edge, rising or falling, until the
+# window closes after the latest feedback edge, the reset and the pump's settling, and
+# around the release of pfd_rst; the quiet rest of each cycle is stepped at COARSE.
 LEAD = 250e-12
 RISE_WINDOW = 1.0e-9
 FALL_WINDOW = 0.5e-9
+RELEASE_WINDOW = 0.3e-9
 COARSE = 20e-12
+# Method, fine step and coarse step of each attempt, None for the fine step throughout.
+# ngspice gives up on a timestep in the PFD's reset chain at ff for some of these and not
+# others, with no pattern, so a run that stops is repeated with the next.
+ATTEMPTS = [("trap", MAX_STEP, COARSE), ("trap", 0.7 * MAX_STEP, COARSE), ("trap", MAX_STEP, None),
+            ("trap", 0.7 * MAX_STEP, None), ("gear", MAX_STEP, None)]
 # accepted difference between the requested error and the one seen at the PFD inputs
 ALIGNMENT = 1e-12
 # phase errors at which the loop and the model read the curve
@@ -122,11 +127,14 @@ def charge_curve(corner, errors_s, vd=0.0, name="charge"):
     vectors = "v(ref) v(fb) i(v_meter_p) i(v_meter_n)"
     print(f"charge: {len(read)} errors at {corner.name}, vd {vd:+.3f} V, {stop * 1e9:.0f} ns", flush=True)
     # Retry with another step limit or method where ngspice gives up on a timestep
-    for method, step in ATTEMPTS:
-        windows = (sim.step_window(PERIOD, edges[0] - LEAD, RISE_WINDOW, step, COARSE, "rise_window") + "\n"
-                   + sim.step_window(PERIOD, edges[0] + PERIOD / 2 - LEAD, FALL_WINDOW, step, COARSE, "fall_window"))
+    release = edges[0] - RELEASE - RELEASE_WINDOW / 2
+    for method, step, coarse in ATTEMPTS:
+        windows = "" if coarse is None else "\n" + "\n".join([
+            sim.step_window(PERIOD, edges[0] - LEAD, RISE_WINDOW, step, coarse, "rise_window"),
+            sim.step_window(PERIOD, edges[0] + PERIOD / 2 - LEAD, FALL_WINDOW, step, coarse, "fall_window"),
+            sim.step_window(2 * stop, release, RELEASE_WINDOW, step, coarse, "release_window")])
         control = (f"set wr_singlescale\nsave {vectors}\noption method={method}\n"
-                   f"tran 1p {stop:.6e} 0 {COARSE:.3e}\n"
+                   f"tran 1p {stop:.6e} 0 {coarse or step:.3e}\n"
                    f"wrdata {data} {vectors}")
         try:
             sim.run(corner, name, deck(corner, edges, fb_edges, vd) + windows, control, stop=stop)
@@ -135,7 +143,8 @@ def charge_curve(corner, errors_s, vd=0.0, name="charge"):
             text = (corner.workdir / f"{name}.log").read_text(errors="replace")
             if "too small" not in text:
                 raise
-            print(f"charge: timestep too small with {method} at {step * 1e12:.1f} ps, retrying", flush=True)
+            steps = f"{step * 1e12:.1f} ps" + (f" and {coarse * 1e12:.0f} ps between edges" if coarse else "")
+            print(f"charge: timestep too small with {method} at {steps}, retrying", flush=True)
     else:
         raise sim.SimError(f"{name}: timestep too small at every setting tried")
     columns = np.loadtxt(data)
