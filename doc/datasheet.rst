@@ -214,7 +214,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit ec23d69
+Every figure below comes from the sign-off run of commit 75dffa5
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -255,15 +255,15 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
    * - band_overlap
      - ≥ 20 %
      - 82.4 / 75.7
-     - 86 / 81
-     - 81 / 74.5
+     - 85.9 / 81
+     - 80.9 / 74.5
      - ``osc``, schematic
      - met
    * - supply_jitter
      - ≤ 12 ps
-     - 5.19
-     - 5.03
-     - 5.78
+     - 5.25
+     - 5.09
+     - 5.86
      - ``supply``, schematic
      - met
    * - pump_mismatch
@@ -289,37 +289,37 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 7.04
+     - 7.02
      - 5.47
-     - 8.93
+     - 8.95
      - ``model``, model
      - met
    * - bandwidth_high
      - ≤ 16 MHz
      - 11
-     - 8.07
+     - 8.06
      - 14.7
      - ``model``, model
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 7.04
+     - 7.02
      - 5.47
-     - 8.93
+     - 8.95
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 11
-     - 8.07
+     - 8.06
      - 14.7
      - ``model``, model
      - stretch, missed at ff
    * - random_jitter
      - ≤ 5 ps
-     - 3.1
+     - 3.12
      - 3.58
-     - 2.84
+     - 2.83
      - ``model``, model
      - met
    * - relock
@@ -373,9 +373,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - model_agreement
      - ≤ 20 %
-     - 4.34
+     - 4.03
      - 5.22
-     - 2.38
+     - 2.48
      - ``loop``, schematic
      - met
    * - logic_cases
@@ -450,9 +450,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - cm_headroom (own)
      - ≥ 0 nA
-     - 62.2
+     - 62.7
      - 45.9
-     - 77.8
+     - 77.3
      - ``pump``, schematic
      - met
    * - rtl_cases (own)
@@ -471,9 +471,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - pump_offset (own)
      - ≤ 20 ps
-     - 6.26
-     - 8.55
-     - 5.51
+     - 6.25
+     - 8.56
+     - 5.56
      - ``pump``, schematic
      - met
    * - pump_systematic (own)
@@ -506,30 +506,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - window_margin (own)
      - ≥ 0 MHz
-     - 149 / 130
+     - 148 / 129
      - 147 / 115
-     - 210 / 122
+     - 209 / 122
      - ``osc``, schematic
      - met
    * - window_margin_passives_high (own)
      - ≥ 0 MHz
      -  
      -  
-     - 84.7 / 65.3
+     - 84.7 / 65.6
      - ``osc_window``, schematic
      - met
    * - window_margin_passives_low (own)
      - ≥ 0 MHz
      -  
-     - 210 / 36.7
+     - 211 / 35.8
      -  
      - ``osc_window``, schematic
      - met
    * - supply_jitter_vdd (own)
      - ≤ 12 ps
-     - 0.519
-     - 1.12
-     - 0.269
+     - 0.542
+     - 1.17
+     - 0.281
      - ``supply``, schematic
      - met
 
@@ -645,11 +645,13 @@ around a behavioural loop whose parameters are case inputs and carry no wire
 load.
 
 The figures at ``wire = 1`` are those of the sign-off run of commit
-ec23d69 named under Results, and those at ``wire = 2`` come from
+75dffa5 named under Results, and those at ``wire = 2`` come from
 ``make wire2`` at commit 51ad441. Both simulate the schematic, since no
 layout is drawn. ``make wire2`` was not run again after the changes that
-cut the CPU of sign-off (warm band runs, the model's held standby and the
-``osc_window`` bench). In the sign-off runs of both commits those changes
+cut the CPU of sign-off (warm band runs, four periods a band control, the
+model's held standby, the ``osc_window`` bench, finer steps only around
+pulses and edges, and a narrower fine zone at each edge of the behavioural
+oscillator). In the sign-off runs of the commits between, those changes
 moved the oscillator figures by under 1 MHz and the model's bandwidth by
 under 1%. The ``v2i``, ``logic_rtl`` and ``osc_window`` benches came later
 than that ``make wire2`` run, so their rows have no ``wire = 2`` figure. Every row that CI holds also held with the wire loads
@@ -715,21 +717,21 @@ that margin.
      - 4.24 (ss temp=125 wire=2.0)
      - 0.266
      - 0.241
-     - -0.0252 (-9%)
+     - -0.0254 (-10%)
    * - band_overlap
      - ≥ 20 %
      - 74.5 (ff temp=125)
      - 74.5 (ff temp=125 wire=2.0)
      - 54.5
      - 54.5
-     - +0.033 (+0%)
+     - +0.0212 (+0%)
    * - supply_jitter
      - ≤ 12 ps
-     - 5.78 (ff)
+     - 5.86 (ff)
      - 5.79 (ff wire=2.0)
-     - 6.22
+     - 6.14
      - 6.21
-     - -0.02 (-0%)
+     - +0.061 (+1%)
    * - pump_mismatch
      - ≤ 4 %
      - 2.87 (ss)
@@ -748,44 +750,44 @@ that margin.
      - ≥ 50 deg
      - 59 (ff)
      - 59 (ff wire=2.0)
-     - 8.97
      - 8.96
-     - -0.003 (-0%)
+     - 8.96
+     - +0.008 (+0%)
    * - bandwidth_low
      - ≥ 4 MHz
      - 5.47 (ss)
      - 5.44 (ss wire=2.0)
      - 1.47
      - 1.44
-     - -0.0242 (-2%)
+     - -0.028 (-2%)
    * - bandwidth_high
      - ≤ 16 MHz
      - 14.7 (ff)
      - 14.6 (ff wire=2.0)
-     - 1.3
+     - 1.28
      - 1.37
-     - +0.0768 (+6%)
+     - +0.093 (+7%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
      - 5.47 (ss)
      - 5.44 (ss wire=2.0)
-     - -0.192
+     - -0.188
      - -0.216
-     - -0.0242 (-13%)
+     - -0.028 (-15%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 14.7 (ff)
      - 14.6 (ff wire=2.0)
-     - -3.4
+     - -3.42
      - -3.33
-     - +0.0768 (+2%)
+     - +0.093 (+3%)
    * - random_jitter
      - ≤ 5 ps
      - 3.58 (ss)
      - 3.64 (ss wire=2.0)
      - 1.42
      - 1.36
-     - -0.061 (-4%)
+     - -0.0666 (-5%)
    * - relock
      - ≤ 1500 ns
      - 56 (ss)
@@ -918,7 +920,7 @@ that margin.
      - 44.1 (ss wire=2.0)
      - 45.9
      - 44.1
-     - -1.74 (-4%)
+     - -1.77 (-4%)
    * - rtl_cases
      - ≥ 9
      - 9 (tt)
@@ -935,11 +937,11 @@ that margin.
      -  
    * - pump_offset
      - ≤ 20 ps
-     - 8.55 (ss)
+     - 8.56 (ss)
      - 8.78 (ss wire=2.0)
-     - 11.5
+     - 11.4
      - 11.2
-     - -0.234 (-2%)
+     - -0.22 (-2%)
    * - pump_systematic
      - ≤ 0.5 %
      - 0.36 (ff)
@@ -974,28 +976,28 @@ that margin.
      - 118 (ss temp=125 wire=2.0)
      - 115
      - 118
-     - +3.46 (+3%)
+     - +3.58 (+3%)
    * - window_margin_passives_high
      - ≥ 0 MHz
-     - 65.3 (ff cscale=1.2 rscale=1.2 temp=125)
+     - 65.6 (ff cscale=1.2 rscale=1.2 temp=125)
      - 61.7 (ff cscale=1.2 rscale=1.2 temp=125 wire=2.0)
-     - 65.3
+     - 65.6
      - 61.7
-     - -3.61 (-6%)
+     - -3.92 (-6%)
    * - window_margin_passives_low
      - ≥ 0 MHz
-     - 36.7 (ss cscale=0.8 rscale=0.8 temp=125)
+     - 35.8 (ss cscale=0.8 rscale=0.8 temp=125)
      - 40.3 (ss cscale=0.8 rscale=0.8 temp=125 wire=2.0)
-     - 36.7
+     - 35.8
      - 40.3
-     - +3.65 (+10%)
+     - +4.51 (+13%)
    * - supply_jitter_vdd
      - ≤ 12 ps
-     - 1.12 (ss)
+     - 1.17 (ss)
      - 1.26 (ss wire=2.0)
-     - 10.9
+     - 10.8
      - 10.7
-     - -0.148 (-1%)
+     - -0.095 (-1%)
 
 .. end generated: margins
 

@@ -469,11 +469,11 @@ the corner crossings, and the planned change to the pump after it.
        150 minutes of CPU.
      - ``.ci/run`` prints its CPU; each fault still caught
      - open, listed in the pending file: the lock detector fault now runs
-       on the ``logic_rtl`` bench in about a second, and the model, osc and
-       pump benches were cut (note on the CPU of CI), but the V2I fault
-       still reruns ``model``, and the sign-off run recorded in the README
-       printed 223.5 minutes on a machine slower than the one that printed
-       247.6 before
+       on the ``logic_rtl`` bench in about a second, and the time steps of
+       the behavioural oscillator, the pulsed pump runs and the band runs
+       were cut (note on the CPU of CI), but the V2I fault still reruns
+       ``model``, and the sign-off run recorded in the README printed
+       156.3 minutes
    * - R5-6
      - Documents out of step, and the top-level ``locked`` includes the
        ``fb``-domain watchdog flag without a synchroniser, which feeds the

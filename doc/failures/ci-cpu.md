@@ -34,4 +34,21 @@ The V2I fault still reruns `model` at three corners, because the specification a
 
 Two attempts failed and were taken back. A 20 ps step limit in the pump's held-current sweeps read the same currents to six digits, but ngspice gave up as the hold opened in three of seven seeds at tt, so the 5 ps limit stays. A coarser step limit in the band DAC's settling run failed at the bias enable in the same way.
 
-The sign-off run of commit ec23d69 printed 223.5 minutes (spec 1417 s and faults 899 s of wall time, 39 minutes in all). The machine was slower than at commit 51ad441: `loop`, `supply`, `logic` and `flow`, which did not change, took 22 to 36% more CPU. Scaled by that, the run would have printed about 168 minutes at the speed of the earlier run, but this is an estimate. The printed figure is still above the 150 minutes of the plan, so the item stays in the pending list.
+The sign-off run of commit ec23d69 printed 223.5 minutes (spec 1417 s and faults 899 s of wall time, 39 minutes in all). The machine was slower than at commit 51ad441: `loop`, `supply`, `logic` and `flow`, which did not change, took 22 to 36% more CPU.
+
+## Second round
+
+Most of what was left went on time steps finer than the circuit needed between its events:
+
+| Change | Effect |
+|---|---|
+| The behavioural oscillator steps at its fine step only within 0.004 of a divided cycle of each fb edge (16 ps at 250 MHz, the edge's 12 to 88% swing), instead of 0.03, and halves its way towards that zone outside it | a locked model run takes 100 points a cycle instead of 300. A cold start at tt ran in 16 s of CPU against 53 s, with the control within 0.1 mV and the static error within 0.01 ps. `logic` fell from 984 to 509 s |
+| The lock-pulse runs step at 2 ps from 20 ps before each pulse until 400 ps after it and at 20 ps between, through a bench-only Verilog-A element (`bench/step_window.va`) that bounds the time step and touches no block | about a quarter of the CPU of those runs in `pump` and `model`. Every pulse charge lies within 0.0005 fC of the run at 2 ps throughout and the common-mode current within 0.6 nA, where 5 ps throughout moves the charge by 0.02 fC |
+| The charge-curve runs step at 5 ps from 250 ps before each clock edge until 1 ns after a rising one (0.5 ns after a falling one) and around the release of `pfd_rst`, and at 20 ps between | about 30% of those runs. The charges at tt and ff lie within 0.001 fC of the runs at 5 ps throughout |
+| Each seeded pump run starts its operating point from the seed-free one (`.nodeset`), since the seeded copies keep every node name | gmin stepping took about 7 of the 12 s of every seed run. The seeded mismatch of seeds 1 to 4 at tt reads the same to three decimals |
+| The supply bench reads its ripple over 5 cycles of 100 MHz instead of 10 | about 40% of `supply`. At tt it read 5.25 against 5.19 ps and 0.54 against 0.52 ps |
+| Band runs average 4 periods at each control instead of 6 | about 25% of each band run. At tt the osc figures moved by under 1 MHz (least window margin 129.4 against 130.4 MHz at 125 °C) |
+
+The first sign-off run with the windowed charge runs failed. At ff, ngspice gave up on a time step in the PFD's reset chain in every one of the three settings tried, in the loop and in the model bench. Other development runs at ff showed no pattern: the same run passed or stopped at one of two instants with fine steps throughout, with windows, or with an idle element in the deck, and a failing run at 5 ps passed at 3.5 ps. A time step of 20 ps across the release of `pfd_rst` also stopped runs that the windows left coarse there. The windows now cover that release, and a run that stops is repeated first with finer windowed steps and then with the unwindowed settings that the earlier sign-off runs used. In the next sign-off run one charge run at ff needed the second setting.
+
+The sign-off run of commit 75dffa5 printed 156.3 minutes (spec 1042 s and faults 554 s of wall time, 27 minutes in all), with every binding row met and the four faults caught. That is under the 180 minutes of the flow and datasheet work but still above the 150 minutes of the plan, so the item stays in the pending list. The largest items are now the transistor loop (32.3 minutes, about 10 minutes a corner), the model bench and its rerun under the V2I fault (22.0 and 21.9 minutes) and the ten band sweeps of `osc` and `osc_window` (32.1 minutes).

@@ -6,7 +6,7 @@ In the same run `clk_out` stopped switching. Its peak fell from 0.73 V to 0.21 V
 
 ## Fix
 
-The bench now waits 6 ns before it counts, runs zero control first in every band so that the reruns at the other temperature and at the stepped supply see the same start, and reads the ring differentially at `ckp` and `ckn` with both buffers still in place as its load. It counts 6 periods a control value. The collapse of `clk_out` at the lowest ring current belongs to the buffer and is left to it.
+The bench now waits 6 ns before it counts, runs zero control first in every band so that the reruns at the other temperature and at the stepped supply see the same start, and reads the ring differentially at `ckp` and `ckn` with both buffers still in place as its load. It counted 6 periods a control value, and now counts 4, an even number that cancels the odd-even alternation of about 0.2 ps left by the time step. The collapse of `clk_out` at the lowest ring current belongs to the buffer and is left to it.
 
 ## Warm start
 
