@@ -40,8 +40,13 @@ def latency(params):
     return model.PERIOD / 2 + params.pfd_delay + params.div_delay
 
 
+def locked_current(params, n, vd):
+    """Pump current that the locked loop sees at a ratio and control: the DC current times the in-lock gain."""
+    return params.icp[n] * params.in_lock_gain(n, vd)
+
+
 def sweep(params, icp_scale=1.0):
-    """Phase margin and crossover at every band that can lock each ratio in the control window."""
+    """Phase margin and crossover at every band that can lock each ratio in the control window, at the in-lock gain."""
     cases = []
     for n in RATIOS:
         target = n * model.F_REF
@@ -49,8 +54,8 @@ def sweep(params, icp_scale=1.0):
             vd = params.control_for(band, target)
             if vd is None:
                 continue
-            loop = Loop(icp_scale * params.icp[n], params.kvco(band, vd), params.r, params.c1, params.c2, n,
-                        latency(params))
+            loop = Loop(icp_scale * locked_current(params, n, vd), params.kvco(band, vd), params.r, params.c1,
+                        params.c2, n, latency(params))
             cases.append((n, band, vd, loop.phase_margin(), loop.crossover()))
     if not cases:
         raise measure.MeasureError("no band reaches any divide ratio inside the control window")
@@ -155,10 +160,10 @@ def settle(params, columns, start, name):
 
 
 def noise_budget(corner, params, workdir):
-    """Random jitter from the noise module at the 4.0 GHz band."""
+    """Random jitter from the noise module at the 4.0 GHz band, the loop at its in-lock gain."""
     band, vd = nearest_band(params, F_OUT)
-    loop = Loop(params.icp[COLD_N], params.kvco(band, vd), params.r, params.c1, params.c2, COLD_N,
-                latency(params))
+    loop = Loop(locked_current(params, COLD_N, vd), params.kvco(band, vd), params.r, params.c1, params.c2,
+                COLD_N, latency(params))
     return noise.run(corner, band, vd, loop, workdir)
 
 
@@ -183,6 +188,8 @@ def main():
     print(f"pfd_delay_ps = {params.pfd_delay * 1e12:.2f}")
     print(f"icp10_ua = {params.icp[10] * 1e6:.3f}")
     print(f"icp16_ua = {params.icp[16] * 1e6:.3f}")
+    print(f"lock_gain_min = {min(p[2] for p in params.lock_gain):.4f}")
+    print(f"lock_gain_max = {max(p[2] for p in params.lock_gain):.4f}")
     print(f"standby_droop_mv = {abs(measured['droop']) * 1e3:.3f}")
     print(f"latency_ns = {latency(params) * 1e9:.4f}", flush=True)
     if args.write_case:

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from leyrelock import measure, sim
+from leyrelock import charge, measure, sim
 
 ICP_STEP = 3.125e-6
 AMP_BIAS = 10e-6
@@ -293,6 +293,31 @@ def pump_current(corner, code, control=0.0, bias=True):
     return (point.up - point.dn) / 2
 
 
+class GainPoint(NamedTuple):
+    code: int
+    control: float
+    current: float
+    gain: float
+
+
+def in_lock_gains(corner, codes=CODES, levels=LEVELS):
+    """GainPoints of each code and level: the PFD and pump's charge slope over +-10 ps against the DC current.
+
+    Both come from a bias generator at the code, and the DC current is taken with the
+    outputs held at the same control, so the share is 1 for a pump without dead zone.
+    """
+    points = []
+    for code in codes:
+        held = sweep_run(corner, f"gain_current_icp{code}", code, levels, bias=True)
+        for vd, point in zip(levels, held):
+            mismatch_pct(point.up, point.dn)
+            current = (point.up - point.dn) / 2
+            tag = f"gain_icp{code}_vd{'m' if vd < 0 else 'p'}{abs(vd) * 1e3:03.0f}"
+            charges = charge.charge_curve(corner, charge.GAIN_ERRORS, vd=vd, name=tag, code=code)
+            points.append(GainPoint(code, vd, current, charge.in_lock_gain(charge.GAIN_ERRORS, charges, current)))
+    return points
+
+
 def static_offset(corner, codes=CODES, levels=LEVELS, bias=True, cell="cp", extra=""):
     """LockPoints of each code and level, with UP and DN pulsed together every PERIOD.
 
@@ -435,6 +460,85 @@ def blocks(text):
             if words and words[0].lower().startswith(".ends"):
                 current = None
     return found
+
+
+def servo_break_netlist(corner, path):
+    """Copy of the pump, cp_break, with an AC source between the vcp side's idle node and its servo input."""
+    text = (sim.SPICE / "cp.sp").read_text()
+    body = blocks(text).get("cp")
+    if body is None:
+        raise sim.SimError("netlist has no cp")
+    out = ["* pump with its vcp servo loop opened at the servo input, for the loop gain"]
+    found = False
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = re.sub(r"^(\.subckt\s+)cp\b", r"\g<1>cp_break", line, flags=re.IGNORECASE)
+        elif words and words[0].lower().startswith(".ends"):
+            line = ".ends cp_break"
+        elif words and words[0].lower() == "xservo_p":
+            if words[1] != "idle_p":
+                raise sim.SimError(f"the vcp servo's input is {words[1]}, not idle_p")
+            words[1] = "idle_sense_p"
+            line = " ".join(words) + "\nv_inject_p idle_sense_p idle_p dc 0 ac 1"
+            found = True
+        out.append(line)
+    if not found:
+        raise sim.SimError("cp has no xservo_p")
+    path.write_text("\n".join(out) + "\n")
+
+
+def servo_margin(corner, code=16, levels=LEVELS):
+    """Phase margin (deg) and crossover (Hz) of the vcp servo loop at each control level, tracking.
+
+    The loop is opened at the servo input, where the idle node drives only gates, and
+    T = -v(idle)/v(idle_sense). The vcn servo at vd is the vcp one at -vd.
+    """
+    path = corner.workdir / "pump_servo_break.sp"
+    servo_break_netlist(corner, path)
+    body = [f".include {path}", "vdd vdd 0 {vdd}"]
+    body += [f"v_{pin} {pin}_src 0 {{{level}*vdd}}" for pin, level in
+             (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("pump_en", 1), ("preset", 0))]
+    body.append("v_ref vref_src 0 {vdd/2}")
+    body += [pump_instance(k, code, vd, "cp_break") for k, vd in enumerate(levels)]
+    data = corner.workdir / "servo_margin.dat"
+    vectors = " ".join(f"v(x{k}.idle_p) v(x{k}.idle_sense_p)" for k in range(len(levels)))
+    control = f"ac dec 40 1e4 1e11\nwrdata {data} {vectors}"
+    sim.run(corner, "servo_margin", "\n".join(body), control)
+    columns = np.loadtxt(data)
+    if columns.ndim != 2 or columns.shape[1] != 6 * len(levels):
+        raise sim.SimError(f"{data}: expected {6 * len(levels)} columns, found {columns.shape}")
+    freq = columns[:, 0]
+    margins = []
+    for k in range(len(levels)):
+        idle = columns[:, 6 * k + 1] + 1j * columns[:, 6 * k + 2]
+        sense = columns[:, 6 * k + 4] + 1j * columns[:, 6 * k + 5]
+        margins.append(loop_margin(freq, -idle / sense))
+    return margins
+
+
+def loop_margin(freq, gain):
+    """Phase margin (deg) and crossover frequency (Hz) of a loop gain that falls through one once."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3 or np.any(np.diff(freq) <= 0):
+        raise measure.MeasureError("the loop gain needs rising frequencies and one gain each")
+    if not np.all(np.isfinite(gain)):
+        raise measure.MeasureError("the loop gain holds a value that is not finite")
+    magnitude = np.abs(gain)
+    above = magnitude >= 1
+    if not above[0] or above[-1]:
+        raise measure.MeasureError("the loop gain does not fall through one inside the sweep")
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if crossings.size != 1 or np.any(above[crossings[0] + 1:]):
+        raise measure.MeasureError("the loop gain falls through one more than once")
+    k = crossings[0]
+    # interpolate the crossing in log magnitude and log frequency
+    share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    crossover = float(np.exp(np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))))
+    phase = np.unwrap(np.angle(gain))
+    at = phase[k] + share * (phase[k + 1] - phase[k])
+    return float((360 + np.degrees(at)) % 360 - 180), crossover
 
 
 def seeded_netlist(corner, seed, path):
@@ -583,6 +687,12 @@ def main():
         log(f"lock pulses and seeds left out at {corner.vdd} V and {corner.temp:g} C, off the {corner.name} "
             f"corner's own supply and temperature")
     loads = offset_and_seeds(corner, args.seeds)[1] if own else []
+
+    # open the servo loop against the idle node's hold capacitor
+    margins = servo_margin(corner)
+    for vd, (margin, crossover) in zip(LEVELS, margins):
+        log(f"vcp servo at {vd:+.1f} V: {margin:.1f} deg at {crossover / 1e6:.1f} MHz")
+    print(f"servo_margin_deg = {min(m for m, _ in margins):.2f}", flush=True)
 
     # measure what the CMFB can supply
     supply = cmfb_range(corner)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Seed-free pump sweep"""
+"""Seed-free pump sweep and in-lock gain"""
 
 import argparse
 import sys
@@ -29,6 +29,13 @@ def main():
         levels = " ".join(f"{vd:+.1f}" for vd in pump.CONTROL)
         log(f"icp {code}: mismatch at {levels} V: " + " ".join(f"{x:.3f}" for x in values) + " %")
     print(f"sys_mismatch_pct = {worst:.4f}", flush=True)
+
+    # read the in-lock gain at both codes across the window
+    gains = pump.in_lock_gains(corner)
+    for point in gains:
+        log(f"icp {point.code} at {point.control:+.1f} V: DC current {point.current * 1e6:.3f} uA, "
+            f"in-lock gain {point.gain:.4f}")
+    print(f"in_lock_gain = {measure.worst([p.gain for p in gains], largest=False):.4f}", flush=True)
     print(f"cpu_s = {pump.cpu_seconds():.1f}", flush=True)
 
 

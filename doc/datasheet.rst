@@ -34,6 +34,14 @@ and C1 with a shunt C2 on each side, and the common-mode feedback holds the
 mean of ``vcp`` and ``vcn`` at ``vref``. The ring is tuned by the differential
 control ``vd = vcp − vcn`` within ±0.3 V, on top of one of 32 band currents.
 
+Each side of the pump steers its source and sink between the output and an
+idle node. The servo matches the sink to the source on the very devices that
+pump, and a 35 fF capacitor on each idle node holds it near the output
+through the one-sided part of every pulse, so the pump delivers 0.91 to 1.05
+of its DC current per unit of phase error about lock (the in-lock gain). The
+loop's bandwidth, phase margin and noise budget are read at that gain, not
+at the DC current.
+
 Pins
 ----
 

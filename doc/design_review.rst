@@ -436,9 +436,12 @@ the corner crossings, and the planned change to the pump after it.
        bandwidth, margin and jitter at the measured in-lock gain.
      - own row on the in-lock gain; ``phase_margin``, ``bandwidth_low``,
        ``bandwidth_high`` and ``random_jitter`` at that gain
-     - open, listed in the pending file. With the servo of four sections
-       the loop bench reads a small-error gain of 0.65 at ss and 0.64 at ff
-       (``charge_small_gain`` in the sign-off run recorded in the README)
+     - built: a 35 fF capacitor holds each idle node, the ``pump_dc``
+       bench reads the in-lock gain at icp 10 and 16 and −0.3, 0 and +0.3 V
+       at every corner and at both low-supply crossings (own rows
+       ``in_lock_gain``, ``in_lock_gain_cold``, ``in_lock_gain_hot``), and
+       the model bench measures the same gains at its corner and reads the
+       four loop rows at them (sign-off run recorded in the README)
    * - R5-2
      - The static phase error is read while the tail still moves.
      - moderate
@@ -494,5 +497,9 @@ the corner crossings, and the planned change to the pump after it.
        reaches the mismatch.
      - in-lock gain row; ``pump_mismatch``; standby droop and ``relock``;
        loop CPU
-     - open, listed in the pending file. ``pump_mismatch`` is met with the
-       servo of four sections (2.87% at ss)
+     - built as planned: no buffer and no mirrored replica, the hold
+       capacitors under the self-referenced servo, and no new devices. The
+       idle node's new pole took the servo's margin to 45° at ff, so the
+       sink gate's hold is 16 pF (note on the servo margin, own row
+       ``servo_margin``). ``pump_mismatch`` stays met (sign-off run
+       recorded in the README)

@@ -262,6 +262,12 @@ def measure_all(corner, workers=2):
     charges = charge.charge_curve(corner, charge.ERRORS)
     log("charge " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:.3f} fC" for e, q in zip(charge.ERRORS, charges)))
 
+    log("PFD and pump in-lock gain")
+    gains = pump.in_lock_gains(corner)
+    for point in gains:
+        log(f"icp {point.code} at {point.control:+.1f} V: DC current {point.current * 1e6:.3f} uA, "
+            f"in-lock gain {point.gain:.4f}, {point.gain * point.current * 1e6:.3f} uA in lock")
+
     top = max(row[-1] for row in table)
     log(f"divider count at {DIVIDER_MARGIN} times the top band ({top / 1e9:.3f} GHz)")
     count_ok, div_delay = divider(corner, extra, DIVIDER_MARGIN * top, workers)
@@ -271,5 +277,6 @@ def measure_all(corner, workers=2):
                     icp=icp, pump_offset=offset, leak_conductance=leak, pfd_reset=reset,
                     pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"], c1=values["c1"],
                     c2=values["c2"], r_cm=values["r_cm"], r_preset=r_preset,
-                    charge_errors=[float(e) for e in charge.ERRORS], charge_values=[float(q) for q in charges])
+                    charge_errors=[float(e) for e in charge.ERRORS], charge_values=[float(q) for q in charges],
+                    lock_gain=[[p.code, p.control, p.gain] for p in gains])
     return params.check(), count_ok, {"droop": droop, "preset": settle}

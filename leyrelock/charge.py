@@ -1,6 +1,7 @@
 """PFD and pump charge against phase error"""
 
 import argparse
+import math
 import resource
 
 import numpy as np
@@ -35,6 +36,8 @@ ATTEMPTS = [("trap", MAX_STEP, COARSE), ("trap", 0.7 * MAX_STEP, COARSE), ("trap
 ALIGNMENT = 1e-12
 # phase errors at which the loop and the model read the curve
 ERRORS = np.array([-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]) * 1e-12
+# errors over which the in-lock gain is read, the secant of the curve about zero
+GAIN_ERRORS = np.array([-10, 10]) * 1e-12
 
 
 def schedule(errors_s):
@@ -65,8 +68,8 @@ def clock_source(name, rising, vdd):
             f"x{name}_drive 0 vbench {name}_in {name} INVx2_ASAP7_75t_R")
 
 
-def deck(corner, ref_edges, fb_edges, vd):
-    codes = {**decks.bits("icp", N), "bias_en": 1, "pump_en": 1, "preset": 0}
+def deck(corner, ref_edges, fb_edges, vd, code=N):
+    codes = {**decks.bits("icp", code), "bias_en": 1, "pump_en": 1, "preset": 0}
     vcm = corner.vdd / 2
     release = (ref_edges[0] - RELEASE) * 1e9
     return f"""
@@ -112,7 +115,7 @@ def cycle_charges(t, i_p, i_n, ref_edges, read):
     return np.array(charges)
 
 
-def charge_curve(corner, errors_s, vd=0.0, name="charge"):
+def charge_curve(corner, errors_s, vd=0.0, name="charge", code=N):
     """Net differential charge per reference cycle that the PFD and pump put into the filter.
 
     Positive errors have the feedback edge late, which must give positive
@@ -125,7 +128,8 @@ def charge_curve(corner, errors_s, vd=0.0, name="charge"):
     stop = edges[-1] + PERIOD
     data = corner.workdir / f"{name}.dat"
     vectors = "v(ref) v(fb) i(v_meter_p) i(v_meter_n)"
-    print(f"charge: {len(read)} errors at {corner.name}, vd {vd:+.3f} V, {stop * 1e9:.0f} ns", flush=True)
+    print(f"charge: {len(read)} errors at {corner.name}, icp {code}, vd {vd:+.3f} V, {stop * 1e9:.0f} ns",
+          flush=True)
     # Retry with another step limit or method where ngspice gives up on a timestep
     release = edges[0] - RELEASE - RELEASE_WINDOW / 2
     for method, step, coarse in ATTEMPTS:
@@ -137,7 +141,7 @@ def charge_curve(corner, errors_s, vd=0.0, name="charge"):
                    f"tran 1p {stop:.6e} 0 {coarse or step:.3e}\n"
                    f"wrdata {data} {vectors}")
         try:
-            sim.run(corner, name, deck(corner, edges, fb_edges, vd) + windows, control, stop=stop)
+            sim.run(corner, name, deck(corner, edges, fb_edges, vd, code) + windows, control, stop=stop)
             break
         except sim.SimError:
             text = (corner.workdir / f"{name}.log").read_text(errors="replace")
@@ -163,6 +167,24 @@ def charge_curve(corner, errors_s, vd=0.0, name="charge"):
         raise measure.MeasureError("the errors at the PFD inputs differ from the driven ones")
 
     return cycle_charges(t, i_p, i_n, edges, read)
+
+
+def in_lock_gain(errors_s, charges_C, current):
+    """Charge slope between two errors of opposite sign, as a share of the DC pump current.
+
+    With the charge as one side's share, a linear pump gives exactly 1.
+    """
+    errors = np.asarray(errors_s, dtype=float)
+    charges = np.asarray(charges_C, dtype=float)
+    if errors.shape != (2,) or charges.shape != (2,):
+        raise measure.MeasureError("the in-lock gain needs one charge at each of two errors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("the in-lock gain needs finite errors and charges")
+    if not errors[0] < 0 < errors[1]:
+        raise measure.MeasureError("the in-lock gain needs an early and a late feedback edge, in that order")
+    if not (math.isfinite(current) and current > 0):
+        raise measure.MeasureError(f"pump current {current} is not a positive number")
+    return float((charges[1] - charges[0]) / (errors[1] - errors[0]) / current)
 
 
 def interpolator(errors_s, charges_C):

@@ -68,6 +68,7 @@ class Params:
     r_preset: float
     charge_errors: list = field(default_factory=list)
     charge_values: list = field(default_factory=list)
+    lock_gain: list = field(default_factory=list)
 
     def check(self, band=None, code=None):
         """Check every parameter, or with band and code only those a fixed run uses.
@@ -114,7 +115,38 @@ class Params:
             raise ModelError(f"parameter leak_conductance is not a number: {self.leak_conductance!r}")
         if len(self.charge_errors) != len(self.charge_values):
             raise ModelError("charge curve has unequal lists")
+        if self.lock_gain:
+            self.check_lock_gain()
         return self
+
+    def check_lock_gain(self):
+        entries = self.lock_gain
+        if any(not isinstance(p, (list, tuple)) or len(p) != 3 for p in entries):
+            raise ModelError("every in-lock gain entry must be [code, vd, gain]")
+        codes = sorted({p[0] for p in entries})
+        levels = {c: sorted(p[1] for p in entries if p[0] == c) for c in codes}
+        if len(codes) != 2 or any(len(set(v)) != 3 or len(v) != 3 for v in levels.values()):
+            raise ModelError("in-lock gain needs [code, vd, gain] at two codes and three controls each")
+        if not all(isinstance(p[2], (int, float)) and math.isfinite(p[2]) and p[2] > 0 for p in entries):
+            raise ModelError("an in-lock gain is not a positive number")
+
+    def in_lock_gain(self, code, vd):
+        """PFD and pump charge slope about zero error over the DC current, at a code and control.
+
+        It is linear in the control between the three measured ones and flat beyond them,
+        and linear in the code between the two measured codes.
+        """
+        if not self.lock_gain:
+            raise ModelError("no in-lock gain was measured")
+        self.check_lock_gain()
+        low, high = sorted({p[0] for p in self.lock_gain})
+
+        def at(c):
+            points = sorted((p[1], p[2]) for p in self.lock_gain if p[0] == c)
+            return float(np.interp(vd, [v for v, _ in points], [g for _, g in points]))
+
+        weight = (min(max(code, low), high) - low) / (high - low)
+        return (1 - weight) * at(low) + weight * at(high)
 
     def row(self, band):
         """Frequencies of a band at every control point.

@@ -27,8 +27,8 @@ nm_pass_dnb_p dnb_gated pump_en_b dnb vdd pmos_lvt l=20n nfin=2 $ about 10 ps in
 
 * vcp side
 * low fin density keeps source and sink in weak inversion, for a knee near 0.1 V
-* While one device of a side drives its output, the other collapses the idle node to a rail,
-* and the idle side's output switch leaks across the full remaining voltage. The PMOS
+* While one device of a side drives its output, the other pulls on the idle node, which its
+* hold capacitor keeps near the output. The PMOS
 * switches are rvt because their lvt leakage differs by 80 nA across the window at ff and 125 C.
 nm_source_p top_p ib_cp vdd vdd pmos_lvt l=40n nfin=96 $ 1:1 with the diode
 nm_up_out_p vcp upb_gated top_p vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
@@ -45,6 +45,13 @@ nm_up_out_n vcn up_gated bottom_n vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50
 nm_up_idle_n idle_n upb_gated bottom_n vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
 nm_sink_n bottom_n sink_gate_n vss vss nmos_slvt l=40n nfin=96 $ slvt keeps the gate within the servo's reach
 
+* idle-node hold
+* In the one-sided part of a pulse the device left on the idle node works against this
+* capacitor, not against the output. 50 uA moves 35 fF by about 15 mV in 10 ps, where the
+* 2 fF of bare drain went to a rail, and source and sink restore it within 1 to 2.5 ns.
+c_idle_p idle_p vss {35f*cscale} $ 17 times the 2 fF of switched drain, which leaves about 6% of the gain lost
+c_idle_n idle_n vss {35f*cscale} $ 17 times the 2 fF of switched drain, which leaves about 6% of the gain lost
+
 * servo amplifiers
 xservo_p idle_p vcp drive_p amp_bias vdd vss cp_servo
 xservo_n idle_n vcn drive_n amp_bias vdd vss cp_servo
@@ -54,10 +61,10 @@ xservo_n idle_n vcn drive_n amp_bias vdd vss cp_servo
 * sink gate is held on its capacitor for as long as either one is.
 nm_track_up_p drive_p upb_gated track_p vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
 nm_track_dn_p track_p dnb_gated sink_gate_p vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
-c_hold_p sink_gate_p vss {8p*cscale} $ four times the servo gm, so four times 2 pF keeps the servo loop bandwidth and the track switches' kick small
+c_hold_p sink_gate_p vss {16p*cscale} $ servo crossover 30 to 60 MHz, under the pole of the idle hold, for 59 deg or more
 nm_track_up_n drive_n upb_gated track_n vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
 nm_track_dn_n track_n dnb_gated sink_gate_n vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
-c_hold_n sink_gate_n vss {8p*cscale} $ four times the servo gm, so four times 2 pF keeps the servo loop bandwidth and the track switches' kick small
+c_hold_n sink_gate_n vss {16p*cscale} $ servo crossover 30 to 60 MHz, under the pole of the idle hold, for 59 deg or more
 
 * common-mode feedback
 xcmfb vcp vcn vref cmfb_out amp_bias ib_amp vdd vss cmfb_amp

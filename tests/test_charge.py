@@ -99,3 +99,30 @@ def test_interpolator_inside_and_beyond_the_points():
 def test_interpolator_refuses_garbled_curves(errors, charges):
     with pytest.raises(measure.MeasureError):
         charge.interpolator(errors, charges)
+
+
+def test_in_lock_gain_of_a_linear_and_a_soft_pump():
+    errors = charge.GAIN_ERRORS
+    assert charge.in_lock_gain(errors, 50e-6 * errors, 50e-6) == pytest.approx(1.0)
+    # half the slope reads 0.5, and an offset in the charge does not move it
+    assert charge.in_lock_gain(errors, 25e-6 * errors + 0.3e-15, 50e-6) == pytest.approx(0.5)
+    # the same charges against twice the current read half
+    assert charge.in_lock_gain(errors, 50e-6 * errors, 100e-6) == pytest.approx(0.5)
+
+
+def test_in_lock_gain_keeps_the_sign_of_the_slope():
+    errors = charge.GAIN_ERRORS
+    assert charge.in_lock_gain(errors, -50e-6 * errors, 50e-6) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("errors, charges, current", [
+    ([10e-12, -10e-12], [0.5e-15, -0.5e-15], 50e-6),
+    ([-10e-12, -5e-12], [-0.5e-15, -0.25e-15], 50e-6),
+    ([-10e-12, 10e-12], [-0.5e-15, np.nan], 50e-6),
+    ([-10e-12, 10e-12], [-0.5e-15], 50e-6),
+    ([-10e-12, 10e-12], [-0.5e-15, 0.5e-15], 0.0),
+    ([-10e-12, 10e-12], [-0.5e-15, 0.5e-15], np.nan),
+])
+def test_in_lock_gain_refuses_garbled_input(errors, charges, current):
+    with pytest.raises(measure.MeasureError):
+        charge.in_lock_gain(errors, charges, current)

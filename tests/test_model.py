@@ -40,6 +40,46 @@ def free_run(tmp_path, params, n, band, stop, vd=0.0, levels=None, name="free"):
 
 # Parameters
 
+def with_gains(params, gains):
+    """The params with an in-lock gain at codes 10 and 16 and -0.3, 0, +0.3 V, gains in that order."""
+    params.lock_gain = [[code, vd, g] for (code, vd), g in
+                        zip([(c, v) for c in (10, 16) for v in (-0.3, 0.0, 0.3)], gains)]
+    return params
+
+
+def test_in_lock_gain_between_the_measured_points():
+    params = with_gains(example_params(), [0.90, 0.95, 1.00, 0.60, 0.70, 0.80])
+    assert params.in_lock_gain(10, 0.0) == pytest.approx(0.95)
+    assert params.in_lock_gain(16, 0.15) == pytest.approx(0.75)
+    assert params.in_lock_gain(13, 0.0) == pytest.approx(0.825)
+    assert params.in_lock_gain(16, -0.3) == pytest.approx(0.60)
+    # flat beyond the ends of the control and of the codes
+    assert params.in_lock_gain(16, 0.5) == pytest.approx(0.80)
+    assert params.in_lock_gain(8, -0.5) == pytest.approx(0.90)
+
+
+def test_in_lock_gain_reads_its_entries_in_any_order():
+    params = with_gains(example_params(), [0.90, 0.95, 1.00, 0.60, 0.70, 0.80])
+    params.lock_gain.reverse()
+    assert params.in_lock_gain(16, -0.15) == pytest.approx(0.65)
+    assert params.in_lock_gain(10, 0.3) == pytest.approx(1.00)
+
+
+@pytest.mark.parametrize("gains", [
+    [],
+    [[16, 0.0, 0.9]],
+    [[c, v, 0.9] for c in (10, 16) for v in (-0.3, 0.0, 0.0)],
+    [[c, v, -0.9] for c in (10, 16) for v in (-0.3, 0.0, 0.3)],
+    [[c, v, math.nan] for c in (10, 16) for v in (-0.3, 0.0, 0.3)],
+    [[c, v] for c in (10, 16) for v in (-0.3, 0.0, 0.3)],
+])
+def test_in_lock_gain_refuses_a_garbled_table(gains):
+    params = example_params()
+    params.lock_gain = gains
+    with pytest.raises(model.ModelError):
+        params.in_lock_gain(16, 0.0)
+
+
 def test_parameters_round_trip(tmp_path):
     params = example_params()
     path = tmp_path / "params.json"
@@ -283,7 +323,7 @@ def test_filter_values_of_the_project_netlist():
 # Loop figures
 
 def test_margin_sweep_covers_every_ratio_and_picks_worst_cases():
-    params = example_params()
+    params = with_gains(example_params(), [1.0] * 6)
     cases = model_bench.sweep(params)
     assert {case[0] for case in cases} == set(range(10, 17))
     # a steeper band has the wider bandwidth and the lower margin
@@ -295,6 +335,24 @@ def test_margin_sweep_covers_every_ratio_and_picks_worst_cases():
     params.bands = [[f * 0.5 for f in row] for row in params.bands]
     with pytest.raises(measure.MeasureError):
         model_bench.sweep(params)
+
+
+def test_margin_sweep_takes_the_in_lock_gain():
+    full = model_bench.sweep(with_gains(example_params(), [1.0] * 6))
+    half = model_bench.sweep(with_gains(example_params(), [0.5] * 6))
+    assert [c[:3] for c in half] == [c[:3] for c in full]
+    # half the pump current lowers the crossover, well short of halving it since the zero is below it
+    ratios = [h[4] / f[4] for h, f in zip(half, full)]
+    assert all(0.45 < r < 0.8 for r in ratios)
+    # the gain of the ratio's own code is the one taken
+    low_n16 = model_bench.sweep(with_gains(example_params(), [1.0, 1.0, 1.0, 0.5, 0.5, 0.5]))
+    by_n = {}
+    for mixed, f in zip(low_n16, full):
+        by_n.setdefault(mixed[0], []).append(mixed[4] / f[4])
+    assert all(r == pytest.approx(1.0) for r in by_n[10])
+    assert all(r < 0.8 for r in by_n[16])
+    with pytest.raises(model.ModelError):
+        model_bench.sweep(example_params())
 
 
 def test_edge_errors_and_lock_time():

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
@@ -160,3 +161,62 @@ def test_seeded_rows_run_only_at_the_corner_own_conditions(tmp_path, monkeypatch
                        "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}.items():
         monkeypatch.setenv(key, value)
     assert sim.Corner().at_own_conditions() is own
+
+
+def test_loop_margin_of_an_integrator_with_a_pole():
+    freq = np.logspace(3, 11, 801)
+    s = 2j * np.pi * freq
+    # crossover at 10 MHz with a pole at 10 MHz leaves 45 degrees
+    unity, pole = 2 * np.pi * 10e6, 2 * np.pi * 10e6
+    gain = math.sqrt(2) * unity / s / (1 + s / pole)
+    margin, crossover = pump.loop_margin(freq, gain)
+    assert margin == pytest.approx(45.0, abs=0.5)
+    assert crossover == pytest.approx(10e6, rel=0.02)
+    # the pole a decade above leaves about 84 degrees
+    gain = unity / s / (1 + s / (10 * pole))
+    margin, crossover = pump.loop_margin(freq, gain)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.1)), abs=0.5)
+
+
+def test_loop_margin_keeps_the_sign_of_the_feedback():
+    freq = np.logspace(3, 11, 801)
+    s = 2j * np.pi * freq
+    gain = 2 * np.pi * 10e6 / s
+    assert pump.loop_margin(freq, gain)[0] == pytest.approx(90.0, abs=0.5)
+    assert pump.loop_margin(freq, -gain)[0] == pytest.approx(-90.0, abs=0.5)
+
+
+@pytest.mark.parametrize("scale", [1e-3, 1e9])
+def test_loop_margin_without_a_crossing_fails(scale):
+    freq = np.logspace(3, 11, 81)
+    gain = scale * (2 * np.pi * 10e6) / (2j * np.pi * freq) * 1e-6 if scale < 1 else np.full(81, scale + 0j)
+    with pytest.raises(measure.MeasureError):
+        pump.loop_margin(freq, gain)
+
+
+def test_loop_margin_refuses_garbled_input():
+    freq = np.logspace(3, 11, 81)
+    gain = 2 * np.pi * 10e6 / (2j * np.pi * freq)
+    with pytest.raises(measure.MeasureError):
+        pump.loop_margin(freq[::-1], gain)
+    gain[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        pump.loop_margin(freq, gain)
+
+
+def test_servo_break_opens_the_vcp_servo_alone(tmp_path):
+    path = tmp_path / "break.sp"
+    pump.servo_break_netlist(None, path)
+    text = path.read_text()
+    assert ".subckt cp_break " in text and ".ends cp_break" in text
+    assert "xservo_p idle_sense_p vcp drive_p" in text
+    assert "v_inject_p idle_sense_p idle_p dc 0 ac 1" in text
+    assert "xservo_n idle_n vcn drive_n" in text
+    assert text.count("v_inject") == 1
+
+
+def test_servo_break_without_the_servo_fails(tmp_path, monkeypatch):
+    (tmp_path / "cp.sp").write_text(".subckt cp a b\nr1 a b 1k\n.ends cp\n")
+    monkeypatch.setattr(pump.sim, "SPICE", tmp_path)
+    with pytest.raises(sim.SimError):
+        pump.servo_break_netlist(None, tmp_path / "break.sp")

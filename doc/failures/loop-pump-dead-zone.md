@@ -31,4 +31,14 @@ Each side of the pump steers its source and its sink between the output and one 
 
 ## Fix
 
-The fault is in the pump. Each idle node needs a low-impedance hold at its output voltage during one-sided pulses, for example a unity-gain buffer from the output to the idle node in the usual steering pump, or separate idle paths for source and sink, each held by such a buffer. The servo can keep its present role of matching sink to source. Until the pump is changed, the model's pump takes the measured curve from `charge_curve`, and the loop bench compares its transistor runs with a loop that uses the curve.
+The fault is in the pump. A buffer that holds each idle node through the pulse has no headroom at this supply and cannot act within 10 ps, and a mirrored replica brings its mirrors' offsets into the mismatch (R6-1 to R6-4 of the design review). Each idle node now carries 35 fF to `vss` instead, about 17 times the 2 fF of bare drain, so the device left on the idle node works against that capacitor and not against the output, and the servo keeps matching sink to source on the devices that pump.
+
+The in-lock gain is the charge slope over ±10 ps (`charge.GAIN_ERRORS`) as a share of the DC current of the same code, bias and control. Development runs of the `pump_dc` bench on the schematic (`signoff sim signoff/leyrelock.toml pump_dc --corner C`) read, least over icp 10 and 16 and −0.3, 0 and +0.3 V:
+
+| Condition | tt | ss | ff |
+|---|---|---|---|
+| corner | 0.962 | 0.958 | 1.007 |
+| 0.665 V, −40 °C | 0.981 | 0.983 | 0.950 |
+| 0.665 V, 125 °C | 0.942 | 0.958 | 0.909 |
+
+The least figure, at ff and 0.665 V and 125 °C with icp 16 at −0.3 V, reads 0.909 at the bench's 5 ps step, 0.912 at 3.5 ps and 0.913 at 2.5 ps. The loop bench at tt then read a small-error gain of 0.977 against 0.64 to 0.65 before, settled 40 ns sooner and followed the model within 2.1% of the step. The model takes the measured gains into its margin and bandwidth sweep and its noise budget, and its transient keeps the measured charge curve.
