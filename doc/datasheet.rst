@@ -38,7 +38,8 @@ Each side of the pump steers its source and sink between the output and an
 idle node. The servo matches the sink to the source on the very devices that
 pump, and a 35 fF capacitor on each idle node holds it near the output
 through the one-sided part of every pulse, so the pump delivers 0.91 to 1.05
-of its DC current per unit of phase error about lock (the in-lock gain). The
+of its DC current per unit of phase error about lock (the in-lock gain, in
+the sign-off run named under Results). The
 loop's bandwidth, phase margin and noise budget are read at that gain, not
 at the DC current.
 
@@ -222,7 +223,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 75dffa5
+Every figure below comes from the sign-off run of commit bd952b2
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -290,51 +291,51 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - phase_margin
      - ≥ 50 deg
-     - 61.5
-     - 63.5
-     - 59
+     - 61.8
+     - 63.7
+     - 58.6
      - ``model``, model
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 7.02
-     - 5.47
-     - 8.95
+     - 6.88
+     - 5.3
+     - 9.09
      - ``model``, model
      - met
    * - bandwidth_high
      - ≤ 16 MHz
-     - 11
-     - 8.06
-     - 14.7
+     - 10.8
+     - 7.91
+     - 15.3
      - ``model``, model
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 7.02
-     - 5.47
-     - 8.95
+     - 6.88
+     - 5.3
+     - 9.09
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 11
-     - 8.06
-     - 14.7
+     - 10.8
+     - 7.91
+     - 15.3
      - ``model``, model
      - stretch, missed at ff
    * - random_jitter
      - ≤ 5 ps
-     - 3.12
-     - 3.58
-     - 2.83
+     - 3.17
+     - 3.6
+     - 2.81
      - ``model``, model
      - met
    * - relock
      - ≤ 1500 ns
-     - 48
-     - 56
      - 44
+     - 52
+     - 40
      - ``model``, model
      - met
    * - lock_typical
@@ -353,23 +354,23 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - static_phase_error
      - ≤ 20 ps
-     - 0.349
-     - 2.48
-     - 0.942
+     - 3.18
+     - 5.55
+     - 0.438
      - ``loop``, schematic
      - met
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 0.349
-     - 2.48
-     - 0.942
+     - 3.18
+     - 5.55
+     - 0.438
      - ``loop``, schematic
      - met
    * - reference_spur
      - ≤ -33 dBc
-     - -82.4
-     - -76.4
-     - -73.2
+     - -66.6
+     - -66.5
+     - -85.3
      - ``loop``, schematic
      - met
    * - power
@@ -381,9 +382,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - model_agreement
      - ≤ 20 %
-     - 4.03
-     - 5.22
-     - 2.48
+     - 2.11
+     - 1.91
+     - 2.14
      - ``loop``, schematic
      - met
    * - logic_cases
@@ -456,12 +457,40 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - 389
      - ``pump``, schematic
      - met
+   * - servo_margin (own)
+     - ≥ 45 deg
+     - 67.4
+     - 79
+     - 59
+     - ``pump``, schematic
+     - met
    * - cm_headroom (own)
      - ≥ 0 nA
-     - 62.7
-     - 45.9
-     - 77.3
+     - 82.9
+     - 46.9
+     - 118
      - ``pump``, schematic
+     - met
+   * - in_lock_gain (own)
+     - ≥ 0.9
+     - 0.962
+     - 0.958
+     - 1.01
+     - ``pump_dc``, schematic
+     - met
+   * - in_lock_gain_cold (own)
+     - ≥ 0.9
+     - 0.981
+     - 0.983
+     - 0.95
+     - ``pump_dc``, schematic
+     - met
+   * - in_lock_gain_hot (own)
+     - ≥ 0.9
+     - 0.942
+     - 0.958
+     - 0.909
+     - ``pump_dc``, schematic
      - met
    * - rtl_cases (own)
      - ≥ 9
@@ -479,30 +508,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - pump_offset (own)
      - ≤ 20 ps
-     - 6.25
-     - 8.56
-     - 5.56
+     - 3.83
+     - 4.05
+     - 3.72
      - ``pump``, schematic
      - met
    * - pump_systematic (own)
      - ≤ 0.5 %
-     - 0.271
-     - 0.162
-     - 0.36
+     - 0.315
+     - 0.351
+     - 0.354
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_cold (own)
      - ≤ 0.5 %
-     - 0.243
-     - 0.187
-     - 0.324
+     - 0.26
+     - 0.379
+     - 0.321
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_hot (own)
      - ≤ 0.5 %
-     - 0.273
-     - 0.162
-     - 0.394
+     - 0.305
+     - 0.351
+     - 0.392
      - ``pump_dc``, schematic
      - met
    * - divider_count (own)
@@ -653,7 +682,7 @@ around a behavioural loop whose parameters are case inputs and carry no wire
 load.
 
 The figures at ``wire = 1`` are those of the sign-off run of commit
-75dffa5 named under Results, and those at ``wire = 2`` come from
+bd952b2 named under Results, and those at ``wire = 2`` come from
 ``make wire2`` at commit 51ad441. Both simulate the schematic, since no
 layout is drawn. ``make wire2`` was not run again after the changes that
 cut the CPU of sign-off (warm band runs, four periods a band control, the
@@ -661,12 +690,16 @@ model's held standby, the ``osc_window`` bench, finer steps only around
 pulses and edges, and a narrower fine zone at each edge of the behavioural
 oscillator). In the sign-off runs of the commits between, those changes
 moved the oscillator figures by under 1 MHz and the model's bandwidth by
-under 1%. The ``v2i``, ``logic_rtl`` and ``osc_window`` benches came later
-than that ``make wire2`` run, so their rows have no ``wire = 2`` figure. Every row that CI holds also held with the wire loads
+under 1%. Nor was it run after the pump gained its idle-node hold
+capacitors and the 16 pF hold on each sink gate, so the ``pump``,
+``pump_dc``, ``loop`` and ``model`` figures at ``wire = 2`` belong to the
+earlier pump. The ``v2i``, ``logic_rtl`` and ``osc_window`` benches and the
+in-lock gain and servo margin rows came later than that ``make wire2`` run,
+so they have no ``wire = 2`` figure. Every row that CI holds also held with the wire loads
 doubled. The only misses at ``wire = 2`` are the two stretch bandwidth rows,
 which miss at ``wire = 1`` too.
 
-Few margins moved, because the added loads are small: 0.15 fF more on each
+The changes below compare ``wire = 2`` with ``wire = 1`` on the earlier pump. Few margins moved, because the added loads are small: 0.15 fF more on each
 net inside a block and 1 fF more on each net between blocks. The ring, whose
 nodes switch at the output frequency, moved most.
 
@@ -679,7 +712,7 @@ nodes switch at the output frequency, moved most.
   a few percent. These rows come from one locked run of the transistor
   loop at each corner, and their figures vary with the phase at which that
   run stops (−82.4, −76.4 and −73.2 dBc of spur at tt, ss and ff at
-  ``wire = 1``, −78.2, −70.4 and −74.8 dBc at ``wire = 2``). They keep at
+  ``wire = 1`` with the earlier pump, −78.2, −70.4 and −74.8 dBc at ``wire = 2``). They keep at
   least 17 ps and 37 dB of margin.
 - ``window_margin`` and its two passive rows moved by 3 to 4 MHz, in
   either direction.
@@ -746,7 +779,7 @@ that margin.
      - 2.87 (ss wire=2.0)
      - 1.13
      - 1.13
-     - +0 (+0%)
+     - -0.0037 (-0%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -756,53 +789,53 @@ that margin.
      - +0 (+0%)
    * - phase_margin
      - ≥ 50 deg
-     - 59 (ff)
+     - 58.6 (ff)
      - 59 (ff wire=2.0)
+     - 8.58
      - 8.96
-     - 8.96
-     - +0.008 (+0%)
+     - +0.385 (+4%)
    * - bandwidth_low
      - ≥ 4 MHz
-     - 5.47 (ss)
+     - 5.3 (ss)
      - 5.44 (ss wire=2.0)
-     - 1.47
+     - 1.3
      - 1.44
-     - -0.028 (-2%)
+     - +0.148 (+11%)
    * - bandwidth_high
      - ≤ 16 MHz
-     - 14.7 (ff)
+     - 15.3 (ff)
      - 14.6 (ff wire=2.0)
-     - 1.28
+     - 0.746
      - 1.37
-     - +0.093 (+7%)
+     - +0.627 (+84%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 5.47 (ss)
+     - 5.3 (ss)
      - 5.44 (ss wire=2.0)
-     - -0.188
+     - -0.363
      - -0.216
-     - -0.028 (-15%)
+     - +0.148 (+41%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 14.7 (ff)
+     - 15.3 (ff)
      - 14.6 (ff wire=2.0)
-     - -3.42
+     - -3.95
      - -3.33
-     - +0.093 (+3%)
+     - +0.627 (+16%)
    * - random_jitter
      - ≤ 5 ps
-     - 3.58 (ss)
+     - 3.6 (ss)
      - 3.64 (ss wire=2.0)
-     - 1.42
+     - 1.4
      - 1.36
-     - -0.0666 (-5%)
+     - -0.0424 (-3%)
    * - relock
      - ≤ 1500 ns
-     - 56 (ss)
+     - 52 (ss)
      - 64 (ss wire=2.0)
+     - 1.45e+03
      - 1.44e+03
-     - 1.44e+03
-     - -8 (-1%)
+     - -12 (-1%)
    * - lock_typical
      - ≥ 1
      - 1 (tt)
@@ -819,25 +852,25 @@ that margin.
      - +0
    * - static_phase_error
      - ≤ 20 ps
-     - 2.48 (ss)
+     - 5.55 (ss)
      - 2.97 (ss wire=2.0)
-     - 17.5
+     - 14.4
      - 17
-     - -0.488 (-3%)
+     - +2.58 (+18%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 2.48 (ss)
+     - 5.55 (ss)
      - 2.97 (ss wire=2.0)
-     - 5.52
+     - 2.45
      - 5.03
-     - -0.488 (-9%)
+     - +2.58 (+105%)
    * - reference_spur
      - ≤ -33 dBc
-     - -73.2 (ff)
+     - -66.5 (ss)
      - -70.4 (ss wire=2.0)
-     - 40.2
+     - 33.5
      - 37.4
-     - -2.85 (-7%)
+     - +3.81 (+11%)
    * - power
      - ≤ 12 mW
      - 1.73 (tt)
@@ -847,11 +880,11 @@ that margin.
      - -0.128 (-1%)
    * - model_agreement
      - ≤ 20 %
-     - 5.22 (ss)
+     - 2.14 (ff)
      - 3.81 (tt wire=2.0)
-     - 14.8
+     - 17.9
      - 16.2
-     - +1.41 (+10%)
+     - -1.67 (-9%)
    * - logic_cases
      - ≥ 6
      - 17 (tt)
@@ -921,14 +954,42 @@ that margin.
      - 803 (ss wire=2.0)
      - 1.2e+03
      - 1.2e+03
-     - -0.1 (-0%)
+     - +0 (+0%)
+   * - servo_margin
+     - ≥ 45 deg
+     - 59 (ff)
+     - no figure
+     - 14
+     - no figure
+     -  
    * - cm_headroom
      - ≥ 0 nA
-     - 45.9 (ss)
+     - 46.9 (ss)
      - 44.1 (ss wire=2.0)
-     - 45.9
+     - 46.9
      - 44.1
-     - -1.77 (-4%)
+     - -2.83 (-6%)
+   * - in_lock_gain
+     - ≥ 0.9
+     - 0.958 (ss)
+     - no figure
+     - 0.0579
+     - no figure
+     -  
+   * - in_lock_gain_cold
+     - ≥ 0.9
+     - 0.95 (ff temp=-40 vdd=0.665)
+     - no figure
+     - 0.0502
+     - no figure
+     -  
+   * - in_lock_gain_hot
+     - ≥ 0.9
+     - 0.909 (ff temp=125 vdd=0.665)
+     - no figure
+     - 9.200e-03
+     - no figure
+     -  
    * - rtl_cases
      - ≥ 9
      - 9 (tt)
@@ -945,32 +1006,32 @@ that margin.
      -  
    * - pump_offset
      - ≤ 20 ps
-     - 8.56 (ss)
+     - 4.05 (ss)
      - 8.78 (ss wire=2.0)
-     - 11.4
+     - 16
      - 11.2
-     - -0.22 (-2%)
+     - -4.73 (-30%)
    * - pump_systematic
      - ≤ 0.5 %
-     - 0.36 (ff)
+     - 0.354 (ff)
      - 0.357 (ff wire=2.0)
-     - 0.14
+     - 0.146
      - 0.143
-     - +0.0023 (+2%)
+     - -0.0039 (-3%)
    * - pump_systematic_cold
      - ≤ 0.5 %
-     - 0.324 (ff temp=-40 vdd=0.665)
+     - 0.379 (ss temp=-40 vdd=0.665)
      - 0.322 (ff temp=-40 vdd=0.665 wire=2.0)
-     - 0.176
+     - 0.121
      - 0.178
-     - +0.002 (+1%)
+     - +0.0573 (+47%)
    * - pump_systematic_hot
      - ≤ 0.5 %
-     - 0.394 (ff temp=125 vdd=0.665)
+     - 0.392 (ff temp=125 vdd=0.665)
      - 0.394 (ff temp=125 vdd=0.665 wire=2.0)
+     - 0.108
      - 0.106
-     - 0.106
-     - +0.0004 (+0%)
+     - -0.0023 (-2%)
    * - divider_count
      - ≥ 1
      - 1 (tt)
@@ -1038,7 +1099,11 @@ say that the tree held uncommitted changes, which were the doubled-wire
 results that ``make wire2`` had just written into it. Every row that CI
 holds held at every crossing. The one miss is the stretch row
 ``bandwidth_high_tight``, 11.8 MHz against 11.3 MHz at ss and −40 °C; it
-gates nothing, and it misses at the ff sign-off corner too (14.7 MHz).
+gates nothing, and it misses at the ff sign-off corner too (15.3 MHz in the
+run named under Results). ``make crossings`` was not run again with the
+pump's idle-node hold capacitors, so its ``pump_dc`` and ``model`` figures
+belong to the earlier pump. The in-lock gain at both low-supply crossings
+is a sign-off row of ``pump_dc`` and appears under Results.
 
 The first run of the crossings, at commit 6f96a41 with the earlier pump and
 band DAC, missed three own rows, and each led to a change in the circuit

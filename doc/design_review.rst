@@ -43,8 +43,11 @@ First review
        on, with its dominant pole at the filter.
      - ``pump`` bench: common-mode step with UP held and with lock-like pulses
      - built, with 3.3 MΩ in place of 10 MΩ (R2-3 and the pump note on
-       systematic mismatch when hot); the common-mode step with UP held is
-       not built yet and is listed in the pending file
+       systematic mismatch when hot). The common-mode step is not in the
+       ``pump`` bench yet and is listed in the pending file. Development
+       runs at ss from a 30 mV step showed a first-order decay with no
+       overshoot, with a time constant of about 3.3 µs under lock-like
+       pulses, and a steady 23.5 mV of common-mode error with UP held
    * - DR-3
      - A search that counts ``fb`` in the ``ref`` domain aliases 3.90 and
        4.10 GHz to the same count and rails to band 31.
@@ -476,7 +479,8 @@ the corner crossings, and the planned change to the pump after it.
        the behavioural oscillator, the pulsed pump runs and the band runs
        were cut (note on the CPU of CI), but the V2I fault still reruns
        ``model``, and the sign-off run recorded in the README printed
-       156.3 minutes
+       147.5 minutes on a fast day of the host, where the run before it
+       printed 156.3
    * - R5-6
      - Documents out of step, and the top-level ``locked`` includes the
        ``fb``-domain watchdog flag without a synchroniser, which feeds the

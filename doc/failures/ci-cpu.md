@@ -52,3 +52,5 @@ Most of what was left went on time steps finer than the circuit needed between i
 The first sign-off run with the windowed charge runs failed. At ff, ngspice gave up on a time step in the PFD's reset chain in every one of the three settings tried, in the loop and in the model bench. Other development runs at ff showed no pattern: the same run passed or stopped at one of two instants with fine steps throughout, with windows, or with an idle element in the deck, and a failing run at 5 ps passed at 3.5 ps. A time step of 20 ps across the release of `pfd_rst` also stopped runs that the windows left coarse there. The windows now cover that release, and a run that stops is repeated first with finer windowed steps and then with the unwindowed settings that the earlier sign-off runs used. In the next sign-off run one charge run at ff needed the second setting.
 
 The sign-off run of commit 75dffa5 printed 156.3 minutes (spec 1042 s and faults 554 s of wall time, 27 minutes in all), with every binding row met and the four faults caught. That is under the 180 minutes of the flow and datasheet work but still above the 150 minutes of the plan, so the item stays in the pending list. The largest items are now the transistor loop (32.3 minutes, about 10 minutes a corner), the model bench and its rerun under the V2I fault (22.0 and 21.9 minutes) and the ten band sweeps of `osc` and `osc_window` (32.1 minutes).
+
+The sign-off run of commit bd952b2, which adds the pump's in-lock gain to `pump_dc` and `model` (about 50 s a run of each), printed 147.5 minutes (spec 934 s and faults 584 s of wall time). The host ran faster that day: the loop printed 24.6 minutes against 32.3 with little change to it. So the figure lies under 150 minutes on such a day only, and a run on a day like that of commit 75dffa5 would print about 170. The item stays in the pending list until the margin holds.

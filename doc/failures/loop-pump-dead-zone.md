@@ -41,4 +41,4 @@ The in-lock gain is the charge slope over ±10 ps (`charge.GAIN_ERRORS`) as a sh
 | 0.665 V, −40 °C | 0.981 | 0.983 | 0.950 |
 | 0.665 V, 125 °C | 0.942 | 0.958 | 0.909 |
 
-The least figure, at ff and 0.665 V and 125 °C with icp 16 at −0.3 V, reads 0.909 at the bench's 5 ps step, 0.912 at 3.5 ps and 0.913 at 2.5 ps. The loop bench at tt then read a small-error gain of 0.977 against 0.64 to 0.65 before, settled 40 ns sooner and followed the model within 2.1% of the step. The model takes the measured gains into its margin and bandwidth sweep and its noise budget, and its transient keeps the measured charge curve.
+The sign-off run of commit bd952b2 read the same figures. The least, at ff and 0.665 V and 125 °C with icp 16 at −0.3 V, reads 0.909 at the bench's 5 ps step, 0.912 at 3.5 ps and 0.913 at 2.5 ps. The loop bench at tt then read a small-error gain of 0.977 against 0.64 to 0.65 before, settled 40 ns sooner and followed the model within 2.1% of the step. The model takes the measured gains into its margin and bandwidth sweep and its noise budget, and its transient keeps the measured charge curve.
