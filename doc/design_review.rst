@@ -44,10 +44,13 @@ First review
      - ``pump`` bench: common-mode step with UP held and with lock-like pulses
      - built, with 3.3 MΩ in place of 10 MΩ (R2-3 and the pump note on
        systematic mismatch when hot). The common-mode step is not in the
-       ``pump`` bench yet and is listed in the pending file. Development
-       runs at ss from a 30 mV step showed a first-order decay with no
-       overshoot, with a time constant of about 3.3 µs under lock-like
-       pulses, and a steady 23.5 mV of common-mode error with UP held
+       ``pump`` bench yet and is listed in the pending file. In development
+       runs from a 30 mV step with the differential clamped, lock-like
+       pulses gave a decay with no overshoot (time constant 1.2, 2.3 and
+       4.8 µs at ff, tt and ss), and UP held gave a fast decay of 0.44 to
+       0.56 µs towards 21 to 24 mV, then a slow drift as the held sink gates
+       leak (1.7 mV over 4 µs at ff). Each run with pulses takes about 110 s
+       of CPU
    * - DR-3
      - A search that counts ``fb`` in the ``ref`` domain aliases 3.90 and
        4.10 GHz to the same count and rails to band 31.
