@@ -135,18 +135,18 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 |---|---|---|
 | `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps`, `spur_dbc`, `power_mw`, `step_error_pct` against the model (and `step_error_linear_pct` against the linear loop with the measured charge curve), final drift, run length, the pump's charge against phase error, CPU time and device count |
 | `osc` | `python3 bench/osc.py` | Ring frequency, read at `ckp` and `ckn` with both buffers as load, of every band at −0.3, 0 and +0.3 V at one temperature end, and every band in use rerun at the other end: `cover_low_ghz`, `cover_high_ghz`, `overlap_pct`, Kvco, `window_margin_mhz`, `drift_max_mhz`, `vdd_osc_sens_ghz_v`, band settling and `bands.csv` |
-| `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv` and `cmfb_gain_db`. At a crossing (0.665 V and −40 °C), where only `cmfb_gain` is judged, the lock pulses and seeds are left out |
-| `pump_dc` | `python3 bench/pump_dc.py` | Seed-free UP and DN differential currents over ±0.3 V at icp 10 and 16: `sys_mismatch_pct` |
+| `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv`, `cmfb_gain_db` and `servo_margin_deg`, the phase margin of the `vcp` servo loop opened at its input by AC. At a crossing (0.665 V and −40 °C), where only `cmfb_gain` is judged, the lock pulses and seeds are left out |
+| `pump_dc` | `python3 bench/pump_dc.py` | Seed-free UP and DN differential currents over ±0.3 V at icp 10 and 16: `sys_mismatch_pct`, and `in_lock_gain`, the PFD and pump's charge slope over ±10 ps as a share of the DC current, least over icp 10 and 16 at −0.3, 0 and +0.3 V |
 | `v2i` | `python3 bench/v2i.py` | V2I output current into the band DAC's summing diode over −0.3 to +0.3 V of control at bands 0, 8, 16 and 24 (each setting of the two slices): gain at the centre and ends, and `gain_spread`, the largest over the smallest local gain |
 | `supply` | `python3 bench/supply.py` | Ring and output buffer at 4.0 GHz with 5 mV peak of 100 MHz on `vdd_osc` (`jitter_pp_ps`) and on `vdd` (`jitter_vdd_pp_ps`), through 1 Ω and 100 pF of decoupling, and `supply_sens_ghz_v` |
-| `model` | `python3 bench/model.py` | Block measurements at the corner, `pm_deg`, `bw_low_mhz`, `bw_high_mhz` over every band in use and N = 10 to 16, cold start and `relock_ns` with the logic in `d_cosim`, `div_count_ok`, and the noise budget (`rj_ps` and each source) |
+| `model` | `python3 bench/model.py` | Block measurements at the corner, among them the in-lock gain beside the DC pump current (`lock_gain_min`, `lock_gain_max`), `pm_deg`, `bw_low_mhz`, `bw_high_mhz` at that gain over every band in use and N = 10 to 16, cold start and `relock_ns` with the logic in `d_cosim`, `div_count_ok`, and the noise budget (`rj_ps` and each source) |
 | `logic` | `python3 bench/logic.py` | `cases`, `failures` and `unknowns` of the self-checking cases around the behavioural loop and of the Icarus reset test |
 | `logic_rtl` | `python3 bench/logic_rtl.py` | `cases` and `failures` of the self-checking cases of the RTL alone in Icarus around the ideal loop of the unit tests |
 | `flow` | `python3 bench/flow.py` | The control logic through the stock OpenROAD flow on the PDK's cells: `violations` (routing, design-rule and antenna markers), `setup_slack_ns` and `hold_slack_ns`, the worst of the slow and fast corners with a 5% derate, cells and area |
 | `bias` (design bench, not in sign-off) | `python3 bench/bias.py --dev tt` | Pump, oscillator and amplifier currents, `vref`, start-up |
 | `div_pfd` (design bench, not in sign-off) | `python3 bench/div_pfd.py --dev tt` | Divide ratios 10 to 16, `div_rst` retiming, PFD reset overlap and dead zone |
 
-A bench runs under `signoff`, which sets the corner. You can also run most benches by hand at a development corner, for example `python3 bench/loop.py --dev tt --workdir build/dev/loop`.
+Pulsed runs bound their time step with `bench/step_window.va`, a bench-only Verilog-A element with a node of its own, so that they step finely only around their edges. A bench runs under `signoff`, which sets the corner. You can also run most benches by hand at a development corner, for example `python3 bench/loop.py --dev tt --workdir build/dev/loop`.
 
 ## Documents
 
