@@ -287,8 +287,11 @@ def pump_current(corner, code, control=0.0, bias=True):
     """
     name = f"pump_current_icp{code}" + ("_bias" if bias else "")
     point, = sweep_run(corner, name, code, (control,), bias=bias)
+    return held_current(point)
 
-    # check that UP and DN oppose
+
+def held_current(point):
+    """Mean of the UP and DN differential currents of a SweepPoint, once they are checked to oppose."""
     mismatch_pct(point.up, point.dn)
     return (point.up - point.dn) / 2
 
@@ -310,8 +313,7 @@ def in_lock_gains(corner, codes=CODES, levels=LEVELS):
     for code in codes:
         held = sweep_run(corner, f"gain_current_icp{code}", code, levels, bias=True)
         for vd, point in zip(levels, held):
-            mismatch_pct(point.up, point.dn)
-            current = (point.up - point.dn) / 2
+            current = held_current(point)
             tag = f"gain_icp{code}_vd{'m' if vd < 0 else 'p'}{abs(vd) * 1e3:03.0f}"
             charges = charge.charge_curve(corner, charge.GAIN_ERRORS, vd=vd, name=tag, code=code)
             points.append(GainPoint(code, vd, current, charge.in_lock_gain(charge.GAIN_ERRORS, charges, current)))
@@ -462,7 +464,7 @@ def blocks(text):
     return found
 
 
-def servo_break_netlist(corner, path):
+def servo_break_netlist(path):
     """Copy of the pump, cp_break, with an AC source between the vcp side's idle node and its servo input."""
     text = (sim.SPICE / "cp.sp").read_text()
     body = blocks(text).get("cp")
@@ -495,7 +497,7 @@ def servo_margin(corner, code=16, levels=LEVELS):
     T = -v(idle)/v(idle_sense). The vcn servo at vd is the vcp one at -vd.
     """
     path = corner.workdir / "pump_servo_break.sp"
-    servo_break_netlist(corner, path)
+    servo_break_netlist(path)
     body = [f".include {path}", "vdd vdd 0 {vdd}"]
     body += [f"v_{pin} {pin}_src 0 {{{level}*vdd}}" for pin, level in
              (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("pump_en", 1), ("preset", 0))]

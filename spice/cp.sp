@@ -28,8 +28,8 @@ nm_pass_dnb_p dnb_gated pump_en_b dnb vdd pmos_lvt l=20n nfin=2 $ about 10 ps in
 * vcp side
 * low fin density keeps source and sink in weak inversion, for a knee near 0.1 V
 * While one device of a side drives its output, the other pulls on the idle node, which its
-* hold capacitor keeps near the output. The PMOS
-* switches are rvt because their lvt leakage differs by 80 nA across the window at ff and 125 C.
+* hold capacitor keeps near the output. The PMOS switches are rvt because their lvt leakage
+* differs by 80 nA across the window at ff and 125 C.
 nm_source_p top_p ib_cp vdd vdd pmos_lvt l=40n nfin=96 $ 1:1 with the diode
 nm_up_out_p vcp upb_gated top_p vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
 nm_up_idle_p idle_p up_gated top_p vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins

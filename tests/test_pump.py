@@ -206,7 +206,7 @@ def test_loop_margin_refuses_garbled_input():
 
 def test_servo_break_opens_the_vcp_servo_alone(tmp_path):
     path = tmp_path / "break.sp"
-    pump.servo_break_netlist(None, path)
+    pump.servo_break_netlist(path)
     text = path.read_text()
     assert ".subckt cp_break " in text and ".ends cp_break" in text
     assert "xservo_p idle_sense_p vcp drive_p" in text
@@ -219,4 +219,4 @@ def test_servo_break_without_the_servo_fails(tmp_path, monkeypatch):
     (tmp_path / "cp.sp").write_text(".subckt cp a b\nr1 a b 1k\n.ends cp\n")
     monkeypatch.setattr(pump.sim, "SPICE", tmp_path)
     with pytest.raises(sim.SimError):
-        pump.servo_break_netlist(None, tmp_path / "break.sp")
+        pump.servo_break_netlist(tmp_path / "break.sp")
