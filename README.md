@@ -79,7 +79,7 @@ The four planted faults are patches under `tests/faults/` that signoff applies t
 
 ## Run time
 
-`.ci/run` printed 147.5 minutes of CPU in all for that run, and took 27 minutes on 8 cores (spec 934 s and faults 584 s of wall time). The CPU printed moves by 20 to 30% from run to run on this machine with the load of other work on the host: the loop, unchanged but for the pump, printed 32.3 minutes in the run of commit 75dffa5 and 24.6 here. So compare benches within one run. The benches printed their own CPU as follows (minutes, every corner and condition summed):
+`.ci/run` printed 147.5 minutes of CPU in all for that run, and took 27 minutes on 8 cores (spec 934 s and faults 584 s of wall time). The CPU printed moves by 20 to 30% from run to run on this machine with the load of other work on the host: the loop, unchanged but for the pump, printed 32.3 minutes in the run of commit 75dffa5 and 24.6 here. So compare benches within one run. The next whole run, of commit a2a7c9d, which changes no circuit and no bench figure, printed 175.9 minutes with the same rows and faults. The benches printed their own CPU as follows (minutes, every corner and condition summed):
 
 | Bench | Runs | CPU | Rerun by a fault | CPU of the fault |
 |---|---|---|---|---|

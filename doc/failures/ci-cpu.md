@@ -53,4 +53,4 @@ The first sign-off run with the windowed charge runs failed. At ff, ngspice gave
 
 The sign-off run of commit 75dffa5 printed 156.3 minutes (spec 1042 s and faults 554 s of wall time, 27 minutes in all), with every binding row met and the four faults caught. That is under the 180 minutes of the flow and datasheet work but still above the 150 minutes of the plan, so the item stays in the pending list. The largest items are now the transistor loop (32.3 minutes, about 10 minutes a corner), the model bench and its rerun under the V2I fault (22.0 and 21.9 minutes) and the ten band sweeps of `osc` and `osc_window` (32.1 minutes).
 
-The sign-off run of commit bd952b2, which adds the pump's in-lock gain to `pump_dc` and `model` (about 50 s a run of each), printed 147.5 minutes (spec 934 s and faults 584 s of wall time). The host ran faster that day: the loop printed 24.6 minutes against 32.3 with little change to it. So the figure lies under 150 minutes on such a day only, and a run on a day like that of commit 75dffa5 would print about 170. The item stays in the pending list until the margin holds.
+The sign-off run of commit bd952b2, which adds the pump's in-lock gain to `pump_dc` and `model` (about 50 s a run of each), printed 147.5 minutes (spec 934 s and faults 584 s of wall time). The host ran faster that day: the loop printed 24.6 minutes against 32.3 with little change to it. So the figure lies under 150 minutes on such a day only, and a run on a day like that of commit 75dffa5 would print about 170. The item stays in the pending list until the margin holds. The next whole run, of commit a2a7c9d, which changes no circuit and no bench figure, printed 175.9 minutes: every bench took 15 to 20% more CPU than in the run of commit bd952b2 (loop 29.5, model 26.1 and its V2I rerun 25.7 minutes), and every row and fault came out the same.
