@@ -2,6 +2,7 @@
 """Charge pump bench"""
 
 import argparse
+import math
 import re
 import resource
 import sys
@@ -53,6 +54,27 @@ PRESET_STOP = 3e-6
 PRESET_BAND = 0.01
 STANDBY = 100e-6
 PUMP_CELLS = ("cp_servo", "cmfb_amp", "cp")
+# Common-mode step of both outputs, read on means over each reference period. A 30 mV step
+# rails the CMFB amplifier, which slews the filter at its output swing over 3.3 MOhm until
+# the error falls to about 10 mV, so the pulsed run fits only its tail below a quarter of
+# the step and goes on in segments until that tail spans 1.5 time constants.
+CM_STEP = 0.03
+CM_FINE = 20e-12
+CM_COARSE = 2e-9
+CM_WINDOW = 150e-12
+CM_SEGMENT = 0.5e-6
+CM_PULSED_STOP = 12e-6
+CM_TAIL_LEVEL = 0.25
+CM_TAIL_SPAN = 1.5
+CM_SETTLE_BAND = 0.1
+# With UP held the fast decay (under 1 us) is followed by a slow drift as the held sink
+# gates leak, so that run is short and its fit carries a straight line for the drift.
+CM_HELD_STOP = 3e-6
+CM_HELD_FROM = 20e-9
+CM_HELD_STEP = 5e-9
+# 1% of the step
+CM_FIT_RESIDUAL = 0.3e-3
+FIT_POINTS = 20
 
 
 def log(message):
@@ -383,14 +405,17 @@ def cmfb_range(corner):
     return min(-figures["high"], figures["low"])
 
 
-def filter_deck(pump_en, preset, up, extra):
-    """One pump with its loop filter, outputs free."""
+def filter_deck(pump_en, preset, up, extra, steering=None):
+    """One pump with its loop filter, outputs free.
+
+    steering, when given, holds the UP and DN sources in place of static levels.
+    """
+    if steering is None:
+        steering = (f"v_up up_src 0 {{{up}*vdd}}\nv_upb upb_src 0 {{{1 - up}*vdd}}\n"
+                    "v_dn dn_src 0 0\nv_dnb dnb_src 0 {vdd}")
     return f"""
 vdd vdd 0 {{vdd}}
-v_up up_src 0 {{{up}*vdd}}
-v_upb upb_src 0 {{{1 - up}*vdd}}
-v_dn dn_src 0 0
-v_dnb dnb_src 0 {{vdd}}
+{steering}
 v_pump_en pump_en_src 0 {{{pump_en}*vdd}}
 v_preset preset_src 0 {{{preset}*vdd}}
 v_ref vref_src 0 {{vdd/2}}
@@ -441,6 +466,255 @@ def standby_droop(corner):
     figures = sim.run(corner, "standby", filter_deck(0, 0, 1, extra), "\n".join(control),
                       stop=STANDBY)
     return figures["vd_end"] - figures["vd_start"]
+
+
+def lock_pulse_sources():
+    """UP and DN pulsed together every PERIOD from LOCK_START, with the timing of static_offset."""
+    timing = f"{LOCK_START:.4e} {EDGE:.4e} {EDGE:.4e} {LOCK_WIDTH:.4e} {PERIOD:.4e}"
+    lines = []
+    for name in ("up", "dn"):
+        lines += [f"v_{name} {name}_src 0 pulse(0 {{vdd}} {timing})",
+                  f"v_{name}b {name}b_src 0 pulse({{vdd}} 0 {timing})"]
+    return "\n".join(lines)
+
+
+def held_up_sources():
+    """UP asserted at UP_START and held, DN low.
+
+    UP rises after the operating point, so the servos hold the sink gates that they tracked there.
+    """
+    rise, top = f"{UP_START:.4e}", f"{UP_START + EDGE:.4e}"
+    return (f"v_up up_src 0 pwl(0 0 {rise} 0 {top} {{vdd}})\n"
+            f"v_upb upb_src 0 pwl(0 {{vdd}} {rise} {{vdd}} {top} 0)\n"
+            "v_dn dn_src 0 0\nv_dnb dnb_src 0 {vdd}")
+
+
+def common_mode_deck(steering, window=""):
+    """One pump with its filter, both outputs and the filter's inner nodes CM_STEP above vref.
+
+    A source between the outputs holds the differential at zero and carries no common-mode current.
+    """
+    level = f"{{vdd/2+{CM_STEP}}}"
+    extra = ["v_clamp vcp vcn 0",
+             f".ic v(vcp)={level} v(vcn)={level} v(xlf.zero_p)={level} v(xlf.zero_n)={level}",
+             window]
+    return filter_deck(1, 0, 0, "\n".join(extra), steering)
+
+
+def common_mode_pulsed(corner, fine=CM_FINE, coarse=CM_COARSE, window=CM_WINDOW):
+    """Time, common-mode error and tail fit of the step with lock-like pulses, run in segments."""
+    body = common_mode_deck(lock_pulse_sources(),
+                            sim.step_window(PERIOD, LOCK_START - LOCK_LEAD, window, fine, coarse))
+    tran = f"tran {coarse:.4e} {CM_PULSED_STOP:.4e} 0 {coarse:.4e}"
+    run = sim.Segments(corner, "cm_step_pulsed", body, tran, "v(vcp) v(vcn) v(vref)")
+    ends = measure.segment_ends(0.0, CM_PULSED_STOP, CM_SEGMENT)
+    try:
+        for until in ends:
+            reached, columns = run.advance(until, CM_PULSED_STOP)
+            t = columns[:, 0]
+            cm = common_mode_error(columns[:, 1], columns[:, 2], columns[:, 3])
+            centres, means = cycle_means(t, cm, LOCK_START, PERIOD)
+            try:
+                fit = tail_fit(centres, means, cm[0], CM_FIT_RESIDUAL)
+            except measure.MeasureError as error:
+                if until == ends[-1]:
+                    raise
+                log(f"pulsed common-mode step at {reached * 1e6:.1f} us, {means[-1] * 1e3:.2f} mV: {error}")
+                continue
+            covered = (centres[-1] - fit.start) / fit.tau
+            log(f"pulsed common-mode step at {reached * 1e6:.1f} us, {means[-1] * 1e3:.2f} mV: tail from "
+                f"{fit.start * 1e6:.2f} us spans {covered:.2f} time constants of {fit.tau * 1e6:.3f} us")
+            if covered >= CM_TAIL_SPAN:
+                return t, cm, centres, means, fit
+    finally:
+        run.close()
+    raise measure.MeasureError(f"the pulsed common-mode tail spans fewer than {CM_TAIL_SPAN} time constants "
+                               f"in {CM_PULSED_STOP * 1e6:.0f} us")
+
+
+def common_mode_held(corner, step=CM_HELD_STEP):
+    """Time and common-mode error of the step with UP held, over CM_HELD_STOP."""
+    name = "cm_step_held"
+    data = corner.workdir / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    control = f"tran {step:.4e} {CM_HELD_STOP:.4e} 0 {step:.4e}\nwrdata {data} v(vcp) v(vcn) v(vref)"
+    sim.run(corner, name, common_mode_deck(held_up_sources()), control, stop=CM_HELD_STOP)
+    t, vcp, vcn, vref = sim.wrdata(data, 3)
+    return t, common_mode_error(vcp, vcn, vref)
+
+
+def common_mode_error(vcp, vcn, vref):
+    """Mean of both outputs less vref."""
+    return (np.asarray(vcp, dtype=float) + np.asarray(vcn, dtype=float)) / 2 - np.asarray(vref, dtype=float)
+
+
+def cycle_means(t, v, first, period):
+    """Centre and mean of v over each whole period from first, which takes out the ripple of the pulses."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
+        raise measure.MeasureError(f"time and value of shapes {t.shape} and {v.shape} do not pair")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
+        raise measure.MeasureError("a sample is not finite, or time runs backwards")
+    if not (period > 0 and first >= t[0]):
+        raise measure.MeasureError(f"periods of {period} s from {first} s do not fit the run")
+    count = int(np.floor((t[-1] - first) / period * (1 + 1e-9)))
+    if count < 1:
+        raise measure.MeasureError("the run holds no whole period")
+    edges = first + period * np.arange(count + 1)
+
+    # integrate v, with each period's ends put into the samples
+    grid = np.union1d(t, edges)
+    values = np.interp(grid, t, v)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)])
+    at_edges = np.interp(edges, grid, area)
+    return edges[:-1] + period / 2, np.diff(at_edges) / period
+
+
+class DecayFit(NamedTuple):
+    """Exponential decay from start, v = final + amplitude * exp(-(t - start) / tau) + drift * (t - start)."""
+    start: float
+    final: float
+    amplitude: float
+    tau: float
+    drift: float
+    residual: float
+
+    def level(self, t):
+        """The value that the decay heads for, the drift included."""
+        return self.final + self.drift * (np.asarray(t, dtype=float) - self.start)
+
+    def settling_time(self, band):
+        """Time at which a decay without drift comes within band of its final value."""
+        if not (np.isfinite(band) and band > 0):
+            raise measure.MeasureError(f"settling band {band} is not positive")
+        if self.drift:
+            raise measure.MeasureError("a decay with drift has no settling time")
+        if abs(self.amplitude) <= band:
+            raise measure.MeasureError("the decay is within its band before the fitted span starts")
+        return self.start + self.tau * math.log(abs(self.amplitude) / band)
+
+
+def fit_decay(t, v, step, limit, drift=False):
+    """Least-squares DecayFit of a decay from the side of step, with a fitted drift if asked.
+
+    The fit fails on a run that does not decay, whose time constant lies outside 1/100 to
+    20 times its span, or whose rms residual is above limit.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise measure.MeasureError(f"time and value of shapes {t.shape} and {v.shape} do not pair")
+    if t.size < FIT_POINTS:
+        raise measure.MeasureError(f"{t.size} points to fit, {FIT_POINTS} needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("a point is not finite, or time does not rise")
+    if not (np.isfinite(step) and step != 0 and limit > 0):
+        raise measure.MeasureError(f"step {step} and residual limit {limit} cannot judge a fit")
+    start, span = t[0], t[-1] - t[0]
+    elapsed = t - start
+
+    def solve(tau):
+        columns = [np.ones_like(elapsed), np.exp(-elapsed / tau)] + ([elapsed / span] if drift else [])
+        basis = np.column_stack(columns)
+        weights = np.linalg.lstsq(basis, v, rcond=None)[0]
+        return float(np.sqrt(np.mean((basis @ weights - v) ** 2))), weights
+
+    # search the time constant on a log grid, then narrow the best cell by golden section
+    grid = np.geomspace(span / 100, 20 * span, 241)
+    errors = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    if best in (0, grid.size - 1):
+        raise measure.MeasureError(f"no decay within the run: the best time constant is {grid[best]:.3e} s "
+                                   f"over a span of {span:.3e} s")
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(math.exp(a))[0] < solve(math.exp(b))[0]:
+            high = b
+        else:
+            low = a
+    tau = math.exp((low + high) / 2)
+    residual, weights = solve(tau)
+    final, amplitude = weights[0], weights[1]
+    slope = weights[2] / span if drift else 0.0
+
+    if amplitude * step <= 0 or abs(amplitude) < max(10 * residual, 0.01 * abs(step)):
+        raise measure.MeasureError(f"no decay from the side of the step: amplitude {amplitude:.3e} "
+                                   f"against a step of {step:.3e} and a residual of {residual:.3e}")
+    if residual > limit:
+        raise measure.MeasureError(f"the fit leaves an rms residual of {residual:.3e}, above {limit:.3e}")
+    return DecayFit(start, float(final), float(amplitude), tau, float(slope), residual)
+
+
+def tail_fit(t, v, start, limit, level=CM_TAIL_LEVEL):
+    """DecayFit of a step response from its first point within level of its start, taken from zero.
+
+    start is the response's first value, whose sign gives the side that the decay comes from.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise measure.MeasureError("the response has no finite value for each time")
+    if not (np.isfinite(start) and start != 0 and 0 < level < 1):
+        raise measure.MeasureError(f"a start of {start} and a level of {level} mark no tail")
+    inside = np.nonzero(v * np.sign(start) < level * abs(start))[0]
+    if inside.size == 0:
+        raise measure.MeasureError(f"the response has not come within {level:.0%} of its start")
+    return fit_decay(t[inside[0]:], v[inside[0]:], start, limit)
+
+
+def overshoot_pct(v, level, step):
+    """How far v passes beyond level opposite step, as a share of the step in percent."""
+    v = np.asarray(v, dtype=float)
+    level = np.broadcast_to(np.asarray(level, dtype=float), v.shape)
+    if v.ndim != 1 or v.size == 0:
+        raise measure.MeasureError("no values to read an overshoot from")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(level)) and np.isfinite(step) and step != 0):
+        raise measure.MeasureError("a value, its level or the step is not finite, or the step is zero")
+    beyond = -(v - level) / step
+    return float(100 * max(0.0, beyond.max()))
+
+
+def largest_overshoot(readings):
+    """The (condition, overshoot) pair with the largest overshoot."""
+    readings = list(readings)
+    if not readings or not all(np.isfinite(value) for _, value in readings):
+        raise measure.MeasureError("no overshoot readings, or one that is not finite")
+    return max(readings, key=lambda reading: reading[1])
+
+
+def common_mode_figures(corner):
+    """Figures of the common-mode step with lock-like pulses and with UP held, with the CPU of each run logged."""
+    figures = {}
+
+    # step with lock-like pulses
+    before = cpu_seconds()
+    t, cm, centres, means, fit = common_mode_pulsed(corner)
+    step = cm[0] - fit.final
+    settle = fit.settling_time(CM_SETTLE_BAND * abs(step))
+    pulsed = overshoot_pct(means, fit.level(centres), step)
+    log(f"pulsed common-mode step: {t[-1] * 1e6:.1f} us, {cpu_seconds() - before:.1f} s of CPU")
+    figures.update(cm_tau_us=fit.tau * 1e6, cm_settle_us=settle * 1e6, cm_final_mv=fit.final * 1e3,
+                   cm_fit_residual_mv=fit.residual * 1e3)
+
+    # step with UP held
+    before = cpu_seconds()
+    t, cm = common_mode_held(corner)
+    centres, means = cycle_means(t, cm, CM_HELD_FROM, PERIOD)
+    held = fit_decay(centres, means, cm[0], CM_FIT_RESIDUAL, drift=True)
+    held_over = overshoot_pct(means, held.level(centres), cm[0] - held.final)
+    log(f"common-mode step with UP held: {t[-1] * 1e6:.1f} us, {cpu_seconds() - before:.1f} s of CPU")
+    log(f"UP held: fast decay of {held.tau * 1e6:.3f} us to {held.final * 1e3:.2f} mV, then a drift of "
+        f"{held.drift * 1e-3:+.3f} mV/us, residual {held.residual * 1e6:.1f} uV, overshoot {held_over:.2f} %")
+    figures["cm_held_error_mv"] = held.final * 1e3
+
+    condition, worst = largest_overshoot([("lock-like pulses", pulsed), ("UP held", held_over)])
+    log(f"common-mode overshoot {pulsed:.2f} % with lock-like pulses and {held_over:.2f} % with UP held, "
+        f"the larger with {condition}")
+    figures["cm_overshoot_pct"] = worst
+    return figures
 
 
 def blocks(text):
@@ -678,16 +952,26 @@ def main():
     parser.add_argument("--dev", help="development corner, for example tt or ss@-40")
     parser.add_argument("--workdir", help="run folder of a development corner")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds to run")
+    parser.add_argument("--cm-step", action="store_true",
+                        help="run only the common-mode step, for development")
     args = parser.parse_args()
+    if args.cm_step and not args.dev:
+        parser.error("--cm-step is for development corners only")
     corner = sim.Corner(args.dev, args.workdir) if args.dev else sim.Corner()
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, in {corner.workdir}")
 
-    # The offset and seeded rows are judged at each corner's own supply and temperature,
-    # so a run moved off them (a crossing, where only the CMFB gain is judged) leaves them out
+    # The offset, seeded and common-mode step rows are judged at each corner's own supply and
+    # temperature, so a run moved off them (a crossing, where only the CMFB gain is judged) leaves them out
     own = corner.at_own_conditions()
     if not own:
-        log(f"lock pulses and seeds left out at {corner.vdd} V and {corner.temp:g} C, off the {corner.name} "
-            f"corner's own supply and temperature")
+        log(f"lock pulses, seeds and common-mode step left out at {corner.vdd} V and {corner.temp:g} C, "
+            f"off the {corner.name} corner's own supply and temperature")
+    if own or args.cm_step:
+        for key, value in common_mode_figures(corner).items():
+            print(f"{key} = {value:.4f}", flush=True)
+    if args.cm_step:
+        print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+        return
     loads = offset_and_seeds(corner, args.seeds)[1] if own else []
 
     # open the servo loop against the idle node's hold capacitor

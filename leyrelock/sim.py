@@ -1,8 +1,11 @@
 """ngspice runner for the benches"""
 
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -195,6 +198,112 @@ def run(corner, name, body, control, stop=None, timeout=3600):
             raise SimError(f"{name}: transient stopped at {reached} ns of {stop * 1e9:.3f} ns")
     return figures
 
+
+
+class Segments:
+    """One ngspice transient driven through a pipe and stopped at chosen times.
+
+    The caller reads the vectors at each stop and decides whether to go on, so a run
+    whose length depends on its own waveform pays only for what it needs.
+    """
+
+    MARKER = "@@segment@@"
+
+    def __init__(self, corner, name, body, tran, vectors, timeout=3600):
+        self.name = name
+        self.tran = tran
+        self.vectors = vectors
+        self.timeout = timeout
+        self.data = corner.workdir / f"{name}.dat"
+        self.log_path = corner.workdir / f"{name}.log"
+        deck = corner.workdir / f"{name}.sp"
+        extra = f"pre_osdi {build_step_window()}\n" if re.search(r"^\.model \S+ step_window ", body, re.M) else ""
+        deck.write_text(f"* {name}\n{corner.includes()}{body}\n{CONVERGENCE}\n"
+                        f".control\npre_osdi {OSDI}\n{extra}set num_threads=1\nset wr_singlescale\n.endc\n.end\n")
+        self.text = []
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=corner.workdir,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        threading.Thread(target=self._read, daemon=True).start()
+        self.started = False
+        self.breakpoint = None
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        """Output of one batch of commands, which fails on any error that ngspice prints."""
+        self.process.stdin.write(f"{text}\necho {self.MARKER}\n")
+        self.process.stdin.flush()
+        output = []
+        deadline = time.time() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.time(), 1))
+            except queue.Empty:
+                self.close()
+                raise SimError(f"{self.name}: ngspice gave no answer within {self.timeout} s")
+            if line is None:
+                self.close()
+                raise SimError(f"{self.name}: ngspice ended early, see {self.log_path}")
+            if line.strip() == self.MARKER:
+                break
+            output.append(line)
+        chunk = "".join(output)
+        self.text.append(chunk)
+        self.log_path.write_text("".join(self.text))
+        for line in output:
+            low = line.lower()
+            if (low.startswith("error") or "fatal" in low or "too small" in low or "aborted" in low
+                    or "no such vector" in low):
+                self.close()
+                raise SimError(f"{self.name}: {line.strip()} (see {self.log_path})")
+        return chunk
+
+    def advance(self, until, stop):
+        """Run to until, or on to stop at the last segment, and return time and vectors so far as columns."""
+        if self.breakpoint is not None:
+            self.command(f"delete {self.breakpoint}")
+            self.breakpoint = None
+        commands = []
+        if until < stop * (1 - 1e-9):
+            commands.append(f"stop when time > {until:.6e}")
+        if self.started:
+            commands.append("resume")
+        else:
+            commands = [f"save {self.vectors}"] + commands + [self.tran]
+            self.started = True
+        chunk = self.command("\n".join(commands))
+        hit = re.findall(r"^\s*(\d+)\s*:\s*condition met", chunk, re.M)
+        if hit:
+            self.breakpoint = hit[-1]
+        self.data.unlink(missing_ok=True)
+        figures = parse(self.command(f"let reached_ns = time[length(time)-1]*1e9\nprint reached_ns\n"
+                                     f"wrdata {self.data} {self.vectors}"))
+        reached = figures.get("reached_ns")
+        if reached is None or reached < 0.999 * until * 1e9:
+            self.close()
+            raise SimError(f"{self.name}: transient stopped at {reached} ns of {until * 1e9:.3f} ns")
+        columns = np.loadtxt(self.data)
+        if columns.ndim != 2 or columns.shape[1] != len(self.vectors.split()) + 1:
+            raise SimError(f"{self.data}: expected {len(self.vectors.split()) + 1} columns")
+        return reached * 1e-9, columns
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
 
 def kit_cells(names):
     """Kit cells for development runs, their MOS lines renamed as OSDI instances.

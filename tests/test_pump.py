@@ -220,3 +220,249 @@ def test_servo_break_without_the_servo_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pump.sim, "SPICE", tmp_path)
     with pytest.raises(sim.SimError):
         pump.servo_break_netlist(tmp_path / "break.sp")
+
+
+# common-mode step
+
+def decay(t, final, amplitude, tau, start=0.0, drift=0.0):
+    return final + amplitude * np.exp(-(t - start) / tau) + drift * (t - start)
+
+
+def test_common_mode_error_is_the_mean_less_vref():
+    error = pump.common_mode_error([0.38, 0.36], [0.34, 0.36], [0.35, 0.35])
+    assert error == pytest.approx([0.01, 0.01])
+
+
+def test_cycle_means_take_out_the_ripple():
+    # a ramp of 1 V/us with a ripple that averages to zero over each 4 ns
+    t = np.linspace(0, 40e-9, 40001)
+    ripple = 0.05 * np.sign(np.sin(2 * np.pi * (t - 2e-9) / 4e-9))
+    centres, means = pump.cycle_means(t, 1e6 * t + ripple, 2e-9, 4e-9)
+    assert centres == pytest.approx(2e-9 + 4e-9 * np.arange(9) + 2e-9)
+    assert means == pytest.approx(1e6 * centres, abs=2e-5)
+
+
+@pytest.mark.parametrize("t, v, first, period", [
+    (np.linspace(0, 1e-8, 11), np.zeros(10), 0.0, 4e-9),
+    (np.linspace(0, 1e-8, 11), np.append(np.zeros(10), math.nan), 0.0, 4e-9),
+    (np.linspace(1e-8, 0, 11), np.zeros(11), 0.0, 4e-9),
+    (np.linspace(0, 1e-8, 11), np.zeros(11), 0.0, 0.0),
+    (np.linspace(0, 1e-8, 11), np.zeros(11), -1e-9, 4e-9),
+    (np.linspace(0, 1e-8, 11), np.zeros(11), 8e-9, 4e-9),
+])
+def test_garbled_cycle_means_fail(t, v, first, period):
+    with pytest.raises(measure.MeasureError):
+        pump.cycle_means(t, v, first, period)
+
+
+def test_fit_of_a_known_decay():
+    t = np.linspace(1e-6, 4e-6, 301)
+    fit = pump.fit_decay(t, decay(t, 1e-3, 20e-3, 1.5e-6, start=1e-6), 0.03, 0.3e-3)
+    assert (fit.start, fit.drift) == (1e-6, 0.0)
+    assert fit.tau == pytest.approx(1.5e-6, rel=1e-4)
+    assert fit.final == pytest.approx(1e-3, abs=1e-7)
+    assert fit.amplitude == pytest.approx(20e-3, rel=1e-4)
+    assert fit.residual < 1e-8
+    # within 3 mV of final when 20 exp(-t / 1.5) reaches 3
+    assert fit.settling_time(3e-3) == pytest.approx(1e-6 + 1.5e-6 * math.log(20 / 3), rel=1e-4)
+
+
+def test_fit_tells_a_doubled_time_constant():
+    t = np.linspace(0, 3e-6, 301)
+    fast = pump.fit_decay(t, decay(t, 0.0, 30e-3, 1e-6), 0.03, 0.3e-3)
+    slow = pump.fit_decay(t, decay(t, 0.0, 30e-3, 2e-6), 0.03, 0.3e-3)
+    assert slow.tau / fast.tau == pytest.approx(2.0, rel=1e-3)
+    assert slow.settling_time(3e-3) / fast.settling_time(3e-3) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_fit_separates_a_drift_from_the_decay():
+    t = np.linspace(20e-9, 3e-6, 300)
+    response = decay(t, 21e-3, 9e-3, 0.6e-6, start=20e-9, drift=400.0)
+    fit = pump.fit_decay(t, response, 0.03, 0.3e-3, drift=True)
+    assert fit.tau == pytest.approx(0.6e-6, rel=1e-3)
+    assert fit.final == pytest.approx(21e-3, abs=1e-6)
+    assert fit.drift == pytest.approx(400.0, rel=1e-3)
+    assert fit.level(1e-6) == pytest.approx(21e-3 + 400.0 * 0.98e-6)
+    with pytest.raises(measure.MeasureError):
+        fit.settling_time(1e-3)
+
+
+def test_fit_of_a_rising_decay_from_below():
+    t = np.linspace(0, 3e-6, 301)
+    fit = pump.fit_decay(t, decay(t, 0.0, -30e-3, 1e-6), -0.03, 0.3e-3)
+    assert fit.amplitude == pytest.approx(-30e-3, rel=1e-4)
+    assert fit.settling_time(3e-3) == pytest.approx(1e-6 * math.log(10), rel=1e-4)
+
+
+def test_fit_of_a_step_with_swapped_sign_fails():
+    t = np.linspace(0, 3e-6, 301)
+    with pytest.raises(measure.MeasureError):
+        pump.fit_decay(t, decay(t, 0.0, 30e-3, 1e-6), -0.03, 0.3e-3)
+
+
+@pytest.mark.parametrize("response", [
+    lambda t: 30e-3 - 5e3 * t,
+    lambda t: decay(t, 0.0, 1e-3, -1e-6),
+    lambda t: np.full_like(t, 20e-3),
+    lambda t: 10e-3 * (t > 1.5e-6),
+])
+def test_fit_of_a_run_that_does_not_decay_fails(response):
+    t = np.linspace(0, 3e-6, 301)
+    with pytest.raises(measure.MeasureError):
+        pump.fit_decay(t, response(t), 0.03, 0.3e-3)
+
+
+def test_fit_of_too_few_points_fails():
+    t = np.linspace(0, 3e-6, pump.FIT_POINTS - 1)
+    with pytest.raises(measure.MeasureError):
+        pump.fit_decay(t, decay(t, 0.0, 30e-3, 1e-6), 0.03, 0.3e-3)
+
+
+def test_fit_with_a_residual_above_the_bound_fails():
+    t = np.linspace(0, 3e-6, 301)
+    response = decay(t, 0.0, 30e-3, 1e-6) + 1e-3 * np.sin(2 * np.pi * t / 0.4e-6)
+    assert pump.fit_decay(t, response, 0.03, 2e-3).residual > 0.3e-3
+    with pytest.raises(measure.MeasureError):
+        pump.fit_decay(t, response, 0.03, 0.3e-3)
+
+
+@pytest.mark.parametrize("t, v, step, limit", [
+    (np.linspace(0, 3e-6, 301), np.zeros(300), 0.03, 0.3e-3),
+    (np.linspace(0, 3e-6, 301), np.append(np.zeros(300), math.nan), 0.03, 0.3e-3),
+    (np.linspace(3e-6, 0, 301), np.zeros(301), 0.03, 0.3e-3),
+    (np.linspace(0, 3e-6, 301), np.zeros(301), 0.0, 0.3e-3),
+    (np.linspace(0, 3e-6, 301), np.zeros(301), 0.03, 0.0),
+])
+def test_garbled_fit_input_fails(t, v, step, limit):
+    with pytest.raises(measure.MeasureError):
+        pump.fit_decay(t, v, step, limit)
+
+
+def test_settling_inside_the_band_before_the_fit_fails():
+    fit = pump.DecayFit(start=1e-6, final=0.0, amplitude=2e-3, tau=1e-6, drift=0.0, residual=0.0)
+    with pytest.raises(measure.MeasureError):
+        fit.settling_time(3e-3)
+    with pytest.raises(measure.MeasureError):
+        fit.settling_time(0.0)
+
+
+def slewed(t, start, tau):
+    """Falls from start at a fixed rate to a quarter of start, then decays to zero with tau."""
+    corner = 0.75 * abs(start) / 10e3
+    return np.where(t < corner, start - np.sign(start) * 10e3 * t, 0.25 * start * np.exp(-(t - corner) / tau))
+
+
+@pytest.mark.parametrize("start", [0.03, -0.03])
+def test_tail_fit_reads_the_decay_after_a_slew(start):
+    t = np.linspace(0, 6e-6, 1501)
+    fit = pump.tail_fit(t, slewed(t, start, 1e-6), start, 0.3e-3)
+    assert fit.start == pytest.approx(2.25e-6, abs=5e-9)
+    assert fit.tau == pytest.approx(1e-6, rel=1e-3)
+    assert fit.final == pytest.approx(0.0, abs=1e-6)
+    assert fit.settling_time(3e-3) == pytest.approx(2.25e-6 + 1e-6 * math.log(2.5), rel=1e-3)
+
+
+def test_tail_fit_before_the_tail_fails():
+    t = np.linspace(0, 2e-6, 501)
+    with pytest.raises(measure.MeasureError):
+        pump.tail_fit(t, slewed(t, 0.03, 1e-6), 0.03, 0.3e-3)
+    # a start of the wrong sign puts the whole run beyond the level
+    with pytest.raises(measure.MeasureError):
+        pump.tail_fit(t, -slewed(t, 0.03, 1e-6), 0.03, 0.3e-3)
+
+
+def test_overshoot_beyond_the_final_value():
+    v = np.array([30e-3, 10e-3, -3e-3, -1e-3, 0.0])
+    assert pump.overshoot_pct(v, 0.0, 30e-3) == pytest.approx(10.0)
+    assert pump.overshoot_pct(-v, 0.0, -30e-3) == pytest.approx(10.0)
+    # read with the step's sign swapped, the start itself passes beyond
+    assert pump.overshoot_pct(v, 0.0, -30e-3) == pytest.approx(100.0)
+    assert pump.overshoot_pct(np.array([30e-3, 10e-3, 1e-3]), 0.0, 30e-3) == 0.0
+
+
+def test_overshoot_against_a_drifting_level():
+    level = np.array([20e-3, 21e-3, 22e-3])
+    v = np.array([30e-3, 20.5e-3, 22.2e-3])
+    assert pump.overshoot_pct(v, level, 10e-3) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("v, level, step", [
+    (np.array([]), 0.0, 0.03),
+    (np.array([0.03, math.nan]), 0.0, 0.03),
+    (np.array([0.03, 0.0]), math.inf, 0.03),
+    (np.array([0.03, 0.0]), 0.0, 0.0),
+    (np.array([0.03, 0.0]), np.zeros(3), 0.03),
+])
+def test_garbled_overshoot_input_fails(v, level, step):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        pump.overshoot_pct(v, level, step)
+
+
+def test_largest_overshoot_in_either_order():
+    readings = [("lock-like pulses", 2.0), ("UP held", 7.5)]
+    assert pump.largest_overshoot(readings) == ("UP held", 7.5)
+    assert pump.largest_overshoot(readings[::-1]) == ("UP held", 7.5)
+    assert pump.largest_overshoot([("lock-like pulses", 9.0), ("UP held", 0.0)]) == ("lock-like pulses", 9.0)
+
+
+@pytest.mark.parametrize("readings", [[], [("UP held", math.nan), ("lock-like pulses", 1.0)]])
+def test_largest_overshoot_of_garbled_readings_fails(readings):
+    with pytest.raises(measure.MeasureError):
+        pump.largest_overshoot(readings)
+
+
+class FakeSegments:
+    """Stands in for the pulsed run: both outputs follow a given common-mode error from vref."""
+
+    def __init__(self, response):
+        self.response = response
+        self.closed = False
+        self.reached = []
+
+    def __call__(self, corner, name, body, tran, vectors):
+        assert "v_clamp vcp vcn 0" in body and "step_window" in body
+        assert vectors == "v(vcp) v(vcn) v(vref)"
+        return self
+
+    def advance(self, until, stop):
+        self.reached.append(until)
+        t = np.arange(0, until + 1e-12, 0.5e-9)
+        cm = self.response(t)
+        return until, np.column_stack([t, 0.35 + cm, 0.35 + cm, np.full_like(t, 0.35)])
+
+    def close(self):
+        self.closed = True
+
+
+def test_pulsed_step_runs_until_its_tail_spans_enough(monkeypatch):
+    run = FakeSegments(lambda t: slewed(t, 0.03, 1e-6))
+    monkeypatch.setattr(pump.sim, "Segments", run)
+    t, cm, centres, means, fit = pump.common_mode_pulsed(None)
+    # the tail starts at 2.25 us and spans 1.5 time constants after 3.75 us
+    assert run.reached[-1] == pytest.approx(4e-6)
+    assert t[-1] == pytest.approx(4e-6) and run.closed
+    assert fit.tau == pytest.approx(1e-6, rel=0.01)
+    assert fit.final == pytest.approx(0.0, abs=1e-5)
+
+
+def test_pulsed_step_that_never_settles_fails(monkeypatch):
+    run = FakeSegments(lambda t: slewed(t, 0.03, 20e-6))
+    monkeypatch.setattr(pump.sim, "Segments", run)
+    with pytest.raises(measure.MeasureError):
+        pump.common_mode_pulsed(None)
+    assert run.reached[-1] == pytest.approx(pump.CM_PULSED_STOP) and run.closed
+
+
+def test_common_mode_figures_of_known_responses(monkeypatch):
+    monkeypatch.setattr(pump.sim, "Segments", FakeSegments(lambda t: 1e-3 + slewed(t, 0.029, 1e-6)))
+    held_t = np.linspace(0, pump.CM_HELD_STOP, 3001)
+    held = decay(held_t, 21e-3, 9e-3, 0.6e-6, drift=300.0)
+    monkeypatch.setattr(pump, "common_mode_held", lambda corner: (held_t, held))
+    figures = pump.common_mode_figures(None)
+    assert figures["cm_tau_us"] == pytest.approx(1.0, rel=0.01)
+    assert figures["cm_final_mv"] == pytest.approx(1.0, abs=0.01)
+    # 7.25 mV above final at 2.175 us decays to 2.9 mV, a tenth of the 29 mV step
+    assert figures["cm_settle_us"] == pytest.approx(2.175 + math.log(2.5), rel=0.01)
+    assert figures["cm_fit_residual_mv"] < 0.01
+    assert figures["cm_held_error_mv"] == pytest.approx(21.0, abs=0.05)
+    assert figures["cm_overshoot_pct"] == pytest.approx(0.0, abs=0.1)

@@ -87,3 +87,28 @@ def test_a_start_leaves_the_operating_point_where_it_is(tmp_path):
 def test_operating_point_with_no_voltage_fails(tmp_path):
     with pytest.raises(sim.SimError):
         sim.operating_point(FakeCorner(tmp_path), "empty", "* nothing here")
+
+
+def test_segments_reach_each_stop(tmp_path):
+    body = "v1 a 0 pulse(0 1 1n 10p 10p 5n 10n)\nr1 a b 1k\nc1 b 0 1p"
+    run = sim.Segments(FakeCorner(tmp_path), "rc", body, "tran 10p 30n 0 50p", "v(a) v(b)")
+    try:
+        reached, first = run.advance(10e-9, 30e-9)
+        assert reached == pytest.approx(10e-9, rel=1e-3)
+        reached, second = run.advance(30e-9, 30e-9)
+        assert reached == pytest.approx(30e-9, rel=1e-6)
+    finally:
+        run.close()
+    assert second.shape[1] == 3 and second.shape[0] > first.shape[0]
+    # the RC charges to 1 - exp(-5) in the 5 ns pulse starting at 11 ns
+    t, a, b = second.T
+    assert np.interp(16e-9, t, b) == pytest.approx(1 - math.exp(-4.99), abs=0.01)
+
+
+def test_segments_fail_on_a_bad_vector(tmp_path):
+    run = sim.Segments(FakeCorner(tmp_path), "rc", "v1 a 0 1\nr1 a 0 1k", "tran 10p 30n", "v(nowhere)")
+    with pytest.raises(sim.SimError):
+        try:
+            run.advance(10e-9, 30e-9)
+        finally:
+            run.close()
