@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from leyrelock import blocks, charge, decks, measure, model, netlist, sim
-from leyrelock.loop import Loop
+from leyrelock.loop import Loop, clock_to_feedback, find_band, next_feedback_edge, oscillator_fit
 
 import div_pfd  # noqa: E402
 import osc  # noqa: E402
@@ -41,6 +41,14 @@ FULL_CYCLES = 150
 SPLIT_CYCLES = 160
 ALIGN_STOP = 22e-9
 RELEASE = 6.0e-9
+# The loop run's first cycles stand in for an alignment run: until ALIGN_AT the reference
+# runs from PROBE_DELAY and the PFD is held in reset, and then both sources are moved so
+# that the reference leads the second feedback edge after the release by the step.
+PROBE_DELAY = 1e-9
+PFD_LEAD = 1.5e-9
+ALIGN_AT = RELEASE + 6e-9
+HELD = 1e-6
+PLACE_TOLERANCE = 1e-12
 # settled control allowed off the fit's target, so a changed model cannot pass unseen
 FIT_TOLERANCE = 0.03
 FB_OHMS = "1k"
@@ -76,35 +84,62 @@ def oscillator_frequency(corner, band, vd, tag, step=2e-12):
     raise sim.SimError(f"band {band} at vd {vd} V did not reach 28 cycles in {stop * 1e9:.0f} ns")
 
 
+def search_band(corner, step):
+    """Lowest band that reaches the target at vd = 0, and the frequency of each band tried."""
+    def frequency_at(band):
+        f = oscillator_frequency(corner, band, 0.0, f"b{band}", step)
+        print(f"tune: band {band} at vd 0 runs at {f / 1e9:.4f} GHz", flush=True)
+        return f
+
+    return find_band(frequency_at, F_TARGET)
+
+
+def next_band(band, vd0):
+    """The band beyond one whose target control lies outside the window."""
+    move = 1 if vd0 > 0 else -1
+    if not 0 <= band + move <= 31:
+        raise OutOfRange(f"band {band} needs vd {vd0:+.3f} V and no band lies beyond it")
+    return band + move
+
+
 def tune(corner, step=2e-12):
     """Band nearest the target at vd = 0, then the vd that gives the target.
 
     Give the step limit of the run that will use the result, since the ring's
     frequency moves by about 0.2% between 2 and 5 ps.
     """
-    low, high = 0, 31
-    band = 16
-    while low < high:
-        band = (low + high) // 2
-        f = oscillator_frequency(corner, band, 0.0, f"b{band}", step)
-        print(f"tune: band {band} at vd 0 runs at {f / 1e9:.4f} GHz", flush=True)
-        if f < F_TARGET:
-            low = band + 1
-        else:
-            high = band
-    band = low
+    band, readings = search_band(corner, step)
     for _ in range(3):
-        points = [(vd, oscillator_frequency(corner, band, vd, f"b{band}_v{vd:+.2f}", step))
+        # Reuse the search's reading at vd = 0, which is the same deck
+        points = [(vd, readings[band] if vd == 0.0 and band in readings
+                   else oscillator_frequency(corner, band, vd, f"b{band}_v{vd:+.2f}", step))
                   for vd in (-0.1, 0.0, 0.1)]
         kvco = (points[2][1] - points[0][1]) / 0.2
         vd0 = points[1][0] + (F_TARGET - points[1][1]) / kvco
         print(f"tune: band {band} kvco {kvco / 1e9:.3f} GHz/V, target at vd {vd0:+.3f} V", flush=True)
         if abs(vd0) <= VD_WINDOW:
             return band, kvco, vd0
-        move = 1 if vd0 > 0 else -1
-        if not 0 <= band + move <= 31:
-            raise OutOfRange(f"band {band} needs vd {vd0:+.3f} V and no band lies beyond it")
-        band += move
+        band = next_band(band, vd0)
+    raise OutOfRange(f"no band puts the target within {VD_WINDOW} V of control")
+
+
+def tune_row(corner, step):
+    """Band nearest the target at vd = 0, its frequencies at the model's controls, and the fit through them.
+
+    One run steps the control through the model's values, as the osc bench
+    does, so the oscillator gain and the control at the target come from the
+    row that the model takes.
+    """
+    band, _ = search_band(corner, step)
+    high = 1 / (osc.STEPS_PER_CYCLE * step)
+    for _ in range(3):
+        row = osc.measure_band(corner, f"band{band}", band, F_TARGET / 1.3, high, control=model.CONTROL)[0]
+        row = [f * 1e9 for f in row]
+        kvco, vd0 = oscillator_fit(model.CONTROL, row, F_TARGET)
+        print(f"tune: band {band} kvco {kvco / 1e9:.3f} GHz/V, target at vd {vd0:+.3f} V", flush=True)
+        if abs(vd0) <= VD_WINDOW:
+            return band, row, kvco, vd0
+        band = next_band(band, vd0)
     raise OutOfRange(f"no band puts the target within {VD_WINDOW} V of control")
 
 
@@ -212,27 +247,43 @@ class Transient:
                 self.process.wait()
 
 
-def settle(corner, name, body, vectors, first_ref, t_pfd, cycles, osdi=()):
+def settle(corner, name, body, vectors, start, cycles, osdi=()):
     """Run until the phase error drifts less than the limit, or for `cycles` reference cycles.
 
-    A run that ngspice abandons on a timestep is repeated once with gear.
+    start holds the first reference edge and the PFD release, or is a function
+    that reads them from the run's own columns at ALIGN_AT and returns them with
+    the commands that move the sources there. A run that ngspice abandons on a
+    timestep is repeated once with gear.
     """
     try:
-        return settle_once(corner, name, body, vectors, first_ref, t_pfd, cycles, osdi, "trap")
+        return settle_once(corner, name, body, vectors, start, cycles, osdi, "trap")
     except sim.SimError as error:
         if "too small" not in str(error):
             raise
         log(f"{name} run: timestep too small with trap, repeating with gear")
-        return settle_once(corner, name, body, vectors, first_ref, t_pfd, cycles, osdi, "gear")
+        return settle_once(corner, name, body, vectors, start, cycles, osdi, "gear")
 
 
-def settle_once(corner, name, body, vectors, first_ref, t_pfd, cycles, osdi, method):
-    stop = first_ref + (cycles + 0.5) * PERIOD
+def settle_once(corner, name, body, vectors, start, cycles, osdi, method):
     run = Transient(corner, name, body, osdi, method)
     times = errors = None
     try:
+        # Place the reference from the run itself while the PFD is held in reset
+        if callable(start):
+            limit = ALIGN_AT + PFD_LEAD + (cycles + 1.5) * PERIOD
+            _, columns = run.advance(ALIGN_AT, limit, vectors)
+            first_ref, t_pfd, commands = start(columns)
+            run.command(commands)
+        else:
+            first_ref, t_pfd = start
+            limit = first_ref + (cycles + 0.5) * PERIOD
+        stop = first_ref + (cycles + 0.5) * PERIOD
+        if stop > limit * (1 + 1e-9):
+            raise sim.SimError(f"{name}: the reference was placed at {first_ref * 1e9:.3f} ns, "
+                               f"too late for a run that ends at {limit * 1e9:.1f} ns")
+
         for until in measure.segment_ends(0.0, stop, SEGMENT):
-            reached, columns = run.advance(until, stop, vectors)
+            reached, columns = run.advance(until, limit, vectors)
             t = columns[:, 0]
             ref_edges = measure.edges(t, columns[:, 1], corner.vdd / 2)
             fb_edges = measure.edges(t, columns[:, 2], corner.vdd / 2)
@@ -288,7 +339,7 @@ v_osc_en osc_en_src 0 pwl(0 0 0.2n 0 0.23n {vdd})
 r_osc_en osc_en_src osc_en 1k
 v_div_rst div_rst_src 0 pwl(0 {vdd} {t_release}n {vdd} {t_release + 0.03}n 0)
 r_div_rst div_rst_src div_rst 1k
-v_pfd_rst pfd_rst_src 0 pwl(0 {vdd} {t_pfd}n {vdd} {t_pfd + 0.03}n 0)
+v_pfd_rst pfd_rst_src 0 pulse({vdd} 0 {t_pfd}n 30p 30p 1 2)
 r_pfd_rst pfd_rst_src pfd_rst 1k
 * reference through a kit inverter
 v_ref ref_src 0 pulse({vdd} 0 {ref_delay}n 20p 20p {0.5 / F_REF * 1e9 - 0.02}n {1 / F_REF * 1e9}n)
@@ -366,25 +417,81 @@ def run_retry(corner, name, body, control, stop):
 
 def align(corner, band, vd0, initial=None):
     """First feedback edge, reference driver delay and divider delay, with the loop held open."""
-    probe_delay = 1e-9
     data = corner.workdir / "align.dat"
     vectors = "v(ref) v(fb) v(xpll.ck_div)"
     control = (f"set wr_singlescale\nsave {vectors}\n"
                f"tran 1p {ALIGN_STOP} 0 {MAX_STEP:.3e}\n"
                f"wrdata {data} {vectors}")
-    run_retry(corner, "align", pll_deck(corner, band, vd0, probe_delay * 1e9, RELEASE * 1e9, 1e3, initial),
+    run_retry(corner, "align", pll_deck(corner, band, vd0, PROBE_DELAY * 1e9, RELEASE * 1e9, HELD * 1e9, initial),
               control, ALIGN_STOP)
     t, ref, fb, ck = np.loadtxt(data).T
     ref_edges = measure.edges(t, ref, corner.vdd / 2)
+    if ref_edges.size < 1:
+        raise sim.SimError("the alignment run gave no reference edge")
+    first_fb, div_delay = divider_timing(corner, t, fb, ck)
+    return first_fb, ref_edges[0] - PROBE_DELAY, div_delay
+
+
+def divider_timing(corner, t, fb, ck):
+    """First feedback edge of the second divider cycle after the release, and the divider clock to it."""
     fb_edges = measure.edges(t, fb, corner.vdd / 2)
-    fb_edges = fb_edges[fb_edges > RELEASE + 8e-9]
-    ck_edges = measure.edges(t, ck, corner.vdd / 2)
-    if ref_edges.size < 1 or fb_edges.size < 1:
-        raise sim.SimError("the alignment run gave no reference or no feedback edge")
-    before = ck_edges[ck_edges < fb_edges[0]]
-    if before.size == 0:
-        raise sim.SimError("no divider clock edge before the first feedback edge")
-    return fb_edges[0], ref_edges[0] - probe_delay, fb_edges[0] - before[-1]
+    fb_edges = fb_edges[fb_edges > RELEASE + 2 * PERIOD]
+    if fb_edges.size < 1:
+        raise sim.SimError("no feedback edge in the second divider cycle after the release")
+    _, delay = clock_to_feedback(measure.edges(t, ck, corner.vdd / 2), fb_edges[0])
+    return fb_edges[0], delay
+
+
+def open_divider_delay(corner, columns):
+    """Divider clock to the first feedback edge after the release, read in the loop run before the pause.
+
+    The PFD is still in reset there, so the loop is open as in an alignment run.
+    """
+    t = columns[:, 0]
+    fb_edges = measure.edges(t, columns[:, 2], corner.vdd / 2)
+    fb_edges = fb_edges[(fb_edges > RELEASE) & (fb_edges < ALIGN_AT)]
+    if fb_edges.size < 1:
+        raise sim.SimError("no feedback edge between the divider's release and the pause")
+    _, delay = clock_to_feedback(measure.edges(t, columns[:, -1], corner.vdd / 2), fb_edges[0])
+    return delay
+
+
+def placement(corner, step):
+    """Function that places the reference `step` ahead of the loop run's second feedback edge.
+
+    It reads the run's columns at ALIGN_AT (ref, fb, ..., ck_div last), where
+    the PFD is still in reset and the first feedback edge after the release has
+    passed. The second is extrapolated from the divider clock, and the returned
+    commands move the reference and the PFD release onto it.
+    """
+    def place(columns):
+        t = columns[:, 0]
+        level = corner.vdd / 2
+        ref_edges = measure.edges(t, columns[:, 1], level)
+        fb_edges = measure.edges(t, columns[:, 2], level)
+        fb_edges = fb_edges[fb_edges > RELEASE]
+        if ref_edges.size < 1 or fb_edges.size < 1:
+            raise sim.SimError(f"no reference or no feedback edge in the loop run's first {t[-1] * 1e9:.1f} ns")
+        driver = ref_edges[0] - PROBE_DELAY
+        first_fb = next_feedback_edge(measure.edges(t, columns[:, -1], level), fb_edges[-1], N)
+        first_ref = first_fb - step
+        t_pfd = first_ref - PFD_LEAD
+        source_edge = first_ref - driver
+
+        # A moved pulse holds its first level until its new delay, so the reference source
+        # must be high at the pause (ref low) for its waveform to go on without a step.
+        if columns[-1, 1] > level or t_pfd < t[-1] + 0.1e-9:
+            raise sim.SimError(f"the reference for a feedback edge at {first_fb * 1e9:.3f} ns cannot be placed "
+                               f"from a pause at {t[-1] * 1e9:.3f} ns")
+        log(f"first feedback edge expected at {first_fb * 1e9:.4f} ns, reference driver {driver * 1e12:.1f} ps, "
+            f"reference placed {step * 1e12:.0f} ps ahead, PFD released at {t_pfd * 1e9:.3f} ns")
+        vdd = corner.vdd
+        commands = (f"alter @v_ref[pulse] = [ {vdd} 0 {source_edge:.9e} 2e-11 2e-11 {PERIOD / 2 - 20e-12:.6e} "
+                    f"{PERIOD:.6e} ]\n"
+                    f"alter @v_pfd_rst[pulse] = [ {vdd} 0 {t_pfd:.9e} 3e-11 3e-11 1 2 ]")
+        return first_ref, t_pfd, commands
+
+    return place
 
 
 def place_reference(first_fb, driver, step):
@@ -413,11 +520,9 @@ def compare_linear(corner, loop, charge_at, errors, final, name):
     return error_pct
 
 
-def model_params(corner, band, vd0, div_delay, charges):
+def model_params(corner, band, row, vd0, div_delay, charges):
     """Behavioural loop parameters for N = 16 on the locked band, from this bench's own measurements."""
     log(f"model parameters: band {band} at the table's controls, PFD timing, filter from the netlist")
-    high = 1 / (osc.STEPS_PER_CYCLE * MAX_STEP)
-    row = osc.measure_band(corner, "model_band", band, F_TARGET / 1.3, high, control=model.CONTROL)[0]
     values = blocks.filter_values(corner)
     reset, pfd_delay = blocks.pfd_timing(corner, div_pfd.leaf_includes(corner))
     icp, _ = charge.linear_fit(charge.ERRORS, charges, 50e-12)
@@ -429,7 +534,7 @@ def model_params(corner, band, vd0, div_delay, charges):
     offset = zero + vd0 * PERIOD / (2 * values["r_cm"])
 
     bands = [None] * model.BANDS
-    bands[band] = [f * 1e9 for f in row]
+    bands[band] = [float(f) for f in row]
     params = model.Params(corner=corner.name, vdd=corner.vdd, bands=bands, band_tau=None, band_fast_tau=None,
                           icp={N: icp}, pump_offset=[[N, vd0, offset]], leak_conductance=None,
                           pfd_reset=reset, pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"],
@@ -439,7 +544,7 @@ def model_params(corner, band, vd0, div_delay, charges):
     params.check(band, N)
     params.to_json(corner.workdir / "model_params.json",
                    generated=f"generated by bench/loop.py from its own block runs at the {corner.name} corner")
-    log(f"model band {band}: " + ", ".join(f"{v:+.1f} V {f:.4f}" for v, f in zip(model.CONTROL, row))
+    log(f"model band {band}: " + ", ".join(f"{v:+.1f} V {f / 1e9:.4f}" for v, f in zip(model.CONTROL, row))
         + f" GHz, {params.frequency(band, vd0) / 1e9:.4f} GHz at vd0; icp {icp * 1e6:.2f} uA from the charge slope, "
         f"offset {offset * 1e15:+.3f} fC, PFD reset {reset * 1e12:.1f} ps, delay {pfd_delay * 1e12:.1f} ps")
     return params
@@ -483,7 +588,7 @@ def main():
         f"{'split runs' if split else 'all-transistor run'}, step limit {MAX_STEP * 1e12:.1f} ps")
     # Report a target beyond every band as unlocked without a loop run
     try:
-        band, kvco, vd0 = tune(corner, MAX_STEP)
+        band, row, kvco, vd0 = tune_row(corner, MAX_STEP)
     except OutOfRange as reason:
         log(f"{F_TARGET / 1e9:.1f} GHz is out of the oscillator's reach ({reason}), "
             "so the loop cannot lock and is not run")
@@ -507,9 +612,9 @@ def main():
                                         for e, q in zip(charge.ERRORS, charges)))
 
     if split:
-        figures = split_runs(corner, band, kvco, vd0, linear, charge_at, charges)
+        figures = split_runs(corner, band, row, kvco, vd0, linear, charge_at, charges)
     else:
-        figures = full_run(corner, band, kvco, vd0, linear, charge_at, charges)
+        figures = full_run(corner, band, row, kvco, vd0, linear, charge_at, charges)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for key, value in figures.items():
@@ -548,18 +653,18 @@ def lock_figures(corner, columns, times, errors, done, slope, kvco, name, power=
     return figures, locked
 
 
-def full_run(corner, band, kvco, vd0, linear, charge_at, charges):
+def full_run(corner, band, row, kvco, vd0, linear, charge_at, charges):
     """Every analog block on transistors, from preset voltages with a phase step."""
-    first_fb, driver, div_delay = align(corner, band, vd0)
-    params = model_params(corner, band, vd0, div_delay, charges)
-    first_ref, ref_delay = place_reference(first_fb, driver, PHASE_STEP)
-    t_pfd = first_ref - 1.5e-9
-    log(f"first feedback edge at {first_fb * 1e9:.3f} ns, reference driver {driver * 1e12:.1f} ps, "
-        f"divider clock to fb {div_delay * 1e12:.1f} ps, reference placed {PHASE_STEP * 1e12:.0f} ps ahead")
-
-    vectors = "v(ref) v(fb) v(xpll.vcp) v(xpll.vcn) i(vdd) i(vdd_osc)"
-    body = pll_deck(corner, band, vd0, ref_delay * 1e9, RELEASE * 1e9, t_pfd * 1e9)
-    columns, times, errors, done, slope = settle(corner, "loop", body, vectors, first_ref, t_pfd, FULL_CYCLES)
+    vectors = "v(ref) v(fb) v(xpll.vcp) v(xpll.vcn) i(vdd) i(vdd_osc) v(xpll.ck_div)"
+    body = pll_deck(corner, band, vd0, PROBE_DELAY * 1e9, RELEASE * 1e9, HELD * 1e9)
+    columns, times, errors, done, slope = settle(corner, "loop", body, vectors, placement(corner, PHASE_STEP),
+                                                 FULL_CYCLES)
+    if abs(errors[0] - PHASE_STEP) > PLACE_TOLERANCE:
+        raise measure.MeasureError(f"the first error is {errors[0] * 1e12:.2f} ps, not the "
+                                   f"{PHASE_STEP * 1e12:.0f} ps step that was placed")
+    div_delay = open_divider_delay(corner, columns)
+    log(f"divider clock to fb {div_delay * 1e12:.1f} ps, read before the PFD was released")
+    params = model_params(corner, band, row, vd0, div_delay, charges)
     write_lock_transient(corner, columns, times, errors, "all-transistor loop run, schematic")
     log("the figures below come from the all-transistor run")
     figures, locked = lock_figures(corner, columns, times, errors, done, slope, kvco, "all-transistor", power=True)
@@ -575,13 +680,13 @@ def full_run(corner, band, kvco, vd0, linear, charge_at, charges):
     return figures
 
 
-def split_runs(corner, band, kvco, vd0, linear, charge_at, charges):
+def split_runs(corner, band, row, kvco, vd0, linear, charge_at, charges):
     """Settling run around the Verilog-A oscillator, then ten cycles on transistors alone."""
     osdi = build_oscillator(corner)
 
     # Measure the divider delay and the reference driver with the transistor loop held open
     _, driver, div_delay = align(corner, band, vd0)
-    params = model_params(corner, band, vd0, div_delay, charges)
+    params = model_params(corner, band, row, vd0, div_delay, charges)
 
     # Settle with the fitted oscillator and divider
     first_fb = RELEASE + N / F_TARGET + div_delay
@@ -592,7 +697,7 @@ def split_runs(corner, band, kvco, vd0, linear, charge_at, charges):
     log(f"settling run: oscillator fitted at {F_TARGET / 1e9:.1f} GHz for vd {vd0:+.4f} V and "
         f"kvco {kvco / 1e9:.3f} GHz/V, divider clock to fb {div_delay * 1e12:.1f} ps, "
         f"reference {PHASE_STEP * 1e12:.0f} ps ahead")
-    columns, times, errors, done, slope = settle(corner, "settle", body, vectors, first_ref, t_pfd,
+    columns, times, errors, done, slope = settle(corner, "settle", body, vectors, (first_ref, t_pfd),
                                                  SPLIT_CYCLES, osdi=(osdi,))
     write_lock_transient(corner, columns, times, errors,
                          "settling run, Verilog-A oscillator and divider with the other blocks on the schematic")

@@ -1,9 +1,11 @@
-"""Linear model of the charge-pump loop"""
+"""Linear loop model and the loop bench's readings"""
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
+
+from leyrelock.measure import MeasureError
 
 
 @dataclass
@@ -110,3 +112,96 @@ class Loop:
         if len(errors) < cycles:
             raise ValueError("the phase step lost its feedback edges")
         return np.arange(1, cycles + 1) * period, np.array(errors)
+
+
+def find_band(frequency_at, target, bands=32):
+    """Lowest band whose frequency reaches target, and every reading taken, by band.
+
+    The bands are bisected until the target lies between two readings, and then
+    the next band is interpolated between them, which usually ends the search a
+    band sooner. For bands whose frequency rises with the code the answer is the
+    bisection's. When no band reaches the target, the top band is returned
+    without a reading of its own.
+    """
+    if bands < 1:
+        raise MeasureError("the search needs at least one band")
+    readings = {}
+    low, high = 0, bands - 1
+    while low < high:
+        # Interpolate once the target is bracketed, else bisect
+        band = (low + high) // 2
+        if low - 1 in readings and high in readings and readings[high] > readings[low - 1]:
+            below, above = readings[low - 1], readings[high]
+            estimate = low - 1 + (target - below) / (above - below) * (high - low + 1)
+            band = min(max(math.ceil(estimate), low), high - 1)
+        try:
+            frequency = float(frequency_at(band))
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"band {band} gave no frequency ({error})") from error
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise MeasureError(f"band {band} gave no frequency ({frequency})")
+        readings[band] = frequency
+        if frequency < target:
+            low = band + 1
+        else:
+            high = band
+    return low, readings
+
+
+def oscillator_fit(controls, frequencies, target):
+    """Gain (Hz/V) across the controls either side of zero, and the control that gives target.
+
+    The gain is the secant between the two controls nearest zero, and the
+    control is taken along it from the frequency at zero.
+    """
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.ndim != 1 or controls.shape != frequencies.shape:
+        raise MeasureError("one frequency is needed for each control")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("a control or frequency is not a finite number")
+    zero = np.nonzero(controls == 0)[0]
+    below = np.nonzero(controls < 0)[0]
+    above = np.nonzero(controls > 0)[0]
+    if zero.size != 1 or below.size == 0 or above.size == 0:
+        raise MeasureError("the fit needs a reading at zero control and one on each side")
+    low = below[np.argmax(controls[below])]
+    high = above[np.argmin(controls[above])]
+    kvco = (frequencies[high] - frequencies[low]) / (controls[high] - controls[low])
+    if not kvco > 0:
+        raise MeasureError(f"the frequency does not rise with the control ({kvco:.4g} Hz/V)")
+    return float(kvco), float((target - frequencies[zero[0]]) / kvco)
+
+
+def clock_to_feedback(clock_edges, feedback_edge):
+    """Index of the last divider clock edge before a feedback edge, and the delay between them."""
+    clock = np.asarray(clock_edges, dtype=float)
+    if clock.ndim != 1 or not np.all(np.isfinite(clock)) or np.any(np.diff(clock) <= 0):
+        raise MeasureError("the divider clock edges must be finite and rising")
+    if not math.isfinite(feedback_edge):
+        raise MeasureError(f"feedback edge {feedback_edge} is not a finite time")
+    before = np.nonzero(clock < feedback_edge)[0]
+    if before.size == 0:
+        raise MeasureError("no divider clock edge before the feedback edge")
+    return int(before[-1]), float(feedback_edge - clock[before[-1]])
+
+
+def next_feedback_edge(clock_edges, feedback_edge, ratio):
+    """Time of the feedback edge that follows ratio divider clock edges after feedback_edge.
+
+    Clock edges that have not come yet are extrapolated at the mean of the last
+    ratio clock periods, one whole divider cycle, because the divider's load
+    modulates the ring's period over that cycle.
+    """
+    if not (isinstance(ratio, int) and ratio >= 2):
+        raise MeasureError(f"divide ratio {ratio!r} is not an integer of 2 or more")
+    index, delay = clock_to_feedback(clock_edges, feedback_edge)
+    clock = np.asarray(clock_edges, dtype=float)
+    target = index + ratio
+    last = clock.size - 1
+    if target <= last:
+        return float(clock[target] + delay)
+    if last < ratio:
+        raise MeasureError(f"{last} divider clock periods read, {ratio} needed to extrapolate")
+    period = (clock[last] - clock[last - ratio]) / ratio
+    return float(clock[last] + (target - last) * period + delay)
