@@ -42,15 +42,15 @@ First review
      - The CMFB amplifier drives both outputs through equal resistors, always
        on, with its dominant pole at the filter.
      - ``pump`` bench: common-mode step with UP held and with lock-like pulses
-     - built, with 3.3 MΩ in place of 10 MΩ (R2-3 and the pump note on
-       systematic mismatch when hot). The common-mode step is not in the
-       ``pump`` bench yet and is listed in the pending file. In development
-       runs from a 30 mV step with the differential clamped, lock-like
-       pulses gave a decay with no overshoot (time constant 1.2, 2.3 and
-       4.8 µs at ff, tt and ss), and UP held gave a fast decay of 0.44 to
-       0.56 µs towards 21 to 24 mV, then a slow drift as the held sink gates
-       leak (1.7 mV over 4 µs at ff). Each run with pulses takes about 110 s
-       of CPU
+     - met: the pair is 3.3 MΩ in place of 10 MΩ (R2-3 and the pump note on
+       systematic mismatch when hot). The ``pump`` bench steps the common
+       mode by 30 mV with the differential clamped, with lock-like pulses
+       and with UP held, at every corner (own rows ``cm_overshoot``, 10%,
+       and ``cm_settle``, 7 µs). In the development runs of commit 86287b8
+       there is no overshoot in either condition, the common mode settles
+       to 10% in 3.5, 6.2 and 2.0 µs at tt, ss and ff, and with UP held it
+       stays 19.6 to 23.2 mV high (note on the common-mode step read over
+       the amplifier's slew)
    * - DR-3
      - A search that counts ``fb`` in the ``ref`` domain aliases 3.90 and
        4.10 GHz to the same count and rails to band 31.

@@ -135,7 +135,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 |---|---|---|
 | `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps`, `spur_dbc`, `power_mw`, `step_error_pct` against the model (and `step_error_linear_pct` against the linear loop with the measured charge curve), final drift, run length, the pump's charge against phase error, CPU time and device count |
 | `osc` | `python3 bench/osc.py` | Ring frequency, read at `ckp` and `ckn` with both buffers as load, of every band at −0.3, 0 and +0.3 V at one temperature end, and every band in use rerun at the other end: `cover_low_ghz`, `cover_high_ghz`, `overlap_pct`, Kvco, `window_margin_mhz`, `drift_max_mhz`, `vdd_osc_sens_ghz_v`, band settling and `bands.csv` |
-| `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv`, `cmfb_gain_db` and `servo_margin_deg`, the phase margin of the `vcp` servo loop opened at its input by AC. At a crossing (0.665 V and −40 °C), where only `cmfb_gain` is judged, the lock pulses and seeds are left out |
+| `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv`, `cmfb_gain_db` and `servo_margin_deg`, the phase margin of the `vcp` servo loop opened at its input by AC, and the response to a 30 mV common-mode step with the differential clamped: `cm_tau_us`, `cm_settle_us`, `cm_final_mv` and `cm_fit_residual_mv` from a fit of the tail with lock-like pulses, `cm_held_error_mv` with UP held, and `cm_overshoot_pct`, the larger of the two. At a crossing (0.665 V and −40 °C), where only `cmfb_gain` is judged, the lock pulses, seeds and common-mode step are left out |
 | `pump_dc` | `python3 bench/pump_dc.py` | Seed-free UP and DN differential currents over ±0.3 V at icp 10 and 16: `sys_mismatch_pct`, and `in_lock_gain`, the PFD and pump's charge slope over ±10 ps as a share of the DC current, least over icp 10 and 16 at −0.3, 0 and +0.3 V |
 | `v2i` | `python3 bench/v2i.py` | V2I output current into the band DAC's summing diode over −0.3 to +0.3 V of control at bands 0, 8, 16 and 24 (each setting of the two slices): gain at the centre and ends, and `gain_spread`, the largest over the smallest local gain |
 | `supply` | `python3 bench/supply.py` | Ring and output buffer at 4.0 GHz with 5 mV peak of 100 MHz on `vdd_osc` (`jitter_pp_ps`) and on `vdd` (`jitter_vdd_pp_ps`), through 1 Ω and 100 pF of decoupling, and `supply_sens_ghz_v` |
