@@ -24,7 +24,7 @@ ORDER = (1, 0, 2)
 CYCLES = 4
 STEPS_PER_CYCLE = 50
 START = 6e-9
-WARM_START = 2e-9
+WARM_START = 1e-9
 BUFFER_BIAS = ("xbuf_out.pbias", "xbuf_div.pbias")
 SETTLE = 0.3e-9
 RAMP = 50e-12
@@ -44,6 +44,10 @@ CODE_STEP_UP = 2e-9
 CODE_STEP_WINDOW = 50e-9
 SETTLE_BAND = 0.01
 SETTLE_MARGIN = 20e-9
+SETTLE_STEP = 5e-12
+SETTLE_COARSE = 100e-12
+SETTLE_START_UP = 12e-9
+SETTLE_LEAD = 0.5e-9
 
 
 def log(text):
@@ -330,10 +334,10 @@ vdd_osc vdd_osc 0 {{vdd}}
 """
 
 
-def settle_run(corner, name, deck_text, windows, stop):
+def settle_run(corner, name, deck_text, windows, stop, max_step=SETTLE_STEP):
     """Band current read at vdd_osc, which feeds only the DAC's summing diode here, and its settling in each window."""
     data = corner.workdir / f"{name}.dat"
-    commands = (f"tran 5p {stop:.4e} 0 5p\n"
+    commands = (f"tran {SETTLE_STEP:.4e} {stop:.4e} 0 {max_step:.4e}\n"
                 f"let band_current = -i(vdd_osc)\n"
                 f"wrdata {data} band_current")
     sim.run(corner, name, deck_text, commands, stop=stop)
@@ -341,11 +345,27 @@ def settle_run(corner, name, deck_text, windows, stop):
     return settle_times(t, current, windows)
 
 
+def settle_steps(start_up=SETTLE_START_UP, code_start=SETTLE_CODE_UP - SETTLE_LEAD, stop=SETTLE_STOP):
+    """Deck lines that step finely from the start through start_up, and from code_start to stop.
+
+    A coarse step at the enable makes ngspice give up. Trap leaves a point-to-point
+    alternation of about 0.1% on the current after a code step, and each code window
+    reads its final value from one sample, so the fine step runs on to the end, where
+    it sees the same phase of that alternation as a run stepped finely throughout.
+    """
+    if not 0 < start_up < code_start < stop:
+        raise sim.SimError(f"fine steps to {start_up} s and from {code_start} to {stop} s do not follow each other")
+    return "\n".join([
+        sim.step_window(2 * stop, 0.0, start_up, SETTLE_STEP, SETTLE_COARSE, "start_up_window"),
+        sim.step_window(2 * stop, code_start, stop - code_start + SETTLE_LEAD, SETTLE_STEP, SETTLE_COARSE,
+                        "code_window")]) + "\n"
+
+
 def dac_settle(corner):
     """Settling of the band current after enable and after each code step."""
-    return settle_run(corner, "dac_settle", settle_deck(corner),
+    return settle_run(corner, "dac_settle", settle_deck(corner) + settle_steps(),
                       [("enable", SETTLE_ENABLE, SETTLE_CODE_UP), ("code_up", SETTLE_CODE_UP, SETTLE_CODE_DOWN),
-                       ("code_down", SETTLE_CODE_DOWN, SETTLE_STOP)], SETTLE_STOP)
+                       ("code_down", SETTLE_CODE_DOWN, SETTLE_STOP)], SETTLE_STOP, SETTLE_COARSE)
 
 
 def code_settle(corner):

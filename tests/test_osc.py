@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -193,3 +194,26 @@ def test_estimates_must_match_the_control_values(tmp_path):
     corner = type("Corner", (), {"workdir": tmp_path})()
     with pytest.raises(osc.sim.SimError):
         osc.measure_band(corner, "band00", 0, [2e9, 2.5e9], 3e9, control=(-0.3, 0.0, 0.3))
+
+
+def step_windows(text):
+    """(first, width, fine, coarse) of each step window in deck text."""
+    found = re.findall(r"first=(\S+) width=(\S+) fine=(\S+) coarse=(\S+)", text)
+    return [tuple(float(x) for x in window) for window in found]
+
+
+def test_settling_run_steps_finely_at_each_event():
+    print("fine steps cover the enable and both code steps through to the end")
+    windows = step_windows(osc.settle_steps())
+    assert len(windows) == 2
+    (first, width, fine, coarse), (code_first, code_width, _, _) = windows
+    assert first == 0.0 and first + width > osc.SETTLE_ENABLE + 5e-9
+    assert code_first < osc.SETTLE_CODE_UP and code_first + code_width >= osc.SETTLE_STOP
+    assert fine == pytest.approx(5e-12) and coarse > fine
+
+
+@pytest.mark.parametrize("times", [(12e-9, 10e-9, 20e-9), (0.0, 10e-9, 20e-9), (1e-9, 30e-9, 20e-9)])
+def test_settling_steps_out_of_order_fail(times):
+    print(f"fine steps at {times} fail")
+    with pytest.raises(osc.sim.SimError):
+        osc.settle_steps(*times)
