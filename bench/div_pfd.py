@@ -115,6 +115,97 @@ wrdata {data} v(ck) v(fb) i(vsup_div)
     return result, problem
 
 
+def ratio_steps(ratios, period):
+    """PWL text of each NDIV bit, and the stop time, for a run that steps through the ratios.
+
+    The first ratio is loaded at the release and counted twice, once from reset and once
+    from its reload, and each later one is counted once. The divider reloads two edges
+    after an fb rise, so each new ratio is set in the middle of the count before the one
+    that reloads it.
+    """
+    ratios = [int(r) for r in ratios]
+    if not ratios or any(not 10 <= r <= 16 for r in ratios):
+        raise sim.SimError(f"divide ratios {ratios} are not all from 10 to 16")
+    sample = RELEASE_CYCLE + 1
+    rises = [sample + ratios[0]]
+    for ratio in ratios:
+        rises.append(rises[-1] + ratio)
+    changes = [(0.0, ratios[0])]
+    for k in range(1, len(ratios)):
+        edge = rises[k - 1] + ratios[k - 1] // 2
+        changes.append(((edge + 1) * period, ratios[k]))
+    bits = []
+    for bit in range(5):
+        points = [f"0 {{{(ratios[0] >> bit) & 1}*vdd}}"]
+        for (_, old), (t, new) in zip(changes, changes[1:]):
+            points += [f"{t:.6e} {{{(old >> bit) & 1}*vdd}}", f"{t + EDGE:.6e} {{{(new >> bit) & 1}*vdd}}"]
+        bits.append(" ".join(points))
+    stop = (rises[-1] + 2.5) * period
+    return bits, stop
+
+
+def divider_sequence(corner, extra, ghz, ratios):
+    """One run that counts each ratio in turn; returns the latency and clock-to-fb delay, and any problem."""
+    period = 1e-9 / ghz
+    release = (RELEASE_CYCLE + 0.75) * period
+    bits, stop = ratio_steps(ratios, period)
+    name = f"div_{ghz}g_steps"
+    sources = "".join(f"vndiv{k} ndiv{k} 0 pwl({points})\n" for k, points in enumerate(bits))
+    body = f"""{extra}
+vsup vdd 0 {{vdd}}
+vck ck_src 0 pulse({{vdd}} 0 {period / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period})
+{driver("ck", "ck_src", "ck")}cwire_ck ck 0 {{1f*wire}}
+vrst div_rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release + EDGE} 0)
+vsup_div vdd_div 0 {{vdd}}
+{sources}xdiv ck ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst fb vdd_div 0 div
+cwire_fb fb 0 {{1f*wire}}
+{driver("fb_load", "fb", "fb_next")}cwire_fb_next fb_next 0 {{1f*wire}}"""
+    data = corner.workdir / f"{name}.txt"
+    control = f"""OPTIONS
+tran 1p {stop} 0 MAXSTEP
+wrdata {data} v(ck) v(fb)
+"""
+    run(corner, name, body, control, stop, period / STEPS_PER_CYCLE)
+    time, ck, fb = sim.wrdata(data, 2)
+    return check_sequence(time, ck, fb, corner.vdd, period, release, ratios)
+
+
+def check_sequence(time, ck, fb, vdd, period, release, ratios):
+    """Latency, clock-to-fb delay and counts of a run that counts each ratio once, and the reason it is wrong.
+
+    fb must first rise ratios[0] edges after the release and then after each ratio in
+    turn, exactly as many times as there are ratios, at least two periods high each time.
+    A wrong run still gives the delay of the fb edges that it has, so that the model
+    can be built; without any it gives no result.
+    """
+    ratios = [int(r) for r in ratios]
+    if not ratios:
+        return None, "no ratios to check"
+    ck_rise = crossings(time, ck, vdd / 2, True)
+    fb_rise = crossings(time, fb, vdd / 2, True)
+    fb_fall = crossings(time, fb, vdd / 2, False)
+    cause = np.searchsorted(ck_rise, fb_rise) - 1
+    caused = cause >= 0
+    if not np.any(caused):
+        return None, "no fb edge after a clock edge"
+    result = dict(delay=float(np.mean(fb_rise[caused] - ck_rise[cause[caused]])))
+    if np.any(fb[time < release + 2 * period] > vdd / 2):
+        return result, "fb high while the divider is held in reset"
+    if len(fb_rise) != len(ratios) + 1:
+        return result, f"{len(fb_rise)} fb edges, {len(ratios) + 1} expected"
+    result["latency"] = int(cause[0] - np.searchsorted(ck_rise, release))
+    if result["latency"] != ratios[0]:
+        return result, f"first fb edge {result['latency']} clock edges after release, not {ratios[0]}"
+    result["steps"] = np.diff(cause).tolist()
+    if result["steps"] != ratios:
+        return result, f"fb after {result['steps']} edges, not {ratios}"
+    for rise in fb_rise[:-1]:
+        after = fb_fall[fb_fall > rise]
+        if len(after) and after[0] - rise < 2 * period:
+            return result, f"fb high for {(after[0] - rise) * 1e12:.0f} ps"
+    return result, None
+
+
 def average(time, value, start, end):
     """Time average of a waveform between two instants."""
     inside = (time >= start) & (time <= end)

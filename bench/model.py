@@ -25,7 +25,12 @@ COLD_N = 16
 STANDBY = 100e-6
 HOLD = 2e-6
 RELOCK_SETTLE = 2.5e-6
-LOGIC_LOCK = 12e-6
+# The logic reports lock 7.87 us after enable at every corner, a count of reference
+# cycles fixed by its sequence, and a count error in the qualification costs a retry of
+# 2 us. Standby starts about 160 cycles after the lock, and a later lock fails the cold start.
+LOGIC_LOCK = 8.5e-6
+# time after the relock poll's deadline, so that its check is reported
+POLL_END = 0.1e-6
 F_OUT = 4.0e9
 # pump current spread that the margin sweep also covers
 ICP_SPREAD = (0.9, 1.1)
@@ -89,6 +94,19 @@ def logic_run(params, vvp, workdir, name, script, stop, vcp0, vcn0):
     return columns, dict(checks)
 
 
+def logic_script():
+    """Bus script of the cold start and relock run, with its standby entry, exit and stop times (s)."""
+    entry = LOGIC_LOCK
+    leave = entry + HOLD
+    script = (f"0.05 write NDIV {COLD_N}\n0.1 write CTRL enable\n"
+              f"0.15 poll STATUS locked=1 {LOGIC_LOCK * 1e6 - 0.3:.1f} cold_start_locked\n"
+              f"{entry * 1e6:.2f} write CTRL enable,standby\n"
+              f"{entry * 1e6 + 0.05:.2f} read STATUS locked=0 locked_clears_in_standby\n"
+              f"{leave * 1e6:.2f} write CTRL enable\n"
+              f"{leave * 1e6 + 0.01:.2f} poll STATUS locked=1 {RELOCK_SETTLE * 1e6:.1f} relocked\n")
+    return script, entry, leave, leave + RELOCK_SETTLE + POLL_END
+
+
 def logic_start_and_relock(params, vvp, workdir):
     """Cold start at N = 16 from a discharged filter, lock, standby and exit, with the logic in d_cosim.
 
@@ -98,15 +116,7 @@ def logic_start_and_relock(params, vvp, workdir):
     standby leaves. Nothing else in the loop moves in standby: the ring and divider are
     stopped, the band is held and the logic only waits for the exit.
     """
-    entry = LOGIC_LOCK
-    leave = entry + HOLD
-    script = (f"0.05 write NDIV {COLD_N}\n0.1 write CTRL enable\n"
-              f"0.15 poll STATUS locked=1 {LOGIC_LOCK * 1e6 - 0.3:.1f} cold_start_locked\n"
-              f"{entry * 1e6:.2f} write CTRL enable,standby\n"
-              f"{entry * 1e6 + 0.05:.2f} read STATUS locked=0 locked_clears_in_standby\n"
-              f"{leave * 1e6:.2f} write CTRL enable\n"
-              f"{leave * 1e6 + 0.01:.2f} poll STATUS locked=1 {RELOCK_SETTLE * 1e6:.1f} relocked\n")
-    stop = leave + RELOCK_SETTLE + 1e-6
+    script, entry, leave, stop = logic_script()
     held = copy.copy(params)
     held.leak_conductance = params.leak_conductance * STANDBY / HOLD
     columns, checks = logic_run(held, vvp, workdir, "logic_relock", script, stop, 0.0, 0.0)

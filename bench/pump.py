@@ -285,7 +285,7 @@ def pump_current(corner, code, control=0.0, bias=True):
     By default the code goes to a bias generator, so the current carries its spread
     with the corner's resistor scale as the loop sees it.
     """
-    name = f"pump_current_icp{code}" + ("_bias" if bias else "")
+    name = f"pump_current_icp{code}" + (f"_{level_tag(control)}" if control else "") + ("_bias" if bias else "")
     point, = sweep_run(corner, name, code, (control,), bias=bias)
     return held_current(point)
 
@@ -303,6 +303,11 @@ class GainPoint(NamedTuple):
     gain: float
 
 
+def level_tag(vd):
+    """Name part of a control level, vdm300 for -0.3 V."""
+    return f"vd{'m' if vd < 0 else 'p'}{abs(vd) * 1e3:03.0f}"
+
+
 def in_lock_gains(corner, codes=CODES, levels=LEVELS):
     """GainPoints of each code and level: the PFD and pump's charge slope over +-10 ps against the DC current.
 
@@ -314,18 +319,19 @@ def in_lock_gains(corner, codes=CODES, levels=LEVELS):
         held = sweep_run(corner, f"gain_current_icp{code}", code, levels, bias=True)
         for vd, point in zip(levels, held):
             current = held_current(point)
-            tag = f"gain_icp{code}_vd{'m' if vd < 0 else 'p'}{abs(vd) * 1e3:03.0f}"
+            tag = f"gain_icp{code}_{level_tag(vd)}"
             charges = charge.charge_curve(corner, charge.GAIN_ERRORS, vd=vd, name=tag, code=code)
             points.append(GainPoint(code, vd, current, charge.in_lock_gain(charge.GAIN_ERRORS, charges, current)))
     return points
 
 
-def static_offset(corner, codes=CODES, levels=LEVELS, bias=True, cell="cp", extra=""):
+def static_offset(corner, codes=CODES, levels=LEVELS, bias=True, cell="cp", extra="", currents=None, name=None):
     """LockPoints of each code and level, with UP and DN pulsed together every PERIOD.
 
     With bias set, each pump runs from a separate bias generator and its offset is
-    taken against the current that pump_current measures, as in the loop. Otherwise the
-    reference currents are ideal and the offset is taken against the nominal current.
+    taken against the current that pump_current measures, as in the loop, or that
+    currents gives by code. Otherwise the reference currents are ideal and the offset
+    is taken against the nominal current. name sets the run's files.
     """
     edge = EDGE * 1e9
     first = LOCK_START * 1e9
@@ -357,11 +363,12 @@ def static_offset(corner, codes=CODES, levels=LEVELS, bias=True, cell="cp", extr
             control += [f"meas tran q_{side}{k} integ i(v_{side}{k}) from={t0:.4e} to={t1:.4e}",
                         f"meas tran i_{side}{k} avg i(v_{side}{k}) from={b0:.4e} to={b1:.4e}",
                         f"print q_{side}{k}", f"print i_{side}{k}"]
-    name = "lock_pulses" if cell == "cp" else f"lock_pulses_{cell}"
+    name = name or ("lock_pulses" if cell == "cp" else f"lock_pulses_{cell}")
     figures = sim.run(corner, name, "\n".join(body), "\n".join(control), stop=stop)
 
     # measure each code's pump current
-    currents = {code: pump_current(corner, code) if bias else code * ICP_STEP for code in codes}
+    if currents is None:
+        currents = {code: pump_current(corner, code) if bias else code * ICP_STEP for code in codes}
     return lock_points(figures, cases, currents, LOCK_CYCLES - 1, name)
 
 

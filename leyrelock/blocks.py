@@ -82,13 +82,19 @@ def pump_currents(corner, codes=ICP_CODES):
 
 # Static offset and standby leakage
 
-def pump_offset(corner, codes=(ICP_CODES[0], ICP_CODES[-1])):
+def pump_offset(corner, currents, codes=(ICP_CODES[0], ICP_CODES[-1])):
     """Differential charge (C) that lock-like UP and DN pulses leave each cycle.
 
     One [code, vd, charge] entry for each end code and each of -0.3, 0 and +0.3 V. The
     idle load is left out, since the model's filter carries the common-mode resistors.
+    currents holds the pump current of each code, from pump_currents. Each pump runs
+    alone, since a deck of all six takes half as long again.
     """
-    points = pump.static_offset(corner, codes=codes, levels=(-SPAN, 0.0, SPAN))
+    points = []
+    for code in codes:
+        for vd in (-SPAN, 0.0, SPAN):
+            points += pump.static_offset(corner, codes=(code,), levels=(vd,), currents=currents,
+                                         name=f"lock_pulses_icp{code}_{pump.level_tag(vd)}")
     return [[p.code, p.control, p.pulse_charge] for p in points]
 
 
@@ -105,6 +111,45 @@ def preset_resistance(settle, capacitance, vref, band=pump.PRESET_BAND):
     if not settle > 0:
         raise measure.MeasureError(f"preset time {settle} is not positive")
     return settle / (capacitance * math.log(vref / band))
+
+
+# Charge curve and in-lock gain
+
+def curve_order(errors=charge.ERRORS, first=charge.GAIN_ERRORS):
+    """Errors of the charge curve in the order run: the in-lock gain's errors first, then the rest."""
+    errors = [float(e) for e in errors]
+    first = [float(e) for e in first]
+    if any(e not in errors for e in first):
+        raise measure.MeasureError(f"the in-lock gain's errors {first} are not on the charge curve")
+    return np.array(first + [e for e in errors if e not in first])
+
+
+def charge_and_gains(corner, currents, codes=pump.CODES, levels=pump.LEVELS):
+    """Charge curve at icp 16 and 0 V by rising error, and a GainPoint at each code and level.
+
+    The curve's run opens with the warm-up and errors of a gain read, so the gain at its
+    own code and control is read from those cycles, unchanged, and not run again.
+    currents holds the DC current of each code at 0 V, from pump_currents; the other
+    controls are read one pump to a run, as pump_currents reads them.
+    """
+    missing = [code for code in codes if not currents.get(code, 0) > 0]
+    if missing:
+        raise measure.MeasureError(f"no DC pump current for icp {missing}")
+    order = curve_order()
+    curve = charge.charge_curve(corner, order)
+    shared = {(charge.N, 0.0): curve[:len(charge.GAIN_ERRORS)]}
+    points = []
+    for code in codes:
+        for vd in levels:
+            current = currents[code] if vd == 0 else pump.pump_current(corner, code, control=vd)
+            charges = shared.get((code, vd))
+            if charges is None:
+                charges = charge.charge_curve(corner, charge.GAIN_ERRORS, vd=vd,
+                                              name=f"gain_icp{code}_{pump.level_tag(vd)}", code=code)
+            gain = charge.in_lock_gain(charge.GAIN_ERRORS, charges, current)
+            points.append(pump.GainPoint(code, vd, current, gain))
+    rising = np.argsort(order)
+    return order[rising], curve[rising], points
 
 
 # PFD and divider
@@ -137,33 +182,18 @@ wrdata {data} v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)
     return figures["pfd_reset_ps"] * 1e-12, delay * 1e-12
 
 
-def divider_check(corner, extra, ghz, ratio):
-    result, problem = div_pfd.divider_run(corner, extra, ghz, ratio)
-    if problem is None and result["latency"] != ratio:
-        problem = f"first fb edge {result['latency']} clock edges after release"
-    return ratio, result, problem
-
-
-def divider(corner, extra, clock_hz, workers=2):
-    """Count check at every ratio with the clock at clock_hz, and the clock-to-fb delay (s)."""
+def divider(corner, extra, clock_hz):
+    """Count check of every ratio in one run with the clock at clock_hz, and the clock-to-fb delay (s)."""
     ghz = round(clock_hz / 1e9, 3)
-    args = [(corner, extra, ghz, ratio) for ratio in DIVIDE_RATIOS]
-    if workers == 1:
-        results = [divider_check(*a) for a in args]
-    else:
-        with ProcessPoolExecutor(workers) as pool:
-            results = list(pool.map(divider_check, *zip(*args)))
-    delays, ok = [], True
-    for ratio, result, problem in results:
-        if problem:
-            log(f"divider at {ghz} GHz, N = {ratio}: {problem}")
-            ok = False
-        else:
-            log(f"divider at {ghz} GHz, N = {ratio}: counts, clock to fb {result['delay'] * 1e12:.1f} ps")
-            delays.append(result["delay"])
-    if not delays:
-        raise measure.MeasureError("the divider counted at no ratio, so it has no delay")
-    return ok, float(np.mean(delays))
+    result, problem = div_pfd.divider_sequence(corner, extra, ghz, DIVIDE_RATIOS)
+    if problem:
+        log(f"divider at {ghz} GHz, N = {DIVIDE_RATIOS[0]} to {DIVIDE_RATIOS[-1]}: {problem}")
+        if result is None:
+            raise measure.MeasureError("the divider gave no fb edge, so it has no delay")
+        return False, result["delay"]
+    log(f"divider at {ghz} GHz: counts {', '.join(map(str, result['steps']))} in turn, "
+        f"first fb {result['latency']} edges after release, clock to fb {result['delay'] * 1e12:.1f} ps")
+    return True, result["delay"]
 
 
 # Filter values from the netlist
@@ -241,7 +271,7 @@ def measure_all(corner, workers=2):
     log("pump current " + ", ".join(f"{code}: {i * 1e6:.2f}" for code, i in icp.items()) + " uA")
 
     log("pump charge with lock-like pulses")
-    offset = pump_offset(corner)
+    offset = pump_offset(corner, icp)
     log("pump pulse charge " + ", ".join(f"icp {c} at {vd:+.1f} V: {q * 1e15:.3f} fC" for c, vd, q in offset))
 
     log("standby droop and preset")
@@ -258,25 +288,22 @@ def measure_all(corner, workers=2):
     log("band table")
     table = band_table(corner, workers)
 
-    log("PFD and pump charge against phase error")
-    charges = charge.charge_curve(corner, charge.ERRORS)
-    log("charge " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:.3f} fC" for e, q in zip(charge.ERRORS, charges)))
-
-    log("PFD and pump in-lock gain")
-    gains = pump.in_lock_gains(corner)
+    log("PFD and pump charge against phase error, and the in-lock gain")
+    errors, charges, gains = charge_and_gains(corner, icp)
+    log("charge " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:.3f} fC" for e, q in zip(errors, charges)))
     for point in gains:
         log(f"icp {point.code} at {point.control:+.1f} V: DC current {point.current * 1e6:.3f} uA, "
             f"in-lock gain {point.gain:.4f}, {point.gain * point.current * 1e6:.3f} uA in lock")
 
     top = max(row[-1] for row in table)
     log(f"divider count at {DIVIDER_MARGIN} times the top band ({top / 1e9:.3f} GHz)")
-    count_ok, div_delay = divider(corner, extra, DIVIDER_MARGIN * top, workers)
+    count_ok, div_delay = divider(corner, extra, DIVIDER_MARGIN * top)
 
     params = Params(corner=corner.name, vdd=corner.vdd, bands=table,
                     band_tau=values["band_r"] * values["band_c"], band_fast_tau=fast_tau,
                     icp=icp, pump_offset=offset, leak_conductance=leak, pfd_reset=reset,
                     pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"], c1=values["c1"],
                     c2=values["c2"], r_cm=values["r_cm"], r_preset=r_preset,
-                    charge_errors=[float(e) for e in charge.ERRORS], charge_values=[float(q) for q in charges],
+                    charge_errors=[float(e) for e in errors], charge_values=[float(q) for q in charges],
                     lock_gain=[[p.code, p.control, p.gain] for p in gains])
     return params.check(), count_ok, {"droop": droop, "preset": settle}

@@ -25,7 +25,11 @@ KICK_START = 4e-9
 PHASE_STRIDE = 7
 HARMONICS = 5
 MAX_PHASE_GAP = 0.2
-TIME_STEP = 1.25e-12
+# 100 steps a cycle at 4 GHz. The corners of each kick are breakpoints of its PWL source,
+# so its whole charge is delivered at any step. Against 1.25 ps this moves rj_ps by 0.5%
+# and each source by about 1% at most at tt, ss and ff, in half the CPU. Fewer kicks
+# move the ring's share by 2 to 3%.
+TIME_STEP = 2.5e-12
 
 # Current step on vbp
 VBP_STEP = 2e-6
@@ -43,6 +47,8 @@ WHITE_AT = 1e8
 EDGE_NODES = 9
 EDGE_NODE_CAPACITANCE = 1e-15
 EDGE_GAMMA = 1.0
+# Two edges 1 ns apart, the second one read. Against 2 ns this moves the overlap by under 0.1 ps.
+PFD_PERIOD = 1e-9
 
 SOURCES = ["ring", "v2i", "band_dac", "pump", "filter_resistors", "pfd_divider"]
 ESTIMATE = ("estimate from simulated sensitivities and device noise (schematic, .noise at bias points "
@@ -629,7 +635,7 @@ def pfd_overlap(corner, vd, n, workdir):
     bench inverters. pfd_rst is held for the operating point, which the
     flops' precharged nodes otherwise defeat when cold.
     """
-    period = 2e-9
+    period = PFD_PERIOD
     stop = 2 * period + 0.5e-9
     vdd = corner.vdd
     codes = {**decks.bits("icp", n), "bias_en": 1, "pump_en": 1, "preset": 0}

@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import model as model_bench  # noqa: E402
-from leyrelock import blocks, measure, model  # noqa: E402
+from leyrelock import blocks, charge, measure, model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -318,6 +318,90 @@ def test_filter_values_of_the_project_netlist():
         rscale, cscale = 1.0, 1.0
     values = blocks.filter_values(Corner())
     assert all(value > 0 for value in values.values())
+
+
+
+def test_charge_curve_opens_with_the_in_lock_gain_errors():
+    order = blocks.curve_order()
+    assert list(order[:2]) == [-10e-12, 10e-12]
+    assert sorted(order) == sorted(charge.ERRORS)
+    assert list(order[2:]) == sorted(order[2:])
+    with pytest.raises(measure.MeasureError):
+        blocks.curve_order(first=[-15e-12, 15e-12])
+
+
+def fake_pump(monkeypatch, gains, bad=None):
+    """Linear PFD and pump whose charge slope is gains[code, vd] times 2 uA a code, at every run."""
+    runs = []
+
+    def current(corner, code, control=0.0, bias=True):
+        runs.append(("current", code, control))
+        return 2e-6 * code
+
+    def curve(corner, errors, vd=0.0, name="charge", code=charge.N):
+        runs.append((name, code, vd))
+        slope = gains[code, vd] * 2e-6 * code
+        return np.array([math.nan if (code, vd) == bad else slope * e + 0.01e-15 for e in errors])
+
+    monkeypatch.setattr(blocks.pump, "pump_current", current)
+    monkeypatch.setattr(blocks.charge, "charge_curve", curve)
+    return runs
+
+
+def test_charge_curve_gives_the_in_lock_gain_at_its_own_point(monkeypatch):
+    gains = {(code, vd): 0.9 + 0.01 * k for k, (code, vd) in
+             enumerate((c, v) for c in (10, 16) for v in (-0.3, 0.0, 0.3))}
+    runs = fake_pump(monkeypatch, gains)
+    currents = {code: 2e-6 * code for code in (10, 16)}
+    errors, charges, points = blocks.charge_and_gains(None, currents)
+    assert list(errors) == sorted(charge.ERRORS)
+    assert charges == pytest.approx(gains[16, 0.0] * 32e-6 * errors + 0.01e-15)
+    assert [(p.code, p.control) for p in points] == list(gains)
+    assert [p.gain for p in points] == pytest.approx(list(gains.values()))
+
+    # one curve and five gain runs, and DC currents read only away from 0 V
+    assert [run for run in runs if run[0] == "charge"] == [("charge", 16, 0.0)]
+    assert len([run for run in runs if run[0].startswith("gain_")]) == 5
+    assert not any(run[0].startswith("gain_icp16_vdp000") for run in runs)
+    assert sorted(run[1:] for run in runs if run[0] == "current") == [
+        (10, -0.3), (10, 0.3), (16, -0.3), (16, 0.3)]
+
+
+def test_charge_and_gains_refuse_a_missing_current_or_charge(monkeypatch):
+    gains = {(c, v): 1.0 for c in (10, 16) for v in (-0.3, 0.0, 0.3)}
+    fake_pump(monkeypatch, gains)
+    with pytest.raises(measure.MeasureError):
+        blocks.charge_and_gains(None, {16: 32e-6})
+    fake_pump(monkeypatch, gains, bad=(10, 0.3))
+    with pytest.raises(measure.MeasureError):
+        blocks.charge_and_gains(None, {10: 20e-6, 16: 32e-6})
+
+
+def test_pump_offset_runs_each_pump_alone(monkeypatch):
+    calls = []
+
+    def static_offset(corner, codes, levels, currents, name):
+        calls.append((codes, levels, name))
+        code, vd = codes[0], levels[0]
+        return [blocks.pump.LockPoint(code, vd, currents[code], 1e-18 * code * (1 + vd), 0.0, 0.0)]
+
+    monkeypatch.setattr(blocks.pump, "static_offset", static_offset)
+    entries = blocks.pump_offset(None, {10: 20e-6, 16: 32e-6})
+    assert [len(codes) + len(levels) for codes, levels, _ in calls] == [2] * 6
+    assert len({name for _, _, name in calls}) == 6
+    assert [entry[:2] for entry in entries] == [[c, v] for c in (10, 16) for v in (-0.3, 0.0, 0.3)]
+    assert entries[5][2] == pytest.approx(16 * 1.3e-18)
+    assert entries[0][2] == pytest.approx(10 * 0.7e-18)
+
+
+def test_logic_script_reports_every_check_inside_the_run():
+    script, entry, leave, stop = model_bench.logic_script()
+    lines = [line.split() for line in script.splitlines()]
+    polls = {words[-1]: float(words[0]) * 1e-6 + float(words[4]) * 1e-6 for words in lines if words[1] == "poll"}
+    # the logic locks 7.87 us after enable and again 2.08 us after the standby exit
+    assert 7.87e-6 < polls["cold_start_locked"] < entry
+    assert leave - entry == pytest.approx(model_bench.HOLD)
+    assert leave + 2.08e-6 < polls["relocked"] < stop
 
 
 # Loop figures

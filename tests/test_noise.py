@@ -1,11 +1,12 @@
 """Noise budget arithmetic"""
 
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
-from leyrelock import noise
+from leyrelock import noise, sim
 from leyrelock.loop import Loop
 
 F0 = 4.0e9
@@ -280,3 +281,21 @@ def test_cycle_average_refuses_a_garbled_wave():
         noise.cycle_average(t, wave, [0.5e-9, 1e-9, 1.5e-9], 0, 3e-9)
     with pytest.raises(noise.NoiseError):
         noise.cycle_average(t, wave[:-1], [0.5e-9, 1e-9, 1.5e-9], 0, 3e-9)
+
+
+def test_a_kick_is_delivered_whole_at_the_transient_step(tmp_path):
+    peak = 2 * noise.KICK_CHARGE / noise.KICK_WIDTH
+    centres = [10.3e-12, 31.7e-12]
+    points = [(0.0, 0.0)]
+    for t in centres:
+        points += [(t - noise.KICK_WIDTH / 2, 0.0), (t, peak), (t + noise.KICK_WIDTH / 2, 0.0)]
+    wave = " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
+    deck = tmp_path / "kick.sp"
+    deck.write_text(f"* two kicks into 1 fF\ni_kick 0 n pwl({wave})\nc_node n 0 1f\nr_node n 0 1e12\n"
+                    f".control\ntran {noise.TIME_STEP / 2:.3g} 50p 0 {noise.TIME_STEP:.3g}\n"
+                    "meas tran v_half find v(n) at=20p\nmeas tran v_end find v(n) at=50p\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    figures = sim.parse(result.stdout)
+    assert result.returncode == 0 and {"v_half", "v_end"} <= set(figures)
+    assert figures["v_half"] == pytest.approx(noise.KICK_CHARGE / 1e-15, rel=0.01)
+    assert figures["v_end"] == pytest.approx(2 * noise.KICK_CHARGE / 1e-15, rel=0.01)
