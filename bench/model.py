@@ -27,8 +27,8 @@ HOLD = 2e-6
 RELOCK_SETTLE = 2.5e-6
 # The logic reports lock 7.87 us after enable at every corner, a count of reference
 # cycles fixed by its sequence, and a count error in the qualification costs a retry of
-# 2 us. Standby starts about 160 cycles after the lock, and a later lock fails the cold start.
-LOGIC_LOCK = 8.5e-6
+# 2 us. Standby starts after room for one retry, and a later lock fails the cold start.
+LOGIC_LOCK = 10e-6
 # time after the relock poll's deadline, so that its check is reported
 POLL_END = 0.1e-6
 F_OUT = 4.0e9
