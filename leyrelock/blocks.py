@@ -115,41 +115,27 @@ def preset_resistance(settle, capacitance, vref, band=pump.PRESET_BAND):
 
 # Charge curve and in-lock gain
 
-def curve_order(errors=charge.ERRORS, first=charge.GAIN_ERRORS):
-    """Errors of the charge curve in the order run: the in-lock gain's errors first, then the rest."""
-    errors = [float(e) for e in errors]
-    first = [float(e) for e in first]
-    if any(e not in errors for e in first):
-        raise measure.MeasureError(f"the in-lock gain's errors {first} are not on the charge curve")
-    return np.array(first + [e for e in errors if e not in first])
-
-
 def charge_and_gains(corner, currents, codes=pump.CODES, levels=pump.LEVELS):
-    """Charge curve at icp 16 and 0 V by rising error, and a GainPoint at each code and level.
+    """Charge curve at icp 16 and 0 V, and a GainPoint at each code and level.
 
-    The curve's run opens with the warm-up and errors of a gain read, so the gain at its
-    own code and control is read from those cycles, unchanged, and not run again.
-    currents holds the DC current of each code at 0 V, from pump_currents; the other
-    controls are read one pump to a run, as pump_currents reads them.
+    Each gain has a run of its own. Read from the opening cycles of the curve's run, the
+    gain at icp 16 and 0 V came out 4% lower at ff than in its own run, so the two are
+    not the same reading. currents holds the DC current of each code at 0 V, from
+    pump_currents; the other controls are read one pump to a run, as pump_currents reads them.
     """
     missing = [code for code in codes if not currents.get(code, 0) > 0]
     if missing:
         raise measure.MeasureError(f"no DC pump current for icp {missing}")
-    order = curve_order()
-    curve = charge.charge_curve(corner, order)
-    shared = {(charge.N, 0.0): curve[:len(charge.GAIN_ERRORS)]}
+    curve = charge.charge_curve(corner, charge.ERRORS)
     points = []
     for code in codes:
         for vd in levels:
             current = currents[code] if vd == 0 else pump.pump_current(corner, code, control=vd)
-            charges = shared.get((code, vd))
-            if charges is None:
-                charges = charge.charge_curve(corner, charge.GAIN_ERRORS, vd=vd,
-                                              name=f"gain_icp{code}_{pump.level_tag(vd)}", code=code)
+            charges = charge.charge_curve(corner, charge.GAIN_ERRORS, vd=vd,
+                                          name=f"gain_icp{code}_{pump.level_tag(vd)}", code=code)
             gain = charge.in_lock_gain(charge.GAIN_ERRORS, charges, current)
             points.append(pump.GainPoint(code, vd, current, gain))
-    rising = np.argsort(order)
-    return order[rising], curve[rising], points
+    return np.array(charge.ERRORS), curve, points
 
 
 # PFD and divider

@@ -321,15 +321,6 @@ def test_filter_values_of_the_project_netlist():
 
 
 
-def test_charge_curve_opens_with_the_in_lock_gain_errors():
-    order = blocks.curve_order()
-    assert list(order[:2]) == [-10e-12, 10e-12]
-    assert sorted(order) == sorted(charge.ERRORS)
-    assert list(order[2:]) == sorted(order[2:])
-    with pytest.raises(measure.MeasureError):
-        blocks.curve_order(first=[-15e-12, 15e-12])
-
-
 def fake_pump(monkeypatch, gains, bad=None):
     """Linear PFD and pump whose charge slope is gains[code, vd] times 2 uA a code, at every run."""
     runs = []
@@ -348,7 +339,7 @@ def fake_pump(monkeypatch, gains, bad=None):
     return runs
 
 
-def test_charge_curve_gives_the_in_lock_gain_at_its_own_point(monkeypatch):
+def test_charge_and_gains_read_each_gain_in_its_own_run(monkeypatch):
     gains = {(code, vd): 0.9 + 0.01 * k for k, (code, vd) in
              enumerate((c, v) for c in (10, 16) for v in (-0.3, 0.0, 0.3))}
     runs = fake_pump(monkeypatch, gains)
@@ -359,10 +350,9 @@ def test_charge_curve_gives_the_in_lock_gain_at_its_own_point(monkeypatch):
     assert [(p.code, p.control) for p in points] == list(gains)
     assert [p.gain for p in points] == pytest.approx(list(gains.values()))
 
-    # one curve and five gain runs, and DC currents read only away from 0 V
+    # one curve and six gain runs, and DC currents read only away from 0 V
     assert [run for run in runs if run[0] == "charge"] == [("charge", 16, 0.0)]
-    assert len([run for run in runs if run[0].startswith("gain_")]) == 5
-    assert not any(run[0].startswith("gain_icp16_vdp000") for run in runs)
+    assert len([run for run in runs if run[0].startswith("gain_")]) == 6
     assert sorted(run[1:] for run in runs if run[0] == "current") == [
         (10, -0.3), (10, 0.3), (16, -0.3), (16, 0.3)]
 

@@ -54,3 +54,20 @@ The first sign-off run with the windowed charge runs failed. At ff, ngspice gave
 The sign-off run of commit 75dffa5 printed 156.3 minutes (spec 1042 s and faults 554 s of wall time, 27 minutes in all), with every binding row met and the four faults caught. That is under the 180 minutes of the flow and datasheet work but still above the 150 minutes of the plan, so the item stays in the pending list. The largest items are now the transistor loop (32.3 minutes, about 10 minutes a corner), the model bench and its rerun under the V2I fault (22.0 and 21.9 minutes) and the ten band sweeps of `osc` and `osc_window` (32.1 minutes).
 
 The sign-off run of commit bd952b2, which adds the pump's in-lock gain to `pump_dc` and `model` (about 50 s a run of each), printed 147.5 minutes (spec 934 s and faults 584 s of wall time). The host ran faster that day: the loop printed 24.6 minutes against 32.3 with little change to it. So the figure lies under 150 minutes on such a day only, and a run on a day like that of commit 75dffa5 would print about 170. The item stays in the pending list until the margin holds. The next whole run, of commit a2a7c9d, which changes no circuit and no bench figure, printed 175.9 minutes: every bench took 15 to 20% more CPU than in the run of commit bd952b2 (loop 29.5, model 26.1 and its V2I rerun 25.7 minutes), and every row and fault came out the same.
+
+## Third round
+
+The common-mode step added to the `pump` bench (note on the common-mode step read over the amplifier's slew) costs 47 to 131 s of CPU a corner, so this round had to find that much again before it could gain anything. The cuts were measured in development runs by `signoff sim` on the schematic, each against the same bench before the change on the same day, because the same deck took up to 30% more CPU from one run to the next on this host:
+
+| Change | Effect |
+|---|---|
+| The `model` bench counts every divide ratio from 10 to 16 in one divider run, which steps through the ratios in turn, instead of seven runs | each ratio is still shown to count and the clock-to-`fb` delay is still read (19.77 ps at tt, as before) |
+| The ISF transient of the noise budget steps at 2.5 ps (100 steps a cycle at 4 GHz) instead of 1.25 ps; each kick's corners are breakpoints of its source, so its whole charge is delivered | `rj_ps` at tt 3.159 against 3.166 ps, each source within about 1% |
+| The `model` bench takes the DC current at 0 V of each in-lock gain from its own pump-current reads instead of repeating them, runs each lock-pulse pump alone, and stops the logic run soon after its last check; standby starts at 10 µs instead of 12 µs, which still leaves room for one lock retry | the `model` bench at tt printed 380 s against 457 s, with every row figure unchanged but `rj_ps` |
+| The `loop` bench places its reference from the settling run's own first cycles instead of a separate 22 ns alignment run, takes the oscillator gain from the band row that the model needs, and interpolates its band search once the target is bracketed | about 50 s a corner; at ff `spe_ps` 0.434 against 0.438 ps and `step_error_pct` 2.15 against 2.14 |
+| The band DAC settling run of `osc` steps at 100 ps between the bias start-up and the first code step | about 30 s in each of six `osc` runs, settling figures within 0.1% |
+| A band run warmed from the band before waits 1 ns instead of 2 ns (note on the buffer's start-up) | 10 to 15% of every band run in `osc`, `osc_window` and the `model` bench's band table |
+
+The supply bench shares the loop bench's band search, so it gains from its interpolation as well (tt 192 s against 224 s, the same figures).
+
+One cut was taken back. Reading the in-lock gain at icp 16 and 0 V from the opening cycles of the charge-curve run, which repeat the warm-up and errors of a gain read, gave the same gain at tt but 0.975 against 1.015 at ff, so that gain has its own run again.
