@@ -223,7 +223,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit bd952b2
+Every figure below comes from the sign-off run of commit 09ef126
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -263,9 +263,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - band_overlap
      - ≥ 20 %
-     - 82.4 / 75.7
-     - 85.9 / 81
-     - 80.9 / 74.5
+     - 82.5 / 75.7
+     - 86 / 81
+     - 80.8 / 74.4
      - ``osc``, schematic
      - met
    * - supply_jitter
@@ -298,35 +298,35 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 6.88
-     - 5.3
+     - 6.89
+     - 5.29
      - 9.09
      - ``model``, model
      - met
    * - bandwidth_high
      - ≤ 16 MHz
      - 10.8
-     - 7.91
+     - 7.92
      - 15.3
      - ``model``, model
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 6.88
-     - 5.3
+     - 6.89
+     - 5.29
      - 9.09
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 10.8
-     - 7.91
+     - 7.92
      - 15.3
      - ``model``, model
      - stretch, missed at ff
    * - random_jitter
      - ≤ 5 ps
-     - 3.17
+     - 3.12
      - 3.6
      - 2.81
      - ``model``, model
@@ -354,23 +354,23 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - static_phase_error
      - ≤ 20 ps
-     - 3.18
-     - 5.55
-     - 0.438
+     - 3.24
+     - 5.78
+     - 0.434
      - ``loop``, schematic
      - met
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 3.18
-     - 5.55
-     - 0.438
+     - 3.24
+     - 5.78
+     - 0.434
      - ``loop``, schematic
      - met
    * - reference_spur
      - ≤ -33 dBc
-     - -66.6
-     - -66.5
-     - -85.3
+     - -66.3
+     - -66.1
+     - -86.3
      - ``loop``, schematic
      - met
    * - power
@@ -382,9 +382,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - model_agreement
      - ≤ 20 %
-     - 2.11
-     - 1.91
-     - 2.14
+     - 2.1
+     - 1.95
+     - 2.15
      - ``loop``, schematic
      - met
    * - logic_cases
@@ -438,9 +438,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - band_settle_enable (own)
      - ≤ 2000 ns
-     - 44.9 / 47.7
-     - 74.5 / 75.3
-     - 27.2 / 29.8
+     - 45 / 47.8
+     - 74.6 / 75.4
+     - 27.3 / 29.9
      - ``osc``, schematic
      - met
    * - band_settle_code (own)
@@ -469,6 +469,20 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - 82.9
      - 46.9
      - 118
+     - ``pump``, schematic
+     - met
+   * - cm_overshoot (own)
+     - ≤ 10 %
+     - 0
+     - 0
+     - 0
+     - ``pump``, schematic
+     - met
+   * - cm_settle (own)
+     - ≤ 7 us
+     - 3.48
+     - 6.19
+     - 2.01
      - ``pump``, schematic
      - met
    * - in_lock_gain (own)
@@ -543,8 +557,8 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - window_margin (own)
      - ≥ 0 MHz
-     - 148 / 129
-     - 147 / 115
+     - 149 / 130
+     - 147 / 114
      - 209 / 122
      - ``osc``, schematic
      - met
@@ -552,13 +566,13 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - ≥ 0 MHz
      -  
      -  
-     - 84.7 / 65.6
+     - 84.3 / 65.3
      - ``osc_window``, schematic
      - met
    * - window_margin_passives_low (own)
      - ≥ 0 MHz
      -  
-     - 211 / 35.8
+     - 210 / 35.9
      -  
      - ``osc_window``, schematic
      - met
@@ -682,7 +696,7 @@ around a behavioural loop whose parameters are case inputs and carry no wire
 load.
 
 The figures at ``wire = 1`` are those of the sign-off run of commit
-bd952b2 named under Results, and those at ``wire = 2`` come from
+09ef126 named under Results, and those at ``wire = 2`` come from
 ``make wire2`` at commit 51ad441. Both simulate the schematic, since no
 layout is drawn. ``make wire2`` was not run again after the changes that
 cut the CPU of sign-off (warm band runs, four periods a band control, the
@@ -694,8 +708,8 @@ under 1%. Nor was it run after the pump gained its idle-node hold
 capacitors and the 16 pF hold on each sink gate, so the ``pump``,
 ``pump_dc``, ``loop`` and ``model`` figures at ``wire = 2`` belong to the
 earlier pump. The ``v2i``, ``logic_rtl`` and ``osc_window`` benches and the
-in-lock gain and servo margin rows came later than that ``make wire2`` run,
-so they have no ``wire = 2`` figure. Every row that CI holds also held with the wire loads
+in-lock gain, servo margin and common-mode step rows came later than that
+``make wire2`` run, so they have no ``wire = 2`` figure. Every row that CI holds also held with the wire loads
 doubled. The only misses at ``wire = 2`` are the two stretch bandwidth rows,
 which miss at ``wire = 1`` too.
 
@@ -758,14 +772,14 @@ that margin.
      - 4.24 (ss temp=125 wire=2.0)
      - 0.266
      - 0.241
-     - -0.0254 (-10%)
+     - -0.0255 (-10%)
    * - band_overlap
      - ≥ 20 %
-     - 74.5 (ff temp=125)
+     - 74.4 (ff temp=125)
      - 74.5 (ff temp=125 wire=2.0)
+     - 54.4
      - 54.5
-     - 54.5
-     - +0.0212 (+0%)
+     - +0.107 (+0%)
    * - supply_jitter
      - ≤ 12 ps
      - 5.86 (ff)
@@ -796,11 +810,11 @@ that margin.
      - +0.385 (+4%)
    * - bandwidth_low
      - ≥ 4 MHz
-     - 5.3 (ss)
+     - 5.29 (ss)
      - 5.44 (ss wire=2.0)
-     - 1.3
+     - 1.29
      - 1.44
-     - +0.148 (+11%)
+     - +0.15 (+12%)
    * - bandwidth_high
      - ≤ 16 MHz
      - 15.3 (ff)
@@ -810,11 +824,11 @@ that margin.
      - +0.627 (+84%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 5.3 (ss)
+     - 5.29 (ss)
      - 5.44 (ss wire=2.0)
-     - -0.363
+     - -0.366
      - -0.216
-     - +0.148 (+41%)
+     - +0.15 (+41%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 15.3 (ff)
@@ -828,7 +842,7 @@ that margin.
      - 3.64 (ss wire=2.0)
      - 1.4
      - 1.36
-     - -0.0424 (-3%)
+     - -0.0401 (-3%)
    * - relock
      - ≤ 1500 ns
      - 52 (ss)
@@ -852,25 +866,25 @@ that margin.
      - +0
    * - static_phase_error
      - ≤ 20 ps
-     - 5.55 (ss)
+     - 5.78 (ss)
      - 2.97 (ss wire=2.0)
-     - 14.4
+     - 14.2
      - 17
-     - +2.58 (+18%)
+     - +2.81 (+20%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 5.55 (ss)
+     - 5.78 (ss)
      - 2.97 (ss wire=2.0)
-     - 2.45
+     - 2.22
      - 5.03
-     - +2.58 (+105%)
+     - +2.81 (+126%)
    * - reference_spur
      - ≤ -33 dBc
-     - -66.5 (ss)
+     - -66.1 (ss)
      - -70.4 (ss wire=2.0)
-     - 33.5
+     - 33.1
      - 37.4
-     - +3.81 (+11%)
+     - +4.24 (+13%)
    * - power
      - ≤ 12 mW
      - 1.73 (tt)
@@ -880,11 +894,11 @@ that margin.
      - -0.128 (-1%)
    * - model_agreement
      - ≤ 20 %
-     - 2.14 (ff)
+     - 2.15 (ff)
      - 3.81 (tt wire=2.0)
      - 17.9
      - 16.2
-     - -1.67 (-9%)
+     - -1.66 (-9%)
    * - logic_cases
      - ≥ 6
      - 17 (tt)
@@ -936,11 +950,11 @@ that margin.
      -  
    * - band_settle_enable
      - ≤ 2000 ns
-     - 75.3 (ss temp=125)
+     - 75.4 (ss temp=125)
      - 75.3 (ss temp=125 wire=2.0)
      - 1.92e+03
      - 1.92e+03
-     - -0.03 (-0%)
+     - +0.03 (+0%)
    * - band_settle_code
      - ≤ 32 ns
      - 0.0375 (tt temp=125)
@@ -969,6 +983,20 @@ that margin.
      - 46.9
      - 44.1
      - -2.83 (-6%)
+   * - cm_overshoot
+     - ≤ 10 %
+     - 0 (tt)
+     - no figure
+     - 10
+     - no figure
+     -  
+   * - cm_settle
+     - ≤ 7 us
+     - 6.19 (ss)
+     - no figure
+     - 0.808
+     - no figure
+     -  
    * - in_lock_gain
      - ≥ 0.9
      - 0.958 (ss)
@@ -1041,25 +1069,25 @@ that margin.
      - +0
    * - window_margin
      - ≥ 0 MHz
-     - 115 (ss temp=125)
+     - 114 (ss temp=125)
      - 118 (ss temp=125 wire=2.0)
-     - 115
+     - 114
      - 118
-     - +3.58 (+3%)
+     - +4.29 (+4%)
    * - window_margin_passives_high
      - ≥ 0 MHz
-     - 65.6 (ff cscale=1.2 rscale=1.2 temp=125)
+     - 65.3 (ff cscale=1.2 rscale=1.2 temp=125)
      - 61.7 (ff cscale=1.2 rscale=1.2 temp=125 wire=2.0)
-     - 65.6
+     - 65.3
      - 61.7
-     - -3.92 (-6%)
+     - -3.68 (-6%)
    * - window_margin_passives_low
      - ≥ 0 MHz
-     - 35.8 (ss cscale=0.8 rscale=0.8 temp=125)
+     - 35.9 (ss cscale=0.8 rscale=0.8 temp=125)
      - 40.3 (ss cscale=0.8 rscale=0.8 temp=125 wire=2.0)
-     - 35.8
+     - 35.9
      - 40.3
-     - +4.51 (+13%)
+     - +4.44 (+12%)
    * - supply_jitter_vdd
      - ≤ 12 ps
      - 1.17 (ss)

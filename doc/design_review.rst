@@ -478,12 +478,12 @@ the corner crossings, and the planned change to the pump after it.
        150 minutes of CPU.
      - ``.ci/run`` prints its CPU; each fault still caught
      - open, listed in the pending file: the lock detector fault now runs
-       on the ``logic_rtl`` bench in about a second, and the time steps of
-       the behavioural oscillator, the pulsed pump runs and the band runs
-       were cut (note on the CPU of CI), but the V2I fault still reruns
-       ``model``, and the sign-off run recorded in the README printed
-       147.5 minutes on a fast day of the host, where the run before it
-       printed 156.3
+       on the ``logic_rtl`` bench in about a second, and three rounds of
+       cuts took the time steps, repeated runs and waits out of the benches
+       (note on the CPU of CI), but the V2I fault still reruns ``model``, and
+       the sign-off run recorded in the README printed 156.7 minutes on a slow
+       day of the host, where the same design before the common-mode step
+       printed 175.9
    * - R5-6
      - Documents out of step, and the top-level ``locked`` includes the
        ``fb``-domain watchdog flag without a synchroniser, which feeds the

@@ -71,3 +71,5 @@ The common-mode step added to the `pump` bench (note on the common-mode step rea
 The supply bench shares the loop bench's band search, so it gains from its interpolation as well (tt 192 s against 224 s, the same figures).
 
 One cut was taken back. Reading the in-lock gain at icp 16 and 0 V from the opening cycles of the charge-curve run, which repeat the warm-up and errors of a gain read, gave the same gain at tt but 0.975 against 1.015 at ff, so that gain has its own run again.
+
+The sign-off run of commit 09ef126 printed 156.7 minutes (spec 1091 s and faults 536 s of wall time, 31 minutes in all), with every binding row met and the four faults caught. The host ran slowly that day: the unchanged `logic` and `pump_dc` benches took 37% and 18% more CPU than in the run of commit bd952b2. The common-mode step added about 8 minutes over the three `pump` runs. So the item stays in the pending list. What is left is mostly the loop (28.1 minutes), the model bench and its rerun under the V2I fault (20.8 and 18.2 minutes) and the pump bench (18.2 minutes).
