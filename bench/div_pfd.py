@@ -87,21 +87,26 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def divider_deck(extra, period, release, ndiv_sources):
+    """Divider with its clock driver, reset release, NDIV sources and next-stage load."""
+    return f"""{extra}
+vsup vdd 0 {{vdd}}
+vck ck_src 0 pulse({{vdd}} 0 {period / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period})
+{driver("ck", "ck_src", "ck")}cwire_ck ck 0 {{1f*wire}}
+vrst div_rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release + EDGE} 0)
+vsup_div vdd_div 0 {{vdd}}
+{ndiv_sources}xdiv ck ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst fb vdd_div 0 div
+cwire_fb fb 0 {{1f*wire}}
+{driver("fb_load", "fb", "fb_next")}cwire_fb_next fb_next 0 {{1f*wire}}"""
+
+
 def divider_run(corner, extra, ghz, ratio):
     period = 1e-9 / ghz
     release = (RELEASE_CYCLE + 0.75) * period
     stop = (RELEASE_CYCLE + 2 + (PERIODS + 2) * ratio) * period
     name = f"div_{ghz}g_n{ratio}"
     bits = "".join(f"vndiv{k} ndiv{k} 0 {{{(ratio >> k) & 1}*vdd}}\n" for k in range(5))
-    body = f"""{extra}
-vsup vdd 0 {{vdd}}
-vck ck_src 0 pulse({{vdd}} 0 {period / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period})
-{driver("ck", "ck_src", "ck")}cwire_ck ck 0 {{1f*wire}}
-vrst div_rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release + EDGE} 0)
-vsup_div vdd_div 0 {{vdd}}
-{bits}xdiv ck ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst fb vdd_div 0 div
-cwire_fb fb 0 {{1f*wire}}
-{driver("fb_load", "fb", "fb_next")}cwire_fb_next fb_next 0 {{1f*wire}}"""
+    body = divider_deck(extra, period, release, bits)
     data = corner.workdir / f"{name}.txt"
     control = f"""OPTIONS
 tran 1p {stop} 0 MAXSTEP
@@ -151,15 +156,7 @@ def divider_sequence(corner, extra, ghz, ratios):
     bits, stop = ratio_steps(ratios, period)
     name = f"div_{ghz}g_steps"
     sources = "".join(f"vndiv{k} ndiv{k} 0 pwl({points})\n" for k, points in enumerate(bits))
-    body = f"""{extra}
-vsup vdd 0 {{vdd}}
-vck ck_src 0 pulse({{vdd}} 0 {period / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period})
-{driver("ck", "ck_src", "ck")}cwire_ck ck 0 {{1f*wire}}
-vrst div_rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release + EDGE} 0)
-vsup_div vdd_div 0 {{vdd}}
-{sources}xdiv ck ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst fb vdd_div 0 div
-cwire_fb fb 0 {{1f*wire}}
-{driver("fb_load", "fb", "fb_next")}cwire_fb_next fb_next 0 {{1f*wire}}"""
+    body = divider_deck(extra, period, release, sources)
     data = corner.workdir / f"{name}.txt"
     control = f"""OPTIONS
 tran 1p {stop} 0 MAXSTEP
