@@ -557,12 +557,7 @@ def common_mode_error(vcp, vcn, vref):
 
 def cycle_means(t, v, first, period):
     """Centre and mean of v over each whole period from first, which takes out the ripple of the pulses."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
-        raise measure.MeasureError(f"time and value of shapes {t.shape} and {v.shape} do not pair")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
-        raise measure.MeasureError("a sample is not finite, or time runs backwards")
+    t, v = measure._series(t, v)
     if not (period > 0 and first >= t[0]):
         raise measure.MeasureError(f"periods of {period} s from {first} s do not fit the run")
     count = int(np.floor((t[-1] - first) / period * (1 + 1e-9)))
