@@ -34,6 +34,12 @@ WATCHDOG_CHECKS = ("quiet_in_lock", "quiet_free_running", "stop_locked", "stop_l
 GAP_STEP = 10e6
 SEARCH_EDGE_STEP = 10e-12
 SMALL_STEP = 65e6
+# The standby case holds standby from 4.5 us to STANDBY_EXIT, 20 us, over four times the
+# longest counter of the logic (1024 cycles), with the filter's leak scaled so that it
+# loses the charge of STANDBY_TIME
+STANDBY_EXIT = 24.5e-6
+STANDBY_HOLD = STANDBY_EXIT - 4.5e-6
+STANDBY_TIME = 100e-6
 
 
 @dataclass
@@ -188,24 +194,31 @@ def check_gap(tag, scale, target):
     return checks
 
 
+def held_in_standby(params):
+    """Parameters of the standby case: the filter's leak scaled by STANDBY_TIME over STANDBY_HOLD."""
+    held = copy.copy(params)
+    held.leak_conductance = params.leak_conductance * STANDBY_TIME / STANDBY_HOLD
+    return held
+
+
 def check_standby(params, log, figures):
     traces, phases = logic.traces(log), logic.phases(log)
-    inside = [line for line in traces if 4.6e-6 <= line["time"] <= 104.5e-6]
+    inside = [line for line in traces if 4.6e-6 <= line["time"] <= STANDBY_EXIT]
     entry = [line for line in traces if line["time"] <= 4.6e-6][-1:]
     stopped = bool(entry) and all(line["osc"] == "0" and line["pump"] == "0" and line["pfd_rst"] == "1"
                                   and line["div_rst"] == "1" and line["band"] == entry[0]["band"]
                                   for line in inside + entry)
-    ring = first(traces, 104.5e-6, osc="1")
-    release = first(traces, 104.5e-6, pfd_rst="0")
+    ring = first(traces, STANDBY_EXIT, osc="1")
+    release = first(traces, STANDBY_EXIT, pfd_rst="0")
     ordered = (ring is not None and release is not None and ring["pfd_rst"] == "1"
                and ring["div_rst"] == "1" and release["time"] > ring["time"]
                and release["div_rst"] == "0" and release["pump"] == "1")
-    when = settled(phases, 104.5e-6, 107.0e-6)
+    when = settled(phases, STANDBY_EXIT, STANDBY_EXIT + 2.5e-6)
     vd_in, vd_out = figures.get("vd_entry"), figures.get("vd_exit")
     kept = vd_in is not None and vd_out is not None and abs(vd_out - vd_in) < 0.03
-    ratio = [line["ndiv"] for line in traces if 108.5e-6 <= line["time"] <= 110.6e-6]
-    applied = first(traces, 110.6e-6, ndiv=15)
-    band = searched_band(traces, 110.6e-6)
+    ratio = [line["ndiv"] for line in traces if STANDBY_EXIT + 4e-6 <= line["time"] <= STANDBY_EXIT + 6.1e-6]
+    applied = first(traces, STANDBY_EXIT + 6.1e-6, ndiv=15)
+    band = searched_band(traces, STANDBY_EXIT + 6.1e-6)
     allowed = nearest_bands(params, 15 * F_REF)
     return [
         ("standby.ring_and_pump_stopped", stopped, f"{len(inside)} control changes in standby"),
@@ -239,8 +252,9 @@ def runs(params):
                          kvco_scale=[(0, 1), (5e-6, 1), (5.001e-6, 0)])),
         Run("fb_stop", "fb_stop.txt", 16, 13.6e-6, values={"band": centre},
             options=dict(fb_gaps=[(4.5e-6, 9.5e-6), (12.4e-6, 13.6e-6)])),
-        Run("standby", "standby.txt", 16, 119e-6, values={"band": centre},
-            measures={"vd_entry": 4.45e-6, "vd_exit": 104.45e-6}, checks=check_standby),
+        Run("standby", "standby.txt", 16, STANDBY_EXIT + 14.5e-6, values={"band": centre},
+            measures={"vd_entry": 4.45e-6, "vd_exit": STANDBY_EXIT - 0.05e-6}, checks=check_standby,
+            params=held_in_standby(params)),
     ]
 
     # cold start with the ff parameters, where fb edges fall on ref edges in lock

@@ -20,8 +20,11 @@ BANDS = 32
 ICP_CODE = 16
 CONTROL = (-0.3, 0.0, 0.3)
 ORDER = (1, 0, 2)
-# An even count of periods cancels the odd-even alternation of about 0.2 ps that the step leaves
-CYCLES = 4
+# An even count of periods cancels the odd-even alternation of about 0.2 ps that the step leaves.
+# Two periods read each band point within about 400 ppm of four; the supply sensitivity, a
+# difference over 20 mV, reads four
+CYCLES = 2
+SUPPLY_CYCLES = 4
 STEPS_PER_CYCLE = 50
 START = 6e-9
 WARM_START = 1e-9
@@ -54,12 +57,12 @@ def log(text):
     print(f"osc: {text}", flush=True)
 
 
-def schedule(periods, start=START):
+def schedule(periods, start=START, cycles=CYCLES):
     """Start and end of each control segment, for an estimated longest period at each control value."""
     segments = []
     t = start
     for period in periods:
-        length = SETTLE + (CYCLES + 1) * period
+        length = SETTLE + (cycles + 1) * period
         segments.append((t, t + length))
         t += length + RAMP
     return segments
@@ -94,12 +97,12 @@ vdd_osc vdd_osc 0 {{vdd+({supply})}}
 """
 
 
-def run_band(corner, name, band, periods, step, control=CONTROL, supply=0.0, warm=None):
+def run_band(corner, name, band, periods, step, control=CONTROL, supply=0.0, warm=None, cycles=CYCLES):
     """Frequencies of one band at each control value, or None where it does not run, and the buffer bias at the end.
 
     The ring output is read differentially at ckp and ckn, with both buffers as its load.
     """
-    segments = schedule(periods, WARM_START if warm else START)
+    segments = schedule(periods, WARM_START if warm else START, cycles)
     stop = segments[-1][1]
     data = corner.workdir / f"{name}.dat"
     ends = "".join(f"meas tran end{k} find v({node}) at={stop - 2 * step:.4e}\nprint end{k}\n"
@@ -113,14 +116,14 @@ def run_band(corner, name, band, periods, step, control=CONTROL, supply=0.0, war
     frequencies = []
     for t0, t1 in segments:
         inside = rising[(rising >= t0 + SETTLE) & (rising <= t1)]
-        if inside.size < CYCLES + 1:
+        if inside.size < cycles + 1:
             frequencies.append(None)
         else:
-            frequencies.append(measure.frequency(inside[:CYCLES + 1]))
+            frequencies.append(measure.frequency(inside[:cycles + 1]))
     return frequencies, {node: figures[f"end{k}"] for k, node in enumerate(BUFFER_BIAS)}
 
 
-def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0, warm=None):
+def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0, warm=None, cycles=CYCLES):
     """Frequencies in GHz and the buffer bias at the end, sized from a frequency estimate and retried with longer runs.
 
     low is the lowest frequency expected, one for every control value or one for them all.
@@ -134,7 +137,7 @@ def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0, war
     for _ in range(ATTEMPTS):
         try:
             frequencies, ends = run_band(corner, name, band, periods, 1 / (STEPS_PER_CYCLE * high), control,
-                                         supply, warm)
+                                         supply, warm, cycles)
         except sim.SimError as error:
             # ngspice can fail at the first time point of a warm start, so that run starts cold
             if warm is None:
@@ -142,7 +145,7 @@ def measure_band(corner, name, band, low, high, control=CONTROL, supply=0.0, war
             log(f"{error}; rerun from the operating point")
             warm = None
             frequencies, ends = run_band(corner, name, band, periods, 1 / (STEPS_PER_CYCLE * high), control,
-                                         supply)
+                                         supply, cycles=cycles)
         if all(f is not None for f in frequencies):
             return [f / 1e9 for f in frequencies], ends
         periods = [2 * period for period in periods]
@@ -432,7 +435,8 @@ def main():
     band = min(range(BANDS), key=lambda k: abs(table[k][1] - SUPPLY_TARGET))
     centre = 1e9 * table[band][1]
     supplied = [measure_band(corner, f"supply{sign:+d}", band, centre / 1.1, centre * 1.1,
-                             control=(0.0,), supply=sign * SUPPLY_STEP)[0][0] for sign in (-1, 1)]
+                             control=(0.0,), supply=sign * SUPPLY_STEP, cycles=SUPPLY_CYCLES)[0][0]
+                for sign in (-1, 1)]
     figures["vdd_osc_sens_ghz_v"] = (supplied[1] - supplied[0]) / (2 * SUPPLY_STEP)
     figures["vdd_osc_sens_band"] = band
     log(f"band {band} at 0 V runs at {supplied[0]:.4f} and {supplied[1]:.4f} GHz "

@@ -19,7 +19,7 @@ RIPPLE_PEAK = 5e-3
 RIPPLE_TOLERANCE = 0.10
 RIPPLE_CYCLES = 5
 FREQUENCY_TOLERANCE = 0.01
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 
 # Open the window half a ripple cycle in. The edge error then starts at a peak of its cosine,
 # which has no slope over whole cycles, so the fitted clock does not absorb part of it.

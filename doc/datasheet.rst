@@ -699,7 +699,7 @@ The figures at ``wire = 1`` are those of the sign-off run of commit
 09ef126 named under Results, and those at ``wire = 2`` come from
 ``make wire2`` at commit 51ad441. Both simulate the schematic, since no
 layout is drawn. ``make wire2`` was not run again after the changes that
-cut the CPU of sign-off (warm band runs, four periods a band control, the
+cut the CPU of sign-off (warm band runs, two periods a band control, the
 model's held standby, the ``osc_window`` bench, finer steps only around
 pulses and edges, and a narrower fine zone at each edge of the behavioural
 oscillator). In the sign-off runs of the commits between, those changes

@@ -218,7 +218,8 @@ ref_watchdog        Icarus testbench (``tests/cases/logic/watchdog_tb.sv``): no 
 fb_stop             ``fb`` stopped while locked and during a search: ``lost``,
                     ``cal_err``, band kept
 stuck_low           Oscillator stuck 1.25% low while locked: ``lost`` within 2 us
-standby             100 us of standby: ``locked`` reads 0 throughout and until a fresh
+standby             20 us of standby with the filter's leak scaled to lose the charge
+                    of 100 us: ``locked`` reads 0 throughout and until a fresh
                     qualification, the exit order, the filter charge, and the phase
                     error within 25 ps in 1.5 us
 ndiv_in_standby     NDIV written in standby: no search until exit, then calibration at

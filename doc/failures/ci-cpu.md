@@ -73,3 +73,15 @@ The supply bench shares the loop bench's band search, so it gains from its inter
 One cut was taken back. Reading the in-lock gain at icp 16 and 0 V from the opening cycles of the charge-curve run, which repeat the warm-up and errors of a gain read, gave the same gain at tt but 0.975 against 1.015 at ff, so that gain has its own run again.
 
 The sign-off run of commit 09ef126 printed 156.7 minutes (spec 1091 s and faults 536 s of wall time, 31 minutes in all), with every binding row met and the four faults caught. The host ran slowly that day: the unchanged `logic` and `pump_dc` benches took 37% and 18% more CPU than in the run of commit bd952b2. The common-mode step added about 8 minutes over the three `pump` runs. So the item stays in the pending list. What is left is mostly the loop (28.1 minutes), the model bench and its rerun under the V2I fault (20.8 and 18.2 minutes) and the pump bench (18.2 minutes).
+
+## Fourth round
+
+The run of commit 09ef126 showed that a slow day still takes the total over 150 minutes, so this round looked for cuts of about 20 minutes. Each was measured in development runs on the schematic at tt on one day, under the load of other runs, so the CPU figures below compare runs of the same day only:
+
+| Change | Effect |
+|---|---|
+| Every band run averages two periods at each control value instead of four; the supply sensitivity of `osc`, a difference over 20 mV, still reads four | the `model` bench's band table took 135 s of CPU against 204 s at tt (`bench/osc.py` band runs through `blocks.band_table`); its 32 bands at five controls moved by at most 433 ppm (mean −33 ppm) and each segment's gain by at most 2.3%. `osc` at tt took 144 and 131 s against 188 and 163 s at its two temperature ends, with the least window margin 129.02 against 129.94 MHz and the overlap 75.59 against 75.69%. The `model` rows at ss and ff moved by under 1% (ff `bw_low_mhz` 8.998 against 9.085, `bw_high_mhz` 15.251 against 15.254; ss `rj_ps` 3.597 against 3.603) |
+| The supply bench's ripple runs step at 2.5 ps (100 steps a cycle at 4 GHz) instead of 1.25 ps | the bench took 162 s against 244 s at tt and 157 s against 231 s at ss; `jitter_pp_ps` 5.198 against 5.250 at tt and 5.026 against 5.089 at ss, `jitter_vdd_pp_ps` 0.545 against 0.542 and 1.163 against 1.169 |
+| The logic bench's standby case holds standby for 20 µs instead of 100 µs, over four times the logic's longest counter (1024 cycles), with the filter's leak scaled by five so that it loses the charge of 100 µs, as the `model` bench does | that case took 58 s of CPU against 132 s; the control at exit reads −18.707 mV against −18.707 mV, and every check gives the same result |
+
+Two cuts were tried and left out. KLU in place of the default sparse solver gave 9% less CPU on a 40 ns segment of the transistor loop and 15 to 25% less on seeded pump and band runs, but 9% more on a charge-curve run and 15% more on the ISF and supply ripple runs, so it is not used. A step limit of 8 ps in the transistor loop (it runs at 5 ps) stopped with a time step too small at 9.95 ns, under trap and again under gear.
