@@ -40,6 +40,11 @@ SMALL_STEP = 65e6
 STANDBY_EXIT = 24.5e-6
 STANDBY_HOLD = STANDBY_EXIT - 4.5e-6
 STANDBY_TIME = 100e-6
+# Time from a CTRL write in a script to the control lines that it moves: the host waits
+# for a ref edge and a bus cycle, and the register and the sequencer take one edge each
+STANDBY_LATENCY = 20e-9
+# Two trace lines closer than this lie on one ref edge
+SAME_EDGE = 0.5e-9
 
 
 @dataclass
@@ -194,6 +199,70 @@ def check_gap(tag, scale, target):
     return checks
 
 
+def script_text(name, values):
+    """A case script with its {KEY} fields filled in."""
+    text = (CASES / name).read_text()
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", str(value))
+    return text
+
+
+def check_standby_wake(script):
+    """Checks that the ring, pump and PFD stay stopped through every standby pulse of the script."""
+    def check(params, log, figures):
+        return [(f"standby_wake.pulse{k + 1}_stopped", ok, note)
+                for k, (ok, note) in enumerate(stopped_in_standby(logic.traces(log), script))]
+    return check
+
+
+def stopped_in_standby(traces, script):
+    """(stopped, note) of each standby pulse of a script, from STANDBY_LATENCY after its write until its clear."""
+    found = []
+    for set_at, clear_at in logic.standby_pulses(script):
+        start = set_at + STANDBY_LATENCY
+        if clear_at <= start:
+            raise logic.LogicError(f"the standby pulse at {set_at * 1e6:.3f} us is shorter than the logic's latency")
+        lines = [line for line in traces if line["time"] < start][-1:]
+        lines += [line for line in traces if start <= line["time"] <= clear_at]
+        moving = [line["time"] for line in lines
+                  if line["osc"] != "0" or line["pump"] != "0" or line["pfd_rst"] != "1"]
+        note = (f"{set_at * 1e6:.3f} to {clear_at * 1e6:.3f} us: "
+                + ("stopped" if not moving else f"running at {moving[0] * 1e6:.4f} us"))
+        found.append((bool(lines) and not moving, note))
+    return found
+
+
+def check_locked_edge(script):
+    """Checks that locked falls on the edge where the pump stops, at each stop event of the script,
+    and never reads 1 without the pump."""
+    def check(params, log, figures):
+        traces = logic.traces(log)
+        found = [(f"locked_edge.event{k + 1}",) + falls_together(traces, at)
+                 for k, at in enumerate(logic.stop_events(script))]
+        stray = [line["time"] for line in settled_lines(traces) if line["locked"] == "1" and line["pump"] != "1"]
+        found.append(("locked_edge.never_without_pump", not stray,
+                      "none" if not stray else f"locked with the pump off at {stray[0] * 1e6:.4f} us"))
+        return found
+    return check
+
+
+def settled_lines(traces):
+    """The last trace line at each instant: the state once every line that changes there has moved."""
+    return [line for k, line in enumerate(traces) if k + 1 == len(traces) or traces[k + 1]["time"] != line["time"]]
+
+
+def falls_together(traces, at):
+    """(same edge, note): locked was 1 before a stop event at `at` and falls at the trace line where the pump stops."""
+    before = [line for line in traces if line["time"] < at][-1:]
+    if not before or before[0]["locked"] != "1" or before[0]["pump"] != "1":
+        return False, f"not locked with the pump on before {at * 1e6:.3f} us"
+    pump = next((line["time"] for line in traces if line["time"] >= at and line["pump"] == "0"), None)
+    locked = next((line["time"] for line in traces if line["time"] >= at and line["locked"] == "0"), None)
+    if pump is None or locked is None:
+        return False, f"pump stop {pump}, locked fall {locked} after {at * 1e6:.3f} us"
+    return abs(locked - pump) < SAME_EDGE, f"pump stops at {pump * 1e6:.4f} us, locked falls at {locked * 1e6:.4f} us"
+
+
 def held_in_standby(params):
     """Parameters of the standby case: the filter's leak scaled by STANDBY_TIME over STANDBY_HOLD."""
     held = copy.copy(params)
@@ -255,6 +324,10 @@ def runs(params):
         Run("standby", "standby.txt", 16, STANDBY_EXIT + 14.5e-6, values={"band": centre},
             measures={"vd_entry": 4.45e-6, "vd_exit": STANDBY_EXIT - 0.05e-6}, checks=check_standby,
             params=held_in_standby(params)),
+        Run("standby_wake", "standby_wake.txt", 16, 10.1e-6, values={"band": centre},
+            checks=check_standby_wake(script_text("standby_wake.txt", {"band": centre}))),
+        Run("locked_edge", "locked_edge.txt", 16, 14.8e-6, values={"band": centre},
+            checks=check_locked_edge(script_text("locked_edge.txt", {"band": centre}))),
     ]
 
     # cold start with the ff parameters, where fb edges fall on ref edges in lock
@@ -310,9 +383,7 @@ def simulate(params, run, vvp, workdir):
     params = run.params or params
     folder = workdir / run.name
     folder.mkdir(parents=True, exist_ok=True)
-    text = (CASES / run.script).read_text()
-    for key, value in run.values.items():
-        text = text.replace("{" + key + "}", str(value))
+    text = script_text(run.script, run.values)
     script = folder / f"{run.name}.txt"
     script.write_text(text)
     expected = logic.checks(text)

@@ -460,15 +460,22 @@ the corner crossings, and the planned change to the pump after it.
        PFD and divider run for one reference cycle inside standby.
      - serious
      - Standby wins in the wake state as in every running state.
-     - ``logic`` case with two standby pulses within eight cycles
-     - open, listed in the pending file
+     - ``logic`` case ``standby_wake``: four pairs of standby pulses, the
+       second of each within the eight cycles
+     - fixed: the sequencer's standby test includes the wake state. The
+       case failed its four second pulses on the logic before the fix and
+       passes after it
    * - R5-4
      - ``locked`` reads 1 for one reference cycle after the ring and pump
        have stopped.
      - moderate
      - ``locked`` falls on the same edge as the lines that it describes.
-     - ``logic`` case reading ``locked`` on that edge
-     - open, listed in the pending file
+     - ``logic`` case ``locked_edge``: standby, an NDIV write and disable
+       while locked
+     - fixed: ``locked`` takes the sequencer's ``lock_run``, which falls on
+       the edge where the ring or pump stops. The case failed its three
+       events on the logic before the fix (``locked`` 4 ns late) and passes
+       after it
    * - R5-5
      - ``.ci/run`` needs more CPU than a 2-core machine gives in CI's
        120 minutes, largely because faults rerun long benches at every
@@ -492,8 +499,11 @@ the corner crossings, and the planned change to the pump after it.
      - Bring the table and the description up to date, and synchronise or
        document the path.
      - read at the next review
-     - open, listed in the pending file. The flow constrains the path with
-       one reference period, and the datasheet describes it
+     - fixed: the STATUS read flop takes only reference-domain terms, the
+       watchdog's flag through its synchroniser; the unsynchronised flag
+       reaches only the ``locked`` pin, which falls at once when the
+       reference stops. The control logic guide says so, and that a
+       reference stop while locked sets ``lost`` as well as ``ref_lost``
    * - R6-1 to R6-5
      - A buffer or a mirrored replica branch that holds the idle node
        through the pulse fails at this supply by headroom, speed or mirror

@@ -124,7 +124,10 @@ Standby
 -------
 
 Setting ``standby`` stops the ring tails and the pump, holds ``pfd_rst`` and
-``div_rst``, and clears ``locked`` without setting ``lost``. The bias, the
+``div_rst``, and clears ``locked`` without setting ``lost``, all on one
+reference edge. Standby wins in every state that runs the ring, the eight-cycle
+wake-up after an exit included, so a standby set again within those cycles
+stops the ring at once and the pump never starts inside it. The bias, the
 band, the band DAC gate and the filter charge are kept. NDIV writes and
 ``recal`` requests made in standby are stored and take effect on exit, and
 NDIV reads back the new value at once.
@@ -142,12 +145,25 @@ Reference watchdog
 The reference domain divides ``ref_clk`` by four into a toggle, which
 changes on every second reference edge. The ``fb`` domain synchronises it and
 sets ``ref_missing`` after 15 ``fb`` cycles without a change. ``ref_missing``
-clears the ``locked`` output at once, since no reference edge will come to do
-it. When the reference returns, the reference domain sees the synchronised
+clears the ``locked`` output pin at once, since no reference edge will come to
+do it. When the reference returns, the reference domain sees the synchronised
 flag, sets ``ref_lost`` and sends the loop back to acquire on the kept band.
-``locked`` stays low until the reference domain has seen the flag, because the
-watchdog can clear it a cycle before the detector drops lock. A stopped ``fb``
-cannot be seen by the watchdog; it shows as windows that read zero.
+A reference stop while locked sets ``lost`` as well as ``ref_lost``, since the
+loop was in lock when the flag reached the reference domain. ``locked`` stays
+low until the reference domain has seen the flag, because the watchdog can
+clear it a cycle before the detector drops lock. A stopped ``fb`` cannot be
+seen by the watchdog; it shows as windows that read zero.
+
+The ``locked`` bit of STATUS and the ``locked`` pin differ in one term. The
+STATUS read flop is clocked by ``ref_clk`` and takes only reference-domain
+signals: the detector's lock, the sequencer's ``lock_run`` and the watchdog's
+flag after its two-flop synchroniser. The ``fb``-domain flag itself reaches
+only the pin, through one AND gate after flops, so that the pin falls when the
+reference stops. The pin is a status output that changes without a reference
+edge at a stop, and a user reads it through a synchroniser of its own clock.
+``lock_run`` falls on the edge where the sequencer stops the ring or the pump
+(standby, an NDIV or ``recal`` write, disable), one edge before the detector
+clears, so ``locked`` falls with the lines that it describes.
 
 The toggle must not change on every reference edge. In lock the ``fb`` edges
 fall on the reference edges, so such a toggle is sampled on its transition
@@ -224,6 +240,17 @@ standby             20 us of standby with the filter's leak scaled to lose the c
                     error within 25 ps in 1.5 us
 ndiv_in_standby     NDIV written in standby: no search until exit, then calibration at
                     the new ratio
+standby_wake        Four pairs of standby pulses, the second of each set 4 to 24 ns
+                    into the eight-cycle wake-up and 24 to 300 ns wide: ring, pump
+                    and PFD stopped from 20 ns after each write until its clear, then
+                    a relock. Run on the logic before standby was obeyed in the
+                    wake-up, it failed the four second pulses (the ring ran on, and
+                    the pump started where a pulse outlasted the wake-up)
+locked_edge         Standby, an NDIV write and disable, each while locked: ``locked``
+                    falls on the trace line where the pump stops, and never reads 1
+                    with the pump off. Run on the logic before ``locked`` took
+                    ``lock_run``, it failed all three events, with ``locked`` one
+                    reference cycle (4 ns) late
 reset               Icarus reset test
 ==================  ====================================================================
 

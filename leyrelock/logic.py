@@ -357,6 +357,48 @@ def checks(text):
     return compile_script(text)[1]
 
 
+def writes(text):
+    """(time_s, register, value) of every write of a script, in order."""
+    found = []
+    names = {address: name for name, address in REGISTERS.items()}
+    for line in compile_script(text)[0].splitlines():
+        at, op, address, _, value, *_ = line.split()
+        if int(op) == OPERATIONS["write"]:
+            found.append((int(at) * 1e-12, names[int(address)], int(value)))
+    return found
+
+
+def standby_pulses(text):
+    """(set, clear) times in s of every standby pulse that a script's CTRL writes make."""
+    bit = 1 << FIELDS["CTRL"]["standby"][0]
+    pulses, since = [], None
+    for at, register, value in writes(text):
+        if register != "CTRL":
+            continue
+        if value & bit and since is None:
+            since = at
+        elif not value & bit and since is not None:
+            pulses.append((since, at))
+            since = None
+    if since is not None:
+        raise LogicError(f"the standby set at {since * 1e6:.3f} us is never cleared")
+    return pulses
+
+
+def stop_events(text):
+    """Times in s of the writes that stop a running loop: standby set, enable cleared, a ratio of 10 to 16."""
+    enable, standby = 1 << FIELDS["CTRL"]["enable"][0], 1 << FIELDS["CTRL"]["standby"][0]
+    events, last = [], 0
+    for at, register, value in writes(text):
+        if register == "CTRL":
+            if (last & enable and not value & enable) or (value & standby and not last & standby):
+                events.append(at)
+            last = value
+        elif register == "NDIV" and 10 <= value <= 16:
+            events.append(at)
+    return events
+
+
 def write_script(script, workdir):
     """Compile a script file into the host's form beside the run, and return its path."""
     script = Path(script)

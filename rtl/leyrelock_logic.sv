@@ -34,7 +34,7 @@ module leyrelock_logic (
     logic       enable, standby, band_override, recal_request, ndiv_written;
     logic [4:0] ndiv_value, band_value;
     logic       search_start, search_abort, search_load, search_done, search_fail;
-    logic       lock_run, lock_loss, lock_unlock, lock_locked;
+    logic       lock_run, lock_loss, lock_unlock, lock_locked, locked_status;
     logic       busy, cal_err, lost_event, ref_lost_event;
 
     // Reset in each clock domain
@@ -84,7 +84,7 @@ module leyrelock_logic (
         .ndiv_value    (ndiv_value),
         .ndiv_written  (ndiv_written),
         .band_value    (band_value),
-        .locked        (locked),
+        .locked        (locked_status),
         .lost_event    (lost_event),
         .cal_err       (cal_err),
         .busy          (busy),
@@ -153,9 +153,13 @@ module leyrelock_logic (
     // The pump current follows the ratio, so the loop gain does not depend on N
     assign icp = ndiv;
 
-    // Drop locked at once when the reference stops, since no ref edge will come to clear it.
-    // Keep it low until the ref domain has seen the stop as well, because on the reference's
-    // return the watchdog can clear its flag before the detector has dropped lock.
-    assign locked = lock_locked && !ref_missing && !ref_missing_sync;
+    // lock_run falls on the ref edge where the sequencer stops the ring or the pump, one edge
+    // before the detector clears, so locked falls with the lines that it describes. The STATUS
+    // read flop takes only ref-domain terms: the watchdog's flag through its synchroniser.
+    assign locked_status = lock_locked && lock_run && !ref_missing_sync;
+
+    // The pin also drops at once when the reference stops, since no ref edge will come to
+    // clear it. It is a status output, read through the user's own synchroniser.
+    assign locked = locked_status && !ref_missing;
 
 endmodule

@@ -72,7 +72,9 @@ module sequencer #(
 
         if (!enable) begin
             next = OFF;
-        end else if (standby && (running || state == BIAS)) begin
+        end else if (standby && (running || state == BIAS || state == WAKE)) begin
+            // Standby wins in every state that runs the ring, the wake-up included, so a
+            // standby set within the eight cycles after an exit never lets the pump start
             next = STANDBY;
         end else if (request && running) begin
             next = WAIT;

@@ -332,3 +332,86 @@ def test_small_steps_put_each_band_one_step_apart():
     assert np.diff(centres) == pytest.approx([65e6] * 31)
     assert bench.nearest_bands(table, 4.0e9) == {16}
     assert table.kvco(16, 0.2) == pytest.approx(params.kvco(16, 0.2) * 4.02e9 / params.frequency(16, 0.0))
+
+
+def trace_line(time_us, osc="1", pump="1", pfd_rst="0", locked="0"):
+    return (f"trace {time_us:.4f} band 19 ndiv 16 bias 1 osc {osc} fast 0 preset 0 pump {pump} "
+            f"pfd_rst {pfd_rst} div_rst 0 locked {locked}\n")
+
+
+def test_writes_and_standby_pulses_follow_the_ctrl_writes():
+    script = ("0.03 write CTRL enable,override\n"
+              "0.50 read STATUS locked=0 start.unlocked\n"
+              "5.000 write CTRL enable,standby\n"
+              "5.100 write CTRL enable\n"
+              "5.104 write CTRL enable,standby\n"
+              "5.144 write NDIV 15\n"
+              "5.200 write CTRL enable\n")
+    found = logic.writes(script)
+    assert [register for _, register, _ in found] == ["CTRL", "CTRL", "CTRL", "CTRL", "NDIV", "CTRL"]
+    assert found[1] == (pytest.approx(5e-6), "CTRL", 3) and found[4][2] == 15
+    # an NDIV write inside a pulse does not end it
+    assert logic.standby_pulses(script) == [(pytest.approx(5.0e-6), pytest.approx(5.1e-6)),
+                                            (pytest.approx(5.104e-6), pytest.approx(5.2e-6))]
+    with pytest.raises(logic.LogicError, match="never cleared"):
+        logic.standby_pulses("1.0 write CTRL enable,standby\n")
+    with pytest.raises(logic.LogicError):
+        logic.standby_pulses("1.0 write CTRL enable,sleep\n")
+
+
+def test_stop_events_are_standby_set_enable_cleared_and_ratio_writes():
+    script = ("0.03 write CTRL enable\n"
+              "1.00 write CTRL enable,standby\n"
+              "1.50 write CTRL enable,standby\n"
+              "2.00 write CTRL enable\n"
+              "3.00 write NDIV 9\n"
+              "4.00 write NDIV 12\n"
+              "5.00 write CTRL none\n"
+              "6.00 write CTRL none\n")
+    assert logic.stop_events(script) == [pytest.approx(1e-6), pytest.approx(4e-6), pytest.approx(5e-6)]
+    assert logic.stop_events("0.03 write CTRL enable\n") == []
+
+
+def test_stopped_in_standby_reads_each_pulse_after_the_latency():
+    bench = bench_module()
+    script = "1.000 write CTRL enable,standby\n1.100 write CTRL enable\n1.110 write CTRL enable,standby\n" \
+             "1.200 write CTRL enable\n"
+    good = logic.traces(trace_line(0.5) + trace_line(1.009, osc="0", pump="0", pfd_rst="1")
+                        + trace_line(1.109, pump="0", pfd_rst="1")
+                        + trace_line(1.121, osc="0", pump="0", pfd_rst="1") + trace_line(1.3))
+    assert [ok for ok, _ in bench.stopped_in_standby(good, script)] == [True, True]
+    # the ring kept on through the second pulse, then the pump started inside it
+    late = logic.traces(trace_line(0.5) + trace_line(1.009, osc="0", pump="0", pfd_rst="1")
+                        + trace_line(1.109, pump="0", pfd_rst="1") + trace_line(1.141)
+                        + trace_line(1.145, osc="0", pump="0", pfd_rst="1"))
+    assert [ok for ok, _ in bench.stopped_in_standby(late, script)] == [True, False]
+    # no trace line before the first pulse says nothing of its state
+    assert not bench.stopped_in_standby(logic.traces(trace_line(1.3)), script)[0][0]
+    with pytest.raises(logic.LogicError, match="latency"):
+        bench.stopped_in_standby(good, "1.000 write CTRL enable,standby\n1.010 write CTRL enable\n")
+
+
+def test_falls_together_needs_locked_and_the_pump_to_fall_on_one_edge():
+    bench = bench_module()
+    same = logic.traces(trace_line(4.0, locked="1") + trace_line(5.009, osc="0", pump="0", pfd_rst="1")
+                        + trace_line(5.009, osc="0", pump="0", pfd_rst="1", locked="0"))
+    assert bench.falls_together(same, 5e-6)[0]
+    late = logic.traces(trace_line(4.0, locked="1") + trace_line(5.009, osc="0", pump="0", pfd_rst="1",
+                                                                    locked="1")
+                        + trace_line(5.013, osc="0", pump="0", pfd_rst="1"))
+    assert not bench.falls_together(late, 5e-6)[0]
+    # locked falling first is no better than falling late
+    early = logic.traces(trace_line(4.0, locked="1") + trace_line(4.996) + trace_line(5.009, pump="0"))
+    assert not bench.falls_together(early, 5e-6)[0]
+    assert not bench.falls_together(logic.traces(trace_line(4.0)), 5e-6)[0]
+    assert not bench.falls_together(logic.traces(trace_line(4.0, locked="1")), 5e-6)[0]
+
+
+def test_settled_lines_keep_the_last_line_of_each_instant():
+    bench = bench_module()
+    lines = logic.traces(trace_line(1.0, locked="1") + trace_line(2.0, pump="0", locked="1")
+                         + trace_line(2.0, pump="0") + trace_line(3.0, pump="0", locked="1"))
+    kept = bench.settled_lines(lines)
+    assert [line["time"] for line in kept] == [pytest.approx(1e-6), pytest.approx(2e-6), pytest.approx(3e-6)]
+    assert kept[1]["locked"] == "0" and kept[2]["locked"] == "1"
+    assert bench.settled_lines([]) == []
