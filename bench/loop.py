@@ -51,6 +51,8 @@ HELD = 1e-6
 PLACE_TOLERANCE = 1e-12
 # settled control allowed off the fit's target, so a changed model cannot pass unseen
 FIT_TOLERANCE = 0.03
+# Window of the static phase error's tail fit, in slowest time constants of the linear loop
+TAIL_WINDOW = 1.5
 FB_OHMS = "1k"
 CONTROL_BIN = 0.2e-9
 
@@ -629,8 +631,18 @@ def main():
     print(f"wall_s = {time.time() - start:.0f}")
 
 
-def lock_figures(corner, columns, times, errors, done, slope, kvco, name, power=False):
-    """Figures of a settling run, or none but the drift if it has not settled."""
+def tail_cycles(linear):
+    """Cycles of the static phase error's tail fit: one and a half of the linear loop's slowest time constants."""
+    return max(measure.TAIL_MIN_CYCLES, math.ceil(TAIL_WINDOW * linear.slowest_time_constant() / PERIOD))
+
+
+def lock_figures(corner, columns, times, errors, done, slope, kvco, name, cycles, power=False):
+    """Figures of a settling run, or none but the drift if it has not settled.
+
+    The static phase error is the final value of an exponential fitted to the last
+    `cycles` cycles, since the slowest pole still moves the error when the drift
+    test passes; the mean of the last ten cycles is printed beside it.
+    """
     t = columns[:, 0]
     vd = columns[:, 3] - columns[:, 4]
     figures = {"initial_error_ps": f"{errors[0] * 1e12:.2f}", "drift_ps": f"{slope * 1e12:.4f}",
@@ -640,9 +652,17 @@ def lock_figures(corner, columns, times, errors, done, slope, kvco, name, power=
         return figures, False
     t1 = times[-1]
     t0 = t1 - 10 * PERIOD
-    spe = measure.static_phase_error(errors)
+    spe, left, tau_cycles, residual = measure.tail_fit(errors, cycles)
     figures["spe_ps"] = f"{abs(spe) * 1e12:.3f}"
     figures["spe_signed_ps"] = f"{spe * 1e12:.3f}"
+    figures["spe_residual_ps"] = f"{residual * 1e12:.3f}"
+    figures["spe_tail_ps"] = f"{left * 1e12:.3f}"
+    figures["spe_tau_cycles"] = f"{tau_cycles:.1f}"
+    figures["spe_fit_cycles"] = cycles
+    figures["spe_last10_ps"] = f"{measure.static_phase_error(errors) * 1e12:.3f}"
+    log(f"{name}: settled phase error {spe * 1e12:+.3f} ps from a fit of the last {cycles} cycles "
+        f"(tau {tau_cycles:.1f} cycles, {left * 1e12:+.3f} ps of tail left, residual {residual * 1e12:.3f} ps rms); "
+        f"the last ten cycles average {measure.static_phase_error(errors) * 1e12:+.3f} ps")
     figures["spur_dbc"] = f"{measure.spur_dbc(t, vd, F_REF, kvco, t0, t1):.2f}"
     if power:
         supplies = [(corner.vdd, columns[:, 5]), (corner.vdd, columns[:, 6])]
@@ -667,7 +687,8 @@ def full_run(corner, band, row, kvco, vd0, linear, charge_at, charges):
     params = model_params(corner, band, row, vd0, div_delay, charges)
     write_lock_transient(corner, columns, times, errors, "all-transistor loop run, schematic")
     log("the figures below come from the all-transistor run")
-    figures, locked = lock_figures(corner, columns, times, errors, done, slope, kvco, "all-transistor", power=True)
+    figures, locked = lock_figures(corner, columns, times, errors, done, slope, kvco, "all-transistor",
+                                   tail_cycles(linear), power=True)
     figures["div_delay_ps"] = f"{div_delay * 1e12:.1f}"
     pct = compare_model(corner, params, band, vd0, PHASE_STEP, times, errors, "all-transistor", PHASE_STEP)
     log(f"step_error_pct below is the behavioural model against the all-transistor run, "
@@ -703,7 +724,8 @@ def split_runs(corner, band, row, kvco, vd0, linear, charge_at, charges):
                          "settling run, Verilog-A oscillator and divider with the other blocks on the schematic")
     log("static phase error, spur and drift below come from the settling run "
         "(Verilog-A oscillator and divider, other blocks on transistors)")
-    figures, locked = lock_figures(corner, columns, times, errors, done, slope, kvco, "settling")
+    figures, locked = lock_figures(corner, columns, times, errors, done, slope, kvco, "settling",
+                                   tail_cycles(linear))
     if not done:
         figures["locked"] = 0
         return figures

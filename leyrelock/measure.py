@@ -90,6 +90,61 @@ def static_phase_error(errors, cycles=10):
     return float(np.mean(errors[-cycles:]))
 
 
+# Time constants of the tail fit, in cycles, as a share of the fit's window at the slow end
+TAIL_TAU_MIN = 1.0
+TAIL_TAU_SPAN = 10.0
+TAIL_MIN_CYCLES = 12
+
+
+def _tail_lstsq(y, tau):
+    """Least-squares final value and amplitude of y_k = final + amplitude exp(-k/tau), and the rms residual."""
+    k = np.arange(y.size)
+    basis = np.column_stack([np.ones(y.size), np.exp(-k / tau)])
+    (final, amplitude), *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return float(final), float(amplitude), float(np.sqrt(np.mean((basis @ (final, amplitude) - y) ** 2)))
+
+
+def tail_fit(errors, cycles):
+    """Settled phase error from the last cycles: a fit of final + amplitude exp(-k/tau).
+
+    Returns the final value (s), the tail still left at the last cycle (s), tau in cycles
+    and the rms residual (s). tau is searched from TAIL_TAU_MIN to TAIL_TAU_SPAN times the
+    window; a tail whose best tau lies at the slow end drifts too slowly to be resolved in
+    the window, and fails. A flat tail fits any tau equally and reads its mean.
+    """
+    errors = np.asarray(errors, dtype=float)
+    cycles = int(cycles)
+    if errors.ndim != 1 or cycles < TAIL_MIN_CYCLES or errors.size < cycles:
+        raise MeasureError(f"a tail fit needs at least {max(cycles, TAIL_MIN_CYCLES)} cycles of phase error, "
+                           f"not {errors.size}")
+    y = errors[-cycles:]
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the phase-error tail holds a value that is not finite")
+    # Fit in picoseconds, so the residual comparisons are well scaled
+    scale = 1e12
+    grid = np.geomspace(TAIL_TAU_MIN, TAIL_TAU_SPAN * cycles, 400)
+    fits = [_tail_lstsq(scale * y, tau) for tau in grid]
+    best = int(np.argmin([fit[2] for fit in fits]))
+    if best == grid.size - 1:
+        raise MeasureError(f"the tail's time constant is beyond {TAIL_TAU_SPAN * cycles:.0f} cycles, "
+                           "too slow to resolve in the fit window")
+    # Refine between the neighbours of the best grid point
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    for _ in range(40):
+        a, b = low + 0.382 * (high - low), low + 0.618 * (high - low)
+        if _tail_lstsq(scale * y, a)[2] <= _tail_lstsq(scale * y, b)[2]:
+            high = b
+        else:
+            low = a
+    tau = 0.5 * (low + high)
+    final, amplitude, residual = _tail_lstsq(scale * y, tau)
+    if residual > fits[best][2]:
+        tau = float(grid[best])
+        final, amplitude, residual = fits[best]
+    left = amplitude * math.exp(-(cycles - 1) / tau)
+    return final / scale, left / scale, float(tau), residual / scale
+
+
 def settling_time(times, errors, band):
     """First time after which every |error| stays within band."""
     times = np.asarray(times, dtype=float)

@@ -174,3 +174,47 @@ def test_segment_ends():
         measure.segment_ends(0, 100e-9, 0)
     with pytest.raises(measure.MeasureError):
         measure.segment_ends(50e-9, 10e-9, 40e-9)
+
+
+def synthetic_tail(final, amplitude, tau, cycles=60, ripple=0.0):
+    k = np.arange(cycles)
+    return final + amplitude * np.exp(-k / tau) + ripple * np.where(k % 2, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("final,amplitude", [(1.5e-12, -20e-12), (-1.5e-12, 20e-12), (-0.4e-12, -8e-12)])
+def test_tail_fit_reads_the_final_value_of_a_known_tail(final, amplitude):
+    errors = synthetic_tail(final, amplitude, 17.0)
+    found, left, tau, residual = measure.tail_fit(errors, 26)
+    assert found == pytest.approx(final, abs=1e-15)
+    assert tau == pytest.approx(17.0, rel=1e-3)
+    assert left == pytest.approx(amplitude * np.exp(-59 / 17.0), rel=1e-3)
+    assert residual < 1e-16
+    # the mean of the last ten cycles still holds part of the tail
+    assert abs(measure.static_phase_error(errors) - final) > 0.1e-12
+
+
+def test_tail_fit_with_ripple_keeps_the_final_value_and_reports_it():
+    errors = synthetic_tail(-0.3e-12, -20e-12, 17.0, ripple=0.15e-12)
+    found, _, tau, residual = measure.tail_fit(errors, 26)
+    assert found == pytest.approx(-0.3e-12, abs=0.1e-12)
+    assert 12 < tau < 24
+    assert residual == pytest.approx(0.15e-12, rel=0.1)
+
+
+def test_tail_fit_of_a_flat_tail_is_its_mean():
+    found, left, _, residual = measure.tail_fit(np.full(40, 2.0e-12), 20)
+    assert found + left == pytest.approx(2.0e-12)
+    assert residual < 1e-16
+
+
+def test_tail_fit_fails_on_an_unresolved_drift_or_a_bad_input():
+    with pytest.raises(measure.MeasureError, match="too slow"):
+        measure.tail_fit(np.linspace(0, -10e-12, 40), 20)
+    with pytest.raises(measure.MeasureError, match="at least"):
+        measure.tail_fit(np.zeros(10), 20)
+    with pytest.raises(measure.MeasureError, match="at least"):
+        measure.tail_fit(np.zeros(40), 5)
+    errors = synthetic_tail(0.0, -20e-12, 17.0)
+    errors[-3] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.tail_fit(errors, 26)

@@ -135,7 +135,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 
 | Bench | Command | What it prints |
 |---|---|---|
-| `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps`, `spur_dbc`, `power_mw`, `step_error_pct` against the model (and `step_error_linear_pct` against the linear loop with the measured charge curve), final drift, run length, the pump's charge against phase error, CPU time and device count |
+| `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps` (the settled static phase error: the final value of an exponential fitted to the last 1.5 slowest time constants of the linear loop, printed with `spe_residual_ps`, the tail still left `spe_tail_ps`, the fitted `spe_tau_cycles` and the mean of the last ten cycles `spe_last10_ps`), `spur_dbc`, `power_mw`, `step_error_pct` against the model (and `step_error_linear_pct` against the linear loop with the measured charge curve), final drift, run length, the pump's charge against phase error, CPU time and device count |
 | `osc` | `python3 bench/osc.py` | Ring frequency, read at `ckp` and `ckn` with both buffers as load, of every band at −0.3, 0 and +0.3 V at one temperature end, and every band in use rerun at the other end: `cover_low_ghz`, `cover_high_ghz`, `overlap_pct`, Kvco, `window_margin_mhz`, `drift_max_mhz`, `vdd_osc_sens_ghz_v`, band settling and `bands.csv` |
 | `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv`, `cmfb_gain_db` and `servo_margin_deg`, the phase margin of the `vcp` servo loop opened at its input by AC, and the response to a 30 mV common-mode step with the differential clamped: `cm_tau_us`, `cm_settle_us`, `cm_final_mv` and `cm_fit_residual_mv` from a fit of the tail with lock-like pulses, `cm_held_error_mv` with UP held, and `cm_overshoot_pct`, the larger of the two. At a crossing (0.665 V and −40 °C), where only `cmfb_gain` is judged, the lock pulses, seeds and common-mode step are left out |
 | `pump_dc` | `python3 bench/pump_dc.py` | Seed-free UP and DN differential currents over ±0.3 V at icp 10 and 16: `sys_mismatch_pct`, and `in_lock_gain`, the PFD and pump's charge slope over ±10 ps as a share of the DC current, least over icp 10 and 16 at −0.3, 0 and +0.3 V |
