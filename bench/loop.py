@@ -48,7 +48,10 @@ PROBE_DELAY = 1e-9
 PFD_LEAD = 1.5e-9
 ALIGN_AT = RELEASE + 6e-9
 HELD = 1e-6
-PLACE_TOLERANCE = 1e-12
+# First error allowed off the placed step. The pump runs through the step's first cycle and
+# speeds the ring before the first feedback edge, by 1.5 ps at ff (198.50 ps for 200 ps); a
+# reference misplaced by a ring cycle (250 ps) or a reference period stays far outside it
+PLACE_TOLERANCE = 3e-12
 # settled control allowed off the fit's target, so a changed model cannot pass unseen
 FIT_TOLERANCE = 0.03
 # Window of the static phase error's tail fit, in slowest time constants of the linear loop
