@@ -36,7 +36,8 @@ DRIFT_LIMIT = 0.2e-12
 VD_WINDOW = 0.2
 # 50 steps a cycle of the 4 GHz ring; the charge per cycle moves by under 0.02 fC from 2 ps
 MAX_STEP = 5e-12
-SEGMENT = 40e-9
+# Segment of the loop run between drift checks; the run stops at the first check that passes
+SEGMENT = 20e-9
 FULL_CYCLES = 150
 SPLIT_CYCLES = 160
 ALIGN_STOP = 22e-9

@@ -119,7 +119,8 @@ def main():
     # Tune to the target
     if args.band is None:
         try:
-            band, kvco, vd0 = tune(corner)
+            # Tune at the ripple runs' step, since the ring's frequency moves with the step
+            band, kvco, vd0 = tune(corner, 1 / (STEPS_PER_CYCLE * F_TARGET))
         except OutOfRange as reason:
             raise sim.SimError(f"{F_TARGET / 1e9:.1f} GHz is out of the oscillator's reach ({reason})")
         print(f"supply: band {band}, vd0 {vd0:+.4f} V, kvco {kvco / 1e9:.3f} GHz/V", flush=True)

@@ -453,8 +453,15 @@ the corner crossings, and the planned change to the pump after it.
      - moderate
      - Read the settled error from a fit of the tail, or run until the drift
        is under 0.02 ps a cycle, and print the residual.
-     - ``loop`` at every corner
-     - open, listed in the pending file
+     - ``loop`` at every corner; ``tests/test_measure.py`` fits synthetic
+       tails with known final values
+     - fixed: ``spe_ps`` is the final value of an exponential fitted to the
+       last 1.5 slowest time constants of the linear loop, printed with its
+       rms residual, the tail still left at the end of the run and the mean
+       of the last ten cycles. Fitted offline to the runs of the sign-off run
+       of commit 4acd40d, it read −0.41 ps at tt and +1.24 ps at ss, where
+       the last ten cycles averaged −2.14 and −6.15 ps; the final value moves
+       by about 1 ps with the window at ss, where 6.4 ps of tail is left
    * - R5-3
      - A standby set during the eight-cycle wake-up is ignored, so the pump,
        PFD and divider run for one reference cycle inside standby.

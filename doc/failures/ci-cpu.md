@@ -84,4 +84,8 @@ The run of commit 09ef126 showed that a slow day still takes the total over 150 
 | The supply bench's ripple runs step at 2.5 ps (100 steps a cycle at 4 GHz) instead of 1.25 ps | the bench took 162 s against 244 s at tt and 157 s against 231 s at ss; `jitter_pp_ps` 5.198 against 5.250 at tt and 5.026 against 5.089 at ss, `jitter_vdd_pp_ps` 0.545 against 0.542 and 1.163 against 1.169 |
 | The logic bench's standby case holds standby for 20 µs instead of 100 µs, over four times the logic's longest counter (1024 cycles), with the filter's leak scaled by five so that it loses the charge of 100 µs, as the `model` bench does | that case took 58 s of CPU against 132 s; the control at exit reads −18.707 mV against −18.707 mV, and every check gives the same result |
 
-Two cuts were tried and left out. KLU in place of the default sparse solver gave 9% less CPU on a 40 ns segment of the transistor loop and 15 to 25% less on seeded pump and band runs, but 9% more on a charge-curve run and 15% more on the ISF and supply ripple runs, so it is not used. A step limit of 8 ps in the transistor loop (it runs at 5 ps) stopped with a time step too small at 9.95 ns, under trap and again under gear.
+The supply bench also tunes at the step of its ripple runs (2.5 ps) instead of 2 ps, which keeps the tuned frequency consistent with the run that uses it (ss: 3.9958 GHz against 3.9951 GHz, `jitter_pp_ps` 5.084 against 5.026 ps, 137 s against 157 s of CPU in development runs), and the loop bench checks its drift every 20 ns instead of every 40 ns, so that a run ends on average 10 ns sooner after it has settled.
+
+The sign-off run of commit 4acd40d, which holds the first three cuts, printed 145.8 minutes of CPU (spec 981 s and faults 470 s of wall time), but failed: the transistor loop at ff settled and was then refused by its placement check (note on the loop's first error), so it printed no figure there. Its CPU was spent all the same. By bench: `loop` 29 (ff not printed, estimated from its run), `model` 19.8 and 16.3 under the V2I fault, `pump` 17.3, `osc` 13.5, `pump_dc` 11.3 and 3.5 under the servo fault, `supply` 8.2, `flow` 6.7 and 7.0 under the layout fault, `logic` 6.7 and `osc_window` 6.0 minutes. The unchanged `pump_dc` took 11.3 against 11.6 minutes in the run of commit 09ef126, so the host ran about as fast as that day.
+
+Two cuts were tried and left out. KLU in place of the default sparse solver gave 9% less CPU on a 40 ns segment of the transistor loop and 15 to 25% less on seeded pump and band runs, but 9% more on a charge-curve run and 15% more on the ISF and supply ripple runs, so it is not used. A step limit of 8 ps in the transistor loop (it runs at 5 ps) stopped with a time step too small at 9.95 ns, under trap and again under gear. The flow at 30% core utilisation instead of 40% took 375 s against 373 s, and on one core 352 s, so neither was kept.
