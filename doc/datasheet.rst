@@ -223,7 +223,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 09ef126
+Every figure below comes from the sign-off run of commit 866e8dc
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -257,21 +257,21 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
    * - range_high
      - ≥ 4 GHz
      - 5.18 / 5.04
-     - 4.37 / 4.27
-     - 6.17 / 5.93
+     - 4.37 / 4.26
+     - 6.18 / 5.93
      - ``osc``, schematic
      - met
    * - band_overlap
      - ≥ 20 %
-     - 82.5 / 75.7
-     - 86 / 81
-     - 80.8 / 74.4
+     - 82.3 / 75.6
+     - 85.8 / 81
+     - 80.9 / 74.4
      - ``osc``, schematic
      - met
    * - supply_jitter
      - ≤ 12 ps
      - 5.25
-     - 5.09
+     - 5.08
      - 5.86
      - ``supply``, schematic
      - met
@@ -291,16 +291,16 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - phase_margin
      - ≥ 50 deg
-     - 61.8
+     - 61.7
      - 63.7
      - 58.6
      - ``model``, model
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 6.89
-     - 5.29
-     - 9.09
+     - 6.87
+     - 5.31
+     - 9
      - ``model``, model
      - met
    * - bandwidth_high
@@ -312,9 +312,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 6.89
-     - 5.29
-     - 9.09
+     - 6.87
+     - 5.31
+     - 9
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
@@ -326,7 +326,7 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - stretch, missed at ff
    * - random_jitter
      - ≤ 5 ps
-     - 3.12
+     - 3.16
      - 3.6
      - 2.81
      - ``model``, model
@@ -354,23 +354,23 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - static_phase_error
      - ≤ 20 ps
-     - 3.24
-     - 5.78
-     - 0.434
+     - 0.297
+     - 1.25
+     - 0.277
      - ``loop``, schematic
      - met
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 3.24
-     - 5.78
-     - 0.434
+     - 0.297
+     - 1.25
+     - 0.277
      - ``loop``, schematic
      - met
    * - reference_spur
      - ≤ -33 dBc
-     - -66.3
-     - -66.1
-     - -86.3
+     - -65.3
+     - -65.5
+     - -80.7
      - ``loop``, schematic
      - met
    * - power
@@ -382,14 +382,14 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - model_agreement
      - ≤ 20 %
-     - 2.1
-     - 1.95
-     - 2.15
+     - 3.31
+     - 3.18
+     - 3.02
      - ``loop``, schematic
      - met
    * - logic_cases
      - ≥ 6
-     - 17
+     - 19
      -  
      -  
      - ``logic``, model
@@ -417,14 +417,14 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - setup_slack
      - ≥ 0 ns
-     - 0.932
+     - 0.942
      -  
      -  
      - ``flow``, routed logic layout
      - met
    * - hold_slack
      - ≥ 0 ns
-     - 0.0179
+     - 0.0188
      -  
      -  
      - ``flow``, routed logic layout
@@ -557,30 +557,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - window_margin (own)
      - ≥ 0 MHz
-     - 149 / 130
-     - 147 / 114
-     - 209 / 122
+     - 150 / 129
+     - 146 / 113
+     - 210 / 122
      - ``osc``, schematic
      - met
    * - window_margin_passives_high (own)
      - ≥ 0 MHz
      -  
      -  
-     - 84.3 / 65.3
+     - 85.9 / 65.1
      - ``osc_window``, schematic
      - met
    * - window_margin_passives_low (own)
      - ≥ 0 MHz
      -  
-     - 210 / 35.9
+     - 211 / 37.5
      -  
      - ``osc_window``, schematic
      - met
    * - supply_jitter_vdd (own)
      - ≤ 12 ps
-     - 0.542
+     - 0.539
      - 1.17
-     - 0.281
+     - 0.333
      - ``supply``, schematic
      - met
 
@@ -696,7 +696,7 @@ around a behavioural loop whose parameters are case inputs and carry no wire
 load.
 
 The figures at ``wire = 1`` are those of the sign-off run of commit
-09ef126 named under Results, and those at ``wire = 2`` come from
+866e8dc named under Results, and those at ``wire = 2`` come from
 ``make wire2`` at commit 51ad441. Both simulate the schematic, since no
 layout is drawn. ``make wire2`` was not run again after the changes that
 cut the CPU of sign-off (warm band runs, two periods a band control, the
@@ -765,21 +765,21 @@ that margin.
      - 2.16 (ff temp=125 wire=2.0)
      - 0.326
      - 0.339
-     - +0.0126 (+4%)
+     - +0.0129 (+4%)
    * - range_high
      - ≥ 4 GHz
-     - 4.27 (ss temp=125)
+     - 4.26 (ss temp=125)
      - 4.24 (ss temp=125 wire=2.0)
-     - 0.266
+     - 0.265
      - 0.241
-     - -0.0255 (-10%)
+     - -0.0241 (-9%)
    * - band_overlap
      - ≥ 20 %
      - 74.4 (ff temp=125)
      - 74.5 (ff temp=125 wire=2.0)
      - 54.4
      - 54.5
-     - +0.107 (+0%)
+     - +0.134 (+0%)
    * - supply_jitter
      - ≤ 12 ps
      - 5.86 (ff)
@@ -807,42 +807,42 @@ that margin.
      - 59 (ff wire=2.0)
      - 8.58
      - 8.96
-     - +0.385 (+4%)
+     - +0.383 (+4%)
    * - bandwidth_low
      - ≥ 4 MHz
-     - 5.29 (ss)
+     - 5.31 (ss)
      - 5.44 (ss wire=2.0)
-     - 1.29
+     - 1.31
      - 1.44
-     - +0.15 (+12%)
+     - +0.135 (+10%)
    * - bandwidth_high
      - ≤ 16 MHz
      - 15.3 (ff)
      - 14.6 (ff wire=2.0)
-     - 0.746
+     - 0.749
      - 1.37
-     - +0.627 (+84%)
+     - +0.624 (+83%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 5.29 (ss)
+     - 5.31 (ss)
      - 5.44 (ss wire=2.0)
-     - -0.366
+     - -0.351
      - -0.216
-     - +0.15 (+41%)
+     - +0.135 (+38%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 15.3 (ff)
      - 14.6 (ff wire=2.0)
      - -3.95
      - -3.33
-     - +0.627 (+16%)
+     - +0.624 (+16%)
    * - random_jitter
      - ≤ 5 ps
      - 3.6 (ss)
      - 3.64 (ss wire=2.0)
      - 1.4
      - 1.36
-     - -0.0401 (-3%)
+     - -0.0464 (-3%)
    * - relock
      - ≤ 1500 ns
      - 52 (ss)
@@ -866,25 +866,25 @@ that margin.
      - +0
    * - static_phase_error
      - ≤ 20 ps
-     - 5.78 (ss)
+     - 1.25 (ss)
      - 2.97 (ss wire=2.0)
-     - 14.2
+     - 18.8
      - 17
-     - +2.81 (+20%)
+     - -1.72 (-9%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 5.78 (ss)
+     - 1.25 (ss)
      - 2.97 (ss wire=2.0)
-     - 2.22
+     - 6.75
      - 5.03
-     - +2.81 (+126%)
+     - -1.72 (-25%)
    * - reference_spur
      - ≤ -33 dBc
-     - -66.1 (ss)
+     - -65.3 (tt)
      - -70.4 (ss wire=2.0)
-     - 33.1
+     - 32.3
      - 37.4
-     - +4.24 (+13%)
+     - +5.08 (+16%)
    * - power
      - ≤ 12 mW
      - 1.73 (tt)
@@ -894,16 +894,16 @@ that margin.
      - -0.128 (-1%)
    * - model_agreement
      - ≤ 20 %
-     - 2.15 (ff)
+     - 3.31 (tt)
      - 3.81 (tt wire=2.0)
-     - 17.9
+     - 16.7
      - 16.2
-     - -1.66 (-9%)
+     - -0.5 (-3%)
    * - logic_cases
      - ≥ 6
-     - 17 (tt)
+     - 19 (tt)
      - no figure
-     - 11
+     - 13
      - no figure
      -  
    * - logic_failures
@@ -929,16 +929,16 @@ that margin.
      -  
    * - setup_slack
      - ≥ 0 ns
-     - 0.932 (tt)
+     - 0.942 (tt)
      - no figure
-     - 0.932
+     - 0.942
      - no figure
      -  
    * - hold_slack
      - ≥ 0 ns
-     - 0.0179 (tt)
+     - 0.0188 (tt)
      - no figure
-     - 0.0179
+     - 0.0188
      - no figure
      -  
    * - v2i_gain_spread
@@ -1069,32 +1069,32 @@ that margin.
      - +0
    * - window_margin
      - ≥ 0 MHz
-     - 114 (ss temp=125)
+     - 113 (ss temp=125)
      - 118 (ss temp=125 wire=2.0)
-     - 114
+     - 113
      - 118
-     - +4.29 (+4%)
+     - +5.22 (+5%)
    * - window_margin_passives_high
      - ≥ 0 MHz
-     - 65.3 (ff cscale=1.2 rscale=1.2 temp=125)
+     - 65.1 (ff cscale=1.2 rscale=1.2 temp=125)
      - 61.7 (ff cscale=1.2 rscale=1.2 temp=125 wire=2.0)
-     - 65.3
+     - 65.1
      - 61.7
-     - -3.68 (-6%)
+     - -3.44 (-5%)
    * - window_margin_passives_low
      - ≥ 0 MHz
-     - 35.9 (ss cscale=0.8 rscale=0.8 temp=125)
+     - 37.5 (ss cscale=0.8 rscale=0.8 temp=125)
      - 40.3 (ss cscale=0.8 rscale=0.8 temp=125 wire=2.0)
-     - 35.9
+     - 37.5
      - 40.3
-     - +4.44 (+12%)
+     - +2.87 (+8%)
    * - supply_jitter_vdd
      - ≤ 12 ps
      - 1.17 (ss)
      - 1.26 (ss wire=2.0)
      - 10.8
      - 10.7
-     - -0.095 (-1%)
+     - -0.097 (-1%)
 
 .. end generated: margins
 

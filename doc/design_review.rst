@@ -491,13 +491,14 @@ the corner crossings, and the planned change to the pump after it.
      - Faults aimed at benches of a few minutes, and the whole of CI within
        150 minutes of CPU.
      - ``.ci/run`` prints its CPU; each fault still caught
-     - open, listed in the pending file: the lock detector fault now runs
-       on the ``logic_rtl`` bench in about a second, and three rounds of
-       cuts took the time steps, repeated runs and waits out of the benches
-       (note on the CPU of CI), but the V2I fault still reruns ``model``, and
-       the sign-off run recorded in the README printed 156.7 minutes on a slow
-       day of the host, where the same design before the common-mode step
-       printed 175.9
+     - met: the lock detector fault runs on the ``logic_rtl`` bench in
+       about a second, and four rounds of cuts took the time steps, repeated
+       runs and waits out of the benches (note on the CPU of CI). The V2I
+       fault still reruns ``model`` (15.7 minutes), since the specification
+       asks that one circuit fault move a row of the model. The sign-off run
+       recorded in the README printed 125.7 minutes; the same design less
+       two of the cuts printed 145.8 minutes earlier that evening, and the
+       host has moved the same benches by 20 to 30% between runs
    * - R5-6
      - Documents out of step, and the top-level ``locked`` includes the
        ``fb``-domain watchdog flag without a synchroniser, which feeds the
