@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/leyrelock.toml
 
-.PHONY: setup model test loop flow loop-split wire2 crossings margins signoff clean
+.PHONY: setup model test loop flow loop-split standby-exit wire2 crossings margins signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,6 +34,13 @@ flow: setup
 loop-split: setup model
 	for corner in ss ff; do \
 	    $(PYTHON) bench/loop.py --dev $$corner --run split --workdir $(CURDIR)/build/loop-split/$$corner || exit 1; \
+	done
+
+# Standby exit on transistors at each corner, recorded in doc/results/standby_exit.csv for the model bench
+standby-exit: setup model
+	for corner in tt ss ff; do \
+	    $(PYTHON) bench/standby_exit.py --dev $$corner --workdir $(CURDIR)/build/standby-exit/$$corner \
+	        --record "make standby-exit at commit $$(git rev-parse --short HEAD)" || exit 1; \
 	done
 
 # Every bench at every corner with doubled wire loads, the layout stand-in

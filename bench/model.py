@@ -3,6 +3,7 @@
 
 import argparse
 import copy
+import csv
 import math
 import resource
 import sys
@@ -34,6 +35,10 @@ POLL_END = 0.1e-6
 F_OUT = 4.0e9
 # pump current spread that the margin sweep also covers
 ICP_SPREAD = (0.9, 1.1)
+# the standby exit on transistors (bench/standby_exit.py, make standby-exit)
+EXIT_RESULTS = ROOT / "doc" / "results" / "standby_exit.csv"
+# the model_agreement limit, against which the relock is compared with the transistor exit
+AGREEMENT_PCT = 20.0
 
 
 def log(message):
@@ -139,6 +144,31 @@ def logic_start_and_relock(params, vvp, workdir):
     return cold, settle(params, columns, starts[0], "relock with the logic")
 
 
+def exit_record(corner, path=EXIT_RESULTS):
+    """Ring restart delay and relock time (s) of the recorded transistor exit run at a corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no standby exit record {path}; run make standby-exit")
+    rows = list(csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")))
+    found = [row for row in rows if row.get("corner") == corner]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path.name} holds {len(found)} lines for corner {corner}, not one")
+    try:
+        restart, relock = float(found[0]["restart_ns"]) * 1e-9, float(found[0]["relock_ns"]) * 1e-9
+    except (KeyError, TypeError, ValueError):
+        raise measure.MeasureError(f"{path.name}: the {corner} line has no restart_ns and relock_ns numbers") from None
+    if not (math.isfinite(restart) and math.isfinite(relock) and 0 <= restart < relock):
+        raise measure.MeasureError(f"{path.name}: restart {restart} s and relock {relock} s of {corner} do not pair")
+    return restart, relock
+
+
+def agreement_pct(model_value, transistor_value):
+    """Difference of the model's figure from the transistors', as a share of the transistors'."""
+    if not (math.isfinite(model_value) and math.isfinite(transistor_value) and transistor_value > 0):
+        raise measure.MeasureError(f"relock {model_value} s against {transistor_value} s cannot be compared")
+    return 100 * abs(model_value - transistor_value) / transistor_value
+
+
 def first_rise(t, v, vdd):
     rises = measure.edges(t, v, vdd / 2)
     if rises.size == 0:
@@ -191,6 +221,9 @@ def main():
 
     # Measure the blocks
     params, count_ok, measured = blocks.measure_all(corner, args.workers)
+    params.restart, exit_relock = exit_record(corner.name)
+    log(f"ring restart {params.restart * 1e9:.3f} ns and relock {exit_relock * 1e9:.1f} ns from the recorded "
+        f"standby exit on transistors at {corner.name}")
     (corner.workdir / "params.json").write_text(params.to_json())
     print(f"div_count_ok = {int(count_ok)}")
     print(f"div_delay_ps = {params.div_delay * 1e12:.2f}")
@@ -202,6 +235,7 @@ def main():
     print(f"lock_gain_max = {max(p[2] for p in params.lock_gain):.4f}")
     print(f"standby_droop_mv = {abs(measured['droop']) * 1e3:.3f}")
     print(f"latency_ns = {latency(params) * 1e9:.4f}", flush=True)
+    print(f"restart_ns = {params.restart * 1e9:.3f}", flush=True)
     if args.write_case:
         if corner.name != "tt":
             raise sim.SimError("the logic bench's parameters come from the tt corner only")
@@ -248,6 +282,14 @@ def main():
         print(f"{name}_locked = {int(value is not None)}")
         if value is not None:
             print(f"{name}_ns = {value * 1e9:.1f}")
+        if name == "relock" and value is not None:
+            print(f"relock_transistor_ns = {exit_relock * 1e9:.1f}")
+            gap = agreement_pct(value, exit_relock)
+            print(f"relock_agreement_pct = {gap:.1f}")
+            if gap > AGREEMENT_PCT:
+                log(f"the model relocks in {value * 1e9:.1f} ns and the transistor exit in "
+                    f"{exit_relock * 1e9:.1f} ns: they differ by {gap:.1f}%, more than the "
+                    f"{AGREEMENT_PCT:.0f}% of model_agreement")
         else:
             log(f"{name}_ns is not printed, since that run did not lock")
 

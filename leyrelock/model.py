@@ -31,6 +31,8 @@ REF_SAMPLE = 0.97
 FB_OHMS = 1e3
 FB_LOAD = 5e-15
 DIGITAL = 1e-12
+# a ring restart beyond this is a misread; the sequencer releases the loop 32 ns after osc_en
+RESTART_LIMIT = 1e-6
 PUMP_EDGE = 5e-12
 MAX_STEP = 200e-12
 # control nets whose change calls for the whole parameter set
@@ -69,6 +71,8 @@ class Params:
     charge_errors: list = field(default_factory=list)
     charge_values: list = field(default_factory=list)
     lock_gain: list = field(default_factory=list)
+    # time from osc_en rising to the ring's first divider clock edge, from the standby exit run
+    restart: float = 0.0
 
     def check(self, band=None, code=None):
         """Check every parameter, or with band and code only those a fixed run uses.
@@ -113,6 +117,9 @@ class Params:
         if not fixed and not (isinstance(self.leak_conductance, (int, float))
                               and math.isfinite(self.leak_conductance)):
             raise ModelError(f"parameter leak_conductance is not a number: {self.leak_conductance!r}")
+        if not (isinstance(self.restart, (int, float)) and math.isfinite(self.restart)
+                and 0 <= self.restart < RESTART_LIMIT):
+            raise ModelError(f"ring restart delay is not a number from 0 to {RESTART_LIMIT} s: {self.restart!r}")
         if len(self.charge_errors) != len(self.charge_values):
             raise ModelError("charge curve has unequal lists")
         if self.lock_gain:
@@ -367,6 +374,20 @@ def filter_model(params):
             f"r_cm={params.r_cm:.6e}{extra} vdd={params.vdd}")
 
 
+def ring_restart(params):
+    """Lines that pass osc_en to the oscillator as osc_ring, its rise delayed by the ring's restart."""
+    vdd = params.vdd
+    rise = max(params.restart, DIGITAL)
+    return (f".model ring_in adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={DIGITAL} "
+            f"fall_delay={DIGITAL})\n"
+            "a_ring_in [osc_en] [osc_en_d] ring_in\n"
+            f".model ring_delay d_buffer(rise_delay={rise:.4e} fall_delay={DIGITAL} input_load=1e-15)\n"
+            "a_ring_delay osc_en_d osc_ring_d ring_delay\n"
+            f".model ring_out dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} input_load=1e-15 "
+            f"t_rise=20p t_fall=20p)\n"
+            "a_ring_out [osc_ring_d] [osc_ring] ring_out")
+
+
 def deck(params, n, stop, *, logic=None, band=None, vd0=0.0, f_scale=None, kvco_scale=None,
          ref_gaps=(), fb_gaps=(), vcp0=None, vcn0=None, levels=None, ref_first=1e-9,
          ref_edges=None, step=MAX_STEP):
@@ -461,8 +482,11 @@ b_charge_n vcn 0 i = {enable}*v(up)*v(dn)*{correction}/{params.pfd_reset:.6e}"""
     lines.append(f"""n_filter vcp vcn zero_p zero_n pump_en preset loop_filter_model
 {filter_model(params)}""")
 
+    # Delay the ring's start after osc_en by the restart that the transistors show
+    lines.append(ring_restart(params))
+
     # Add the oscillator and divider
-    lines.append(f"""n_oscillator vcp vcn band0 band1 band2 band3 band4 osc_en band_fast ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst f_scale kvco_scale fb_divider phase oscillator
+    lines.append(f"""n_oscillator vcp vcn band0 band1 band2 band3 band4 osc_ring band_fast ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst f_scale kvco_scale fb_divider phase oscillator
 {oscillator_model(params)}""")
     if fb_gaps:
         lines += [f"v_fb_gate fb_gate 0 pwl({pwl(gate_points(fb_gaps))})",

@@ -599,3 +599,42 @@ def test_progress_lines_of_a_paused_run(tmp_path, capsys):
     lines = [line for line in capsys.readouterr().out.splitlines() if "reached" in line]
     assert len(lines) >= 2 and all(line.endswith("of 60 ns") for line in lines)
     assert columns[-1, 0] == pytest.approx(60e-9)
+
+
+def test_exit_record_reads_the_corner_line(tmp_path):
+    path = tmp_path / "standby_exit.csv"
+    path.write_text("# generated\ncorner,restart_ns,relock_ns,label\nff,1.003,180.0,x\nss,0.809,230.0,x\n")
+    assert model_bench.exit_record("ss", path) == (pytest.approx(0.809e-9), pytest.approx(230e-9))
+    assert model_bench.exit_record("ff", path) == (pytest.approx(1.003e-9), pytest.approx(180e-9))
+    with pytest.raises(measure.MeasureError, match="0 lines"):
+        model_bench.exit_record("tt", path)
+    with pytest.raises(measure.MeasureError, match="no standby exit record"):
+        model_bench.exit_record("ss", tmp_path / "missing.csv")
+    path.write_text("corner,restart_ns,relock_ns\nss,0.8,\n")
+    with pytest.raises(measure.MeasureError, match="numbers"):
+        model_bench.exit_record("ss", path)
+    path.write_text("corner,restart_ns,relock_ns\nss,300,200\n")
+    with pytest.raises(measure.MeasureError, match="do not pair"):
+        model_bench.exit_record("ss", path)
+
+
+def test_agreement_pct_is_a_share_of_the_transistor_figure_in_both_orders():
+    assert model_bench.agreement_pct(52e-9, 200e-9) == pytest.approx(74.0)
+    assert model_bench.agreement_pct(200e-9, 52e-9) == pytest.approx(284.6, rel=1e-3)
+    assert model_bench.agreement_pct(100e-9, 100e-9) == 0
+    with pytest.raises(measure.MeasureError):
+        model_bench.agreement_pct(50e-9, 0.0)
+
+
+def test_ring_restart_delays_only_the_rise_of_osc_en():
+    params = example_params()
+    params.restart = 0.8e-9
+    lines = model.ring_restart(params)
+    assert "rise_delay=8.0000e-10 fall_delay=1e-12" in lines
+    assert "a_ring_out [osc_ring_d] [osc_ring] ring_out" in lines
+    params.restart = 0.0
+    assert "rise_delay=1.0000e-12" in model.ring_restart(params)
+    for bad in (-1e-9, 2e-6, math.nan):
+        params.restart = bad
+        with pytest.raises(model.ModelError, match="restart"):
+            params.check()
