@@ -330,6 +330,20 @@ def write_lock_transient(corner, columns, times, errors, source):
         f"and {corner.workdir / 'control.csv'}")
 
 
+def pll_instance(vdd, ref_delay, initial):
+    """The reference through a kit inverter from ref_delay (ns), the PLL with its output load, and its .ic."""
+    return f"""* reference through a kit inverter
+v_ref ref_src 0 pulse({vdd} 0 {ref_delay}n 20p 20p {0.5 / F_REF * 1e9 - 0.02}n {1 / F_REF * 1e9}n)
+r_ref ref_src ref_in 100
+xref_drv vss_bench vbench ref_in ref INVx2_ASAP7_75t_R
+v_vss_bench vss_bench 0 0
+xpll ref clk_out fb bias_en icp0 icp1 icp2 icp3 icp4 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4
++ band0 band1 band2 band3 band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc 0 pll
+cl_out clk_out 0 5f
+.ic {" ".join(f"v({node})={value:.6f}" for node, value in initial.items())}
+"""
+
+
 def pll_deck(corner, band, vd0, ref_delay, t_release, t_pfd, initial=None):
     codes = {**decks.bits("icp", N), **decks.bits("ndiv", N), **decks.bits("band", band),
              "bias_en": 1, "band_fast": 0, "pump_en": 1, "preset": 0}
@@ -347,16 +361,7 @@ v_div_rst div_rst_src 0 pwl(0 {vdd} {t_release}n {vdd} {t_release + 0.03}n 0)
 r_div_rst div_rst_src div_rst 1k
 v_pfd_rst pfd_rst_src 0 pulse({vdd} 0 {t_pfd}n 30p 30p 1 2)
 r_pfd_rst pfd_rst_src pfd_rst 1k
-* reference through a kit inverter
-v_ref ref_src 0 pulse({vdd} 0 {ref_delay}n 20p 20p {0.5 / F_REF * 1e9 - 0.02}n {1 / F_REF * 1e9}n)
-r_ref ref_src ref_in 100
-xref_drv vss_bench vbench ref_in ref INVx2_ASAP7_75t_R
-v_vss_bench vss_bench 0 0
-xpll ref clk_out fb bias_en icp0 icp1 icp2 icp3 icp4 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4
-+ band0 band1 band2 band3 band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc 0 pll
-cl_out clk_out 0 5f
-.ic {" ".join(f"v({node})={value:.6f}" for node, value in initial.items())}
-"""
+{pll_instance(vdd, ref_delay, initial)}"""
 
 
 def split_deck(corner, band, kvco, vd0, div_delay, ref_delay, t_pfd):

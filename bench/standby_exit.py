@@ -32,7 +32,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 from leyrelock import decks, measure, model, sim
-from loop import MAX_STEP, N, PERIOD, SEGMENT, OutOfRange, Transient, tune_row
+from loop import MAX_STEP, N, PERIOD, SEGMENT, OutOfRange, Transient, pll_instance, tune_row
 import pump
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,16 +94,7 @@ v_div_rst div_rst_src 0 pwl(0 {vdd} {t_release:.6e} {vdd} {t_release + edge:.6e}
 r_div_rst div_rst_src div_rst 1k
 v_pump_en pump_en_src 0 pwl(0 0 {t_release:.6e} 0 {t_release + edge:.6e} {vdd})
 r_pump_en pump_en_src pump_en 1k
-* reference through a kit inverter
-v_ref ref_src 0 pulse({vdd} 0 {REF_DELAY * 1e9}n 20p 20p {PERIOD / 2 * 1e9 - 0.02:.4f}n {PERIOD * 1e9}n)
-r_ref ref_src ref_in 100
-xref_drv vss_bench vbench ref_in ref INVx2_ASAP7_75t_R
-v_vss_bench vss_bench 0 0
-xpll ref clk_out fb bias_en icp0 icp1 icp2 icp3 icp4 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4
-+ band0 band1 band2 band3 band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc 0 pll
-cl_out clk_out 0 5f
-.ic {" ".join(f"v({node})={value:.6f}" for node, value in initial.items())}
-"""
+{pll_instance(vdd, REF_DELAY * 1e9, initial)}"""
 
 
 def relock(ref, fb, start):

@@ -201,6 +201,11 @@ exit to a phase error that stays under 25 ps, after 100 µs of standby. The
 ``model`` bench holds standby for 2 µs with the filter's leakage scaled by 50,
 which leaves the charge of 100 µs, since nothing else in the loop moves in
 standby. The same run starts from a discharged filter and gives the cold start.
+On transistors (``make standby-exit``, schematic, recorded in
+``doc/results/standby_exit.csv``) the ring restarts within 1.04 ns of
+``osc_en`` at tt, ss and ff, and the loop relocks in 124, 172 and 116 ns,
+slower than the model's relock because the divider waits up to one ring
+period for its first edge after the release (first errors of 178 to 241 ps).
 A ratio written in standby takes effect on exit through a full calibration.
 
 Operating conditions

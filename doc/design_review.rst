@@ -77,11 +77,16 @@ First review
      - serious
      - ``pfd_rst`` held in standby and released with the retimed
        ``div_rst`` after the ring starts, lock detection frozen and blanked.
-     - ``model`` relock row, ``logic`` standby case
+     - ``model`` relock row, ``logic`` standby case, ``make standby-exit``
      - met: ``relock`` row of the model with the logic in d_cosim at every
-       corner, and the ``logic`` case ``standby``; the short transistor run of
-       the standby exit at ss and ff is not built yet and is listed in the
-       pending file
+       corner, and the ``logic`` case ``standby``. The standby exit on
+       transistors (``make standby-exit`` at tt, ss and ff, recorded in
+       ``doc/results/standby_exit.csv``) restarts the ring within 1.04 ns of
+       ``osc_en`` and relocks in 116 to 172 ns, and the model bench takes its
+       ring restart delay from that record. The model relocks in 40 to 52 ns,
+       more than 20% apart, because its divider does not wait for the ring
+       edge after the release (note on the model's relock); that mend is
+       listed in the pending file
    * - DR-6
      - Four-bit fields cannot hold N = 16, and a writable ``icp`` of 0 never
        locks.
