@@ -111,9 +111,11 @@ First review
      - RC low-pass of 100 kHz or less at the band DAC gate, kept charged in
        standby, and a band-current line in the noise budget.
      - noise-budget unit test, ``model`` random jitter at ss
-     - filter built and the noise budget built, with its unit test; the
-       ``random_jitter`` row is open, because the band DAC after its filter
-       and the ring's own noise dominate (note on random jitter above 5 ps)
+     - met: filter built and the noise budget built, with its unit test.
+       The ``random_jitter`` row is met at every corner (worst 3.60 ps at ss
+       in the sign-off run recorded in the README), the band DAC after its
+       filter and the ring's own noise still its largest shares (note on
+       random jitter above 5 ps for the earlier misses)
    * - DR-9
      - With R and C at +20% and Kvco 1.0 the margin fell to 49°, and at ff
        with Kvco 0.5 to 49.7°.
@@ -501,7 +503,7 @@ the corner crossings, and the planned change to the pump after it.
        runs and waits out of the benches (note on the CPU of CI). The V2I
        fault still reruns ``model`` (15.7 minutes), since the specification
        asks that one circuit fault move a row of the model. The sign-off run
-       recorded in the README printed 125.7 minutes; the same design less
+       recorded in the README printed 126.5 minutes; the same design less
        two of the cuts printed 145.8 minutes earlier that evening, and the
        host has moved the same benches by 20 to 30% between runs
    * - R5-6

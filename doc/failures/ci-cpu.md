@@ -90,4 +90,6 @@ The sign-off run of commit 4acd40d, which holds the first three cuts, printed 14
 
 The sign-off run of commit 866e8dc, with every cut of this round, the two new logic cases and the settled static phase error, printed 125.7 minutes of CPU (spec 784 s and faults 462 s of wall time) and ended SIGNOFF PASS with every binding row met and the four faults caught. By bench: `loop` 23.0, `model` 15.4 and 15.7 under the V2I fault, `pump` 14.8, `osc` 11.1, `pump_dc` 10.1 and 3.6 under the servo fault, `logic` 6.8, `flow` 5.4 and 6.5 under the layout fault, `osc_window` 6.3 and `supply` 6.0 minutes. The unchanged `pump_dc` took 10.1 minutes against 11.3 in the run of commit 4acd40d an hour before, so the host ran about 10% faster; on a day like that of commit 09ef126 the same commit would print about 145 minutes. The item is closed, and the margin to 150 minutes is about that of one slow day.
 
+The sign-off run of commit 995007e, which adds the model's ring restart delay from the recorded standby exit, printed 126.5 minutes (spec 777 s and faults 481 s of wall time) and ended SIGNOFF PASS.
+
 Two cuts were tried and left out. KLU in place of the default sparse solver gave 9% less CPU on a 40 ns segment of the transistor loop and 15 to 25% less on seeded pump and band runs, but 9% more on a charge-curve run and 15% more on the ISF and supply ripple runs, so it is not used. A step limit of 8 ps in the transistor loop (it runs at 5 ps) stopped with a time step too small at 9.95 ns, under trap and again under gear. The flow at 30% core utilisation instead of 40% took 375 s against 373 s, and on one core 352 s, so neither was kept.
