@@ -81,7 +81,7 @@ The four planted faults are patches under `tests/faults/` that signoff applies t
 
 ## Run time
 
-`.ci/run` printed 126.5 minutes of CPU in all for that run, and took 27 minutes on 8 cores (spec 777 s and faults 481 s of wall time), under the 150 minutes that keep CI inside 120 minutes on a 2-core machine. The CPU printed moves by 20 to 30% from run to run on this machine with the load of other work on the host: the unchanged `pump_dc` bench printed 10.2 minutes here, 10.1 in the run of commit 866e8dc (125.7 minutes in all), 11.3 in the run of commit 4acd40d the same evening (145.8 minutes, with the cuts of the fourth round but for the supply bench's tune and the loop's 20 ns checks) and 11.6 in the run of commit 09ef126 (156.7 minutes). Compare benches within one run. The benches printed their own CPU as follows (minutes, every corner and condition summed):
+`.ci/run` printed 126.5 minutes of CPU in all for that run, and took 28 minutes on 8 cores (spec 777 s and faults 481 s of wall time), under the 150 minutes that keep CI inside 120 minutes on a 2-core machine. The CPU printed moves by 20 to 30% from run to run on this machine with the load of other work on the host: the unchanged `pump_dc` bench printed 10.2 minutes here, 10.1 in the run of commit 866e8dc (125.7 minutes in all), 11.3 in the run of commit 4acd40d the same evening (145.8 minutes, with the cuts of the fourth round but for the supply bench's tune and the loop's 20 ns checks) and 11.6 in the run of commit 09ef126 (156.7 minutes). Compare benches within one run. The benches printed their own CPU as follows (minutes, every corner and condition summed):
 
 | Bench | Runs | CPU | Rerun by a fault | CPU of the fault |
 |---|---|---|---|---|
