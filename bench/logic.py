@@ -263,13 +263,6 @@ def falls_together(traces, at):
     return abs(locked - pump) < SAME_EDGE, f"pump stops at {pump * 1e6:.4f} us, locked falls at {locked * 1e6:.4f} us"
 
 
-def held_in_standby(params):
-    """Parameters of the standby case: the filter's leak scaled by STANDBY_TIME over STANDBY_HOLD."""
-    held = copy.copy(params)
-    held.leak_conductance = params.leak_conductance * STANDBY_TIME / STANDBY_HOLD
-    return held
-
-
 def check_standby(params, log, figures):
     traces, phases = logic.traces(log), logic.phases(log)
     inside = [line for line in traces if 4.6e-6 <= line["time"] <= STANDBY_EXIT]
@@ -323,7 +316,7 @@ def runs(params):
             options=dict(fb_gaps=[(4.5e-6, 9.5e-6), (12.4e-6, 13.6e-6)])),
         Run("standby", "standby.txt", 16, STANDBY_EXIT + 14.5e-6, values={"band": centre},
             measures={"vd_entry": 4.45e-6, "vd_exit": STANDBY_EXIT - 0.05e-6}, checks=check_standby,
-            params=held_in_standby(params)),
+            params=model.held_standby(params, STANDBY_TIME, STANDBY_HOLD)),
         Run("standby_wake", "standby_wake.txt", 16, 10.1e-6, values={"band": centre},
             checks=check_standby_wake(script_text("standby_wake.txt", {"band": centre}))),
         Run("locked_edge", "locked_edge.txt", 16, 14.8e-6, values={"band": centre},

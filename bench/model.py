@@ -2,7 +2,6 @@
 """Behavioural loop bench"""
 
 import argparse
-import copy
 import csv
 import math
 import resource
@@ -122,8 +121,7 @@ def logic_start_and_relock(params, vvp, workdir):
     stopped, the band is held and the logic only waits for the exit.
     """
     script, entry, leave, stop = logic_script()
-    held = copy.copy(params)
-    held.leak_conductance = params.leak_conductance * STANDBY / HOLD
+    held = model.held_standby(params, STANDBY, HOLD)
     columns, checks = logic_run(held, vvp, workdir, "logic_relock", script, stop, 0.0, 0.0)
     if not checks.get("cold_start_locked"):
         return None, None

@@ -1,5 +1,6 @@
 """Behavioural loop"""
 
+import copy
 import json
 import math
 import re
@@ -372,6 +373,19 @@ def filter_model(params):
                     (("r_preset", params.r_preset), ("g_leak", params.leak_conductance)) if value is not None)
     return (f".model loop_filter_model loop_filter r={params.r:.6e} c1={params.c1:.6e} c2={params.c2:.6e} "
             f"r_cm={params.r_cm:.6e}{extra} vdd={params.vdd}")
+
+
+def held_standby(params, standby, hold):
+    """A copy of params whose filter leak, over a standby held for `hold`, loses the charge of `standby`.
+
+    Nothing else in the loop moves in standby: the ring and divider are stopped and the
+    band is held, so a short hold with the leak scaled stands for a long standby.
+    """
+    if not (math.isfinite(standby) and math.isfinite(hold) and 0 < hold <= standby):
+        raise ModelError(f"a standby of {standby} s cannot be held in {hold} s")
+    held = copy.copy(params)
+    held.leak_conductance = params.leak_conductance * standby / hold
+    return held
 
 
 def ring_restart(params):

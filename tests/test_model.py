@@ -638,3 +638,14 @@ def test_ring_restart_delays_only_the_rise_of_osc_en():
         params.restart = bad
         with pytest.raises(model.ModelError, match="restart"):
             params.check()
+
+
+def test_held_standby_scales_only_the_leak_of_a_copy():
+    params = example_params()
+    held = model.held_standby(params, 100e-6, 20e-6)
+    assert held.leak_conductance == pytest.approx(5 * params.leak_conductance)
+    assert params.leak_conductance == example_params().leak_conductance
+    assert held.c1 == params.c1 and held.bands == params.bands
+    for standby, hold in ((20e-6, 100e-6), (100e-6, 0.0), (math.nan, 2e-6)):
+        with pytest.raises(model.ModelError):
+            model.held_standby(params, standby, hold)
