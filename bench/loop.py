@@ -668,10 +668,11 @@ def lock_figures(corner, columns, times, errors, done, slope, kvco, name, cycles
     figures["spe_tail_ps"] = f"{left * 1e12:.3f}"
     figures["spe_tau_cycles"] = f"{tau_cycles:.1f}"
     figures["spe_fit_cycles"] = cycles
-    figures["spe_last10_ps"] = f"{measure.static_phase_error(errors) * 1e12:.3f}"
+    last10 = measure.static_phase_error(errors)
+    figures["spe_last10_ps"] = f"{last10 * 1e12:.3f}"
     log(f"{name}: settled phase error {spe * 1e12:+.3f} ps from a fit of the last {cycles} cycles "
         f"(tau {tau_cycles:.1f} cycles, {left * 1e12:+.3f} ps of tail left, residual {residual * 1e12:.3f} ps rms); "
-        f"the last ten cycles average {measure.static_phase_error(errors) * 1e12:+.3f} ps")
+        f"the last ten cycles average {last10 * 1e12:+.3f} ps")
     figures["spur_dbc"] = f"{measure.spur_dbc(t, vd, F_REF, kvco, t0, t1):.2f}"
     if power:
         supplies = [(corner.vdd, columns[:, 5]), (corner.vdd, columns[:, 6])]

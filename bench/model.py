@@ -2,7 +2,6 @@
 """Behavioural loop bench"""
 
 import argparse
-import csv
 import math
 import resource
 import sys
@@ -14,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from leyrelock import blocks, logic, measure, model, noise, sim
+from leyrelock import blocks, logic, measure, model, noise, offcorner, sim
 from leyrelock.loop import Loop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -147,7 +146,7 @@ def exit_record(corner, path=EXIT_RESULTS):
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"no standby exit record {path}; run make standby-exit")
-    rows = list(csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")))
+    rows = offcorner.table_rows(path)
     found = [row for row in rows if row.get("corner") == corner]
     if len(found) != 1:
         raise measure.MeasureError(f"{path.name} holds {len(found)} lines for corner {corner}, not one")
@@ -280,16 +279,17 @@ def main():
         print(f"{name}_locked = {int(value is not None)}")
         if value is not None:
             print(f"{name}_ns = {value * 1e9:.1f}")
-        if name == "relock" and value is not None:
-            print(f"relock_transistor_ns = {exit_relock * 1e9:.1f}")
-            gap = agreement_pct(value, exit_relock)
-            print(f"relock_agreement_pct = {gap:.1f}")
-            if gap > AGREEMENT_PCT:
-                log(f"the model relocks in {value * 1e9:.1f} ns and the transistor exit in "
-                    f"{exit_relock * 1e9:.1f} ns: they differ by {gap:.1f}%, more than the "
-                    f"{AGREEMENT_PCT:.0f}% of model_agreement")
         else:
             log(f"{name}_ns is not printed, since that run did not lock")
+    if results.get("relock") is not None:
+        relock = results["relock"]
+        print(f"relock_transistor_ns = {exit_relock * 1e9:.1f}")
+        gap = agreement_pct(relock, exit_relock)
+        print(f"relock_agreement_pct = {gap:.1f}")
+        if gap > AGREEMENT_PCT:
+            log(f"the model relocks in {relock * 1e9:.1f} ns and the transistor exit in "
+                f"{exit_relock * 1e9:.1f} ns: they differ by {gap:.1f}%, more than the "
+                f"{AGREEMENT_PCT:.0f}% of model_agreement")
 
     if "noise" in results:
         budget = results["noise"]

@@ -19,7 +19,6 @@ reads its relock. Results go to doc/results/standby_exit.csv through
 """
 
 import argparse
-import csv
 import math
 import resource
 import sys
@@ -31,7 +30,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from leyrelock import decks, measure, model, sim
+from leyrelock import decks, measure, model, offcorner, sim
 from loop import MAX_STEP, N, PERIOD, SEGMENT, OutOfRange, Transient, pll_instance, tune_row
 import pump
 
@@ -152,9 +151,7 @@ def record(corner, result, cpu, label):
     """Replace this corner's line of the results file."""
     rows = []
     if RESULTS.exists():
-        rows = [row for row in csv.DictReader(line for line in RESULTS.read_text().splitlines()
-                                              if not line.startswith("#"))
-                if row["corner"] != corner.name]
+        rows = [row for row in offcorner.table_rows(RESULTS) if row["corner"] != corner.name]
     rows.append({"corner": corner.name,
                  "restart_ns": f"{result['restart'] * 1e9:.3f}" if result["restart"] is not None else "",
                  "relock_ns": f"{result['relock'] * 1e9:.1f}" if result["relock"] is not None else "",

@@ -69,13 +69,17 @@ def run_case(case, benches, corner, at, jobs, outputs):
     outputs[case] = dict(command=command, status=status, lines=lines, rows=rows)
 
 
-def read_results(path):
-    """Rows of a results file, without its comment lines."""
-    with Path(path).open() as handle:
-        body = [line for line in handle if not line.startswith("#")]
+def table_rows(path):
+    """Rows of a CSV table under a header of comment lines, as dicts; an empty table fails."""
+    body = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
     if not body:
         raise ValueError(f"{path} holds no table")
-    records = list(csv.DictReader(body))
+    return list(csv.DictReader(body))
+
+
+def read_results(path):
+    """Rows of a results file, without its comment lines."""
+    records = table_rows(path)
     for record in records:
         if None in record or any(record.get(key) in (None, "") for key in ("row", "where", "value")):
             raise ValueError(f"{path}: garbled line {record}")
