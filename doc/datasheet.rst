@@ -228,7 +228,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 995007e
+Every figure below comes from the sign-off run of commit a72483a
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -701,7 +701,7 @@ around a behavioural loop whose parameters are case inputs and carry no wire
 load.
 
 The figures at ``wire = 1`` are those of the sign-off run of commit
-995007e named under Results, and those at ``wire = 2`` come from
+a72483a named under Results, and those at ``wire = 2`` come from
 ``make wire2`` at commit 51ad441. Both simulate the schematic, since no
 layout is drawn. ``make wire2`` was not run again after the changes that
 cut the CPU of sign-off (warm band runs, two periods a band control, the

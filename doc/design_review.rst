@@ -503,7 +503,7 @@ the corner crossings, and the planned change to the pump after it.
        runs and waits out of the benches (note on the CPU of CI). The V2I
        fault still reruns ``model`` (15.7 minutes), since the specification
        asks that one circuit fault move a row of the model. The sign-off run
-       recorded in the README printed 126.5 minutes; the same design less
+       recorded in the README printed 134.1 minutes; the same design less
        two of the cuts printed 145.8 minutes earlier that evening, and the
        host has moved the same benches by 20 to 30% between runs
    * - R5-6

@@ -92,4 +92,6 @@ The sign-off run of commit 866e8dc, with every cut of this round, the two new lo
 
 The sign-off run of commit 995007e, which adds the model's ring restart delay from the recorded standby exit, printed 126.5 minutes (spec 777 s and faults 481 s of wall time) and ended SIGNOFF PASS.
 
+The sign-off run of commit a72483a, which only shares code between the benches, printed 134.1 minutes (spec 843 s and faults 479 s of wall time) with every figure as in the run of commit 995007e, and ended SIGNOFF PASS.
+
 Two cuts were tried and left out. KLU in place of the default sparse solver gave 9% less CPU on a 40 ns segment of the transistor loop and 15 to 25% less on seeded pump and band runs, but 9% more on a charge-curve run and 15% more on the ISF and supply ripple runs, so it is not used. A step limit of 8 ps in the transistor loop (it runs at 5 ps) stopped with a time step too small at 9.95 ns, under trap and again under gear. The flow at 30% core utilisation instead of 40% took 375 s against 373 s, and on one core 352 s, so neither was kept.
