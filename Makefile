@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/leyrelock.toml
 
-.PHONY: setup model test loop flow loop-split standby-exit wire2 crossings margins signoff clean
+.PHONY: setup model test loop flow loop-split standby-exit wire2 crossings margins signoff release clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -64,6 +64,16 @@ margins:
 
 signoff: setup model
 	$(SIGNOFF) run $(CONFIG)
+
+# Release bars, with the report, values and log kept in build/release, since every sign-off run empties its folder
+release: setup model
+	rm -rf build/release && mkdir -p build/release
+	git rev-parse --short HEAD > build/release/commit
+	git status --porcelain > build/release/uncommitted
+	$(SIGNOFF) run $(CONFIG) --release 2>&1 | tee build/release/signoff.log
+	cp build/signoff/leyrelock/report.json build/release/report.json
+	cp build/signoff/leyrelock/spec/values.csv build/release/values.csv
+	tail -n 1 build/release/signoff.log | grep -qx 'SIGNOFF PASS'
 
 clean:
 	rm -rf build

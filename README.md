@@ -131,7 +131,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 | `make test` | The unit tests of the measurements, the logic, the noise budget, the linear loop and the behavioural model |
 | `make flow` | The control logic through the stock OpenROAD flow (`signoff sim signoff/leyrelock.toml flow --corner tt`), about 6 minutes of CPU |
 
-`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`, which also prints its total CPU. `make wire2` runs every bench at every corner with the wire loads doubled (about two hours of CPU by the benches' own counts), and `make crossings` runs the `osc`, `pump_dc` and `model` benches at four corner crossings (about an hour of CPU); each writes its figures and verdicts under `doc/results/`. `make margins` then fills the margin tables of `doc/datasheet.rst` from those files and from `doc/results/signoff.csv`, the figures of a sign-off run written by `python3 -m leyrelock.offcorner record`. `make plots LABEL="sign-off run of commit …"` draws the datasheet's plots under `doc/plots/` from the bench folders of a sign-off run (`PLOTS_RUN=…/spec`, by default `build/signoff/leyrelock/spec`). `make loop-split` runs the split loop of the specification (the settling run on the Verilog-A oscillator and ten transistor cycles) at ss and ff; CI does not need it, because the all-transistor loop fits in 30 minutes of CPU at every corner. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
+`make signoff` runs the whole sign-off at every corner, as CI does in `.ci/run`, which also prints its total CPU. `make release` runs the same sign-off with the release bars (`signoff run signoff/leyrelock.toml --release`), under which nothing may stand open, and keeps its log, `report.json` and values under `build/release/` with the commit it ran on; it fails unless the last line is SIGNOFF PASS. `make wire2` runs every bench at every corner with the wire loads doubled (about two hours of CPU by the benches' own counts), and `make crossings` runs the `osc`, `pump_dc` and `model` benches at four corner crossings (about an hour of CPU); each writes its figures and verdicts under `doc/results/`. `make margins` then fills the margin tables of `doc/datasheet.rst` from those files and from `doc/results/signoff.csv`, the figures of a sign-off run written by `python3 -m leyrelock.offcorner record`. `make plots LABEL="sign-off run of commit …"` draws the datasheet's plots under `doc/plots/` from the bench folders of a sign-off run (`PLOTS_RUN=…/spec`, by default `build/signoff/leyrelock/spec`). `make loop-split` runs the split loop of the specification (the settling run on the Verilog-A oscillator and ten transistor cycles) at ss and ff; CI does not need it, because the all-transistor loop fits in 30 minutes of CPU at every corner. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off.
 
 ## Benches
 
