@@ -20,7 +20,7 @@ At zero phase error:
 | Common-mode pair, through the connect devices | 7.89 nA | 2.83 nA | 11.92 nA |
 | Pair by hand, −vd over 6.6 MΩ times `rscale` | 7.92 nA | 2.84 nA | 11.97 nA |
 | Four output switches, pulse and leakage | 0.20 nA | 0.83 nA | 0.15 nA |
-| Servo inputs, CMFB sense, preset devices | under 0.02 nA each | under 0.02 nA each | under 0.02 nA each |
+| Servo inputs, CMFB sense and preset devices together | 0.01 nA | 0.01 nA | 0.01 nA |
 | Net charge a cycle | 0.0324 fC | 0.0146 fC | 0.0484 fC |
 | Offset at the locked current | 0.64 ps | 0.35 ps | 0.75 ps |
 | Pump current, icp 16 | 50.65 µA | 42.24 µA | 64.16 µA |
@@ -52,6 +52,19 @@ The net charge of each loop cycle is 0.06 fC above the charge curve at the same 
 
 ## Fix
 
-None in the pump. The only current worth naming is the common-mode pair's load, which the design accepts (see Pump common-mode load in lock). Raising the pair to 6.6 MΩ would halve it and halve the CMFB range as well, which leaves about 9 nA of headroom over the worst seeded load at ss (75 nA of range against 28 nA in the sign-off run of commit a72483a). Current devices in place of the resistors were rejected for their mismatch (see the same note). The servo, track and hold parts carry under 0.02 nA into the differential and need no change.
+None in the pump. The only current worth naming is the common-mode pair's load, which the design accepts (see Pump common-mode load in lock), and the two servo inputs put ±0.02 nA each into the differential, which cancel. Current devices in place of the resistors were rejected for their mismatch (see the same note).
+
+Raising the pair from 3.3 to 6.6 MΩ halves the load, and a copy of the tree with that change was run at ss (`signoff sim signoff/leyrelock.toml pump --corner ss`, schematic), against the unchanged pump in the same command.
+
+| Figure at ss | 3.3 MΩ | 6.6 MΩ |
+|---|---|---|
+| `pump_offset_ps` | 4.048 | not read |
+| `cm_tau_us` | 2.10 | about 4.9 |
+| `cm_settle_us` | 6.19 | not read, the tail spans only 0.39 time constants at 12 µs |
+| `cmfb_range_na`, 0.665 V and −40 °C | 83.7 | 41.9 |
+| `cmfb_range_na` | 74.97 | not read |
+| `cm_headroom_na` | 46.94 | not read |
+
+The common-mode loop slows with the resistors, so the bench stops at its 12 µs limit and the `cm_settle` row (7 µs) fails, and the CMFB range halves against a worst seeded load of 28 nA. The pair stays at 3.3 MΩ.
 
 Read the spur and the static phase error of the loop once its drift is small, since the residual error at the stop of the run sets both.
