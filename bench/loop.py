@@ -673,7 +673,14 @@ def lock_figures(corner, columns, times, errors, done, slope, kvco, name, cycles
     log(f"{name}: settled phase error {spe * 1e12:+.3f} ps from a fit of the last {cycles} cycles "
         f"(tau {tau_cycles:.1f} cycles, {left * 1e12:+.3f} ps of tail left, residual {residual * 1e12:.3f} ps rms); "
         f"the last ten cycles average {last10 * 1e12:+.3f} ps")
-    figures["spur_dbc"] = f"{measure.spur_dbc(t, vd, F_REF, kvco, t0, t1):.2f}"
+    spur_last10 = measure.spur_dbc(t, vd, F_REF, kvco, t0, t1)
+    balance, spur, charge_slope, charge_residual = settled_spur(corner, t, vd, times, errors, kvco, cycles)
+    figures["spur_dbc"] = f"{spur:.2f}"
+    figures["spur_last10_dbc"] = f"{spur_last10:.2f}"
+    figures["spe_balance_ps"] = f"{balance * 1e12:.3f}"
+    log(f"{name}: a cycle puts no net charge into the filter at {balance * 1e12:+.3f} ps "
+        f"({charge_slope * 1e-12 * 1e15:.3f} fC a ps, residual {charge_residual * 1e15:.4f} fC rms), "
+        f"where the control ripple gives a spur of {spur:.2f} dBc; the last ten cycles give {spur_last10:.2f} dBc")
     if power:
         supplies = [(corner.vdd, columns[:, 5]), (corner.vdd, columns[:, 6])]
         figures["power_mw"] = f"{measure.mean_power(t, supplies, t0, t1) * 1e3:.3f}"
@@ -681,6 +688,24 @@ def lock_figures(corner, columns, times, errors, done, slope, kvco, name, cycles
     f_fb = measure.frequency(fb_edges[fb_edges > t0])
     locked = abs(f_fb / F_REF - 1) < 1e-3 and abs(spe) < 100e-12 and abs(vd[-1]) < 0.3
     return figures, locked
+
+
+def settled_spur(corner, t, vd, times, errors, kvco, cycles):
+    """Spur of the settled loop: the control tone of the last cycles read at their charge balance.
+
+    A loop that stops while its error still moves puts that error's pulse into every
+    cycle, so the tone of the last cycles is read where a cycle's net charge is zero.
+    """
+    period = 1 / F_REF
+    inside = np.nonzero((times - period / 2 >= t[0]) & (times + period / 2 <= t[-1]))[0][-cycles:]
+    if inside.size < cycles:
+        raise measure.MeasureError(f"only {inside.size} of the last {cycles} cycles lie inside the run")
+    centres = times[inside]
+    charge_held = measure.filter_charge(t, vd, R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale)
+    charges = np.interp(centres + period / 2, t, charge_held) - np.interp(centres - period / 2, t, charge_held)
+    tones = measure.cycle_tones(t, vd, F_REF, centres)
+    balance, tone, slope, residual = measure.balance_point(errors[inside], charges, tones)
+    return balance, measure.sideband_dbc(abs(tone), kvco, F_REF), slope, residual
 
 
 def full_run(corner, band, row, kvco, vd0, linear, charge_at, charges):

@@ -184,11 +184,83 @@ def spur_dbc(t, vd, f_ref, kvco, t0, t1):
     """
     if kvco <= 0 or f_ref <= 0:
         raise MeasureError("oscillator gain and reference frequency must be positive")
-    amplitude = tone(t, vd, f_ref, t0, t1)
+    return sideband_dbc(tone(t, vd, f_ref, t0, t1), kvco, f_ref)
+
+
+def sideband_dbc(amplitude, kvco, f_ref):
+    """First FM sideband of a control ripple of peak amplitude (V) at f_ref, in dBc."""
+    if kvco <= 0 or f_ref <= 0:
+        raise MeasureError("oscillator gain and reference frequency must be positive")
+    if not (math.isfinite(amplitude) and amplitude >= 0):
+        raise MeasureError(f"ripple amplitude {amplitude!r} is not a finite magnitude")
     beta = kvco * amplitude / f_ref
-    if beta == 0:
-        return -math.inf
-    return 20 * math.log10(beta / 2)
+    return -math.inf if beta == 0 else 20 * math.log10(beta / 2)
+
+
+def filter_charge(t, vd, r, c1, c2):
+    """Differential charge held by the loop filter, c2 * vd + c1 * v(zero), from vd alone.
+
+    The zero node starts at vd, as it does after an operating point with the outputs set,
+    and follows vd through r into c1 with vd taken as linear across each time step.
+    """
+    t, vd = _series(t, vd)
+    if min(r, c1, c2) <= 0:
+        raise MeasureError("filter values must be positive")
+    tau = r * c1
+    zero = np.empty_like(vd)
+    zero[0] = vd[0]
+    steps = np.diff(t)
+    decay = np.exp(-steps / tau)
+    slopes = np.divide(np.diff(vd), steps, out=np.zeros_like(steps), where=steps > 0)
+    for i in range(1, t.size):
+        zero[i] = vd[i] + (zero[i - 1] - vd[i - 1]) * decay[i - 1] - slopes[i - 1] * tau * (1 - decay[i - 1])
+    return c2 * vd + c1 * zero
+
+
+def cycle_tones(t, v, f, centres):
+    """Complex peak amplitude of v at f over one period around each centre, on one time origin."""
+    t, v = _series(t, v)
+    period = 1 / f
+    tones = []
+    for centre in np.asarray(centres, dtype=float):
+        if not (t[0] <= centre - period / 2 and centre + period / 2 <= t[-1]):
+            raise MeasureError(f"the period around {centre:.4e} s lies outside the run")
+        grid = np.linspace(centre - period / 2, centre + period / 2, 1024, endpoint=False)
+        tones.append(2 * np.mean(np.interp(grid, t, v) * np.exp(-2j * np.pi * f * grid)))
+    return np.array(tones)
+
+
+# least spread of the phase error over the cycles that locates the charge balance
+BALANCE_SPREAD = 0.2e-12
+
+
+def balance_point(errors, charges, tones):
+    """Error at which a cycle puts no net charge into the filter, and the tone there.
+
+    Each cycle's net charge and control tone are fitted as straight lines in its phase
+    error; the charge line's zero is the error at which the loop stays, and the tone line
+    read there is the ripple of the settled loop. Returns the error, the complex tone,
+    the charge slope (C/s) and the charge fit's rms residual (C).
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    tones = np.asarray(tones, dtype=complex)
+    if errors.ndim != 1 or errors.size < TAIL_MIN_CYCLES or charges.shape != errors.shape \
+            or tones.shape != errors.shape:
+        raise MeasureError(f"a charge balance needs one charge and one tone for each of at least "
+                           f"{TAIL_MIN_CYCLES} errors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges)) and np.all(np.isfinite(tones))):
+        raise MeasureError("a cycle's error, charge or tone is not finite")
+    if np.ptp(errors) < BALANCE_SPREAD:
+        raise MeasureError(f"the errors span {np.ptp(errors) * 1e12:.3f} ps, too little to locate the charge balance")
+    slope, offset = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise MeasureError("the net charge does not rise with the phase error, so the loop has no balance")
+    error = -offset / slope
+    design = np.column_stack([np.ones_like(errors), errors - error])
+    coefficients, *_ = np.linalg.lstsq(design, tones, rcond=None)
+    residual = float(np.sqrt(np.mean((charges - np.polyval([slope, offset], errors)) ** 2)))
+    return float(error), complex(coefficients[0]), float(slope), residual
 
 
 def mean_power(t, supplies, t0, t1):

@@ -218,3 +218,82 @@ def test_tail_fit_fails_on_an_unresolved_drift_or_a_bad_input():
     errors[-3] = np.nan
     with pytest.raises(measure.MeasureError, match="not finite"):
         measure.tail_fit(errors, 26)
+
+
+def test_sideband_from_amplitude():
+    # 1 mV peak at 250 MHz through 0.8 GHz/V: beta = 3.2e-3, sideband -55.9 dBc
+    assert measure.sideband_dbc(1e-3, 0.8e9, 250e6) == pytest.approx(20 * math.log10(1.6e-3), abs=0.01)
+    assert measure.sideband_dbc(2e-3, 0.8e9, 250e6) - measure.sideband_dbc(1e-3, 0.8e9, 250e6) == \
+        pytest.approx(6.02, abs=0.01)
+    assert measure.sideband_dbc(0.0, 0.8e9, 250e6) == -math.inf
+    for amplitude, kvco in ((1e-3, -0.8e9), (math.nan, 0.8e9), (-1e-3, 0.8e9)):
+        with pytest.raises(measure.MeasureError):
+            measure.sideband_dbc(amplitude, kvco, 250e6)
+
+
+def test_filter_charge_follows_the_zero():
+    # A 10 mV step at 1 ns: c2 takes its share at once, c1 fills through r with tau = r c1
+    r, c1, c2 = 10e3, 9.1e-12, 0.3e-12
+    t = np.concatenate([np.linspace(0, 1e-9, 101), np.linspace(1.001e-9, 1e-6, 20000)])
+    vd = np.where(t < 1e-9, 0.0, 10e-3)
+    charge = measure.filter_charge(t, vd, r, c1, c2)
+    assert charge[0] == pytest.approx(0.0, abs=1e-20)
+    just_after = np.interp(1.01e-9, t, charge)
+    assert just_after == pytest.approx(c2 * 10e-3 + c1 * 10e-3 * (1 - math.exp(-0.01e-9 / (r * c1))), rel=0.05)
+    assert charge[-1] == pytest.approx((c1 + c2) * 10e-3, rel=1e-3)
+    one_tau = np.interp(1e-9 + r * c1, t, charge)
+    assert one_tau == pytest.approx(c2 * 10e-3 + c1 * 10e-3 * (1 - math.exp(-1)), rel=1e-3)
+    steady = measure.filter_charge(t, np.full_like(t, 0.02), r, c1, c2)
+    assert np.allclose(steady, (c1 + c2) * 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.filter_charge(t, vd, 0.0, c1, c2)
+    with pytest.raises(measure.MeasureError):
+        measure.filter_charge(t, vd[:-1], r, c1, c2)
+
+
+def test_cycle_tones_keep_amplitude_and_phase():
+    f = 250e6
+    t = np.linspace(0, 40e-9, 40001)
+    v = 0.3 + 1e-3 * np.cos(2 * np.pi * f * t + 0.7)
+    tones = measure.cycle_tones(t, v, f, [10e-9, 14e-9, 30e-9])
+    assert np.allclose(np.abs(tones), 1e-3, rtol=1e-3)
+    assert np.allclose(np.angle(tones), 0.7, atol=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_tones(t, v, f, [39e-9])
+
+
+def balance_case(first, settled=-1.3e-12, gain=0.1e-15 / 1e-12):
+    cycles = np.arange(30)
+    errors = settled + first * np.exp(-cycles / 12.0)
+    charges = gain * (errors - settled)
+    ripple = 40e-6 * np.exp(0.3j)
+    tones = ripple + (1e-6 - 2e-6j) / 1e-12 * (errors - settled)
+    return errors, charges, tones, ripple
+
+
+@pytest.mark.parametrize("first", [-10e-12, 8e-12])
+def test_balance_point_reads_the_settled_tone(first):
+    errors, charges, tones, ripple = balance_case(first)
+    error, tone, slope, residual = measure.balance_point(errors, charges, tones)
+    assert error == pytest.approx(-1.3e-12, abs=0.01e-12)
+    assert abs(tone - ripple) < 1e-3 * abs(ripple)
+    assert slope == pytest.approx(0.1e-15 / 1e-12, rel=1e-6)
+    assert residual < 1e-21
+    # the last cycle's tone is far from the settled one, as in a loop stopped early
+    assert abs(tones[-1] - ripple) > 0.02 * abs(ripple)
+
+
+def test_balance_point_refuses_what_it_cannot_read():
+    errors, charges, tones, _ = balance_case(-10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.balance_point(errors, -charges, tones)
+    with pytest.raises(measure.MeasureError):
+        measure.balance_point(np.full(30, -1e-12), charges, tones)
+    with pytest.raises(measure.MeasureError):
+        measure.balance_point(errors[:-1], charges, tones)
+    with pytest.raises(measure.MeasureError):
+        measure.balance_point(errors[:5], charges[:5], tones[:5])
+    broken = charges.copy()
+    broken[3] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.balance_point(errors, broken, tones)
