@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leyrelock import measure, sim
+from leyrelock import measure, offcorner, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULES = ("vco_band", "loop_filter")
@@ -34,6 +34,11 @@ FB_LOAD = 5e-15
 DIGITAL = 1e-12
 # a ring restart beyond this is a misread; the sequencer releases the loop 32 ns after osc_en
 RESTART_LIMIT = 1e-6
+# a divider wait beyond this is a misread; the ring period is under 0.5 ns in every band in use
+RING_WAIT_LIMIT = 1e-9
+# From a reference edge to a control line at mid-swing with the logic in d_cosim, through
+# the bridges of leyrelock.logic.cosim_block, as its unit test measures it
+LOGIC_LINE = 16e-12
 PUMP_EDGE = 5e-12
 MAX_STEP = 200e-12
 # control nets whose change calls for the whole parameter set
@@ -74,6 +79,9 @@ class Params:
     lock_gain: list = field(default_factory=list)
     # time from osc_en rising to the ring's first divider clock edge, from the standby exit run
     restart: float = 0.0
+    # time from the divider's release to the ring edge that it counts first, with the ring
+    # running through the reset, from the standby exit run
+    ring_wait: float = 0.0
 
     def check(self, band=None, code=None):
         """Check every parameter, or with band and code only those a fixed run uses.
@@ -121,6 +129,9 @@ class Params:
         if not (isinstance(self.restart, (int, float)) and math.isfinite(self.restart)
                 and 0 <= self.restart < RESTART_LIMIT):
             raise ModelError(f"ring restart delay is not a number from 0 to {RESTART_LIMIT} s: {self.restart!r}")
+        if not (isinstance(self.ring_wait, (int, float)) and math.isfinite(self.ring_wait)
+                and 0 <= self.ring_wait < RING_WAIT_LIMIT):
+            raise ModelError(f"ring wait is not a number from 0 to {RING_WAIT_LIMIT} s: {self.ring_wait!r}")
         if len(self.charge_errors) != len(self.charge_values):
             raise ModelError("charge curve has unequal lists")
         if self.lock_gain:
@@ -364,7 +375,7 @@ def oscillator_model(params):
     # The fb load below adds its own time constant to the edge, so it is taken off the delay.
     delay = params.div_delay - FB_OHMS * FB_LOAD
     return (f".model oscillator vco_band vdd={params.vdd} outer={CONTROL[-1]} inner={CONTROL[-2]}{lags} "
-            f"delay={max(delay, 0):.6e} {table}")
+            f"delay={max(delay, 0):.6e} ring_wait={params.ring_wait:.6e} {table}")
 
 
 def filter_model(params):
@@ -386,6 +397,41 @@ def held_standby(params, standby, hold):
     held = copy.copy(params)
     held.leak_conductance = params.leak_conductance * standby / hold
     return held
+
+
+def ring_wait(first_error, div_delay, line=LOGIC_LINE):
+    """Wait (s) from the divider's release to its first counted ring edge, from the first error of an exit.
+
+    After a standby exit the first fb edge comes one line delay after the reference edge
+    that releases the divider, then the wait, N ring periods and the divider's delay, and
+    in lock N ring periods make one reference period. So the wait is the first error less
+    the model's own line and divider delays, and the model's first error after an exit is
+    the transistors'.
+    """
+    values = (first_error, div_delay, line)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise ModelError(f"first error {first_error} s, divider delay {div_delay} s and line {line} s "
+                         "must be numbers")
+    wait = first_error - div_delay - line
+    if not 0 <= wait < RING_WAIT_LIMIT:
+        raise ModelError(f"a first error of {first_error * 1e12:.1f} ps after the exit leaves a ring wait of "
+                         f"{wait * 1e12:.1f} ps, outside 0 to {RING_WAIT_LIMIT * 1e12:.0f} ps")
+    return wait
+
+
+def exit_ring_wait(path, corner, div_delay):
+    """Ring wait (s) at a corner from the first_error_ps of the recorded standby exit on transistors."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no standby exit record {path}")
+    found = [row for row in offcorner.table_rows(path) if row.get("corner") == corner]
+    if len(found) != 1:
+        raise ModelError(f"{path.name} holds {len(found)} lines for corner {corner}, not one")
+    try:
+        first = float(found[0]["first_error_ps"]) * 1e-12
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{path.name}: the {corner} line has no first_error_ps number") from None
+    return ring_wait(first, div_delay)
 
 
 def ring_restart(params):
@@ -610,7 +656,7 @@ def errors_of(columns, vdd, start=0.0):
 
 def first_fb_edge(params, n, band, vd0, release):
     """Time of the first fb edge after div_rst starts to fall at release, from the model's own rules."""
-    return release + REF_EDGE / 2 + n / params.frequency(band, vd0) + params.div_delay
+    return release + REF_EDGE / 2 + params.ring_wait + n / params.frequency(band, vd0) + params.div_delay
 
 
 def phase_step(params, n, band, vd0, step_s, cycles, workdir=None):

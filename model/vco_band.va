@@ -52,13 +52,14 @@ module vco_band(vcp, vcn, band0, band1, band2, band3, band4, osc_en, band_fast,
     parameter real tau_band = 3e-6;
     parameter real tau_fast = 1e-9;
     parameter real delay = 40e-12;
+    parameter real ring_wait = 0;
     parameter real sharp = 40;
     parameter real floor_ratio = 0.1;
     parameter real fine_step = 1e-12;
     // fb swings from 12% to 88% within 0.004 of a cycle of its crossing at sharp = 40
     parameter real fine_zone = 0.004;
 
-    real code, ratio, tau, vd, f_band, freq, rate, reset, running, theta, gate, edge_distance;
+    real code, ratio, tau, vd, f_band, freq, rate, reset, running, start, theta, gate, edge_distance;
     real target0, target1, target2, target3, target4, f0, f1, f2, f3, f4;
 
     analog function real bit;
@@ -145,13 +146,16 @@ module vco_band(vcp, vcn, band0, band1, band2, band3, band4, osc_en, band_fast,
             freq = 0;
 
         // integrate the divided phase
-        // Reset pulls the phase to zero within a picosecond, and osc_en stops it. The
-        // operating point holds the phase at zero, since a running phase has no DC solution.
+        // Reset pulls the phase within a picosecond to zero, or with the ring running to
+        // ring_wait before zero, since the counter then starts on the ring's first edge
+        // after the release. osc_en stops the phase. The operating point holds it at zero,
+        // since a running phase has no DC solution.
         running = bit(V(osc_en), vdd);
         reset = bit(V(div_rst), vdd);
         rate = running * (1 - reset) * freq / ratio;
+        start = -running * ring_wait * freq / ratio;
         if ($abstime > 0)
-            I(phase) <+ ddt(V(phase)) - rate + reset * V(phase) / 1e-12;
+            I(phase) <+ ddt(V(phase)) - rate + reset * (V(phase) - start) / 1e-12;
         else
             I(phase) <+ V(phase) / 1e-12;
 

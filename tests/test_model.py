@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import model as model_bench  # noqa: E402
-from leyrelock import blocks, charge, measure, model  # noqa: E402
+from leyrelock import blocks, charge, logic, measure, model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -159,6 +159,29 @@ def test_first_fb_edge_after_release(tmp_path):
     want = model.first_fb_edge(params, 16, 26, 0.0, release)
     assert fb[0] == pytest.approx(want, abs=4e-12)
     assert fb.size == 4
+
+
+def test_release_with_the_ring_running_waits_for_its_edge(tmp_path):
+    params = example_params()
+    release = 10e-9
+    levels = {"div_rst": [(0, 1), (release, 1), (release + 20e-12, 0)]}
+    prompt = free_run(tmp_path, params, 16, 26, 30e-9, levels=levels, name="prompt")
+    params.ring_wait = 150e-12
+    waited = free_run(tmp_path, params, 16, 26, 30e-9, levels=levels, name="waited")
+    assert waited[0] - prompt[0] == pytest.approx(150e-12, abs=3e-12)
+    assert waited[0] == pytest.approx(model.first_fb_edge(params, 16, 26, 0.0, release), abs=4e-12)
+    assert np.diff(waited) == pytest.approx(np.diff(prompt), abs=1e-12)
+
+
+def test_release_before_the_ring_starts_does_not_wait(tmp_path):
+    params = example_params()
+    start = 10e-9
+    levels = {"osc_en": [(0, 0), (start, 0), (start + 20e-12, 1)],
+              "div_rst": [(0, 1), (start, 1), (start + 20e-12, 0)]}
+    prompt = free_run(tmp_path, params, 16, 26, 30e-9, levels=levels, name="cold")
+    params.ring_wait = 150e-12
+    again = free_run(tmp_path, params, 16, 26, 30e-9, levels=levels, name="cold_wait")
+    assert again[0] == pytest.approx(prompt[0], abs=1e-12)
 
 
 def test_oscillator_enable_stops_fb(tmp_path):
@@ -638,6 +661,61 @@ def test_ring_restart_delays_only_the_rise_of_osc_en():
         params.restart = bad
         with pytest.raises(model.ModelError, match="restart"):
             params.check()
+
+
+def test_ring_wait_from_the_first_error_of_an_exit():
+    assert model.ring_wait(178e-12, 20e-12, 12e-12) == pytest.approx(146e-12)
+    assert model.ring_wait(241e-12, 25e-12) == pytest.approx(241e-12 - 25e-12 - model.LOGIC_LINE)
+    for first, delay in ((30e-12, 20e-12), (1.2e-9, 20e-12), (math.nan, 20e-12), (178e-12, None)):
+        with pytest.raises(model.ModelError):
+            model.ring_wait(first, delay)
+
+
+def test_exit_ring_wait_reads_the_corner_line(tmp_path):
+    path = tmp_path / "standby_exit.csv"
+    path.write_text("# generated\ncorner,restart_ns,relock_ns,first_error_ps\nff,0.98,116.0,206.89\n"
+                    "ss,1.04,172.0,241.19\n")
+    line = model.LOGIC_LINE
+    assert model.exit_ring_wait(path, "ss", 25e-12) == pytest.approx(241.19e-12 - 25e-12 - line)
+    assert model.exit_ring_wait(path, "ff", 18e-12) == pytest.approx(206.89e-12 - 18e-12 - line)
+    with pytest.raises(model.ModelError, match="0 lines"):
+        model.exit_ring_wait(path, "tt", 20e-12)
+    with pytest.raises(model.ModelError, match="no standby exit record"):
+        model.exit_ring_wait(tmp_path / "missing.csv", "ss", 20e-12)
+    path.write_text("corner,restart_ns,relock_ns,first_error_ps\nss,1.04,172.0,\n")
+    with pytest.raises(model.ModelError, match="first_error_ps"):
+        model.exit_ring_wait(path, "ss", 20e-12)
+    path.write_text("corner,restart_ns,relock_ns\nss,1.04,172.0\n")
+    with pytest.raises(model.ModelError, match="first_error_ps"):
+        model.exit_ring_wait(path, "ss", 20e-12)
+
+
+def test_ring_wait_reaches_the_model_and_is_checked():
+    params = example_params()
+    params.ring_wait = 142e-12
+    assert "ring_wait=1.420000e-10" in model.oscillator_model(params)
+    for bad in (-1e-12, 2e-9, math.nan, None):
+        params.ring_wait = bad
+        with pytest.raises(model.ModelError, match="ring wait"):
+            params.check()
+
+
+def test_logic_line_delay_matches_the_cosim_lines(tmp_path):
+    params = example_params()
+    vvp = logic.build(tmp_path / "logic")
+    script = tmp_path / "enable.script"
+    script.write_text("0.05 write NDIV 16\n0.1 write CTRL enable\n")
+    block = logic.cosim_block(vvp, script, vdd=params.vdd)
+    stop = 0.3e-6
+    body = model.deck(params, 16, stop, logic=block)
+    columns, _ = model.simulate(body, tmp_path, "line", stop, ("v(ref)", "v(osc_en)"))
+    t = columns[:, 0]
+    rises = measure.edges(t, columns[:, 2], params.vdd / 2)
+    ref = measure.edges(t, columns[:, 1], params.vdd / 2)
+    assert rises.size == 1
+    line = rises[0] - ref[ref < rises[0]][-1]
+    print(f"osc_en {line * 1e12:.2f} ps after the reference edge")
+    assert line == pytest.approx(model.LOGIC_LINE, abs=2e-12)
 
 
 def test_held_standby_scales_only_the_leak_of_a_copy():
