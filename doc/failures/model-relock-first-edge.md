@@ -1,11 +1,39 @@
 # Model relock three times faster than the transistor exit
 
-The standby exit on transistors (`make standby-exit`, `bench/standby_exit.py`, schematic) relocked 116, 124 and 172 ns after `osc_en` rose at ff, tt and ss, where the `model` bench's relock with the logic in d_cosim reads 40, 44 and 52 ns at the same corners. Both are far inside the 1.5 us of `relock`, but they differ by more than the 20% that `model_agreement` allows for a phase step, and the model bench now prints both (`relock_ns`, `relock_transistor_ns`, `relock_agreement_pct`).
+The standby exit on transistors (`make standby-exit`, `bench/standby_exit.py`, schematic) relocked 124, 172 and 116 ns after `osc_en` rose at tt, ss and ff, where the `model` bench's relock with the logic in d_cosim read 44, 52 and 40 ns at the same corners. Both are far inside the 1.5 us of `relock`, but they differ by more than the 20% that `model_agreement` allows, and the model bench prints both (`relock_ns`, `relock_transistor_ns`, `relock_agreement_pct`).
 
 ## Cause
 
-The ring itself is not the cause: it restarts within 1 ns of `osc_en` at every corner, far inside the eight reference cycles before the release, and the model now takes that delay from the recorded run. The difference is the first feedback edge after the release. On transistors the sequencer's lines change one flop delay after the reference edge, and the divider counts from the first ring edge after `div_rst` falls, which comes anywhere within one ring period (250 ps) later. The first phase error after the exit therefore read 178 ps at tt, 241 ps at ss and 207 ps at ff, and the loop undershoots past 25 ps on its way back. The behavioural divider restarts its phase at the release as if a ring edge fell on it, so its first error is the divider's delay alone.
+The first feedback edge after the release differs. The transistor exit at tt was run again at commit 12fe727 (`python3 bench/standby_exit.py --dev tt`, schematic) and read 124.0 ns and a first error of 178.44 ps, as recorded. In that run `div_rst` falls 31 ps after the reference edge and the first divider clock edge comes 131 ps after the release. `fb` rises 16 clock periods after that edge, 18.8 ps after the clock edge that drives it. The counter's reset synchroniser samples the release on the ring's clock, so the count starts on the ring's first edge after the release, anywhere within one ring period. The behavioural divider restarted its phase at the release as if a ring edge fell on it, so its first error was only the logic's line delay (16 ps) and the divider's delay (20 ps). It read 35.9 ps at tt, 42.8 ps at ss and 31.2 ps at ff in the relock runs of the model bench.
+
+The ring's restart does not give the wait. The ring's first clock edge comes 0.963 ns after `osc_en` at tt, but its first periods are short (207, 236, 244 and 247 ps before it settles at 250 ps). By the release it runs 72 ps ahead of a ring that started at that edge at its final frequency, and a divider that counted from such a ring would wait 213 ps at tt instead of 131 ps.
+
+Both benches read the relock in the same way, with the model's `lock_time`. It is the time from `osc_en` to the first reference edge from which the phase error stays under 25 ps for at least 20 edges.
 
 ## Fix
 
-Not made yet, and listed in the pending file: the behavioural divider should wait for the ring edge after the release, with the ring's phase at its worst (one ring period), and take the lines' delay after the reference edge, so that the model's `relock` is judged from the first error that the transistors show.
+With the ring running through `div_rst`, the behavioural divider now waits `ring_wait` after the release before it counts. In `model/vco_band.va` the reset pulls the divided phase to `ring_wait` before zero instead of to zero. With the ring stopped through the reset, as at a cold start, the count starts on the ring's first edge as before.
+
+The wait is taken from the recorded exit at the corner. It is the first error less the divider delay that the model bench measures and less the model's own line delay of 16 ps from the reference edge to `div_rst`, which a unit test measures through the logic's bridges. The model's first error after an exit is then the transistors'. The wait is 142.7 ps at tt, 198.6 ps at ss and 175.7 ps at ff.
+
+The model bench must set the wait with `model.exit_ring_wait` after it reads the ring restart from the same record. That call is not yet in `bench/model.py`, and the figures after the fix below were made with it added.
+
+## Result
+
+Every model figure comes from `signoff sim signoff/leyrelock.toml model --corner C` (model), and every transistor figure from the recorded `make standby-exit` at commit 1e529f2 (schematic). Before is the model of commit 12fe727, whose equations are those of the fix with the wait at zero.
+
+| Corner | Transistor relock | Transistor first error | Model first error before | Model relock before | Agreement before | Model first error after | Model relock after | Agreement after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 124 ns | 178.4 ps | 35.9 ps | 44 ns | 64.5% | 178.0 ps | 60 ns | 51.6% |
+| ss | 172 ns | 241.2 ps | 42.8 ps | 52 ns | 69.8% | 240.8 ps | 152 ns | 11.6% |
+| ff | 116 ns | 206.9 ps | 31.2 ps | 40 ns | 65.5% | 205.1 ps | 116 ns | 0.0% |
+
+The model's first errors are read from the bench's relock run. Every other figure that the bench prints came out exactly as before at each corner, among them the cold start (5872, 5716 and 5820 ns), the divider and PFD figures, the pump currents and in-lock gains, the margin and bandwidth sweeps and the random jitter (3.16, 3.60 and 2.81 ps). The wait acts only on a release with the ring running, which the cold start does not have. The CPU printed rose from 330, 324 and 360 s to 381, 353 and 463 s, within the spread of this machine under load.
+
+## Open at tt
+
+At tt the relock still differs by more than 20%, although the model follows the transistor error closely.
+
+The runs relock on different bands. The transistor exit takes the band of the loop bench's tune (band 21 at −51 mV at tt, band 13 at −65 mV at ff), while the logic's search locks the model on band 20 at +36 mV at tt and on band 12 at +38 mV at ff. At ss both use band 30. The model run from bench sources at the transistor exit's own band, control and sequence at tt (a script outside the repository, with the tt parameters and wait of the model bench) relocked in 132 ns, 6.5% from the transistors.
+
+The relock time is a threshold crossing that falls on the undershoot. The transistor error at tt undershoots to −28.7 ps and returns inside 25 ps at 124 ns, while the model's on band 20 undershoots to −22.7 ps and never leaves the band, so it reads 60 ns. A run of the standby-exit bench forced onto band 20 at tt (schematic, outside the make target) read a first error of 196.0 ps, an undershoot of −25.6 ps and a relock of 112 ns. The model run with the wait from that first error (logic in d_cosim, tt parameters of the model bench) follows it within 1.7 ps over 40 reference edges, which is 0.9% of the first error. It undershoots to −24.6 ps and so reads a relock of 64 ns, 43% short. A cycle-by-cycle comparison of the error, as `model_agreement` makes for the phase step, is well conditioned here, and the relock time is not.
