@@ -52,6 +52,11 @@ LEVELS = (-0.3, 0.0, 0.3)
 OVERLAP = 85e-12
 PRESET_STOP = 3e-6
 PRESET_BAND = 0.01
+# Both sink gates start discharged under preset, and each sink gate must come within
+# 1 mV of its final value. The last tenth of the run gives that value and must hold still.
+HOLD_NODES = ("sink_gate_p", "sink_gate_n")
+HOLD_BAND = 1e-3
+HOLD_TAIL = 0.1
 STANDBY = 100e-6
 PUMP_CELLS = ("cp_servo", "cmfb_amp", "cp")
 # Common-mode step of both outputs, read on means over each reference period. A 30 mV step
@@ -412,8 +417,8 @@ def cmfb_range(corner):
     return min(-figures["high"], figures["low"])
 
 
-def filter_deck(pump_en, preset, up, extra, steering=None):
-    """One pump with its loop filter, outputs free.
+def filter_deck(pump_en, preset, up, extra, steering=None, code=16):
+    """One pump at code with its loop filter, outputs free.
 
     steering, when given, holds the UP and DN sources in place of static levels.
     """
@@ -433,7 +438,7 @@ r_dnb dnb_src dnb {DRIVE}
 r_pump_en pump_en_src pump_en {DRIVE}
 r_preset preset_src preset {DRIVE}
 r_vref vref_src vref 1Meg
-i_cp ib_cp 0 {16 * ICP_STEP:.6e}
+i_cp ib_cp 0 {code * ICP_STEP:.6e}
 i_amp vdd ib_amp {AMP_BIAS:.3e}
 xcp up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd 0 cp
 xlf vcp vcn 0 lf
@@ -457,6 +462,43 @@ def preset_time(corner):
     figures = sim.run(corner, "preset", filter_deck(0, 1, 0, extra), "\n".join(control),
                       stop=PRESET_STOP)
     return max(figures["t_p"], figures["t_n"]), figures["vd_end"]
+
+
+def hold_settle(corner, code):
+    """Time for both sink gates of a pump at code to settle from discharged holds under preset."""
+    body = blocks((sim.SPICE / "cp.sp").read_text()).get("cp")
+    if body is None:
+        raise sim.SimError("netlist has no cp")
+    nodes = {word.lower() for line in body for word in line.partition("$")[0].split()}
+    missing = [node for node in HOLD_NODES if node not in nodes]
+    if missing:
+        raise sim.SimError(f"cp has no hold node {', '.join(missing)}")
+    extra = (".ic v(vcp)=0 v(vcn)=0 v(xlf.zero_p)=0 v(xlf.zero_n)=0 "
+             + " ".join(f"v(xcp.{node})=0" for node in HOLD_NODES))
+    name = f"hold_settle_icp{code}"
+    data = corner.workdir / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    control = f"tran 1n {PRESET_STOP:.4e} 0 2n\nwrdata {data} v(xcp.sink_gate_p) v(xcp.sink_gate_n)"
+    sim.run(corner, name, filter_deck(0, 1, 0, extra, code=code), control, stop=PRESET_STOP)
+    t, gate_p, gate_n = sim.wrdata(data, 2)
+    return [settle_time(t, gate, HOLD_BAND) for gate in (gate_p, gate_n)]
+
+
+def settle_time(t, v, band, tail=HOLD_TAIL):
+    """Time after which v stays within band of its final value, the mean over its last tail share.
+
+    Over that share v must hold within a quarter of band, or the run ended before it settled.
+    """
+    t, v = measure._series(t, v)
+    if not (np.isfinite(band) and band > 0 and 0 < tail < 1):
+        raise measure.MeasureError(f"a band of {band} and a tail share of {tail} judge no settling")
+    last = t >= t[-1] - tail * (t[-1] - t[0])
+    if np.count_nonzero(last) < 2:
+        raise measure.MeasureError("the run's last share holds fewer than two samples")
+    final = float(np.mean(v[last]))
+    if np.ptp(v[last]) > band / 4:
+        raise measure.MeasureError(f"still moving by {np.ptp(v[last]):.3e} at the end of the run")
+    return measure.settling_time(t, v - final, band)
 
 
 def standby_droop(corner):
@@ -766,33 +808,64 @@ def servo_break_netlist(path):
     path.write_text("\n".join(out) + "\n")
 
 
-def servo_margin(corner, code=16, levels=LEVELS):
-    """Phase margin (deg) and crossover (Hz) of the vcp servo loop at each control level, tracking.
+def servo_margin(corner, codes=CODES, levels=LEVELS):
+    """Phase margin (deg) and crossover (Hz) of the vcp servo loop by (code, level), tracking.
 
     The loop is opened at the servo input, where the idle node drives only gates, and
     T = -v(idle)/v(idle_sense). The vcn servo at vd is the vcp one at -vd.
     """
     path = corner.workdir / "pump_servo_break.sp"
     servo_break_netlist(path)
+    cases = [(code, vd) for code in codes for vd in levels]
     body = [f".include {path}", "vdd vdd 0 {vdd}"]
     body += [f"v_{pin} {pin}_src 0 {{{level}*vdd}}" for pin, level in
              (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("pump_en", 1), ("preset", 0))]
     body.append("v_ref vref_src 0 {vdd/2}")
-    body += [pump_instance(k, code, vd, "cp_break") for k, vd in enumerate(levels)]
+    body += [pump_instance(k, code, vd, "cp_break") for k, (code, vd) in enumerate(cases)]
     data = corner.workdir / "servo_margin.dat"
-    vectors = " ".join(f"v(x{k}.idle_p) v(x{k}.idle_sense_p)" for k in range(len(levels)))
+    data.unlink(missing_ok=True)
+    vectors = " ".join(f"v(x{k}.idle_p) v(x{k}.idle_sense_p)" for k in range(len(cases)))
     control = f"ac dec 40 1e4 1e11\nwrdata {data} {vectors}"
     sim.run(corner, "servo_margin", "\n".join(body), control)
-    columns = np.loadtxt(data)
-    if columns.ndim != 2 or columns.shape[1] != 6 * len(levels):
-        raise sim.SimError(f"{data}: expected {6 * len(levels)} columns, found {columns.shape}")
+    return servo_margins(np.loadtxt(data), cases, data)
+
+
+def servo_margins(columns, cases, name):
+    """Margin and crossover by case from the wrdata columns of each case's idle and sense nodes, in order."""
+    columns = np.asarray(columns, dtype=float)
+    if columns.ndim != 2 or columns.shape[1] != 6 * len(cases):
+        raise sim.SimError(f"{name}: expected {6 * len(cases)} columns, found {columns.shape}")
     freq = columns[:, 0]
-    margins = []
-    for k in range(len(levels)):
+    margins = {}
+    for k, case in enumerate(cases):
         idle = columns[:, 6 * k + 1] + 1j * columns[:, 6 * k + 2]
         sense = columns[:, 6 * k + 4] + 1j * columns[:, 6 * k + 5]
-        margins.append(loop_margin(freq, -idle / sense))
+        margins[case] = loop_margin(freq, -idle / sense)
     return margins
+
+
+class ServoSummary(NamedTuple):
+    margin: float
+    code: int
+    control: float
+    crossover_min: float
+    crossover_max: float
+
+
+def servo_summary(margins, codes=CODES, levels=LEVELS):
+    """Least margin with its code and level, and the lowest and highest crossover, over every case."""
+    cases = [(code, vd) for code in codes for vd in levels]
+    if not cases:
+        raise measure.MeasureError("no servo cases to judge")
+    missing = [case for case in cases if case not in margins]
+    if missing:
+        raise measure.MeasureError("no servo margin at " + ", ".join(f"icp {c} and {vd:+.1f} V" for c, vd in missing))
+    values = [margins[case] for case in cases]
+    if not all(np.isfinite(margin) and np.isfinite(crossover) and crossover > 0 for margin, crossover in values):
+        raise measure.MeasureError("a servo margin or crossover is not a finite number")
+    code, vd = min(cases, key=lambda case: margins[case][0])
+    crossovers = [crossover for _, crossover in values]
+    return ServoSummary(margins[code, vd][0], code, vd, min(crossovers), max(crossovers))
 
 
 def loop_margin(freq, gain):
@@ -978,9 +1051,13 @@ def main():
 
     # open the servo loop against the idle node's hold capacitor
     margins = servo_margin(corner)
-    for vd, (margin, crossover) in zip(LEVELS, margins):
-        log(f"vcp servo at {vd:+.1f} V: {margin:.1f} deg at {crossover / 1e6:.1f} MHz")
-    print(f"servo_margin_deg = {min(m for m, _ in margins):.2f}", flush=True)
+    for (code, vd), (margin, crossover) in margins.items():
+        log(f"vcp servo at icp {code}, {vd:+.1f} V: {margin:.1f} deg at {crossover / 1e6:.1f} MHz")
+    servo = servo_summary(margins)
+    log(f"least servo margin at icp {servo.code}, {servo.control:+.1f} V")
+    print(f"servo_margin_deg = {servo.margin:.2f}", flush=True)
+    print(f"servo_crossover_min_mhz = {servo.crossover_min / 1e6:.2f}", flush=True)
+    print(f"servo_crossover_max_mhz = {servo.crossover_max / 1e6:.2f}", flush=True)
 
     # measure what the CMFB can supply
     supply = cmfb_range(corner)
@@ -992,6 +1069,13 @@ def main():
     settle, residue = preset_time(corner)
     log(f"preset leaves {residue * 1e3:.2f} mV of differential")
     print(f"preset_ns = {settle * 1e9:.1f}", flush=True)
+    holds = []
+    for code in CODES:
+        times = hold_settle(corner, code)
+        log(f"sink gates at icp {code} settle from discharged holds in "
+            + " and ".join(f"{time * 1e9:.0f} ns" for time in times))
+        holds += times
+    print(f"hold_settle_ns = {measure.worst(holds) * 1e9:.1f}", flush=True)
     droop = standby_droop(corner)
     print(f"standby_droop_mv = {abs(droop) * 1e3:.3f}", flush=True)
 

@@ -222,6 +222,130 @@ def test_servo_break_without_the_servo_fails(tmp_path, monkeypatch):
         pump.servo_break_netlist(tmp_path / "break.sp")
 
 
+
+def margin_columns(gains):
+    """wrdata columns of the break deck for each loop gain, with the sense node at one."""
+    freq = np.logspace(3, 11, 801)
+    columns = []
+    for gain in gains:
+        idle = -gain(2j * np.pi * freq)
+        columns += [freq, idle.real, idle.imag, freq, np.ones_like(freq), np.zeros_like(freq)]
+    return np.column_stack(columns)
+
+
+def test_servo_margins_keep_each_case_apart():
+    unity = 2 * np.pi * 10e6
+    # 45 deg at 10 MHz, and 84.3 deg at 20 MHz with the pole a decade up
+    columns = margin_columns([lambda s: math.sqrt(2) * unity / s / (1 + s / unity),
+                              lambda s: 2 * unity / s / (1 + s / (10 * unity))])
+    margins = pump.servo_margins(columns, [(10, 0.0), (16, 0.0)], "break")
+    assert margins[10, 0.0][0] == pytest.approx(45.0, abs=0.5)
+    assert margins[10, 0.0][1] == pytest.approx(10e6, rel=0.02)
+    assert margins[16, 0.0][0] == pytest.approx(90 - math.degrees(math.atan(0.2)), abs=0.5)
+    assert margins[16, 0.0][1] == pytest.approx(19.6e6, rel=0.02)
+
+
+def test_servo_margins_of_a_short_table_fail():
+    columns = margin_columns([lambda s: 2 * np.pi * 10e6 / s])
+    with pytest.raises(sim.SimError):
+        pump.servo_margins(columns, [(10, 0.0), (16, 0.0)], "break")
+
+
+MARGINS = {(10, -0.3): (61.0, 40e6), (10, 0.0): (58.0, 45e6), (10, 0.3): (63.0, 30e6),
+           (16, -0.3): (70.0, 50e6), (16, 0.0): (66.0, 60e6), (16, 0.3): (72.0, 20e6)}
+
+
+def test_servo_summary_takes_the_least_margin_and_the_crossover_span():
+    summary = pump.servo_summary(MARGINS, (10, 16), (-0.3, 0.0, 0.3))
+    assert summary == (58.0, 10, 0.0, 20e6, 60e6)
+    assert pump.servo_summary(MARGINS, (16, 10), (0.3, 0.0, -0.3)) == summary
+
+
+def test_servo_summary_in_either_order_of_the_codes():
+    margins = dict(MARGINS)
+    margins[16, 0.3] = (52.0, 70e6)
+    assert pump.servo_summary(margins, (10, 16), (-0.3, 0.0, 0.3)) == (52.0, 16, 0.3, 30e6, 70e6)
+    assert pump.servo_summary(margins, (16, 10), (-0.3, 0.0, 0.3)) == (52.0, 16, 0.3, 30e6, 70e6)
+
+
+@pytest.mark.parametrize("case, value", [((16, 0.0), None), ((10, 0.3), (math.nan, 30e6)),
+                                         ((10, -0.3), (61.0, math.inf)), ((16, -0.3), (70.0, 0.0))])
+def test_servo_summary_of_a_missing_or_garbled_case_fails(case, value):
+    margins = dict(MARGINS)
+    if value is None:
+        del margins[case]
+    else:
+        margins[case] = value
+    with pytest.raises(measure.MeasureError):
+        pump.servo_summary(margins, (10, 16), (-0.3, 0.0, 0.3))
+
+
+def test_servo_summary_without_cases_fails():
+    with pytest.raises(measure.MeasureError):
+        pump.servo_summary(MARGINS, (), (0.0,))
+
+
+def charging(t, final, tau, slew=0.0):
+    """A hold that slews at a fixed rate to within a tenth of final, then settles with tau."""
+    if not slew:
+        return final * (1 - np.exp(-t / tau))
+    corner = 0.9 * final / slew
+    return np.where(t < corner, slew * t, final - 0.1 * final * np.exp(-(t - corner) / tau))
+
+
+def test_settle_time_of_a_known_charge():
+    t = np.linspace(0, 3e-6, 3001)
+    # 200 mV that settles with 0.2 us comes within 1 mV after 0.2 us times ln 200
+    assert pump.settle_time(t, charging(t, 0.2, 0.2e-6), 1e-3) == pytest.approx(0.2e-6 * math.log(200), abs=2e-9)
+    assert pump.settle_time(t, charging(t, 0.2, 0.3e-6), 1e-3) == pytest.approx(0.3e-6 * math.log(200), rel=0.01)
+    # a slew of 0.25 V/us to 180 mV takes 0.72 us, then 20 mV settles to 1 mV with 0.1 us
+    slewed = charging(t, 0.2, 0.1e-6, slew=0.25e6)
+    assert pump.settle_time(t, slewed, 1e-3) == pytest.approx(0.72e-6 + 0.1e-6 * math.log(20), abs=2e-9)
+    assert pump.settle_time(t, -slewed, 1e-3) == pytest.approx(0.72e-6 + 0.1e-6 * math.log(20), abs=2e-9)
+
+
+def test_settle_time_of_a_run_still_moving_fails():
+    t = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(measure.MeasureError):
+        pump.settle_time(t, charging(t, 0.2, 1e-6), 1e-3)
+    with pytest.raises(measure.MeasureError):
+        pump.settle_time(t, 0.2 + 1e-3 * np.sin(2 * np.pi * t / 0.1e-6), 1e-3)
+
+
+@pytest.mark.parametrize("t, v, band", [
+    (np.linspace(0, 3e-6, 11), np.zeros(10), 1e-3),
+    (np.linspace(0, 3e-6, 11), np.append(np.zeros(10), math.nan), 1e-3),
+    (np.linspace(3e-6, 0, 11), np.zeros(11), 1e-3),
+    (np.linspace(0, 3e-6, 11), np.zeros(11), 0.0),
+    (np.linspace(0, 3e-6, 3), np.zeros(3), 1e-3),
+])
+def test_garbled_settle_input_fails(t, v, band):
+    with pytest.raises(measure.MeasureError):
+        pump.settle_time(t, v, band)
+
+
+def test_hold_settle_reads_each_side(tmp_path, monkeypatch):
+    t = np.linspace(0, pump.PRESET_STOP, 3001)
+    decks = []
+    monkeypatch.setattr(pump.sim, "run", lambda corner, name, body, control, stop=None: decks.append(body))
+    monkeypatch.setattr(pump.sim, "wrdata", lambda path, columns: [t, charging(t, 0.2, 0.1e-6),
+                                                                  charging(t, 0.2, 0.2e-6)])
+    corner = type("Corner", (), {"workdir": tmp_path})()
+    fast, slow = pump.hold_settle(corner, 10)
+    assert fast == pytest.approx(0.1e-6 * math.log(200), abs=2e-9)
+    assert slow == pytest.approx(0.2e-6 * math.log(200), abs=2e-9)
+    assert f"i_cp ib_cp 0 {10 * pump.ICP_STEP:.6e}" in decks[0]
+    assert all(f"v(xcp.{node})=0" in decks[0] for node in pump.HOLD_NODES)
+
+
+def test_hold_settle_without_the_hold_node_fails(tmp_path, monkeypatch):
+    # the vcn side's hold node appears only in a comment
+    (tmp_path / "cp.sp").write_text(".subckt cp a b\nc1 sink_gate_p 0 1p $ not sink_gate_n\n.ends cp\n")
+    monkeypatch.setattr(pump.sim, "SPICE", tmp_path)
+    with pytest.raises(sim.SimError):
+        pump.hold_settle(None, 16)
+
+
 # common-mode step
 
 def decay(t, final, amplitude, tau, start=0.0, drift=0.0):
