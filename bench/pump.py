@@ -52,9 +52,9 @@ LEVELS = (-0.3, 0.0, 0.3)
 OVERLAP = 85e-12
 PRESET_STOP = 3e-6
 PRESET_BAND = 0.01
-# Both sink gates start discharged under preset, and each sink gate must come within
+# Both sides' hold nodes start discharged under preset, and each sink gate must come within
 # 1 mV of its final value. The last tenth of the run gives that value and must hold still.
-HOLD_NODES = ("sink_gate_p", "sink_gate_n")
+HOLD_NODES = ("sink_gate_p", "hold_p", "sink_gate_n", "hold_n")
 HOLD_BAND = 1e-3
 HOLD_TAIL = 0.1
 STANDBY = 100e-6
