@@ -33,6 +33,11 @@ POLL_END = 0.1e-6
 F_OUT = 4.0e9
 # pump current spread that the margin sweep also covers
 ICP_SPREAD = (0.9, 1.1)
+SCALES = (1.0, *ICP_SPREAD)
+# A point whose in-lock gain is not read is taken to lie between the least and greatest
+# gains read, each widened by this share. The gain at icp 10 and 16 and -0.3, 0 and
+# +0.3 V lay up to 2.2% beyond the range of the first reads (ff, icp 10 at 0 V).
+GAIN_MARGIN = 0.025
 # the standby exit on transistors (bench/standby_exit.py, make standby-exit)
 EXIT_RESULTS = ROOT / "doc" / "results" / "standby_exit.csv"
 # the model_agreement limit, against which the relock is compared with the transistor exit
@@ -48,29 +53,111 @@ def latency(params):
     return model.PERIOD / 2 + params.pfd_delay + params.div_delay
 
 
-def locked_current(params, n, vd):
-    """Pump current that the locked loop sees at a ratio and control: the DC current times the in-lock gain."""
-    return params.icp[n] * params.in_lock_gain(n, vd)
+def gain_key(n, vd):
+    """Code and control at which the in-lock gain of an operating point is read, the control to the millivolt."""
+    return n, round(vd, 3) + 0.0
 
 
-def sweep(params, icp_scale=1.0):
-    """Phase margin and crossover at every band that can lock each ratio in the control window, at the in-lock gain."""
-    cases = []
+def operating_points(params):
+    """(N, band, vd) of every band that can lock each ratio inside the control window."""
+    points = []
     for n in RATIOS:
         target = n * model.F_REF
         for band in range(model.BANDS):
             vd = params.control_for(band, target)
-            if vd is None:
-                continue
-            loop = Loop(icp_scale * locked_current(params, n, vd), params.kvco(band, vd), params.r, params.c1,
-                        params.c2, n, latency(params))
-            cases.append((n, band, vd, loop.phase_margin(), loop.crossover()))
-    if not cases:
+            if vd is not None:
+                points.append((n, band, vd))
+    if not points:
         raise measure.MeasureError("no band reaches any divide ratio inside the control window")
-    missing = sorted(set(RATIOS) - {case[0] for case in cases})
+    missing = sorted(set(RATIOS) - {point[0] for point in points})
     if missing:
         raise measure.MeasureError(f"no band reaches N = {missing} inside the control window")
+    return points
+
+
+def loop_at(params, n, band, vd, gain, icp_scale=1.0):
+    """Linear loop at an operating point, the pump at its DC current times the in-lock gain."""
+    return Loop(icp_scale * params.icp[n] * gain, params.kvco(band, vd), params.r, params.c1, params.c2, n,
+                latency(params))
+
+
+def margin_and_crossover(params, n, band, vd, gain, icp_scale=1.0):
+    loop = loop_at(params, n, band, vd, gain, icp_scale)
+    return loop.phase_margin(), loop.crossover()
+
+
+def sweep(params, gains, icp_scale=1.0):
+    """Phase margin and crossover at every operating point whose in-lock gain was read, at that gain.
+
+    gains maps gain_key(N, vd) to the gain read there. Returns (N, band, vd, margin, crossover) cases.
+    """
+    cases = []
+    for n, band, vd in operating_points(params):
+        gain = gains.get(gain_key(n, vd))
+        if gain is not None:
+            cases.append((n, band, vd, *margin_and_crossover(params, n, band, vd, gain, icp_scale)))
+    if not cases:
+        raise measure.MeasureError("no in-lock gain was read at any operating point")
     return cases
+
+
+def limits(cases):
+    """Cases of the lowest margin, the lowest crossover and the highest crossover."""
+    return (min(cases, key=lambda case: case[3]), min(cases, key=lambda case: case[4]),
+            max(cases, key=lambda case: case[4]))
+
+
+def gain_bounds(gains):
+    """Least and greatest in-lock gain that a point not read is taken to have."""
+    values = list(gains.values())
+    if not values or not all(isinstance(g, (int, float)) and math.isfinite(g) and g > 0 for g in values):
+        raise measure.MeasureError(f"in-lock gains {values} are not positive numbers")
+    return min(values) * (1 - GAIN_MARGIN), max(values) * (1 + GAIN_MARGIN)
+
+
+def gains_needed(params, gains, scales=SCALES):
+    """Codes and controls (gain keys) at which the in-lock gain must still be read.
+
+    With no gain read, these are the operating points of the lowest margin and of the
+    lowest and highest crossover when every point has the same gain, at each pump
+    current scale. Once gains are read, a point not read is needed if some gain within
+    gain_bounds would give it a lower margin, or a lower or higher crossover, than every
+    point read. Each figure rises or falls with the loop gain alone, or for the margin
+    has one peak, so its extreme over the bounds lies at one of them.
+    """
+    points = operating_points(params)
+    bounds = gain_bounds(gains) if gains else None
+    needed = set()
+    for scale in scales:
+        if bounds is None:
+            cases = [(n, band, vd, *margin_and_crossover(params, n, band, vd, 1.0, scale)) for n, band, vd in points]
+            needed |= {gain_key(case[0], case[2]) for case in limits(cases)}
+            continue
+        worst, low, high = limits(sweep(params, gains, scale))
+        for n, band, vd in points:
+            if gain_key(n, vd) in gains:
+                continue
+            for gain in bounds:
+                margin, crossover = margin_and_crossover(params, n, band, vd, gain, scale)
+                if margin < worst[3] or crossover < low[4] or crossover > high[4]:
+                    needed.add(gain_key(n, vd))
+    return sorted(needed)
+
+
+def read_gains(corner, params, workers, extra=()):
+    """In-lock gains at every operating point that sets a figure of the sweep, and at extra gain keys.
+
+    The sweep is run with the gains read so far, and the gain is read where a point
+    not yet read could still set a figure, until no such point is left.
+    """
+    gains = {}
+    needed = sorted(set(gains_needed(params, gains)) | set(extra))
+    while needed:
+        log("in-lock gain at " + ", ".join(f"N = {n} {vd:+.3f} V" for n, vd in needed))
+        for point in blocks.gain_points(corner, needed, params.icp, workers):
+            gains[point.code, point.control] = point.gain
+        needed = gains_needed(params, gains)
+    return gains
 
 
 def nearest_band(params, frequency):
@@ -196,12 +283,13 @@ def settle(params, columns, start, name):
     return settled
 
 
-def noise_budget(corner, params, workdir):
-    """Random jitter from the noise module at the 4.0 GHz band, the loop at its in-lock gain."""
+def noise_budget(corner, params, gains, workdir):
+    """Random jitter from the noise module at the 4.0 GHz band, the loop at the in-lock gain read there."""
     band, vd = nearest_band(params, F_OUT)
-    loop = Loop(locked_current(params, COLD_N, vd), params.kvco(band, vd), params.r, params.c1, params.c2,
-                COLD_N, latency(params))
-    return noise.run(corner, band, vd, loop, workdir)
+    key = gain_key(COLD_N, vd)
+    if key not in gains:
+        raise measure.MeasureError(f"no in-lock gain was read at N = {COLD_N}, {vd:+.3f} V")
+    return noise.run(corner, band, vd, loop_at(params, COLD_N, band, vd, gains[key]), workdir)
 
 
 def main():
@@ -228,8 +316,6 @@ def main():
     print(f"pfd_delay_ps = {params.pfd_delay * 1e12:.2f}")
     print(f"icp10_ua = {params.icp[10] * 1e6:.3f}")
     print(f"icp16_ua = {params.icp[16] * 1e6:.3f}")
-    print(f"lock_gain_min = {min(p[2] for p in params.lock_gain):.4f}")
-    print(f"lock_gain_max = {max(p[2] for p in params.lock_gain):.4f}")
     print(f"standby_droop_mv = {abs(measured['droop']) * 1e3:.3f}")
     print(f"latency_ns = {latency(params) * 1e9:.4f}", flush=True)
     print(f"restart_ns = {params.restart * 1e9:.3f}", flush=True)
@@ -240,19 +326,24 @@ def main():
         params.to_json(CASE)
         log(f"wrote {CASE.relative_to(ROOT)}")
 
+    # Read the in-lock gain where the sweep and the noise budget need it
+    _, noise_vd = nearest_band(params, F_OUT)
+    gains = read_gains(corner, params, args.workers, extra=[gain_key(COLD_N, noise_vd)])
+    print(f"lock_gain_reads = {len(gains)}")
+    print(f"lock_gain_min = {min(gains.values()):.4f}")
+    print(f"lock_gain_max = {max(gains.values()):.4f}", flush=True)
+
     # Sweep phase margin and bandwidth
-    cases = sweep(params)
-    worst = min(cases, key=lambda case: case[3])
-    low = min(cases, key=lambda case: case[4])
-    high = max(cases, key=lambda case: case[4])
+    cases = sweep(params, gains)
+    worst, low, high = limits(cases)
     for name, case in (("lowest margin", worst), ("lowest bandwidth", low), ("highest bandwidth", high)):
         log(f"{name}: N = {case[0]}, band {case[1]}, vd {case[2]:+.3f} V, {case[3]:.2f} deg, "
             f"{case[4] / 1e6:.2f} MHz")
-    print(f"pm_cases = {len(cases)}")
+    print(f"pm_cases = {len(operating_points(params))}")
     print(f"pm_deg = {worst[3]:.3f}")
     print(f"bw_low_mhz = {low[4] / 1e6:.4f}")
     print(f"bw_high_mhz = {high[4] / 1e6:.4f}", flush=True)
-    spread = [case for scale in ICP_SPREAD for case in sweep(params, scale)]
+    spread = [case for scale in ICP_SPREAD for case in sweep(params, gains, scale)]
     print(f"pm_icp_spread_deg = {min(case[3] for case in spread):.3f}")
     print(f"bw_icp_spread_high_mhz = {max(case[4] for case in spread) / 1e6:.4f}", flush=True)
 
@@ -261,7 +352,7 @@ def main():
 
     # Run the logic's cold start and relock beside the noise budget
     with ProcessPoolExecutor(max(1, args.workers)) as pool:
-        runs = {"noise": pool.submit(noise_budget, corner, params, corner.workdir),
+        runs = {"noise": pool.submit(noise_budget, corner, params, gains, corner.workdir),
                 "logic": pool.submit(logic_start_and_relock, params, vvp, corner.workdir)}
         results = {}
         for name, run in runs.items():

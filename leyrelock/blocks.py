@@ -19,6 +19,14 @@ import osc  # noqa: E402
 import pump  # noqa: E402
 
 DIVIDER_MARGIN = 1.25
+# output range, which the model's sweep locks at every ratio
+WINDOW = (2.5e9, 4.0e9)
+# control points of a band that cannot lock inside the range
+ENDS = (-SPAN, 0.0, SPAN)
+# The middle band runs from 2.85 GHz (ss, -0.3 V) to 4.77 GHz (ff, +0.3 V), so its run
+# is sized for 2.0 to 5.6 GHz. A step sized for a slower band reads it about 0.1% low,
+# and a band slower than the lower figure is run again with longer segments.
+MIDDLE_GUESS = (2.0e9, 5.6e9)
 DIVIDE_RATIOS = tuple(range(10, 17))
 SUFFIX = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
@@ -32,45 +40,94 @@ def log(message):
 
 # Band frequencies
 
-def band_row(corner, band, guess, warm=None):
-    """Frequencies (Hz) of one band at the model's control points, read as the osc bench reads them.
+def band_row(corner, band, guess, warm=None, control=CONTROL):
+    """Frequencies (Hz) of one band at the given control points, read as the osc bench reads them.
 
     Also returns the buffer bias at the end of the run, for a warm start of the next band.
     """
     low, high = guess
-    row, ends = osc.measure_band(corner, f"band{band:02d}", band, low, high, control=CONTROL, warm=warm)
+    row, ends = osc.measure_band(corner, f"band{band:02d}", band, low, high, control=control, warm=warm)
     return [f * 1e9 for f in row], ends
 
 
-def band_table(corner, workers=2):
-    """Frequencies (Hz) of every band at each control point of the model's table.
+def guess_from(row, row_control, control):
+    """Lowest frequency expected at each control point and the highest overall, from a row of a neighbouring band."""
+    lows = np.interp(control, row_control, row) / 1.1
+    return [float(f) for f in lows], 1.1 * max(row)
 
-    The bands run in interleaved groups, one process each, and every group
-    sizes its runs from the band it ran before.
+
+def above(row, window=WINDOW):
+    return min(row) > window[1]
+
+
+def below(row, window=WINDOW):
+    return max(row) < window[0]
+
+
+def reaches(row, window=WINDOW):
+    """Whether a band holds any frequency of the window inside the control window."""
+    if not row or not all(math.isfinite(f) and f > 0 for f in row):
+        raise measure.MeasureError(f"band row {row!r} is not a list of positive frequencies")
+    return not (above(row, window) or below(row, window))
+
+
+def log_row(band, control, row):
+    log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f / 1e9:.4f}" for v, f in zip(control, row)) + " GHz")
+
+
+def band_chain(corner, bands, beyond, start, warm):
+    """Rows of bands run in turn, the first from the row start and the buffer bias warm of its neighbour.
+
+    Once a band satisfies beyond (lies wholly past the window in the chain's
+    direction), every later band runs at the window's ends and middle only.
     """
-    groups = [list(range(start, BANDS, workers)) for start in range(workers)]
-    if workers == 1:
-        rows = [band_group(corner, groups[0])]
-    else:
-        with ProcessPoolExecutor(workers) as pool:
-            rows = list(pool.map(band_group, [corner] * workers, groups))
-    table = [None] * BANDS
-    for group, found in zip(groups, rows):
-        for band, row in zip(group, found):
-            table[band] = row
-    return table
-
-
-def band_group(corner, bands):
+    control = ENDS if beyond(start) else CONTROL
+    guess = guess_from(start, CONTROL, control)
     rows = []
-    guess = osc.FIRST_GUESS
-    warm = None
     for band in bands:
-        row, warm = band_row(corner, band, guess, warm)
+        row, warm = band_row(corner, band, guess, warm, control)
         rows.append(row)
-        guess = ([f / 1.1 for f in row], 1.1 * max(row))
-        log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f / 1e9:.4f}" for v, f in zip(CONTROL, row)) + " GHz")
+        log_row(band, control, row)
+        if control == CONTROL and beyond(row):
+            log(f"band {band} lies outside {WINDOW[0] / 1e9:.2f} to {WINDOW[1] / 1e9:.2f} GHz, "
+                f"so the bands after it run at {', '.join(f'{v:+.1f}' for v in ENDS)} V")
+            control = ENDS
+        guess = guess_from(row, CONTROL if len(row) == len(CONTROL) else ENDS, control)
     return rows
+
+
+def band_table(corner, workers=2):
+    """Frequencies (Hz) of every band, at each control point of the model's table where it can lock.
+
+    The middle band runs first, and then two chains run outwards from it, one
+    process each. A band past the first band that lies wholly outside the window
+    is read at the window's ends and middle only, which is all that the band
+    search and the divider's top band need; a row of three is filled in linearly by
+    the model. Should such a band reach the window after all, it is run again at
+    every control point.
+    """
+    middle = BANDS // 2
+    start, warm = band_row(corner, middle, MIDDLE_GUESS)
+    log_row(middle, CONTROL, start)
+    chains = [(list(range(middle + 1, BANDS)), above), (list(range(middle - 1, -1, -1)), below)]
+    if workers == 1:
+        rows = [band_chain(corner, bands, beyond, start, warm) for bands, beyond in chains]
+    else:
+        with ProcessPoolExecutor(2) as pool:
+            rows = list(pool.map(band_chain, [corner] * 2, *zip(*chains), [start] * 2, [warm] * 2))
+    table = [None] * BANDS
+    table[middle] = start
+    for (bands, _), found in zip(chains, rows):
+        for band, row in zip(bands, found):
+            table[band] = row
+
+    # Run again any short row that reaches the window
+    for band, row in enumerate(table):
+        if len(row) != len(CONTROL) and reaches(row):
+            log(f"band {band} reaches the window at {', '.join(f'{v:+.1f}' for v in ENDS)} V, so it runs again")
+            table[band], _ = band_row(corner, band, guess_from(row, ENDS, CONTROL))
+            log_row(band, CONTROL, table[band])
+    return table
 
 
 # Pump current of each code
@@ -115,27 +172,37 @@ def preset_resistance(settle, capacitance, vref, band=pump.PRESET_BAND):
 
 # Charge curve and in-lock gain
 
-def charge_and_gains(corner, currents, codes=pump.CODES, levels=pump.LEVELS):
-    """Charge curve at icp 16 and 0 V, and a GainPoint at each code and level.
+def charge_at_zero(corner):
+    """Charge curve at icp 16 and 0 V, over the errors at which the model reads it."""
+    return np.array(charge.ERRORS), charge.charge_curve(corner, charge.ERRORS)
 
-    Each gain has a run of its own. Read from the opening cycles of the curve's run, the
-    gain at icp 16 and 0 V came out 4% lower at ff than in its own run, so the two are
-    not the same reading. currents holds the DC current of each code at 0 V, from
-    pump_currents; the other controls are read one pump to a run, as pump_currents reads them.
+
+def gain_point(corner, code, vd, currents):
+    """GainPoint at one code and control, the charge slope over +-10 ps in a run of its own.
+
+    currents holds the DC current of each code at 0 V, from pump_currents; at any
+    other control the DC current is read one pump to a run, as pump_currents reads it.
+    Read from the opening cycles of the charge curve's run, the gain at icp 16 and 0 V
+    came out 4% lower at ff than in its own run, so the two are not the same reading.
     """
-    missing = [code for code in codes if not currents.get(code, 0) > 0]
-    if missing:
-        raise measure.MeasureError(f"no DC pump current for icp {missing}")
-    curve = charge.charge_curve(corner, charge.ERRORS)
-    points = []
-    for code in codes:
-        for vd in levels:
-            current = currents[code] if vd == 0 else pump.pump_current(corner, code, control=vd)
-            charges = charge.charge_curve(corner, charge.GAIN_ERRORS, vd=vd,
-                                          name=f"gain_icp{code}_{pump.level_tag(vd)}", code=code)
-            gain = charge.in_lock_gain(charge.GAIN_ERRORS, charges, current)
-            points.append(pump.GainPoint(code, vd, current, gain))
-    return np.array(charge.ERRORS), curve, points
+    if not currents.get(code, 0) > 0:
+        raise measure.MeasureError(f"no DC pump current for icp {code}")
+    current = currents[code] if vd == 0 else pump.pump_current(corner, code, control=vd)
+    charges = charge.charge_curve(corner, charge.GAIN_ERRORS, vd=vd,
+                                  name=f"gain_icp{code}_{pump.level_tag(vd)}", code=code)
+    gain = charge.in_lock_gain(charge.GAIN_ERRORS, charges, current)
+    log(f"icp {code} at {vd:+.3f} V: DC current {current * 1e6:.3f} uA, "
+        f"in-lock gain {gain:.4f}, {gain * current * 1e6:.3f} uA in lock")
+    return pump.GainPoint(code, vd, current, gain)
+
+
+def gain_points(corner, points, currents, workers=2):
+    """GainPoints at each (code, control) of points, run two at a time."""
+    points = list(points)
+    if workers == 1 or len(points) < 2:
+        return [gain_point(corner, code, vd, currents) for code, vd in points]
+    with ProcessPoolExecutor(min(workers, len(points))) as pool:
+        return list(pool.map(gain_point, [corner] * len(points), *zip(*points), [currents] * len(points)))
 
 
 # PFD and divider
@@ -241,7 +308,11 @@ def filter_values_in(text, scales):
 # Everything the model needs
 
 def measure_all(corner, workers=2):
-    """Params of the behavioural loop at the corner, and the divider count check."""
+    """Params of the behavioural loop at the corner, and the divider count check.
+
+    The in-lock gain is left out, since the sweep reads it at its own operating points
+    (gain_points).
+    """
     extra = div_pfd.leaf_includes(corner)
 
     log("filter values from the netlist")
@@ -274,12 +345,9 @@ def measure_all(corner, workers=2):
     log("band table")
     table = band_table(corner, workers)
 
-    log("PFD and pump charge against phase error, and the in-lock gain")
-    errors, charges, gains = charge_and_gains(corner, icp)
+    log("PFD and pump charge against phase error")
+    errors, charges = charge_at_zero(corner)
     log("charge " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:.3f} fC" for e, q in zip(errors, charges)))
-    for point in gains:
-        log(f"icp {point.code} at {point.control:+.1f} V: DC current {point.current * 1e6:.3f} uA, "
-            f"in-lock gain {point.gain:.4f}, {point.gain * point.current * 1e6:.3f} uA in lock")
 
     top = max(row[-1] for row in table)
     log(f"divider count at {DIVIDER_MARGIN} times the top band ({top / 1e9:.3f} GHz)")
@@ -290,6 +358,5 @@ def measure_all(corner, workers=2):
                     icp=icp, pump_offset=offset, leak_conductance=leak, pfd_reset=reset,
                     pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"], c1=values["c1"],
                     c2=values["c2"], r_cm=values["r_cm"], r_preset=r_preset,
-                    charge_errors=[float(e) for e in errors], charge_values=[float(q) for q in charges],
-                    lock_gain=[[p.code, p.control, p.gain] for p in gains])
+                    charge_errors=[float(e) for e in errors], charge_values=[float(q) for q in charges])
     return params.check(), count_ok, {"droop": droop, "preset": settle}

@@ -339,32 +339,105 @@ def fake_pump(monkeypatch, gains, bad=None):
     return runs
 
 
-def test_charge_and_gains_read_each_gain_in_its_own_run(monkeypatch):
-    gains = {(code, vd): 0.9 + 0.01 * k for k, (code, vd) in
-             enumerate((c, v) for c in (10, 16) for v in (-0.3, 0.0, 0.3))}
+def test_gain_points_read_each_gain_in_its_own_run(monkeypatch):
+    gains = {(10, -0.18): 0.93, (16, 0.0): 0.97, (11, 0.111): 0.95}
     runs = fake_pump(monkeypatch, gains)
-    currents = {code: 2e-6 * code for code in (10, 16)}
-    errors, charges, points = blocks.charge_and_gains(None, currents)
-    assert list(errors) == sorted(charge.ERRORS)
-    assert charges == pytest.approx(gains[16, 0.0] * 32e-6 * errors + 0.01e-15)
+    currents = {code: 2e-6 * code for code in model.ICP_CODES}
+    points = blocks.gain_points(None, list(gains), currents, workers=1)
     assert [(p.code, p.control) for p in points] == list(gains)
     assert [p.gain for p in points] == pytest.approx(list(gains.values()))
 
-    # one curve and six gain runs, and DC currents read only away from 0 V
-    assert [run for run in runs if run[0] == "charge"] == [("charge", 16, 0.0)]
-    assert len([run for run in runs if run[0].startswith("gain_")]) == 6
-    assert sorted(run[1:] for run in runs if run[0] == "current") == [
-        (10, -0.3), (10, 0.3), (16, -0.3), (16, 0.3)]
+    # one run a gain, each of its own name, and DC currents read only away from 0 V
+    names = [run[0] for run in runs if run[0].startswith("gain_")]
+    assert names == ["gain_icp10_vdm180", "gain_icp16_vdp000", "gain_icp11_vdp111"]
+    assert sorted(run[1:] for run in runs if run[0] == "current") == [(10, -0.18), (11, 0.111)]
 
 
-def test_charge_and_gains_refuse_a_missing_current_or_charge(monkeypatch):
-    gains = {(c, v): 1.0 for c in (10, 16) for v in (-0.3, 0.0, 0.3)}
-    fake_pump(monkeypatch, gains)
+def test_charge_curve_is_read_at_icp_16_and_0_v(monkeypatch):
+    runs = fake_pump(monkeypatch, {(16, 0.0): 0.9})
+    errors, charges = blocks.charge_at_zero(None)
+    assert list(errors) == sorted(charge.ERRORS)
+    assert charges == pytest.approx(0.9 * 32e-6 * errors + 0.01e-15)
+    assert runs == [("charge", 16, 0.0)]
+
+
+def test_gain_point_refuses_a_missing_current_or_charge(monkeypatch):
+    fake_pump(monkeypatch, {(12, 0.0): 1.0, (10, 0.3): 1.0}, bad=(10, 0.3))
     with pytest.raises(measure.MeasureError):
-        blocks.charge_and_gains(None, {16: 32e-6})
-    fake_pump(monkeypatch, gains, bad=(10, 0.3))
+        blocks.gain_point(None, 12, 0.0, {16: 32e-6})
     with pytest.raises(measure.MeasureError):
-        blocks.charge_and_gains(None, {10: 20e-6, 16: 32e-6})
+        blocks.gain_point(None, 12, 0.0, {12: math.nan})
+    with pytest.raises(measure.MeasureError):
+        blocks.gain_point(None, 10, 0.3, {10: 20e-6})
+
+
+# Band table
+
+def fake_bands(monkeypatch, frequency):
+    """Band runs that give frequency(band, vd) in Hz, and the list of (band, control) runs made."""
+    runs = []
+
+    def band_row(corner, band, guess, warm=None, control=model.CONTROL):
+        lows, high = guess
+        lows = list(lows) if np.ndim(lows) else [lows] * len(control)
+        assert len(lows) == len(control) and high > max(lows)
+        runs.append((band, tuple(control)))
+        return [frequency(band, vd) for vd in control], band
+
+    monkeypatch.setattr(blocks, "band_row", band_row)
+    return runs
+
+
+def test_band_table_reads_bands_outside_the_window_at_three_controls(monkeypatch):
+    # band k spans 1.7 + 0.1 k to 2.3 + 0.1 k GHz, so bands 2 to 23 reach 2.5 to 4.0 GHz
+    runs = fake_bands(monkeypatch, lambda band, vd: 2.0e9 + 0.1e9 * band + 1e9 * vd)
+    table = blocks.band_table(None, workers=1)
+    controls = dict(runs)
+    assert sorted(controls) == list(range(model.BANDS)) and len(runs) == model.BANDS
+    assert runs[0] == (16, model.CONTROL)
+    # the first band past the window in each direction is read in full, the rest at three controls
+    assert [k for k in controls if controls[k] == blocks.ENDS] == [25, 26, 27, 28, 29, 30, 31, 0]
+    assert all(len(table[k]) == 5 for k in range(1, 25))
+    assert table[30] == pytest.approx([4.7e9, 5.0e9, 5.3e9])
+    assert table[7] == pytest.approx([2.4e9, 2.6e9, 2.7e9, 2.8e9, 3.0e9])
+
+
+def test_band_table_reruns_a_short_band_that_reaches_the_window(monkeypatch):
+    def frequency(band, vd):
+        # band 27 drops back into the window, and band 1 climbs into it
+        shift = {27: -1.5e9, 1: 0.4e9}.get(band, 0.0)
+        return 2.0e9 + 0.1e9 * band + 1e9 * vd + shift
+
+    runs = fake_bands(monkeypatch, frequency)
+    table = blocks.band_table(None, workers=1)
+    assert (27, blocks.ENDS) in runs and (27, model.CONTROL) in runs
+    assert len(table[27]) == 5 and len(table[28]) == 3
+    # band 1 reaches the window, so band 0 is the first below it and is read in full
+    assert (1, blocks.ENDS) not in runs and len(table[0]) == 5
+
+
+def test_band_table_past_the_window_from_the_middle_band(monkeypatch):
+    # every band lies above the window, so the upper chain runs at three controls from its start
+    runs = fake_bands(monkeypatch, lambda band, vd: 5.0e9 + 0.1e9 * band + 1e9 * vd)
+    table = blocks.band_table(None, workers=1)
+    assert all(len(table[k]) == 3 for k in range(17, model.BANDS))
+    assert all(len(table[k]) == 5 for k in range(17))
+    assert len(runs) == model.BANDS
+
+
+@pytest.mark.parametrize("row", [[], [2.6e9, math.nan, 2.8e9], [2.6e9, -1.0, 2.8e9]])
+def test_reach_of_a_garbled_row_fails(row):
+    with pytest.raises(measure.MeasureError):
+        blocks.reaches(row)
+
+
+def test_reach_of_rows_below_inside_and_above_the_window():
+    assert not blocks.reaches([2.1e9, 2.3e9, 2.45e9])
+    assert blocks.reaches([2.1e9, 2.3e9, 2.55e9])
+    assert blocks.reaches([3.95e9, 4.1e9, 4.3e9])
+    assert not blocks.reaches([4.05e9, 4.1e9, 4.3e9])
+    # a falling row reaches as a rising one does
+    assert blocks.reaches([4.3e9, 4.1e9, 3.95e9])
 
 
 def test_pump_offset_runs_each_pump_alone(monkeypatch):
@@ -396,37 +469,130 @@ def test_logic_script_reports_every_check_inside_the_run():
 
 # Loop figures
 
+def all_gains(params, gain=1.0, by_code=None):
+    """A gain read at every operating point: gain, or by_code[N] where given."""
+    by_code = by_code or {}
+    return {model_bench.gain_key(n, vd): by_code.get(n, gain) for n, _, vd in model_bench.operating_points(params)}
+
+
 def test_margin_sweep_covers_every_ratio_and_picks_worst_cases():
-    params = with_gains(example_params(), [1.0] * 6)
-    cases = model_bench.sweep(params)
+    params = example_params()
+    cases = model_bench.sweep(params, all_gains(params))
     assert {case[0] for case in cases} == set(range(10, 17))
     # a steeper band has the wider bandwidth and the lower margin
     params.bands[26] = [3.88e9, 4.0e9, 4.48e9]
-    steep = model_bench.sweep(params)
-    assert max(c[4] for c in steep) > max(c[4] for c in cases)
-    vd = params.control_for(26, 4.0e9)
-    assert vd == pytest.approx(0.0)
+    steep = model_bench.sweep(params, all_gains(params))
+    worst, low, high = model_bench.limits(steep)
+    assert high[1] == 26 and worst[1] == 26 and low[1] != 26
+    assert high[4] > max(c[4] for c in cases)
+    assert params.control_for(26, 4.0e9) == pytest.approx(0.0)
     params.bands = [[f * 0.5 for f in row] for row in params.bands]
     with pytest.raises(measure.MeasureError):
-        model_bench.sweep(params)
+        model_bench.sweep(params, {})
 
 
 def test_margin_sweep_takes_the_in_lock_gain():
-    full = model_bench.sweep(with_gains(example_params(), [1.0] * 6))
-    half = model_bench.sweep(with_gains(example_params(), [0.5] * 6))
+    params = example_params()
+    full = model_bench.sweep(params, all_gains(params, 1.0))
+    half = model_bench.sweep(params, all_gains(params, 0.5))
     assert [c[:3] for c in half] == [c[:3] for c in full]
     # half the pump current lowers the crossover, well short of halving it since the zero is below it
     ratios = [h[4] / f[4] for h, f in zip(half, full)]
     assert all(0.45 < r < 0.8 for r in ratios)
     # the gain of the ratio's own code is the one taken
-    low_n16 = model_bench.sweep(with_gains(example_params(), [1.0, 1.0, 1.0, 0.5, 0.5, 0.5]))
+    low_n16 = model_bench.sweep(params, all_gains(params, 1.0, {16: 0.5}))
     by_n = {}
     for mixed, f in zip(low_n16, full):
         by_n.setdefault(mixed[0], []).append(mixed[4] / f[4])
     assert all(r == pytest.approx(1.0) for r in by_n[10])
     assert all(r < 0.8 for r in by_n[16])
-    with pytest.raises(model.ModelError):
-        model_bench.sweep(example_params())
+
+
+def test_margin_sweep_keeps_only_the_points_read():
+    params = example_params()
+    gains = all_gains(params)
+    read = dict(list(gains.items())[:5])
+    cases = model_bench.sweep(params, read)
+    assert len(cases) == 5
+    assert {model_bench.gain_key(c[0], c[2]) for c in cases} == set(read)
+    with pytest.raises(measure.MeasureError):
+        model_bench.sweep(params, {(16, 1.234): 1.0})
+
+
+# Where the in-lock gain is read
+
+def fake_points(monkeypatch, loop_gains):
+    """Operating points (N, band, vd) with the given loop gains at an in-lock gain of 1.
+
+    The crossover is the loop gain times the in-lock gain and the current scale, and the
+    margin peaks at a loop gain of 7, so both ends of the range can set it.
+    """
+    monkeypatch.setattr(model_bench, "operating_points", lambda params: list(loop_gains))
+
+    def figures(params, n, band, vd, gain, icp_scale=1.0):
+        k = loop_gains[n, band, vd] * gain * icp_scale
+        return 70 - 2 * abs(k - 7), k
+
+    monkeypatch.setattr(model_bench, "margin_and_crossover", figures)
+
+
+POINTS = {(12, 3, 0.1): 10.0, (13, 5, -0.2): 9.5, (14, 7, 0.0): 5.0, (15, 9, 0.2): 7.0}
+KEYS = {model_bench.gain_key(point[0], point[2]): k for point, k in POINTS.items()}
+
+
+def test_first_reads_are_the_ends_of_the_loop_gain(monkeypatch):
+    fake_points(monkeypatch, POINTS)
+    assert model_bench.gains_needed(None, {}) == [(12, 0.1), (14, 0.0)]
+    # the steeper of two close points is read, in either order
+    swapped = {**POINTS, (12, 3, 0.1): 9.5, (13, 5, -0.2): 10.0}
+    fake_points(monkeypatch, swapped)
+    assert model_bench.gains_needed(None, {}) == [(13, -0.2), (14, 0.0)]
+
+
+def test_a_point_not_read_is_needed_only_if_the_bounds_let_it_set_a_figure(monkeypatch):
+    fake_points(monkeypatch, POINTS)
+    # read at equal gains, the point 5% below the steepest cannot pass it within 2.5%
+    assert model_bench.gains_needed(None, {(12, 0.1): 1.0, (14, 0.0): 1.0}) == []
+    # a low gain at the steepest point lets the next one pass it
+    assert model_bench.gains_needed(None, {(12, 0.1): 0.9, (14, 0.0): 1.0}) == [(13, -0.2)]
+    # a gain of 1.5 read at the least steep point widens the bounds, so both others are needed
+    assert model_bench.gains_needed(None, {(12, 0.1): 1.0, (14, 0.0): 1.5}) == [(13, -0.2), (15, 0.2)]
+    # once every point is read, nothing is left
+    assert model_bench.gains_needed(None, {key: 1.0 for key in KEYS}) == []
+
+
+@pytest.mark.parametrize("gains", [
+    {(12, 0.1): math.nan, (14, 0.0): 1.0},
+    {(12, 0.1): -1.0, (14, 0.0): 1.0},
+    {(12, 0.1): "1.0"},
+    {(11, 0.3): 1.0},
+])
+def test_garbled_or_misplaced_gains_fail(monkeypatch, gains):
+    fake_points(monkeypatch, POINTS)
+    with pytest.raises(measure.MeasureError):
+        model_bench.gains_needed(None, gains)
+
+
+def test_read_gains_reads_until_every_figure_is_set_by_a_read_point(monkeypatch):
+    fake_points(monkeypatch, POINTS)
+    truth = {(12, 0.1): 0.9, (13, -0.2): 1.0, (14, 0.0): 1.0, (15, 0.2): 0.95, (16, 0.05): 0.97}
+    rounds = []
+
+    def gain_points(corner, points, currents, workers=2):
+        rounds.append(list(points))
+        return [blocks.pump.GainPoint(code, vd, 1e-6, truth[code, vd]) for code, vd in points]
+
+    monkeypatch.setattr(model_bench.blocks, "gain_points", gain_points)
+    params = example_params()
+    gains = model_bench.read_gains(None, params, 1, extra=[(16, 0.05)])
+    assert rounds == [[(12, 0.1), (14, 0.0), (16, 0.05)], [(13, -0.2)]]
+    assert gains == {key: truth[key] for key in rounds[0] + rounds[1]}
+
+
+def test_gain_key_rounds_the_control_to_the_millivolt():
+    assert model_bench.gain_key(11, -0.18037) == (11, -0.18)
+    assert model_bench.gain_key(11, -0.0002) == (11, 0.0)
+    assert str(model_bench.gain_key(11, -0.0002)[1]) == "0.0"
 
 
 def test_edge_errors_and_lock_time():
