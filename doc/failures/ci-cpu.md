@@ -95,3 +95,35 @@ The sign-off run of commit 995007e, which adds the model's ring restart delay fr
 The sign-off run of commit a72483a, which only shares code between the benches, printed 134.1 minutes (spec 843 s and faults 479 s of wall time) with every figure as in the run of commit 995007e, and ended SIGNOFF PASS.
 
 Two cuts were tried and left out. KLU in place of the default sparse solver gave 9% less CPU on a 40 ns segment of the transistor loop and 15 to 25% less on seeded pump and band runs, but 9% more on a charge-curve run and 15% more on the ISF and supply ripple runs, so it is not used. A step limit of 8 ps in the transistor loop (it runs at 5 ps) stopped with a time step too small at 9.95 ns, under trap and again under gear. The flow at 30% core utilisation instead of 40% took 375 s against 373 s, and on one core 352 s, so neither was kept.
+
+## Fifth round
+
+The model bench read the pump's in-lock gain at icp 10 and 16 and at −0.3, 0 and +0.3 V, the same six points that `pump_dc` reads, and took the gain at every other code and control from a linear fit through them. It also read all 32 bands at five control values, although only the bands that reach 2.5 to 4.0 GHz inside the control window enter its sweep. It now reads as follows:
+
+| Change | Effect |
+|---|---|
+| The sweep first runs with one gain at every operating point and reads the in-lock gain at the points of the lowest margin and of the lowest and highest crossover, at each of the three pump current scales, and at the noise budget's point. A point not yet read is read next if some gain between the least and greatest read so far, each widened by 2.5%, would let it set a figure, until no such point is left | every loop row and the noise budget use a gain measured at their own code and control. The bench read six points at tt and ss and seven at ff, so the gain reads cost as much as the six points did, or one read more |
+| The middle band runs first, and two chains run outwards from it. Past the first band that lies wholly above or below 2.5 to 4.0 GHz, each band runs at −0.3, 0 and +0.3 V only, which is all that the logic's band search and the divider's top band use, and the model fills such a row in linearly. A short row that reaches the range after all is run again at five controls | 8 bands at tt (0, 1 and 26 to 31), 6 at ss and 15 at ff run at three controls. The table took 104 s of CPU against 119 s at tt and 122 s against 137 s at ff, and it no longer depends on the number of workers |
+
+Each loop figure depends on an operating point only through its loop gain, the pump current times the oscillator gain over N. The crossover rises with it and the margin has one peak. A point can therefore set a figure only if its in-lock gain lies far enough beyond the gains read. The margin of 2.5% covers how far the six points read before lay beyond the range of the first three reads: 1.1% below it at tt (icp 10 at −0.3 V), 1.9% below at ss (icp 16 at +0.3 V) and 2.2% above at ff (icp 10 at 0 V). With a margin of 1% the bench read three to five points, but at ff a point passed over could then have moved a bandwidth by about 1%.
+
+The figures below come from the model, with every block measured on the schematic at the corner. Before at tt is `signoff sim signoff/leyrelock.toml model --corner tt` of commit 12fe727, and before at ss and ff is the sign-off run of commit a72483a, whose model bench is the same. After is the same command at each corner on this change.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `pm_deg` | 61.748 | 61.713 | 63.661 | 63.598 | 58.581 | 58.684 |
+| `bw_low_mhz` | 6.8706 | 6.9275 | 5.3095 | 5.3311 | 8.9980 | 9.1012 |
+| `bw_high_mhz` | 10.7581 | 10.7961 | 7.9178 | 7.9741 | 15.2512 | 15.1084 |
+| `pm_icp_spread_deg` | 60.774 | 60.732 | 62.784 | 62.706 | 57.463 | 57.591 |
+| `bw_icp_spread_high_mhz` | 11.7662 | 11.8076 | 8.6581 | 8.7194 | 16.6831 | 16.5269 |
+| `rj_ps` | 3.1647 | 3.1615 | 3.5969 | 3.6131 | 2.8115 | 2.7887 |
+| `relock_ns` | 44.0 | 44.0 | 52.0 | 52.0 | 40.0 | 40.0 |
+| `cold_start_ns` | 5872 | 5920 | 5716 | 5976 | 5820 | 5808 |
+| in-lock gain reads | 6 | 6 | 6 | 6 | 6 | 7 |
+| `cpu_s` | 300 | 366 | 307 | 390 | 370 | 449 |
+
+The loop rows moved by up to 1.1%, mostly because the gain is now read where each row is judged. At tt the lowest bandwidth lies at icp 11 and +0.109 V, where the gain reads 0.985 against 0.979 from the fit, and at ff the highest bandwidth lies at icp 10 and −0.117 V, where it reads 1.028 against 1.040. The band readings moved by up to 0.13%, because each band now starts from its neighbour's run and steps at a rate sized from that neighbour, and the middle band starts cold at a finer step. Two readings 100 MHz apart then give a segment gain up to about 2% apart: at ff the segment of band 12 that holds the noise budget's lock point read 1.071 GHz/V against 1.052 GHz/V, which took its crossover from 10.80 to 10.98 MHz and `rj_ps` from 2.81 to 2.79 ps. `lock_gain_min` and `lock_gain_max` now cover the points read, so they no longer include the ends of the window (0.9667 and 0.9851 at tt, against 0.9621 and 0.9897).
+
+The CPU that the bench prints moves by 20 to 50% with the load of the host: the serial block measurements at the start, which did not change, took 33 s of wall time in the run before at tt and 45 s in the run after. The cut was therefore measured in development runs of `python3 bench/model.py --dev C --workers 1`, with the bench of commit 12fe727 beside the changed one so that both saw the same load. At tt such a pair printed 364 s before against 348 s after, with the band table at 119 s against 104 s and the gain reads at 56 s for six against 54 s for five (that pair used a margin of 1%, and the margin of 2.5% reads a sixth point at tt, about 10 s more). At ff a pair printed 419 s against 416 s, with the band table at 137 s against 122 s and the gain reads at 69 s for six against 81 s for seven. So the model bench saves about 3 to 10 s a run, 1 to 3%, and the band table alone saves about 15 s. Each in-lock gain read took 9 to 11 s of CPU here, with its DC current read away from 0 V, and the gain spreads by 3 to 4.5% over the window at each corner while the operating points that could set a figure lie within 2 to 3% of one another in loop gain, so reading fewer points would leave a figure that a point not read could pass.
+
+Between worker settings of the same bench, `rj_ps` at ff read 2.77 and 2.81 ps before the change, and 2.80 and 2.79 ps after it, so the noise budget moves by about 1% from run to run. The V2I fault's rerun of the model bench and a whole `.ci/run` were not run on this change.
