@@ -307,8 +307,9 @@ def main():
     # Measure the blocks
     params, count_ok, measured = blocks.measure_all(corner, args.workers)
     params.restart, exit_relock = exit_record(corner.name)
-    log(f"ring restart {params.restart * 1e9:.3f} ns and relock {exit_relock * 1e9:.1f} ns from the recorded "
-        f"standby exit on transistors at {corner.name}")
+    params.ring_wait = model.exit_ring_wait(EXIT_RESULTS, corner.name, params.div_delay)
+    log(f"ring restart {params.restart * 1e9:.3f} ns, divider wait {params.ring_wait * 1e12:.1f} ps and relock "
+        f"{exit_relock * 1e9:.1f} ns from the recorded standby exit on transistors at {corner.name}")
     (corner.workdir / "params.json").write_text(params.to_json())
     print(f"div_count_ok = {int(count_ok)}")
     print(f"div_delay_ps = {params.div_delay * 1e12:.2f}")
@@ -319,6 +320,7 @@ def main():
     print(f"standby_droop_mv = {abs(measured['droop']) * 1e3:.3f}")
     print(f"latency_ns = {latency(params) * 1e9:.4f}", flush=True)
     print(f"restart_ns = {params.restart * 1e9:.3f}", flush=True)
+    print(f"ring_wait_ps = {params.ring_wait * 1e12:.2f}", flush=True)
     if args.write_case:
         if corner.name != "tt":
             raise sim.SimError("the logic bench's parameters come from the tt corner only")
