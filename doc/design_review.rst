@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of leyrelock went through two design reviews before the first
-circuit work, a review of the first loop and a review of the updated plan.
+circuit work, then reviews of the first loop, of the updated plan, of the
+layout stand-in and of the pump with its hold capacitors.
 Each finding below names the failing case, its severity, the fix that is now
 in the design, and the test or run that covers it. The status column says
 whether that test exists and whether it passes. Unless a status names another
@@ -453,8 +454,9 @@ the corner crossings, and the planned change to the pump after it.
        bench reads the in-lock gain at icp 10 and 16 and −0.3, 0 and +0.3 V
        at every corner and at both low-supply crossings (own rows
        ``in_lock_gain``, ``in_lock_gain_cold``, ``in_lock_gain_hot``), and
-       the model bench measures the same gains at its corner and reads the
-       four loop rows at them (sign-off run recorded in the README)
+       the model bench reads the gain at its corner at the code and control
+       where each of the four loop rows is judged (sign-off run recorded in
+       the README)
    * - R5-2
      - The static phase error is read while the tail still moves.
      - moderate
@@ -533,5 +535,91 @@ the corner crossings, and the planned change to the pump after it.
        capacitors under the self-referenced servo, and no new devices. The
        idle node's new pole took the servo's margin to 45° at ff, so the
        sink gate's hold is 16 pF (note on the servo margin, own row
-       ``servo_margin``). ``pump_mismatch`` stays met (sign-off run
+       ``servo_margin``), later split by a zero resistor (R7-1). ``pump_mismatch`` stays met (sign-off run
        recorded in the README)
+
+Review of the pump with its hold capacitors
+-------------------------------------------
+
+The design at commit df965f8 was reviewed after the pump gained its
+idle-node hold capacitors and the model read the in-lock gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R7-1
+     - The servo's phase margin is judged at icp 16 only. At icp 10 it is
+       45.9° at ss, 0.665 V and −40 °C, and 47.9° at ff with
+       vd = −0.3 V, and the crossover runs from 7 to 68 MHz, not the 30 to
+       60 MHz of the hold capacitor's comment.
+     - serious
+     - Give the servo margin at every pump code and correct the comment.
+     - ``servo_margin`` least over icp 10 and 16 and vd = −0.3, 0 and
+       +0.3 V at every corner, and own row ``servo_margin_cold`` at
+       0.665 V and −40 °C at every process corner
+     - fixed: each sink gate holds on 4 pF at the gate and 12 pF behind
+       200 Ω, 16 pF in all as before, whose zero leads by 7° to 34° at the
+       crossovers. The pump bench read at least 69.7° over both codes,
+       every level, every corner and the cold crossing of each process
+       corner, with the crossover from 7.4 to 80.1 MHz, as the comment now
+       says (note on the servo margin at the low pump code). A servo tail
+       mirrored from the pump's bias was measured and not taken: 52.1° with
+       8 fins, and 56.8° with 6 fins but holds that settle in 2.21 µs,
+       past the 2.05 µs wait. The sign-off figures are in the README
+   * - R7-2
+     - The static phase error is read while the tail still moves.
+     - moderate
+     - As R5-2.
+     - ``loop`` at every corner
+     - fixed with R5-2. The loop also prints ``spe_balance_ps``, the error
+       at which a cycle of its last cycles puts no net charge into the
+       filter, which does not depend on a fitted time constant
+   * - R7-3
+     - The spur rose to −66.6 and −66.5 dBc at tt and ss with the hold
+       capacitors, read as a kick that balances a steady differential
+       current of about 35 nA.
+     - minor
+     - Find the steady differential current in the locked pump and record
+       its source.
+     - locked pump with every terminal on the outputs metered
+       (``bench/pump_leak.py``); ``loop`` spur read at the charge balance
+     - found: there is no such current. In lock the only steady
+       differential current is the common-mode pair's own load, vd over
+       6.6 MΩ (8.1, 3.7 and 12.1 nA at tt, ss and ff at the locked
+       control), and every switch, servo input and preset device adds under
+       1 nA. The step at each edge was the pulse of a phase error that had
+       not settled when the run stopped. The loop now reads its spur from
+       the control tone of its last cycles at their charge balance, which
+       gave −79.2, −91.4 and −73.1 dBc when applied to the waveforms of the
+       sign-off run of commit a72483a (−65.3, −65.5 and −80.7 dBc read
+       over the last ten cycles). A pair of 6.6 MΩ halves the load but
+       fails ``cm_settle`` and halves the CMFB range, so the pair stays
+       (note on the differential current of the locked pump)
+   * - R7-4
+     - The doubled wire loads and the corner crossings were run before the
+       hold capacitors.
+     - moderate
+     - Rerun ``make wire2`` and ``make crossings`` on the final design.
+     - the datasheet's margin tables name the commit that they ran
+     - see the datasheet's margin tables and the section on wire loads
+   * - R7-5
+     - ``.ci/run`` printed 147.5 to 175.9 minutes of CPU, and the model
+       bench repeats the in-lock gain reads of ``pump_dc`` and the band
+       sweeps of ``osc``.
+     - moderate
+     - The model bench reads the in-lock gain only where its sweep needs
+       it.
+     - ``.ci/run`` prints its CPU
+     - built: the model bench reads the gain at the points that set its
+       rows and its noise budget (six or seven reads a corner, each 9 to
+       11 s of CPU here, not the 50 s estimated), and runs bands outside
+       2.5 to 4.0 GHz at three controls (fifth round in the note on the CPU
+       of CI). The cut is 1 to 3% of the bench. The CPU of the last run is
+       in the README

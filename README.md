@@ -137,9 +137,9 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 
 | Bench | Command | What it prints |
 |---|---|---|
-| `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps` (the settled static phase error: the final value of an exponential fitted to the last 1.5 slowest time constants of the linear loop, printed with `spe_residual_ps`, the tail still left `spe_tail_ps`, the fitted `spe_tau_cycles` and the mean of the last ten cycles `spe_last10_ps`), `spur_dbc`, `power_mw`, `step_error_pct` against the model (and `step_error_linear_pct` against the linear loop with the measured charge curve), final drift, run length, the pump's charge against phase error, CPU time and device count |
+| `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps` (the settled static phase error: the final value of an exponential fitted to the last 1.5 slowest time constants of the linear loop, printed with `spe_residual_ps`, the tail still left `spe_tail_ps`, the fitted `spe_tau_cycles` and the mean of the last ten cycles `spe_last10_ps`), `spe_balance_ps` (the error at which a cycle puts no net charge into the filter, fitted over the same cycles), `spur_dbc` (the control tone of those cycles read at that charge balance, so that a loop stopped before it settles does not put its residual error into the spur, with `spur_last10_dbc` over the last ten cycles beside it), `power_mw`, `step_error_pct` against the model (and `step_error_linear_pct` against the linear loop with the measured charge curve), final drift, run length, the pump's charge against phase error, CPU time and device count |
 | `osc` | `python3 bench/osc.py` | Ring frequency, read at `ckp` and `ckn` with both buffers as load, of every band at −0.3, 0 and +0.3 V at one temperature end, and every band in use rerun at the other end: `cover_low_ghz`, `cover_high_ghz`, `overlap_pct`, Kvco, `window_margin_mhz`, `drift_max_mhz`, `vdd_osc_sens_ghz_v`, band settling and `bands.csv` |
-| `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv`, `cmfb_gain_db` and `servo_margin_deg`, the phase margin of the `vcp` servo loop opened at its input by AC, and the response to a 30 mV common-mode step with the differential clamped: `cm_tau_us`, `cm_settle_us`, `cm_final_mv` and `cm_fit_residual_mv` from a fit of the tail with lock-like pulses, `cm_held_error_mv` with UP held, and `cm_overshoot_pct`, the larger of the two. At a crossing (0.665 V and −40 °C), where only `cmfb_gain` is judged, the lock pulses, seeds and common-mode step are left out |
+| `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv`, `cmfb_gain_db`, `servo_margin_deg`, the least phase margin of the `vcp` servo loop opened at its input by AC over icp 10 and 16 and −0.3, 0 and +0.3 V, with its lowest and highest crossover (`servo_crossover_min_mhz`, `servo_crossover_max_mhz`), `hold_settle_ns`, the time for both sink gates to settle within 1 mV from discharged holds under preset at icp 10 and 16, and the response to a 30 mV common-mode step with the differential clamped: `cm_tau_us`, `cm_settle_us`, `cm_final_mv` and `cm_fit_residual_mv` from a fit of the tail with lock-like pulses, `cm_held_error_mv` with UP held, and `cm_overshoot_pct`, the larger of the two. At a crossing (0.665 V and −40 °C), where only `cmfb_gain` and the servo are judged, the lock pulses, seeds and common-mode step are left out |
 | `pump_dc` | `python3 bench/pump_dc.py` | Seed-free UP and DN differential currents over ±0.3 V at icp 10 and 16: `sys_mismatch_pct`, and `in_lock_gain`, the PFD and pump's charge slope over ±10 ps as a share of the DC current, least over icp 10 and 16 at −0.3, 0 and +0.3 V |
 | `v2i` | `python3 bench/v2i.py` | V2I output current into the band DAC's summing diode over −0.3 to +0.3 V of control at bands 0, 8, 16 and 24 (each setting of the two slices): gain at the centre and ends, and `gain_spread`, the largest over the smallest local gain |
 | `supply` | `python3 bench/supply.py` | Ring and output buffer at 4.0 GHz with 5 mV peak of 100 MHz on `vdd_osc` (`jitter_pp_ps`) and on `vdd` (`jitter_vdd_pp_ps`), through 1 Ω and 100 pF of decoupling, and `supply_sens_ghz_v` |
@@ -148,6 +148,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 | `logic_rtl` | `python3 bench/logic_rtl.py` | `cases` and `failures` of the self-checking cases of the RTL alone in Icarus around the ideal loop of the unit tests |
 | `flow` | `python3 bench/flow.py` | The control logic through the stock OpenROAD flow on the PDK's cells: `violations` (routing, design-rule and antenna markers), `setup_slack_ns` and `hold_slack_ns`, the worst of the slow and fast corners with a 5% derate, cells and area |
 | `standby_exit` (make target, not in sign-off) | `make standby-exit` | Every analog block on transistors from the standby state at the locked codes and the locked control less the pump bench's 100 us droop, then the exit in the sequencer's order at tt, ss and ff: `restart_ns` (osc_en to the first divider clock edge), `relock_ns` (osc_en to the first reference edge after which the phase error stays under 25 ps for 20 edges) and `first_error_ps`, recorded in `doc/results/standby_exit.csv`, from which the `model` bench takes its ring restart delay and against which it prints `relock_transistor_ns` and `relock_agreement_pct`. About 6 to 7 minutes of CPU a corner |
+| `pump_leak` (study, not in sign-off) | `python3 bench/pump_leak.py --dev C --vd V --kvco-ghz K` | The bias generator, PFD and pump on transistors with the outputs held at the locked control and lock-like edges, and a 0 V meter on every terminal of `vcp` and `vcn`: each device's current in the pulse window and in the idle rest of the cycle, the net charge a cycle, the offset it sets and the spur of a settled loop; `--loop-data` reads a loop run's waveforms for the net charge of each cycle. The note on the differential current of the locked pump gives its figures |
 | `bias` (design bench, not in sign-off) | `python3 bench/bias.py --dev tt` | Pump, oscillator and amplifier currents, `vref`, start-up |
 | `div_pfd` (design bench, not in sign-off) | `python3 bench/div_pfd.py --dev tt` | Divide ratios 10 to 16, `div_rst` retiming, PFD reset overlap and dead zone |
 
