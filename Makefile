@@ -36,12 +36,17 @@ loop-split: setup model
 	    $(PYTHON) bench/loop.py --dev $$corner --run split --workdir $(CURDIR)/build/loop-split/$$corner || exit 1; \
 	done
 
-# Standby exit on transistors at each corner, recorded in doc/results/standby_exit.csv for the model bench
-standby-exit: setup model
-	for corner in tt ss ff; do \
-	    $(PYTHON) bench/standby_exit.py --dev $$corner --workdir $(CURDIR)/build/standby-exit/$$corner \
-	        --record "make standby-exit at commit $$(git rev-parse --short HEAD)" || exit 1; \
-	done
+# Standby exit on transistors and on the model at each corner, recorded in doc/results for the model bench
+# Each corner runs its simulations one at a time, so make -j2 runs two corners on two cores.
+EXIT_CORNERS = standby-exit-tt standby-exit-ss standby-exit-ff
+
+.PHONY: $(EXIT_CORNERS)
+
+standby-exit: $(EXIT_CORNERS)
+
+$(EXIT_CORNERS): standby-exit-%: setup model
+	$(PYTHON) bench/standby_exit.py --dev $* --workdir $(CURDIR)/build/standby-exit/$* \
+	    --record "make standby-exit at commit $$(git rev-parse --short HEAD)"
 
 # Every bench at every corner with doubled wire loads, the layout stand-in
 wire2: setup model

@@ -14,11 +14,21 @@ edges later pfd_rst and div_rst fall and pump_en rises together.
 It prints how long the ring takes to start (the first divider clock edge after
 osc_en rises) and the relock time from osc_en, to the first reference edge from
 which the phase error stays under 25 ps for at least 20 edges, as the model bench
-reads its relock. Results go to doc/results/standby_exit.csv through
-`make standby-exit`, and the model bench takes its restart delay from there.
+reads its relock.
+
+The behavioural model then makes the same exit at the same band and control,
+with its parameters measured by the block benches at the corner, the ring
+restart and divider wait of this run and its own line delays. Its phase error is
+compared with the transistors' edge by edge from the first reference edge after
+the release, as the largest difference over the first 40 edges (or until both
+have held 25 ps for 20 edges, if that is longer) as a share of the transistors'
+first error. Results go to doc/results/standby_exit.csv and both error
+trajectories to doc/results/standby_exit_errors.csv through `make standby-exit`,
+and the model bench takes its restart delay from there.
 """
 
 import argparse
+import fcntl
 import math
 import resource
 import sys
@@ -30,14 +40,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from leyrelock import decks, measure, model, offcorner, sim
+from leyrelock import blocks, decks, measure, model, offcorner, sim
 from loop import MAX_STEP, N, PERIOD, SEGMENT, OutOfRange, Transient, pll_instance, tune_row
 import pump
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "doc" / "results" / "standby_exit.csv"
+ERRORS = ROOT / "doc" / "results" / "standby_exit_errors.csv"
 FIELDS = ["corner", "restart_ns", "relock_ns", "first_error_ps", "vd_locked_v", "vd_exit_v", "droop_mv",
-          "run_ns", "cpu_s", "label"]
+          "run_ns", "cpu_s", "model_relock_ns", "ring_wait_ps", "agreement_pct", "label"]
+ERROR_FIELDS = ["corner", "edge", "time_ns", "transistor_ps", "model_ps"]
 # standby held from the operating point before the exit
 STANDBY_HOLD = 4e-9
 # the sequencer's RING_WAIT: reference edges from osc_en to the release
@@ -48,8 +60,12 @@ REF_DELAY = 1e-9
 LINE_DELAY = 50e-12
 LOCK_BAND = 25e-12
 LOCK_HOLD = 20
-# longest run after the exit; relock is a row of 1.5 us, and the model relocks in under 60 ns
+# longest run after the exit; relock is a row of 1.5 us
 EXIT_CAP = 600e-9
+# edges after the release that the comparison takes at least
+COMPARE_EDGES = 40
+# the model's reference source: first edge, as in its other runs
+MODEL_REF_FIRST = 1e-9
 
 
 def log(message):
@@ -139,18 +155,95 @@ def run(corner):
             log(f"at {reached * 1e9:.1f} ns: ring "
                 + (f"started {started * 1e9:.3f} ns after osc_en" if started is not None else "not started")
                 + (f", relocked {settled * 1e9:.1f} ns after osc_en" if settled is not None else ""))
-            if settled is not None:
+            # Run on past the relock until the comparison's edges are covered
+            # One edge more than the comparison takes, so that its last fb edge is in.
+            if settled is not None and np.count_nonzero(ref > t_release) > COMPARE_EDGES:
                 break
     finally:
         transient.close()
     return {"band": band, "kvco": kvco, "vd_locked": vd_locked, "vd_exit": vd, "droop": droop,
-            "restart": started, "relock": settled, "first": first, "run": t[-1], "columns": columns}
+            "restart": started, "relock": settled, "first": first, "run": t[-1], "columns": columns,
+            "exit": t_exit, "release": t_release}
 
 
-def record(corner, result, cpu, label):
-    """Replace this corner's line of the results file."""
+def after_release(columns, vdd, t_exit, t_release):
+    """Reference edges after the release, their errors, and the relock from t_exit (s) or None."""
+    t = columns[:, 0]
+    ref = measure.edges(t, columns[:, 1], vdd / 2)
+    fb = measure.edges(t, columns[:, 2], vdd / 2)
+    ref = ref[ref > t_exit]
+    errors = model.edge_errors(ref, fb)
+    settled = model.lock_time(ref, errors, LOCK_BAND, t_exit, LOCK_HOLD)
+    later = ref > t_release
+    return ref[later], errors[later], settled
+
+
+def model_exit_times(hold=STANDBY_HOLD, first=MODEL_REF_FIRST):
+    """osc_en rise and the release of the model's exit, each at mid-swing the model's line delay after a reference edge."""
+    k = math.ceil((hold - first) / PERIOD)
+    crossing = first + model.REF_EDGE / 2 + k * PERIOD
+    t_exit = crossing + model.LOGIC_LINE - model.REF_EDGE / 2
+    return t_exit, t_exit + WAKE_CYCLES * PERIOD
+
+
+def model_exit(params, band, vd, workdir):
+    """The behavioural loop's standby exit at a band and control; its columns, osc_en rise and release."""
+    t_exit, t_release = model_exit_times()
+    edge = model.REF_EDGE
+    rise = [(0.0, 0), (t_exit, 0), (t_exit + edge, 1)]
+    release = [(0.0, 1), (t_release, 1), (t_release + edge, 0)]
+    enable = [(0.0, 0), (t_release, 0), (t_release + edge, 1)]
+    levels = {"osc_en": rise, "div_rst": release, "pfd_rst": release, "pump_en": enable}
+    stop = t_exit + EXIT_CAP
+    body = model.deck(params, N, stop, band=band, vd0=vd, levels=levels, ref_first=MODEL_REF_FIRST)
+    columns, _ = model.simulate(body, workdir, "standby_exit_model", stop)
+    return columns, t_exit, t_release
+
+
+def compare(corner, result, workers):
+    """Run the model's exit after the transistors' at the corner, and compare the errors edge by edge."""
+    log("block measurements for the model's parameters")
+    params, _, _ = blocks.measure_all(corner, workers)
+    params.restart = result["restart"]
+    params.ring_wait = model.ring_wait(result["first"], params.div_delay)
+    log(f"model at band {result['band']}, vd {result['vd_exit']:+.4f} V, ring restart "
+        f"{params.restart * 1e9:.3f} ns, divider wait {params.ring_wait * 1e12:.1f} ps")
+    columns, t_exit, t_release = model_exit(params, result["band"], result["vd_exit"],
+                                            corner.workdir / "model_exit")
+    _, model_errors, model_relock = after_release(columns, params.vdd, t_exit, t_release)
+    times, transistor_errors, _ = after_release(result["columns"], corner.vdd, result["exit"], result["release"])
+    count = min(model_errors.size, transistor_errors.size)
+    pct, worst, compared = model.exit_agreement(model_errors[:count], transistor_errors[:count],
+                                                COMPARE_EDGES, LOCK_BAND, LOCK_HOLD)
+    log(f"model first error {model_errors[0] * 1e12:.1f} ps against {transistor_errors[0] * 1e12:.1f} ps; "
+        f"largest difference {abs(model_errors[worst] - transistor_errors[worst]) * 1e12:.2f} ps at edge "
+        f"{worst} of {compared}")
+    return {"model_relock": model_relock, "ring_wait": params.ring_wait, "agreement": pct, "worst": worst,
+            "times": times[:compared] - result["exit"], "transistor_errors": transistor_errors[:compared],
+            "model_errors": model_errors[:compared]}
+
+
+def number(value, scale, digits):
+    return f"{value * scale:.{digits}f}" if value is not None and math.isfinite(value) else ""
+
+
+def record(corner, result, comparison, cpu, label):
+    """Replace this corner's lines of the results and error files.
+
+    The results file is locked while both are rewritten, since corners may run at
+    once.
+    """
+    RESULTS.parent.mkdir(parents=True, exist_ok=True)
+    with open(RESULTS, "a+") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        write_results(corner, result, comparison, cpu, label)
+        write_errors(corner, comparison)
+
+
+def write_results(corner, result, comparison, cpu, label):
+    comparison = comparison or {}
     rows = []
-    if RESULTS.exists():
+    if RESULTS.stat().st_size:
         rows = [row for row in offcorner.table_rows(RESULTS) if row["corner"] != corner.name]
     rows.append({"corner": corner.name,
                  "restart_ns": f"{result['restart'] * 1e9:.3f}" if result["restart"] is not None else "",
@@ -159,13 +252,33 @@ def record(corner, result, cpu, label):
                                     and math.isfinite(result["first"]) else ""),
                  "vd_locked_v": f"{result['vd_locked']:.4f}", "vd_exit_v": f"{result['vd_exit']:.4f}",
                  "droop_mv": f"{1e3 * result['droop']:.3f}", "run_ns": f"{result['run'] * 1e9:.1f}",
-                 "cpu_s": f"{cpu:.0f}", "label": label})
+                 "cpu_s": f"{cpu:.0f}", "model_relock_ns": number(comparison.get("model_relock"), 1e9, 1),
+                 "ring_wait_ps": number(comparison.get("ring_wait"), 1e12, 2),
+                 "agreement_pct": number(comparison.get("agreement"), 1, 2), "label": label})
     rows.sort(key=lambda row: row["corner"])
     lines = ["# Generated by bench/standby_exit.py (make standby-exit): the standby exit on transistors, "
-             "schematic, at each corner run; do not edit",
+             "schematic, and on the behavioural model at each corner run; do not edit",
              ",".join(FIELDS)]
-    lines += [",".join(row[field] for field in FIELDS) for row in rows]
+    lines += [",".join(row.get(field) or "" for field in FIELDS) for row in rows]
     RESULTS.write_text("\n".join(lines) + "\n")
+
+
+def write_errors(corner, comparison):
+    rows = []
+    if ERRORS.exists():
+        rows = [row for row in offcorner.table_rows(ERRORS) if row["corner"] != corner.name]
+    if comparison:
+        for edge, (time_s, transistor, behavioural) in enumerate(zip(
+                comparison["times"], comparison["transistor_errors"], comparison["model_errors"])):
+            rows.append({"corner": corner.name, "edge": str(edge), "time_ns": f"{time_s * 1e9:.3f}",
+                         "transistor_ps": f"{transistor * 1e12:.2f}", "model_ps": f"{behavioural * 1e12:.2f}"})
+    rows.sort(key=lambda row: (row["corner"], int(row["edge"])))
+    lines = ["# Generated by bench/standby_exit.py (make standby-exit): phase error at each reference edge "
+             "from the first after the release, on transistors (schematic) and on the behavioural model, "
+             "time from osc_en rising; do not edit",
+             ",".join(ERROR_FIELDS)]
+    lines += [",".join(row[field] for field in ERROR_FIELDS) for row in rows]
+    ERRORS.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -173,6 +286,7 @@ def main():
     parser.add_argument("--dev", required=True, help="development corner, ss or ff")
     parser.add_argument("--workdir")
     parser.add_argument("--record", metavar="LABEL", help="write this corner's line of the results file")
+    parser.add_argument("--workers", type=int, default=1, help="simulations of the block measurements run at once")
     args = parser.parse_args()
     corner = sim.Corner(args.dev, args.workdir)
     start = time.time()
@@ -181,10 +295,12 @@ def main():
         result = run(corner)
     except OutOfRange as reason:
         raise sim.SimError(f"the target is out of the oscillator's reach ({reason})")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    columns = result.pop("columns")
-    np.savetxt(corner.workdir / "standby_exit.csv", columns, delimiter=",",
+    np.savetxt(corner.workdir / "standby_exit.csv", result["columns"], delimiter=",",
                header="time_s,ref,fb,vcp,vcn,ck_div", comments="# ")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    comparison = None
+    if result["restart"] is not None and result["first"] is not None and math.isfinite(result["first"]):
+        comparison = compare(corner, result, args.workers)
     print(f"band = {result['band']}")
     print(f"vd_exit_v = {result['vd_exit']:.4f}")
     print(f"droop_mv = {1e3 * result['droop']:.3f}")
@@ -195,14 +311,26 @@ def main():
     if result["first"] is not None and math.isfinite(result["first"]):
         print(f"first_error_ps = {result['first'] * 1e12:.2f}")
     print(f"run_ns = {result['run'] * 1e9:.1f}")
+    if comparison is not None:
+        if comparison["model_relock"] is not None:
+            print(f"model_relock_ns = {comparison['model_relock'] * 1e9:.1f}")
+        print(f"ring_wait_ps = {comparison['ring_wait'] * 1e12:.2f}")
+        print(f"agreement_pct = {comparison['agreement']:.2f}")
+        print(f"agreement_edge = {comparison['worst']}")
+        print(f"agreement_edges = {comparison['transistor_errors'].size}")
     print(f"cpu_s = {cpu:.0f}")
+    print(f"compare_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu:.0f}")
     log(f"done in {time.time() - start:.0f} s")
     if args.record:
-        record(corner, result, cpu, args.record)
-        log(f"wrote the {corner.name} line of {RESULTS.relative_to(ROOT)}")
+        record(corner, result, comparison, cpu, args.record)
+        log(f"wrote the {corner.name} lines of {RESULTS.relative_to(ROOT)} and {ERRORS.relative_to(ROOT)}")
     if result["restart"] is None or result["relock"] is None:
         raise sim.SimError("the ring did not start" if result["restart"] is None
                            else f"no relock within {EXIT_CAP * 1e9:.0f} ns of the exit")
+    if comparison is None:
+        raise sim.SimError("no first error after the release, so the model's exit was not compared")
+    if comparison["model_relock"] is None:
+        raise sim.SimError(f"the model did not relock within {EXIT_CAP * 1e9:.0f} ns of the exit")
 
 
 if __name__ == "__main__":

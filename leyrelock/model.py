@@ -434,6 +434,40 @@ def exit_ring_wait(path, corner, div_delay):
     return ring_wait(first, div_delay)
 
 
+def exit_figure(path, corner, name):
+    """One number of a corner's line in the recorded standby exit."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no standby exit record {path}")
+    found = [row for row in offcorner.table_rows(path) if row.get("corner") == corner]
+    if len(found) != 1:
+        raise ModelError(f"{path.name} holds {len(found)} lines for corner {corner}, not one")
+    try:
+        value = float(found[0][name])
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{path.name}: the {corner} line has no {name} number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{path.name}: {name} of {corner} is {value}")
+    return value
+
+
+def recorded_exit_agreement(path, corner):
+    """Agreement (%) of the model's standby exit with the transistors' at a corner, as recorded."""
+    pct = exit_figure(path, corner, "agreement_pct")
+    if pct < 0:
+        raise ModelError(f"{Path(path).name}: agreement_pct of {corner} is negative ({pct})")
+    return pct
+
+
+def recorded_ring_wait(path, corner):
+    """Ring wait (s) that the recorded standby exit gave the model at a corner."""
+    wait = exit_figure(path, corner, "ring_wait_ps") * 1e-12
+    if not 0 <= wait < RING_WAIT_LIMIT:
+        raise ModelError(f"{Path(path).name}: ring_wait_ps of {corner} is outside 0 to "
+                         f"{RING_WAIT_LIMIT * 1e12:.0f} ps ({wait * 1e12})")
+    return wait
+
+
 def ring_restart(params):
     """Lines that pass osc_en to the oscillator as osc_ring, its rise delayed by the ring's restart."""
     vdd = params.vdd
@@ -728,3 +762,52 @@ def agreement(model_errors, transistor_errors, step):
     pct = measure.step_error_pct(model_errors, transistor_errors, step)
     worst = int(np.argmax(np.abs(model_errors - transistor_errors)))
     return pct, worst
+
+
+def held_edges(errors, band=25e-12, hold=20):
+    """Edges up to the end of the first run of `hold` errors inside the band, or None without one."""
+    inside = np.abs(np.asarray(errors, dtype=float)) < band
+    count = 0
+    for k, ok in enumerate(inside):
+        count = count + 1 if ok else 0
+        if count == hold:
+            return k + 1
+    return None
+
+
+def exit_agreement(model_errors, transistor_errors, edges=40, band=25e-12, hold=20):
+    """Largest difference of the model's and the transistors' error after a standby exit.
+
+    Both lists hold the error at each reference edge from the first after the
+    release, and must be of one length. The difference is taken over the first
+    `edges` edges, or until both have held the band for `hold` edges where that
+    is longer, as a share of the transistors' first error. Returns the share in
+    percent, the edge at which it occurs and the count of edges compared.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.shape != transistor_errors.shape:
+        raise ModelError(f"errors of {model_errors.shape} and {transistor_errors.shape} edges do not pair")
+    first = transistor_errors[0] if transistor_errors.size else math.nan
+    if not (math.isfinite(first) and abs(first) >= band):
+        raise ModelError(f"a first error of {first * 1e12:.1f} ps after the exit gives no scale "
+                         f"beyond the {band * 1e12:.0f} ps band")
+
+    # Extend the window until both have held the band
+    count = edges
+    for name, errors in (("model", model_errors), ("transistor", transistor_errors)):
+        held = held_edges(errors, band, hold)
+        if held is None:
+            raise ModelError(f"the {name} error never holds {band * 1e12:.0f} ps for {hold} edges "
+                             f"in {errors.size} edges")
+        count = max(count, held)
+    if transistor_errors.size < count:
+        raise ModelError(f"{transistor_errors.size} edges, {count} needed")
+
+    # Compare edge by edge
+    difference = model_errors[:count] - transistor_errors[:count]
+    missing = np.nonzero(~np.isfinite(difference))[0]
+    if missing.size:
+        raise ModelError(f"no error at edge {missing[0]} after the release")
+    worst = int(np.argmax(np.abs(difference)))
+    return float(100 * abs(difference[worst]) / abs(first)), worst, count

@@ -727,3 +727,129 @@ def test_held_standby_scales_only_the_leak_of_a_copy():
     for standby, hold in ((20e-6, 100e-6), (100e-6, 0.0), (math.nan, 2e-6)):
         with pytest.raises(model.ModelError):
             model.held_standby(params, standby, hold)
+
+
+def undershoot(first=180e-12, count=60):
+    """An exit's error: a decay from `first` and an undershoot to -25.8 ps, outside 25 ps at edges 14 to 18."""
+    k = np.arange(count)
+    return first * np.exp(-k / 3.5) - 29e-12 * (k / 12) * np.exp(1 - k / 12)
+
+
+def test_held_edges_ends_the_first_run_inside_the_band():
+    errors = [100e-12, 30e-12, 10e-12, -10e-12, -26e-12, 5e-12, 5e-12, 5e-12, 5e-12, 40e-12]
+    assert model.held_edges(errors, 25e-12, 4) == 9
+    assert model.held_edges(errors, 25e-12, 2) == 4
+    assert model.held_edges(errors, 25e-12, 5) is None
+    assert model.held_edges([10e-12, math.nan, 10e-12, 10e-12], 25e-12, 2) == 4
+    assert model.held_edges(undershoot(), 25e-12, 20) == 39
+
+
+def test_exit_agreement_is_a_share_of_the_first_transistor_error():
+    transistor = undershoot()
+
+    # a known difference of 9 ps at edge 3
+    behavioural = transistor.copy()
+    behavioural[3] += 9e-12
+    pct, worst, count = model.exit_agreement(behavioural, transistor)
+    assert pct == pytest.approx(100 * 9 / 180)
+    assert (worst, count) == (3, 40)
+
+    # twice the error, or the error of the other sign
+    assert model.exit_agreement(2 * transistor, transistor)[0] == pytest.approx(100.0)
+    assert model.exit_agreement(transistor, 2 * transistor)[0] == pytest.approx(50.0)
+    assert model.exit_agreement(-transistor, transistor)[0] == pytest.approx(200.0)
+    assert model.exit_agreement(transistor, -transistor)[0] == pytest.approx(200.0)
+
+
+def test_exit_agreement_picks_the_worst_edge_first_or_last():
+    transistor = undershoot()
+    early = transistor.copy()
+    early[0] -= 20e-12
+    early[39] += 10e-12
+    late = transistor.copy()
+    late[0] -= 10e-12
+    late[39] += 20e-12
+    assert model.exit_agreement(early, transistor)[:2] == (pytest.approx(100 * 20 / 180), 0)
+    assert model.exit_agreement(late, transistor)[:2] == (pytest.approx(100 * 20 / 180), 39)
+
+    # an edge past the window does not count
+    beyond = transistor.copy()
+    beyond[40] += 50e-12
+    assert model.exit_agreement(beyond, transistor)[:2] == (0.0, 0)
+
+
+def test_exit_agreement_runs_on_until_both_hold_the_band():
+    transistor = undershoot()
+    slow = transistor.copy()
+    slow[25] = -27e-12
+    slow[44] = 20e-12
+    assert model.held_edges(slow) == 46
+    pct, worst, count = model.exit_agreement(slow, transistor)
+    assert (worst, count) == (44, 46)
+    assert pct == pytest.approx(100 * (20e-12 - transistor[44]) / 180e-12)
+
+    # the window follows the transistors as well, scaled by their own first error
+    pct, worst, count = model.exit_agreement(transistor, slow)
+    assert (worst, count) == (44, 46)
+    with pytest.raises(model.ModelError, match="never holds"):
+        model.exit_agreement(slow[:45], transistor[:45])
+
+    # a quick relock still takes the first 40 edges
+    quick = np.concatenate([[180e-12], np.full(59, 5e-12)])
+    assert model.exit_agreement(quick, quick)[2] == 40
+    with pytest.raises(model.ModelError, match="40 needed"):
+        model.exit_agreement(quick[:39], quick[:39])
+
+def test_exit_agreement_fails_on_bad_input():
+    transistor = undershoot()
+    with pytest.raises(model.ModelError, match="do not pair"):
+        model.exit_agreement(transistor[:59], transistor)
+    with pytest.raises(model.ModelError, match="do not pair"):
+        model.exit_agreement(transistor, transistor[:59])
+    gap = transistor.copy()
+    gap[17] = math.nan
+    with pytest.raises(model.ModelError, match="edge 17"):
+        model.exit_agreement(gap, transistor)
+    with pytest.raises(model.ModelError, match="edge 17"):
+        model.exit_agreement(transistor, gap)
+    with pytest.raises(model.ModelError, match="20 edges"):
+        model.exit_agreement(np.full(60, 60e-12), transistor)
+    with pytest.raises(model.ModelError, match="scale"):
+        model.exit_agreement(transistor[1:] * 0.01, transistor[1:] * 0.01)
+    with pytest.raises(model.ModelError, match="scale"):
+        model.exit_agreement([], [])
+
+
+def test_recorded_exit_figures_read_the_corner_line(tmp_path):
+    path = tmp_path / "standby_exit.csv"
+    path.write_text("# generated\ncorner,relock_ns,model_relock_ns,ring_wait_ps,agreement_pct\n"
+                    "ff,116.0,112.0,171.35,3.21\nss,172.0,160.0,196.02,12.50\n")
+    assert model.recorded_exit_agreement(path, "ss") == pytest.approx(12.5)
+    assert model.recorded_exit_agreement(path, "ff") == pytest.approx(3.21)
+    assert model.recorded_ring_wait(path, "ss") == pytest.approx(196.02e-12)
+    assert model.recorded_ring_wait(path, "ff") == pytest.approx(171.35e-12)
+    assert model.exit_figure(path, "ff", "model_relock_ns") == pytest.approx(112.0)
+    for read in (model.recorded_exit_agreement, model.recorded_ring_wait):
+        with pytest.raises(model.ModelError, match="0 lines"):
+            read(path, "tt")
+        with pytest.raises(model.ModelError, match="no standby exit record"):
+            read(tmp_path / "missing.csv", "ss")
+
+    # garbled, empty, missing or out-of-range values
+    for line in ("ss,172.0,160.0,19x6,1.2.5", "ss,172.0,160.0,,", "ss,172.0,160.0,nan,inf"):
+        path.write_text(f"corner,relock_ns,model_relock_ns,ring_wait_ps,agreement_pct\n{line}\n")
+        for read in (model.recorded_exit_agreement, model.recorded_ring_wait):
+            with pytest.raises(model.ModelError, match="ss"):
+                read(path, "ss")
+    path.write_text("corner,relock_ns\nss,172.0\n")
+    with pytest.raises(model.ModelError, match="agreement_pct"):
+        model.recorded_exit_agreement(path, "ss")
+    path.write_text("corner,ring_wait_ps,agreement_pct\nss,-3.0,-1.0\nff,1500.0,1.0\n")
+    with pytest.raises(model.ModelError, match="negative"):
+        model.recorded_exit_agreement(path, "ss")
+    for corner in ("ss", "ff"):
+        with pytest.raises(model.ModelError, match="outside"):
+            model.recorded_ring_wait(path, corner)
+    path.write_text("corner,ring_wait_ps,agreement_pct\nss,150.0,1.0\nss,150.0,1.0\n")
+    with pytest.raises(model.ModelError, match="2 lines"):
+        model.recorded_exit_agreement(path, "ss")
