@@ -16,9 +16,10 @@ osc_en rises) and the relock time from osc_en, to the first reference edge from
 which the phase error stays under 25 ps for at least 20 edges, as the model bench
 reads its relock.
 
-The behavioural model then makes the same exit at the same band and control,
-with its parameters measured by the block benches at the corner, the ring
-restart and divider wait of this run and its own line delays. Its phase error is
+The behavioural model makes the same exit at the same band and control, with
+its parameters measured by the block benches at the corner, the ring restart and
+divider wait of this run and its own line delays, and the transistors run on
+until they cover the comparison. The model's phase error is
 compared with the transistors' edge by edge from the first reference edge after
 the release, as the largest difference over the first 40 edges (or until both
 have held 25 ps for 20 edges, if that is longer) as a share of the transistors'
@@ -129,7 +130,13 @@ def restart(t, ck_div, level, start):
     return float(rises[0] - start)
 
 
-def run(corner):
+def run(corner, exit_model=None):
+    """The exit on transistors, and with exit_model the model's exit once the first error is known.
+
+    exit_model(band, vd, restart, first) returns the model's errors from the first
+    edge after the release. The transistors run on past their relock until they
+    cover the edges that the comparison with those errors takes.
+    """
     band, _, kvco, vd_locked = tune_row(corner, MAX_STEP)
     droop = pump.standby_droop(corner)
     vd = exited_control(vd_locked, droop)
@@ -141,7 +148,8 @@ def run(corner):
     transient = Transient(corner, "standby_exit", deck(corner, band, vd, t_exit, t_release))
     stop = t_exit + EXIT_CAP
     level = corner.vdd / 2
-    settled = first = started = None
+    settled = first = started = behavioural = None
+    needed = COMPARE_EDGES
     try:
         for until in measure.segment_ends(0.0, stop, SEGMENT):
             reached, columns = transient.advance(until, stop, vectors)
@@ -155,15 +163,25 @@ def run(corner):
             log(f"at {reached * 1e9:.1f} ns: ring "
                 + (f"started {started * 1e9:.3f} ns after osc_en" if started is not None else "not started")
                 + (f", relocked {settled * 1e9:.1f} ns after osc_en" if settled is not None else ""))
+            # Run the model's exit once the first error is known
+            if (exit_model is not None and behavioural is None and started is not None
+                    and first is not None and math.isfinite(first)):
+                behavioural = exit_model(band, vd, started, first)
+                held = model.held_edges(behavioural["errors"], LOCK_BAND, LOCK_HOLD)
+                needed = max(needed, held or 0)
+                log(f"the model holds {LOCK_BAND * 1e12:.0f} ps for {LOCK_HOLD} edges "
+                    + (f"at edge {held} after the release" if held else "never")
+                    + f", so the comparison takes {needed} edges")
+
             # Run on past the relock until the comparison's edges are covered
             # One edge more than the comparison takes, so that its last fb edge is in.
-            if settled is not None and np.count_nonzero(ref > t_release) > COMPARE_EDGES:
+            if settled is not None and np.count_nonzero(ref > t_release) > needed:
                 break
     finally:
         transient.close()
     return {"band": band, "kvco": kvco, "vd_locked": vd_locked, "vd_exit": vd, "droop": droop,
             "restart": started, "relock": settled, "first": first, "run": t[-1], "columns": columns,
-            "exit": t_exit, "release": t_release}
+            "exit": t_exit, "release": t_release, "model": behavioural, "vdd": corner.vdd}
 
 
 def after_release(columns, vdd, t_exit, t_release):
@@ -200,27 +218,34 @@ def model_exit(params, band, vd, workdir):
     return columns, t_exit, t_release
 
 
-def compare(corner, result, workers):
-    """Run the model's exit after the transistors' at the corner, and compare the errors edge by edge."""
-    log("block measurements for the model's parameters")
-    params, _, _ = blocks.measure_all(corner, workers)
-    params.restart = result["restart"]
-    params.ring_wait = model.ring_wait(result["first"], params.div_delay)
-    log(f"model at band {result['band']}, vd {result['vd_exit']:+.4f} V, ring restart "
-        f"{params.restart * 1e9:.3f} ns, divider wait {params.ring_wait * 1e12:.1f} ps")
-    columns, t_exit, t_release = model_exit(params, result["band"], result["vd_exit"],
-                                            corner.workdir / "model_exit")
-    _, model_errors, model_relock = after_release(columns, params.vdd, t_exit, t_release)
-    times, transistor_errors, _ = after_release(result["columns"], corner.vdd, result["exit"], result["release"])
+def model_runner(params, workdir):
+    """The model's exit for `run`, with the ring restart and divider wait of the transistor exit."""
+    def exit_model(band, vd, restart, first):
+        params.restart = restart
+        params.ring_wait = model.ring_wait(first, params.div_delay)
+        log(f"model at band {band}, vd {vd:+.4f} V, ring restart {restart * 1e9:.3f} ns, divider wait "
+            f"{params.ring_wait * 1e12:.1f} ps")
+        columns, t_exit, t_release = model_exit(params, band, vd, workdir)
+        _, errors, relock = after_release(columns, params.vdd, t_exit, t_release)
+        return {"errors": errors, "relock": relock, "ring_wait": params.ring_wait}
+    return exit_model
+
+
+def compare(result):
+    """Compare the model's errors with the transistors' edge by edge from the first edge after the release."""
+    behavioural = result["model"]
+    times, transistor_errors, _ = after_release(result["columns"], result["vdd"], result["exit"],
+                                                result["release"])
+    model_errors = behavioural["errors"]
     count = min(model_errors.size, transistor_errors.size)
     pct, worst, compared = model.exit_agreement(model_errors[:count], transistor_errors[:count],
                                                 COMPARE_EDGES, LOCK_BAND, LOCK_HOLD)
     log(f"model first error {model_errors[0] * 1e12:.1f} ps against {transistor_errors[0] * 1e12:.1f} ps; "
         f"largest difference {abs(model_errors[worst] - transistor_errors[worst]) * 1e12:.2f} ps at edge "
         f"{worst} of {compared}")
-    return {"model_relock": model_relock, "ring_wait": params.ring_wait, "agreement": pct, "worst": worst,
-            "times": times[:compared] - result["exit"], "transistor_errors": transistor_errors[:compared],
-            "model_errors": model_errors[:compared]}
+    return {"model_relock": behavioural["relock"], "ring_wait": behavioural["ring_wait"], "agreement": pct,
+            "worst": worst, "times": times[:compared] - result["exit"],
+            "transistor_errors": transistor_errors[:compared], "model_errors": model_errors[:compared]}
 
 
 def number(value, scale, digits):
@@ -291,16 +316,21 @@ def main():
     corner = sim.Corner(args.dev, args.workdir)
     start = time.time()
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, in {corner.workdir}")
+
+    # Measure the model's parameters with the block benches
+    log("block measurements for the model's parameters")
+    params, _, _ = blocks.measure_all(corner, args.workers)
+    blocks_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # Exit on transistors, and on the model once the first error is known
     try:
-        result = run(corner)
+        result = run(corner, model_runner(params, corner.workdir / "model_exit"))
     except OutOfRange as reason:
         raise sim.SimError(f"the target is out of the oscillator's reach ({reason})")
     np.savetxt(corner.workdir / "standby_exit.csv", result["columns"], delimiter=",",
                header="time_s,ref,fb,vcp,vcn,ck_div", comments="# ")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    comparison = None
-    if result["restart"] is not None and result["first"] is not None and math.isfinite(result["first"]):
-        comparison = compare(corner, result, args.workers)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - blocks_cpu
+    comparison = compare(result) if result["model"] is not None else None
     print(f"band = {result['band']}")
     print(f"vd_exit_v = {result['vd_exit']:.4f}")
     print(f"droop_mv = {1e3 * result['droop']:.3f}")
@@ -319,7 +349,7 @@ def main():
         print(f"agreement_edge = {comparison['worst']}")
         print(f"agreement_edges = {comparison['transistor_errors'].size}")
     print(f"cpu_s = {cpu:.0f}")
-    print(f"compare_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu:.0f}")
+    print(f"blocks_cpu_s = {blocks_cpu:.0f}")
     log(f"done in {time.time() - start:.0f} s")
     if args.record:
         record(corner, result, comparison, cpu, args.record)

@@ -127,3 +127,48 @@ def test_model_exit_first_error_is_the_wait_and_the_delays(tmp_path):
     assert errors[0] == pytest.approx(expected, abs=3e-12)
     assert times[0] == pytest.approx(t_release + PERIOD, abs=50e-12)
     assert settled is not None and settled > WAKE
+
+
+def test_model_runner_takes_the_first_error_of_the_transistors(tmp_path):
+    exit_model = bench.model_runner(example_params(), tmp_path)
+    for first in (156e-12, 230e-12):
+        behavioural = exit_model(26, 0.0125, 0.9e-9, first)
+        wait = first - example_params().div_delay - model.LOGIC_LINE
+        print(f"first error {behavioural['errors'][0] * 1e12:.1f} ps for {first * 1e12:.0f} ps")
+        assert behavioural["ring_wait"] == pytest.approx(wait)
+        assert behavioural["errors"][0] == pytest.approx(first, abs=3e-12)
+        assert behavioural["relock"] > WAKE
+    with pytest.raises(model.ModelError):
+        exit_model(26, 0.0125, 0.9e-9, 20e-12)
+
+
+def exit_columns(errors, t_exit=5e-9):
+    """ref and fb of an exit whose fb edges from the first after the release carry the errors."""
+    t = np.arange(0, t_exit + WAKE + PERIOD * (len(errors) + 2), 1e-12)
+    ref_edges = t_exit - 40e-12 + PERIOD * np.arange(len(errors) + 10)
+    fb_edges = ref_edges[9:9 + len(errors)] + np.asarray(errors)
+    ref = sum(np.where((t > r) & (t < r + 2e-9), 0.7, 0.0) for r in ref_edges)
+    fb = sum(np.where((t > f) & (t < f + 2e-9), 0.7, 0.0) for f in fb_edges)
+    return np.column_stack([t, ref, fb]), ref_edges[9]
+
+
+def test_compare_lines_up_the_edges_after_the_release():
+    k = np.arange(45)
+    transistor = 180e-12 * np.exp(-k / 3.5) - 20e-12 * (k / 12) * np.exp(1 - k / 12)
+    columns, first_edge = exit_columns(transistor)
+    behavioural = transistor.copy()
+    behavioural[3] += 9e-12
+    result = {"columns": columns, "vdd": 0.7, "exit": 5e-9, "release": 5e-9 + WAKE,
+              "model": {"errors": np.concatenate([behavioural, np.full(30, 1e-12)]), "relock": 120e-9,
+                        "ring_wait": 140e-12}}
+    comparison = bench.compare(result)
+    assert comparison["agreement"] == pytest.approx(100 * 9 / 180, abs=0.5)
+    assert comparison["worst"] == 3
+    assert comparison["transistor_errors"].size == comparison["model_errors"].size == 40
+    assert comparison["times"][0] == pytest.approx(first_edge - 5e-9, abs=2e-12)
+    assert comparison["transistor_errors"][0] == pytest.approx(180e-12, abs=2e-12)
+
+    # the model one edge late
+    late = {**result["model"], "errors": np.concatenate([[np.nan], behavioural])}
+    with pytest.raises(model.ModelError, match="edge 0"):
+        bench.compare({**result, "model": late})
