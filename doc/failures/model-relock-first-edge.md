@@ -30,10 +30,20 @@ Every model figure comes from `signoff sim signoff/leyrelock.toml model --corner
 
 The model's first errors are read from the bench's relock run. Every other figure that the bench prints came out exactly as before at each corner, among them the cold start (5872, 5716 and 5820 ns), the divider and PFD figures, the pump currents and in-lock gains, the margin and bandwidth sweeps and the random jitter (3.16, 3.60 and 2.81 ps). The wait acts only on a release with the ring running, which the cold start does not have. The CPU printed rose from 330, 324 and 360 s to 381, 353 and 463 s, within the spread of this machine under load.
 
-## Open at tt
+## Comparison at the exit's own band
 
-At tt the relock still differs by more than 20%, although the model follows the transistor error closely.
+The relock figures above come from runs on different bands. The transistor exit takes the band of the loop bench's tune (band 21 at −51 mV at tt, band 13 at −65 mV at ff), while the logic's search locks the model on band 20 at +36 mV at tt and on band 12 at +38 mV at ff. At ss both use band 30. The relock time is also a threshold crossing that falls on the undershoot, so an undershoot a few picoseconds shallower moves it by tens of nanoseconds. A run of the standby-exit bench forced onto band 20 at tt (schematic, outside the make target) read a first error of 196.0 ps, an undershoot of −25.6 ps and a relock of 112 ns. The model with the wait from that first error followed it within 1.7 ps over 40 reference edges, but undershot only to −24.6 ps and so read 64 ns, 43% short.
 
-The runs relock on different bands. The transistor exit takes the band of the loop bench's tune (band 21 at −51 mV at tt, band 13 at −65 mV at ff), while the logic's search locks the model on band 20 at +36 mV at tt and on band 12 at +38 mV at ff. At ss both use band 30. The model run from bench sources at the transistor exit's own band, control and sequence at tt (a script outside the repository, with the tt parameters and wait of the model bench) relocked in 132 ns, 6.5% from the transistors.
+The standby-exit bench therefore compares the two exits edge by edge, as `model_agreement` compares the responses to a phase step. The model makes the same exit as the transistors at the same band, control (the exit's `vd` after the droop), N = 16 and sequencer timing. Its parameters come from the block benches at that corner, its ring restart and divider wait from the same transistor run, and its line delays are its own. The transistor run goes on past its relock until it covers the comparison. `agreement_pct` is the largest difference of the two phase errors, taken at each reference edge from the first after the release, as a share of the transistors' first error. It is taken over the first 40 edges, or until both errors have held 25 ps for 20 edges where that is longer. The bench records it with `model_relock_ns` and `ring_wait_ps`, and writes both error trajectories beside the results.
 
-The relock time is a threshold crossing that falls on the undershoot. The transistor error at tt undershoots to −28.7 ps and returns inside 25 ps at 124 ns, while the model's on band 20 undershoots to −22.7 ps and never leaves the band, so it reads 60 ns. A run of the standby-exit bench forced onto band 20 at tt (schematic, outside the make target) read a first error of 196.0 ps, an undershoot of −25.6 ps and a relock of 112 ns. The model run with the wait from that first error (logic in d_cosim, tt parameters of the model bench) follows it within 1.7 ps over 40 reference edges, which is 0.9% of the first error. It undershoots to −24.6 ps and so reads a relock of 64 ns, 43% short. A cycle-by-cycle comparison of the error, as `model_agreement` makes for the phase step, is well conditioned here, and the relock time is not.
+Every figure below comes from `make standby-exit` at commit 85c3222, with the transistors on the schematic and the behavioural model in the same run. Each corner took 382, 464 and 452 s of CPU for the transistor run at tt, ss and ff and 253, 229 and 311 s for the block measurements, one simulation at a time. The transistors ran to 220, 280 and 220 ns, where ss went 20 ns past its former stop to cover the model's 56 edges.
+
+| Corner | Band | Control | Transistor first error | Model first error | Largest difference | At edge | Edges compared | Agreement | Transistor relock | Model relock |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 21 | −51.2 mV | 178.4 ps | 176.2 ps | 5.97 ps | 2 | 43 | 3.34% | 124 ns | 128 ns |
+| ss | 30 | −21.5 mV | 241.2 ps | 239.4 ps | 6.83 ps | 4 | 56 | 2.83% | 172 ns | 180 ns |
+| ff | 13 | −63.8 mV | 206.9 ps | 202.7 ps | 9.95 ps | 2 | 41 | 4.81% | 116 ns | 120 ns |
+
+The model agrees within 20% at every corner. The largest difference falls in the first five edges, where the error is largest and the model's falls a few picoseconds faster per edge. Between 1.8 and 4.2 ps of it is there at the first edge. The wait is the first error less the model's delays on the assumption that 16 ring periods make one reference period, but the model's band table, measured by the block benches, puts the band 2.3 to 3.2 MHz above 4 GHz at the exit's control (band 21 at 4.0026 GHz at −51.2 mV at tt), so 16 periods end 2.3 to 3.2 ps early. The undershoot is deeper in the model (−30.8 ps against −28.7 ps at tt, −37.4 ps against −34.0 ps at ss, −39.6 ps against −34.3 ps at ff), and the relock times now differ by 3.2%, 4.7% and 3.4% at tt, ss and ff.
+
+The model bench still prints `relock_agreement_pct` from its relock with the logic, on the logic's band, against the transistor relock. The recorded edge-by-edge figure is read with `model.recorded_exit_agreement` and the recorded wait with `model.recorded_ring_wait`.
