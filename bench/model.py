@@ -40,7 +40,7 @@ SCALES = (1.0, *ICP_SPREAD)
 GAIN_MARGIN = 0.025
 # the standby exit on transistors (bench/standby_exit.py, make standby-exit)
 EXIT_RESULTS = ROOT / "doc" / "results" / "standby_exit.csv"
-# the model_agreement limit, against which the relock is compared with the transistor exit
+# the model_agreement limit, against which the recorded standby exit comparison is read
 AGREEMENT_PCT = 20.0
 
 
@@ -246,13 +246,6 @@ def exit_record(corner, path=EXIT_RESULTS):
     return restart, relock
 
 
-def agreement_pct(model_value, transistor_value):
-    """Difference of the model's figure from the transistors', as a share of the transistors'."""
-    if not (math.isfinite(model_value) and math.isfinite(transistor_value) and transistor_value > 0):
-        raise measure.MeasureError(f"relock {model_value} s against {transistor_value} s cannot be compared")
-    return 100 * abs(model_value - transistor_value) / transistor_value
-
-
 def first_rise(t, v, vdd):
     rises = measure.edges(t, v, vdd / 2)
     if rises.size == 0:
@@ -307,7 +300,8 @@ def main():
     # Measure the blocks
     params, count_ok, measured = blocks.measure_all(corner, args.workers)
     params.restart, exit_relock = exit_record(corner.name)
-    params.ring_wait = model.exit_ring_wait(EXIT_RESULTS, corner.name, params.div_delay)
+    params.ring_wait = model.recorded_ring_wait(EXIT_RESULTS, corner.name)
+    exit_agreement = model.recorded_exit_agreement(EXIT_RESULTS, corner.name)
     log(f"ring restart {params.restart * 1e9:.3f} ns, divider wait {params.ring_wait * 1e12:.1f} ps and relock "
         f"{exit_relock * 1e9:.1f} ns from the recorded standby exit on transistors at {corner.name}")
     (corner.workdir / "params.json").write_text(params.to_json())
@@ -377,12 +371,13 @@ def main():
     if results.get("relock") is not None:
         relock = results["relock"]
         print(f"relock_transistor_ns = {exit_relock * 1e9:.1f}")
-        gap = agreement_pct(relock, exit_relock)
-        print(f"relock_agreement_pct = {gap:.1f}")
-        if gap > AGREEMENT_PCT:
-            log(f"the model relocks in {relock * 1e9:.1f} ns and the transistor exit in "
-                f"{exit_relock * 1e9:.1f} ns: they differ by {gap:.1f}%, more than the "
-                f"{AGREEMENT_PCT:.0f}% of model_agreement")
+        log(f"the model relocks in {relock * 1e9:.1f} ns with the logic, on the band that the logic picks, and the "
+            f"recorded transistor exit in {exit_relock * 1e9:.1f} ns on the band of the loop bench")
+    print(f"exit_agreement_pct = {exit_agreement:.2f}")
+    verdict = "within" if exit_agreement <= AGREEMENT_PCT else "beyond"
+    log(f"the model's standby exit at the transistor exit's band and control follows it edge by edge within "
+        f"{exit_agreement:.2f}% of the first error, as recorded by make standby-exit, {verdict} the "
+        f"{AGREEMENT_PCT:.0f}% of model_agreement")
 
     if "noise" in results:
         budget = results["noise"]

@@ -419,21 +419,6 @@ def ring_wait(first_error, div_delay, line=LOGIC_LINE):
     return wait
 
 
-def exit_ring_wait(path, corner, div_delay):
-    """Ring wait (s) at a corner from the first_error_ps of the recorded standby exit on transistors."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no standby exit record {path}")
-    found = [row for row in offcorner.table_rows(path) if row.get("corner") == corner]
-    if len(found) != 1:
-        raise ModelError(f"{path.name} holds {len(found)} lines for corner {corner}, not one")
-    try:
-        first = float(found[0]["first_error_ps"]) * 1e-12
-    except (KeyError, TypeError, ValueError):
-        raise ModelError(f"{path.name}: the {corner} line has no first_error_ps number") from None
-    return ring_wait(first, div_delay)
-
-
 def exit_figure(path, corner, name):
     """One number of a corner's line in the recorded standby exit."""
     path = Path(path)

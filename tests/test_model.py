@@ -807,14 +807,6 @@ def test_exit_record_reads_the_corner_line(tmp_path):
         model_bench.exit_record("ss", path)
 
 
-def test_agreement_pct_is_a_share_of_the_transistor_figure_in_both_orders():
-    assert model_bench.agreement_pct(52e-9, 200e-9) == pytest.approx(74.0)
-    assert model_bench.agreement_pct(200e-9, 52e-9) == pytest.approx(284.6, rel=1e-3)
-    assert model_bench.agreement_pct(100e-9, 100e-9) == 0
-    with pytest.raises(measure.MeasureError):
-        model_bench.agreement_pct(50e-9, 0.0)
-
-
 def test_ring_restart_delays_only_the_rise_of_osc_en():
     params = example_params()
     params.restart = 0.8e-9
@@ -835,25 +827,6 @@ def test_ring_wait_from_the_first_error_of_an_exit():
     for first, delay in ((30e-12, 20e-12), (1.2e-9, 20e-12), (math.nan, 20e-12), (178e-12, None)):
         with pytest.raises(model.ModelError):
             model.ring_wait(first, delay)
-
-
-def test_exit_ring_wait_reads_the_corner_line(tmp_path):
-    path = tmp_path / "standby_exit.csv"
-    path.write_text("# generated\ncorner,restart_ns,relock_ns,first_error_ps\nff,0.98,116.0,206.89\n"
-                    "ss,1.04,172.0,241.19\n")
-    line = model.LOGIC_LINE
-    assert model.exit_ring_wait(path, "ss", 25e-12) == pytest.approx(241.19e-12 - 25e-12 - line)
-    assert model.exit_ring_wait(path, "ff", 18e-12) == pytest.approx(206.89e-12 - 18e-12 - line)
-    with pytest.raises(model.ModelError, match="0 lines"):
-        model.exit_ring_wait(path, "tt", 20e-12)
-    with pytest.raises(model.ModelError, match="no standby exit record"):
-        model.exit_ring_wait(tmp_path / "missing.csv", "ss", 20e-12)
-    path.write_text("corner,restart_ns,relock_ns,first_error_ps\nss,1.04,172.0,\n")
-    with pytest.raises(model.ModelError, match="first_error_ps"):
-        model.exit_ring_wait(path, "ss", 20e-12)
-    path.write_text("corner,restart_ns,relock_ns\nss,1.04,172.0\n")
-    with pytest.raises(model.ModelError, match="first_error_ps"):
-        model.exit_ring_wait(path, "ss", 20e-12)
 
 
 def test_ring_wait_reaches_the_model_and_is_checked():

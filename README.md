@@ -147,7 +147,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 | `logic` | `python3 bench/logic.py` | `cases`, `failures` and `unknowns` of the self-checking cases around the behavioural loop and of the Icarus reset test |
 | `logic_rtl` | `python3 bench/logic_rtl.py` | `cases` and `failures` of the self-checking cases of the RTL alone in Icarus around the ideal loop of the unit tests |
 | `flow` | `python3 bench/flow.py` | The control logic through the stock OpenROAD flow on the PDK's cells: `violations` (routing, design-rule and antenna markers), `setup_slack_ns` and `hold_slack_ns`, the worst of the slow and fast corners with a 5% derate, cells and area |
-| `standby_exit` (make target, not in sign-off) | `make standby-exit` | Every analog block on transistors from the standby state at the locked codes and the locked control less the pump bench's 100 us droop, then the exit in the sequencer's order at tt, ss and ff: `restart_ns` (osc_en to the first divider clock edge), `relock_ns` (osc_en to the first reference edge after which the phase error stays under 25 ps for 20 edges) and `first_error_ps`, recorded in `doc/results/standby_exit.csv`, from which the `model` bench takes its ring restart delay and against which it prints `relock_transistor_ns` and `relock_agreement_pct`. About 6 to 7 minutes of CPU a corner |
+| `standby_exit` (make target, not in sign-off) | `make standby-exit` | Every analog block on transistors from the standby state at the locked codes and the locked control less the pump bench's 100 us droop, then the exit in the sequencer's order at tt, ss and ff: `restart_ns` (osc_en to the first divider clock edge), `relock_ns` (osc_en to the first reference edge after which the phase error stays under 25 ps for 20 edges) and `first_error_ps`, recorded in `doc/results/standby_exit.csv`. The same run then measures the blocks as the `model` bench does and runs the behavioural model's exit at the same band and control, with the transistors' ring restart and divider wait (`ring_wait_ps`), and records `model_relock_ns` and `agreement_pct`, the largest edge-by-edge difference of the two phase errors as a share of the first error; both error trajectories go to `doc/results/standby_exit_errors.csv`. The `model` bench takes its ring restart delay and divider wait from that record and prints `relock_transistor_ns` and `exit_agreement_pct` from it. About 10 to 13 minutes of CPU a corner; `make -j3 standby-exit` runs the three corners at once |
 | `pump_leak` (study, not in sign-off) | `python3 bench/pump_leak.py --dev C --vd V --kvco-ghz K` | The bias generator, PFD and pump on transistors with the outputs held at the locked control and lock-like edges, and a 0 V meter on every terminal of `vcp` and `vcn`: each device's current in the pulse window and in the idle rest of the cycle, the net charge a cycle, the offset it sets and the spur of a settled loop; `--loop-data` reads a loop run's waveforms for the net charge of each cycle. The note on the differential current of the locked pump gives its figures |
 | `bias` (design bench, not in sign-off) | `python3 bench/bias.py --dev tt` | Pump, oscillator and amplifier currents, `vref`, start-up |
 | `div_pfd` (design bench, not in sign-off) | `python3 bench/div_pfd.py --dev tt` | Divide ratios 10 to 16, `div_rst` retiming, PFD reset overlap and dead zone |
