@@ -469,6 +469,13 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - 59
      - ``pump``, schematic
      - met
+   * - servo_margin_cold (own)
+     - ≥ 45 deg
+     -  
+     -  
+     -  
+     - ``pump``, schematic
+     - no figure
    * - cm_headroom (own)
      - ≥ 0 nA
      - 82.9
@@ -770,35 +777,35 @@ that margin.
      - 2.16 (ff temp=125 wire=2.0)
      - 0.326
      - 0.339
-     - +0.0129 (+4%)
+     - +0.0127 (+4%)
    * - range_high
      - ≥ 4 GHz
      - 4.26 (ss temp=125)
      - 4.24 (ss temp=125 wire=2.0)
      - 0.265
-     - 0.241
-     - -0.0241 (-9%)
+     - 0.239
+     - -0.0256 (-10%)
    * - band_overlap
      - ≥ 20 %
      - 74.4 (ff temp=125)
      - 74.5 (ff temp=125 wire=2.0)
      - 54.4
      - 54.5
-     - +0.134 (+0%)
+     - +0.0416 (+0%)
    * - supply_jitter
      - ≤ 12 ps
      - 5.86 (ff)
-     - 5.79 (ff wire=2.0)
+     - 5.89 (ff wire=2.0)
      - 6.14
-     - 6.21
-     - +0.061 (+1%)
+     - 6.11
+     - -0.038 (-1%)
    * - pump_mismatch
      - ≤ 4 %
      - 2.87 (ss)
-     - 2.87 (ss wire=2.0)
+     - 2.86 (ss wire=2.0)
      - 1.13
-     - 1.13
-     - -0.0037 (-0%)
+     - 1.14
+     - +0.0118 (+1%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -809,52 +816,52 @@ that margin.
    * - phase_margin
      - ≥ 50 deg
      - 58.6 (ff)
-     - 59 (ff wire=2.0)
+     - 59.4 (ff wire=2.0)
      - 8.58
-     - 8.96
-     - +0.383 (+4%)
+     - 9.41
+     - +0.831 (+10%)
    * - bandwidth_low
      - ≥ 4 MHz
      - 5.31 (ss)
-     - 5.44 (ss wire=2.0)
+     - 5.2 (ss wire=2.0)
      - 1.31
-     - 1.44
-     - +0.135 (+10%)
+     - 1.2
+     - -0.108 (-8%)
    * - bandwidth_high
      - ≤ 16 MHz
      - 15.3 (ff)
-     - 14.6 (ff wire=2.0)
+     - 13.9 (ff wire=2.0)
      - 0.749
-     - 1.37
-     - +0.624 (+83%)
+     - 2.07
+     - +1.32 (+176%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
      - 5.31 (ss)
-     - 5.44 (ss wire=2.0)
+     - 5.2 (ss wire=2.0)
      - -0.351
-     - -0.216
-     - +0.135 (+38%)
+     - -0.458
+     - -0.108 (-31%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 15.3 (ff)
-     - 14.6 (ff wire=2.0)
+     - 13.9 (ff wire=2.0)
      - -3.95
-     - -3.33
-     - +0.624 (+16%)
+     - -2.63
+     - +1.32 (+33%)
    * - random_jitter
      - ≤ 5 ps
      - 3.6 (ss)
      - 3.64 (ss wire=2.0)
      - 1.4
      - 1.36
-     - -0.0464 (-3%)
+     - -0.0422 (-3%)
    * - relock
      - ≤ 1500 ns
      - 52 (ss)
-     - 64 (ss wire=2.0)
+     - 156 (ss wire=2.0)
      - 1.45e+03
-     - 1.44e+03
-     - -12 (-1%)
+     - 1.34e+03
+     - -104 (-7%)
    * - lock_typical
      - ≥ 1
      - 1 (tt)
@@ -872,24 +879,24 @@ that margin.
    * - static_phase_error
      - ≤ 20 ps
      - 1.25 (ss)
-     - 2.97 (ss wire=2.0)
+     - 1.49 (ff wire=2.0)
      - 18.8
-     - 17
-     - -1.72 (-9%)
+     - 18.5
+     - -0.237 (-1%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
      - 1.25 (ss)
-     - 2.97 (ss wire=2.0)
+     - 1.49 (ff wire=2.0)
      - 6.75
-     - 5.03
-     - -1.72 (-25%)
+     - 6.51
+     - -0.237 (-4%)
    * - reference_spur
      - ≤ -33 dBc
      - -65.3 (tt)
-     - -70.4 (ss wire=2.0)
+     - -77.4 (ff wire=2.0)
      - 32.3
-     - 37.4
-     - +5.08 (+16%)
+     - 44.4
+     - +12.1 (+37%)
    * - power
      - ≤ 12 mW
      - 1.73 (tt)
@@ -900,10 +907,10 @@ that margin.
    * - model_agreement
      - ≤ 20 %
      - 3.31 (tt)
-     - 3.81 (tt wire=2.0)
+     - 4.27 (ss wire=2.0)
      - 16.7
-     - 16.2
-     - -0.5 (-3%)
+     - 15.7
+     - -0.96 (-6%)
    * - logic_cases
      - ≥ 6
      - 19 (tt)
@@ -949,17 +956,17 @@ that margin.
    * - v2i_gain_spread
      - ≤ 2
      - 1.75 (ff)
-     - no figure
+     - 1.75 (ff wire=2.0)
      - 0.254
-     - no figure
-     -  
+     - 0.254
+     - +0 (+0%)
    * - band_settle_enable
      - ≤ 2000 ns
      - 75.4 (ss temp=125)
-     - 75.3 (ss temp=125 wire=2.0)
+     - 75.4 (ss temp=125 wire=2.0)
      - 1.92e+03
      - 1.92e+03
-     - +0.03 (+0%)
+     - +0 (+0%)
    * - band_settle_code
      - ≤ 32 ns
      - 0.0375 (tt temp=125)
@@ -977,52 +984,59 @@ that margin.
    * - servo_margin
      - ≥ 45 deg
      - 59 (ff)
-     - no figure
+     - 69.4 (ff wire=2.0)
      - 14
+     - 24.4
+     - +10.4 (+74%)
+   * - servo_margin_cold
+     - ≥ 45 deg
      - no figure
+     - 69.7 (ff temp=-40 vdd=0.665 wire=2.0)
+     - no figure
+     - 24.7
      -  
    * - cm_headroom
      - ≥ 0 nA
      - 46.9 (ss)
-     - 44.1 (ss wire=2.0)
+     - 46.1 (ss wire=2.0)
      - 46.9
-     - 44.1
-     - -2.83 (-6%)
+     - 46.1
+     - -0.85 (-2%)
    * - cm_overshoot
      - ≤ 10 %
      - 0 (tt)
-     - no figure
+     - 0 (tt wire=2.0)
      - 10
-     - no figure
-     -  
+     - 10
+     - +0 (+0%)
    * - cm_settle
      - ≤ 7 us
      - 6.19 (ss)
-     - no figure
+     - 6.22 (ss wire=2.0)
      - 0.808
-     - no figure
-     -  
+     - 0.781
+     - -0.0268 (-3%)
    * - in_lock_gain
      - ≥ 0.9
      - 0.958 (ss)
-     - no figure
+     - 0.931 (ff wire=2.0)
      - 0.0579
-     - no figure
-     -  
+     - 0.0308
+     - -0.0271 (-47%)
    * - in_lock_gain_cold
      - ≥ 0.9
      - 0.95 (ff temp=-40 vdd=0.665)
-     - no figure
+     - 0.957 (ff temp=-40 vdd=0.665 wire=2.0)
      - 0.0502
-     - no figure
-     -  
+     - 0.0571
+     - +0.0069 (+14%)
    * - in_lock_gain_hot
      - ≥ 0.9
      - 0.909 (ff temp=125 vdd=0.665)
-     - no figure
+     - 0.901 (ff temp=125 vdd=0.665 wire=2.0)
      - 9.200e-03
-     - no figure
-     -  
+     - 1.500e-03
+     - -0.0077 (-84%)
    * - rtl_cases
      - ≥ 9
      - 9 (tt)
@@ -1040,31 +1054,31 @@ that margin.
    * - pump_offset
      - ≤ 20 ps
      - 4.05 (ss)
-     - 8.78 (ss wire=2.0)
+     - 3.95 (ss wire=2.0)
      - 16
-     - 11.2
-     - -4.73 (-30%)
+     - 16.1
+     - +0.101 (+1%)
    * - pump_systematic
      - ≤ 0.5 %
      - 0.354 (ff)
-     - 0.357 (ff wire=2.0)
+     - 0.355 (ss wire=2.0)
      - 0.146
-     - 0.143
-     - -0.0039 (-3%)
+     - 0.145
+     - -0.0018 (-1%)
    * - pump_systematic_cold
      - ≤ 0.5 %
      - 0.379 (ss temp=-40 vdd=0.665)
-     - 0.322 (ff temp=-40 vdd=0.665 wire=2.0)
+     - 0.38 (ss temp=-40 vdd=0.665 wire=2.0)
      - 0.121
-     - 0.178
-     - +0.0573 (+47%)
+     - 0.12
+     - -0.0005 (-0%)
    * - pump_systematic_hot
      - ≤ 0.5 %
      - 0.392 (ff temp=125 vdd=0.665)
-     - 0.394 (ff temp=125 vdd=0.665 wire=2.0)
+     - 0.39 (ff temp=125 vdd=0.665 wire=2.0)
      - 0.108
-     - 0.106
-     - -0.0023 (-2%)
+     - 0.11
+     - +0.0017 (+2%)
    * - divider_count
      - ≥ 1
      - 1 (tt)
@@ -1075,31 +1089,31 @@ that margin.
    * - window_margin
      - ≥ 0 MHz
      - 113 (ss temp=125)
-     - 118 (ss temp=125 wire=2.0)
+     - 119 (ss temp=125 wire=2.0)
      - 113
-     - 118
-     - +5.22 (+5%)
+     - 119
+     - +6.03 (+5%)
    * - window_margin_passives_high
      - ≥ 0 MHz
      - 65.1 (ff cscale=1.2 rscale=1.2 temp=125)
-     - 61.7 (ff cscale=1.2 rscale=1.2 temp=125 wire=2.0)
+     - no figure
      - 65.1
-     - 61.7
-     - -3.44 (-5%)
+     - no figure
+     -  
    * - window_margin_passives_low
      - ≥ 0 MHz
      - 37.5 (ss cscale=0.8 rscale=0.8 temp=125)
-     - 40.3 (ss cscale=0.8 rscale=0.8 temp=125 wire=2.0)
+     - no figure
      - 37.5
-     - 40.3
-     - +2.87 (+8%)
+     - no figure
+     -  
    * - supply_jitter_vdd
      - ≤ 12 ps
      - 1.17 (ss)
-     - 1.26 (ss wire=2.0)
+     - 1.32 (ss wire=2.0)
      - 10.8
      - 10.7
-     - -0.097 (-1%)
+     - -0.149 (-1%)
 
 .. end generated: margins
 
@@ -1126,17 +1140,27 @@ transistors before it runs the behavioural loop with the parameters that it
 measured. Where a crossing sets the temperature, the oscillator rows run at
 that temperature alone. Each cell gives the worst figure and its margin.
 
-Every crossing ran once at commit 51ad441 (schematic block measurements;
-the ``model`` bench runs the behavioural loop on them). The results files
-say that the tree held uncommitted changes, which were the doubled-wire
-results that ``make wire2`` had just written into it. Every row that CI
-holds held at every crossing. The one miss is the stretch row
-``bandwidth_high_tight``, 11.8 MHz against 11.3 MHz at ss and −40 °C; it
-gates nothing, and it misses at the ff sign-off corner too (15.3 MHz in the
-run named under Results). ``make crossings`` was not run again with the
-pump's idle-node hold capacitors, so its ``pump_dc`` and ``model`` figures
-belong to the earlier pump. The in-lock gain at both low-supply crossings
-is a sign-off row of ``pump_dc`` and appears under Results.
+Every crossing ran once at commit 689245e, the design of the sign-off run
+named under Results in its circuits (schematic block measurements; the
+``model`` bench runs the behavioural loop on them). The results files say
+that the tree held uncommitted changes, which were the doubled-wire results
+that ``make wire2`` had just written into it. Every row that CI holds held
+at every crossing but one:
+
+- ``pump_systematic`` reads 0.671% against 0.5% at ff with R and C 20%
+  high, where the same crossing read 0.239% at commit 51ad441, before the
+  pump's hold capacitors. With the capacitors alone 20% high, icp 10 gains
+  about +0.4% of offset at every control level, and with the resistors
+  alone it reads 0.247%, so the capacitors and not the resistors move it.
+  The case stands in ``signoff/pending`` until its cause is found and
+  mended, and the row at the sign-off corners is not affected.
+
+The stretch row ``bandwidth_high_tight`` misses at ss and −40 °C
+(11.8 MHz against 11.3 MHz); it gates nothing, and it misses at the ff
+sign-off corner too. The tightest binding figures are ``in_lock_gain_hot``
+at ff, 0.665 V and 125 °C (0.908 against 0.9) and ``pump_systematic`` at
+ss and −40 °C (0.368%). The in-lock gain at both low-supply crossings is a
+sign-off row of ``pump_dc`` and appears under Results.
 
 The first run of the crossings, at commit 6f96a41 with the earlier pump and
 band DAC, missed three own rows, and each led to a change in the circuit
@@ -1165,10 +1189,7 @@ that is now held by a row of the project's configuration:
 
 The pump_dc rows print the same sweep under three names, and where a
 crossing sets the temperature or the supply it overrides the row's own,
-so the three pump rows of a crossing can show the same figure. The smallest
-margins at the crossings are ``pump_systematic`` at the hot low-supply
-crossing (0.106%), ``window_margin`` at ss with R and C low (36.8 MHz) and
-``range_high`` at ss cold (370 MHz).
+so the three pump rows of a crossing can show the same figure.
 
 .. begin generated: crossings
 ..
@@ -1191,88 +1212,106 @@ crossing (0.106%), ``window_margin`` at ss with R and C low (36.8 MHz) and
      - 1.88 (margin 0.622)
    * - range_high
      - ≥ 4 GHz
-     - 4.37 (margin 0.37)
+     - 4.37 (margin 0.367)
      - 5.64 (margin 1.64)
      - 5.11 (margin 1.11)
-     - 4.83 (margin 0.833)
+     - 4.83 (margin 0.832)
    * - band_overlap
      - ≥ 20 %
-     - 86 (margin 66)
-     - 76.7 (margin 56.7)
-     - 78.9 (margin 58.9)
-     - 73.6 (margin 53.6)
+     - 85.8 (margin 65.8)
+     - 76.6 (margin 56.6)
+     - 78.8 (margin 58.8)
+     - 73.5 (margin 53.5)
    * - phase_margin
      - ≥ 50 deg
-     - 58.1 (margin 8.15)
-     - 59.3 (margin 9.32)
-     - 58.5 (margin 8.51)
-     - 60 (margin 10)
+     - 58.2 (margin 8.22)
+     - 59 (margin 9.04)
+     - 58.2 (margin 8.18)
+     - 59.9 (margin 9.9)
    * - bandwidth_low
      - ≥ 4 MHz
-     - 6.03 (margin 2.03)
-     - 7.37 (margin 3.37)
-     - 6.79 (margin 2.79)
-     - 6.83 (margin 2.83)
+     - 6.02 (margin 2.02)
+     - 7.14 (margin 3.14)
+     - 6.58 (margin 2.58)
+     - 6.91 (margin 2.91)
    * - bandwidth_high
      - ≤ 16 MHz
-     - 11.8 (margin 4.18)
-     - 10.7 (margin 5.29)
-     - 10.6 (margin 5.45)
-     - 10.7 (margin 5.31)
+     - 11.8 (margin 4.22)
+     - 10.4 (margin 5.55)
+     - 10.3 (margin 5.65)
+     - 10.8 (margin 5.24)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 6.03 (margin 0.372)
-     - 7.37 (margin 1.71)
-     - 6.79 (margin 1.13)
-     - 6.83 (margin 1.17)
+     - 6.02 (margin 0.36)
+     - 7.14 (margin 1.48)
+     - 6.58 (margin 0.921)
+     - 6.91 (margin 1.25)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 11.8 (margin -0.524)
-     - 10.7 (margin 0.587)
-     - 10.6 (margin 0.75)
-     - 10.7 (margin 0.614)
+     - 11.8 (margin -0.48)
+     - 10.4 (margin 0.851)
+     - 10.3 (margin 0.955)
+     - 10.8 (margin 0.544)
    * - random_jitter
      - ≤ 5 ps
-     - 2.94 (margin 2.06)
-     - 3.61 (margin 1.39)
-     - 3.28 (margin 1.72)
-     - 3.22 (margin 1.78)
+     - 2.98 (margin 2.02)
+     - 3.67 (margin 1.33)
+     - 3.32 (margin 1.68)
+     - 3.18 (margin 1.82)
    * - relock
      - ≤ 1500 ns
-     - 48 (margin 1.45e+03)
-     - 48 (margin 1.45e+03)
-     - 52 (margin 1.45e+03)
-     - 44 (margin 1.46e+03)
+     - 64 (margin 1.44e+03)
+     - 140 (margin 1.36e+03)
+     - 144 (margin 1.36e+03)
+     - 64 (margin 1.44e+03)
    * - band_settle_enable
      - ≤ 2000 ns
-     - 74.5 (margin 1.93e+03)
-     - 32.6 (margin 1.97e+03)
-     - 48 (margin 1.95e+03)
-     - 50.1 (margin 1.95e+03)
+     - 74.6 (margin 1.93e+03)
+     - 32.7 (margin 1.97e+03)
+     - 48.1 (margin 1.95e+03)
+     - 50.2 (margin 1.95e+03)
    * - band_settle_code
      - ≤ 32 ns
      - 0.0275 (margin 32)
      - 0.0375 (margin 32)
      - 0.0375 (margin 32)
      - 0.0375 (margin 32)
+   * - in_lock_gain
+     - ≥ 0.9
+     - 0.98 (margin 0.0803)
+     - 0.908 (margin 8.400e-03)
+     - 0.939 (margin 0.039)
+     - 1.01 (margin 0.114)
+   * - in_lock_gain_cold
+     - ≥ 0.9
+     - 0.98 (margin 0.0803)
+     - 0.908 (margin 8.400e-03)
+     - 0.96 (margin 0.06)
+     - 0.954 (margin 0.0539)
+   * - in_lock_gain_hot
+     - ≥ 0.9
+     - 0.98 (margin 0.0803)
+     - 0.908 (margin 8.400e-03)
+     - 0.939 (margin 0.039)
+     - 0.939 (margin 0.0391)
    * - pump_systematic
      - ≤ 0.5 %
-     - 0.187 (margin 0.313)
-     - 0.394 (margin 0.106)
-     - 0.326 (margin 0.174)
-     - 0.239 (margin 0.261)
+     - 0.368 (margin 0.132)
+     - 0.389 (margin 0.111)
+     - 0.325 (margin 0.175)
+     - 0.671 (margin -0.171)
    * - pump_systematic_cold
      - ≤ 0.5 %
-     - 0.187 (margin 0.313)
-     - 0.394 (margin 0.106)
-     - 0.287 (margin 0.213)
-     - 0.212 (margin 0.288)
+     - 0.368 (margin 0.132)
+     - 0.389 (margin 0.111)
+     - 0.283 (margin 0.217)
+     - 0.428 (margin 0.0723)
    * - pump_systematic_hot
      - ≤ 0.5 %
-     - 0.187 (margin 0.313)
-     - 0.394 (margin 0.106)
-     - 0.326 (margin 0.174)
-     - 0.24 (margin 0.26)
+     - 0.368 (margin 0.132)
+     - 0.389 (margin 0.111)
+     - 0.325 (margin 0.175)
+     - 0.419 (margin 0.0814)
    * - divider_count
      - ≥ 1
      - 1 (margin 0)
@@ -1281,21 +1320,9 @@ crossing (0.106%), ``window_margin`` at ss with R and C low (36.8 MHz) and
      - 1 (margin 0)
    * - window_margin
      - ≥ 0 MHz
-     - 147 (margin 147)
-     - 157 (margin 157)
-     - 36.8 (margin 36.8)
-     - 65.2 (margin 65.2)
-   * - window_margin_passives_high
-     - ≥ 0 MHz
-     - 147 (margin 147)
-     - 46.4 (margin 46.4)
-     - 36.8 (margin 36.8)
-     - 65.2 (margin 65.2)
-   * - window_margin_passives_low
-     - ≥ 0 MHz
-     - 210 (margin 210)
-     - 157 (margin 157)
-     - 36.8 (margin 36.8)
-     - 65.2 (margin 65.2)
+     - 146 (margin 146)
+     - 156 (margin 156)
+     - 37.5 (margin 37.5)
+     - 65.1 (margin 65.1)
 
 .. end generated: crossings

@@ -83,11 +83,12 @@ First review
        corner, and the ``logic`` case ``standby``. The standby exit on
        transistors (``make standby-exit`` at tt, ss and ff, recorded in
        ``doc/results/standby_exit.csv``) restarts the ring within 1.04 ns of
-       ``osc_en`` and relocks in 116 to 172 ns, and the model bench takes its
-       ring restart delay from that record. The model relocks in 40 to 52 ns,
-       more than 20% apart, because its divider does not wait for the ring
-       edge after the release (note on the model's relock); that mend is
-       listed in the pending file
+       ``osc_en`` and relocks in 116 to 172 ns. The same run makes the
+       behavioural model's exit at the same band and control, with the
+       divider held after the release until the ring's first edge, and the
+       two phase errors agree edge by edge within 2.71 to 4.97% of the first
+       error (note on the model's relock). The model bench takes its ring
+       restart and divider wait from that record
    * - DR-6
      - Four-bit fields cannot hold N = 16, and a writable ``icp`` of 0 never
        locks.

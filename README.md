@@ -55,6 +55,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | band_settle_code (own) | ≤ 32 ns | 0.0275 / 0.0375 | 0.0275 / 0.0375 | 0.0275 / 0.0375 | `osc`, schematic | met |
 | preset_settle (own) | ≤ 2000 ns | 570 | 803 | 389 | `pump`, schematic | met |
 | servo_margin (own) | ≥ 45 deg | 67.4 | 79 | 59 | `pump`, schematic | met |
+| servo_margin_cold (own) | ≥ 45 deg |  |  |  | `pump`, schematic | no figure |
 | cm_headroom (own) | ≥ 0 nA | 82.9 | 46.9 | 118 | `pump`, schematic | met |
 | cm_overshoot (own) | ≤ 10 % | 0 | 0 | 0 | `pump`, schematic | met |
 | cm_settle (own) | ≤ 7 us | 3.48 | 6.19 | 2.01 | `pump`, schematic | met |
@@ -97,7 +98,7 @@ The four planted faults are patches under `tests/faults/` that signoff applies t
 | `v2i` | 3 | 0.1 | | |
 | `logic_rtl` | 1 | under 0.1 | `lock_detector_clears` | under 0.1 |
 
-The standby exit on transistors is a make target and not part of CI: `make standby-exit` took 365, 403 and 347 s of CPU at tt, ss and ff.
+The standby exit is a make target and not part of CI: `make -j3 standby-exit` at commit 57541eb took 431, 529 and 502 s of CPU at tt, ss and ff for the transistor and model exits, and 213, 200 and 251 s for the block measurements that give the model its parameters. The model's exit followed the transistors' edge by edge within 3.16, 2.71 and 4.97% of the first error, and relocked in 128, 180 and 120 ns against 124, 172 and 116 ns on transistors (`doc/results/standby_exit.csv`).
 
 `doc/failures/ci-cpu.md` lists what was cut to come down from 247.6 minutes, with no row eased and no corner dropped. The common-mode step of the `pump` bench adds 47 to 131 s a corner, most at ss, where its tail is longest.
 

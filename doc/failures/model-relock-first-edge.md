@@ -16,7 +16,7 @@ With the ring running through `div_rst`, the behavioural divider now waits `ring
 
 The wait is taken from the recorded exit at the corner. It is the first error less the divider delay that the model bench measures and less the model's own line delay of 16 ps from the reference edge to `div_rst`, which a unit test measures through the logic's bridges. The model's first error after an exit is then the transistors'. The wait is 142.7 ps at tt, 198.6 ps at ss and 175.7 ps at ff.
 
-The model bench must set the wait with `model.exit_ring_wait` after it reads the ring restart from the same record. That call is not yet in `bench/model.py`, and the figures after the fix below were made with it added.
+The model bench takes the wait that the recorded exit gave its own model (`ring_wait_ps`, read with `model.recorded_ring_wait`), after it reads the ring restart from the same record, and prints it as `ring_wait_ps`.
 
 ## Result
 
@@ -46,4 +46,13 @@ Every figure below comes from `make standby-exit` at commit 85c3222, with the tr
 
 The model agrees within 20% at every corner. The largest difference falls in the first five edges, where the error is largest and the model's falls a few picoseconds faster per edge. Between 1.8 and 4.2 ps of it is there at the first edge. The wait is the first error less the model's delays on the assumption that 16 ring periods make one reference period, but the model's band table, measured by the block benches, puts the band 2.3 to 3.2 MHz above 4 GHz at the exit's control (band 21 at 4.0026 GHz at −51.2 mV at tt), so 16 periods end 2.3 to 3.2 ps early. The undershoot is deeper in the model (−30.8 ps against −28.7 ps at tt, −37.4 ps against −34.0 ps at ss, −39.6 ps against −34.3 ps at ff), and the relock times now differ by 3.2%, 4.7% and 3.4% at tt, ss and ff.
 
-The model bench still prints `relock_agreement_pct` from its relock with the logic, on the logic's band, against the transistor relock. The recorded edge-by-edge figure is read with `model.recorded_exit_agreement` and the recorded wait with `model.recorded_ring_wait`.
+The model bench no longer compares its own relock time with the transistors', since the two run on different bands. It prints `relock_transistor_ns` beside its `relock_ns` and the recorded edge-by-edge figure as `exit_agreement_pct` (`model.recorded_exit_agreement`), and the row `review_dr5_relock_agreement` is closed.
+
+`make -j3 standby-exit` was run again at commit 57541eb, after the servo's zero resistor went into the pump, and the records now come from that run (schematic and model):
+
+| Corner | Transistor first error | Agreement | Transistor relock | Model relock | CPU of the exits | CPU of the block measurements |
+|---|---|---|---|---|---|---|
+| tt | 178.5 ps | 3.16% | 124 ns | 128 ns | 431 s | 213 s |
+| ss | 241.2 ps | 2.71% | 172 ns | 180 ns | 529 s | 200 s |
+| ff | 206.9 ps | 4.97% | 116 ns | 120 ns | 502 s | 251 s |
+
