@@ -25,13 +25,19 @@ SEEDS = range(1, 21)
 SIGMA_VT = 0.015
 DRIVE = "1k"
 EDGE = 20e-12
-# Read each held phase over its last 0.5 ns, which starts 1 ns after its edge. When the
-# hold opens, each servo output slews to a rail and couples into the held output through
-# its input devices for up to 0.9 ns, and that charge is not a current mismatch.
+# Hold each phase for 2.5 ns and read it over its last 0.5 ns. The UP phase leaves each
+# idle node at a rail, so in the DN phase its hold capacitor swings across the whole supply
+# on the pump current, which takes about 1.3 ns at icp 10 with 42 fF, and the moving node
+# pulls on the held outputs' currents. When a hold opens, each servo output also slews to a
+# rail and couples into the held output for up to 0.9 ns. The mean over the 0.5 ns before
+# the window must agree within SETTLE_PCT, so a phase that is still moving fails.
 UP_START = 0.1e-9
-SWAP = 1.6e-9
-STOP = 3.1e-9
+HOLD = 2.5e-9
+SWAP = UP_START + HOLD
+STOP = SWAP + HOLD
 WINDOW = 0.5e-9
+SETTLE_PCT = 0.05
+PHASES = ("up", "dn")
 CM_POINTS = 9
 CM_MARGIN = 0.15
 CM_ERROR = 0.03
@@ -163,12 +169,32 @@ def figure_table(figures, keys, name):
     return [figures[key] for key in keys]
 
 
-def sweep_points(figures, count, name):
-    """SweepPoints of a sweep deck of count instances, from its printed figures."""
+def drift_pct(now, before):
+    """Change of a current from the window before to its own window, in percent of the current."""
+    now, before = float(now), float(before)
+    if not (np.isfinite(now) and np.isfinite(before)) or now == 0:
+        raise measure.MeasureError(f"currents {before} and {now} give no drift")
+    return 100 * abs(now - before) / abs(now)
+
+
+def sweep_points(figures, count, name, settle=SETTLE_PCT):
+    """SweepPoints of a sweep deck of count instances, from its printed figures.
+
+    Each held phase's differential current must agree with its mean over the window
+    before within settle percent.
+    """
     points = []
     for k in range(count):
-        keys = [f"{phase}_{side}{k}" for phase in ("idle", "up", "dn") for side in "pn"]
-        points.append(SweepPoint(*figure_table(figures, keys, name)))
+        keys = [f"{phase}_{side}{k}" for phase in ("idle",) + PHASES for side in "pn"]
+        point = SweepPoint(*figure_table(figures, keys, name))
+        early = figure_table(figures, [f"early_{phase}_{side}{k}" for phase in PHASES for side in "pn"], name)
+        for phase, now, (high, low) in zip(PHASES, (point.up, point.dn), (early[:2], early[2:])):
+            drift = drift_pct(now, (high - low) / 2)
+            if drift > settle:
+                raise measure.MeasureError(
+                    f"{name}: the {phase.upper()} current of instance {k} still moves by {drift:.3f}% "
+                    f"into its window, more than {settle}%")
+        points.append(point)
     return points
 
 
@@ -273,20 +299,21 @@ def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=Fals
     body = sweep_body(code, levels, cell, extra, bias)
     if start:
         body.append(sim.nodesets(start))
-    up_from, dn_from = SWAP - WINDOW, STOP - WINDOW
+    ends = dict(zip(PHASES, (SWAP, STOP)))
     control = [f"tran 2p {STOP:.4e} 0 5p"]
     for k in range(len(levels)):
         # ngspice counts source current from + through the source, which is the current
         # that the pump pushes into the held output
-        control += [
-            f"meas tran idle_p{k} avg i(v_p{k}) from=20p to={UP_START:.4e}",
-            f"meas tran idle_n{k} avg i(v_n{k}) from=20p to={UP_START:.4e}",
-            f"meas tran up_p{k} avg i(v_p{k}) from={up_from:.4e} to={SWAP:.4e}",
-            f"meas tran up_n{k} avg i(v_n{k}) from={up_from:.4e} to={SWAP:.4e}",
-            f"meas tran dn_p{k} avg i(v_p{k}) from={dn_from:.4e} to={STOP:.4e}",
-            f"meas tran dn_n{k} avg i(v_n{k}) from={dn_from:.4e} to={STOP:.4e}",
-        ]
-        control += [f"print {phase}_{side}{k}" for phase in ("idle", "up", "dn") for side in "pn"]
+        for side in "pn":
+            control.append(f"meas tran idle_{side}{k} avg i(v_{side}{k}) from=20p to={UP_START:.4e}")
+            for phase, end in ends.items():
+                control += [
+                    f"meas tran {phase}_{side}{k} avg i(v_{side}{k}) from={end - WINDOW:.4e} to={end:.4e}",
+                    f"meas tran early_{phase}_{side}{k} avg i(v_{side}{k}) "
+                    f"from={end - 2 * WINDOW:.4e} to={end - WINDOW:.4e}",
+                ]
+        control += [f"print {phase}_{side}{k}" for phase in ("idle",) + PHASES for side in "pn"]
+        control += [f"print early_{phase}_{side}{k}" for phase in PHASES for side in "pn"]
     figures = sim.run(corner, name, "\n".join(body), "\n".join(control), stop=STOP)
     return sweep_points(figures, len(levels), name)
 

@@ -24,6 +24,8 @@ def sweep_figures(points):
         for field, value in point._asdict().items():
             phase, side = field.split("_")
             figures[f"{phase}_{side}{k}"] = value
+            if phase != "idle":
+                figures[f"early_{phase}_{side}{k}"] = value
     return figures
 
 
@@ -53,6 +55,69 @@ def test_sweep_figure_not_a_number_fails():
     figures["dn_p0"] = math.nan
     with pytest.raises(sim.SimError):
         pump.sweep_points(figures, 1, "sweep")
+
+
+def test_drift_of_a_known_change():
+    assert pump.drift_pct(-32.1e-6, -31.97e-6) == pytest.approx(100 * 0.13 / 32.1)
+    assert pump.drift_pct(50e-6, 51e-6) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("now, before", [(0.0, 1e-6), (math.nan, 1e-6), (1e-6, math.inf)])
+def test_garbled_drift_input_fails(now, before):
+    with pytest.raises(measure.MeasureError):
+        pump.drift_pct(now, before)
+
+
+def test_sweep_points_within_the_settling_limit_pass():
+    figures = sweep_figures([POINT])
+    # 0.04% of the 50 uA DN current, on one side only
+    figures["early_dn_p0"] -= 2 * 0.0004 * 50e-6
+    assert pump.sweep_points(figures, 1, "sweep") == [POINT]
+
+
+@pytest.mark.parametrize("phase", ["up", "dn"])
+def test_sweep_points_of_a_phase_still_moving_fail(phase):
+    figures = sweep_figures([POINT, POINT])
+    # 0.4% on the second instance, as the DN current read 1.0 ns after its edge
+    figures[f"early_{phase}_n1"] += 2 * 0.004 * 50e-6
+    with pytest.raises(measure.MeasureError, match=f"{phase.upper()} current of instance 1"):
+        pump.sweep_points(figures, 2, "sweep")
+
+
+def test_sweep_points_settling_limit_is_applied():
+    figures = sweep_figures([POINT])
+    figures["early_up_p0"] += 2 * 0.002 * 49e-6
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_points(figures, 1, "sweep")
+    assert pump.sweep_points(figures, 1, "sweep", settle=0.25) == [POINT]
+
+
+@pytest.mark.parametrize("key", ["early_up_p0", "early_dn_n0"])
+def test_sweep_without_the_window_before_fails(key):
+    figures = sweep_figures([POINT])
+    del figures[key]
+    with pytest.raises(sim.SimError):
+        pump.sweep_points(figures, 1, "sweep")
+
+
+def test_sweep_deck_reads_each_phase_over_its_last_window(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(corner, name, body, control, stop=None):
+        seen["control"], seen["stop"] = control, stop
+        return sweep_figures([POINT])
+
+    monkeypatch.setattr(pump.sim, "run", run)
+    assert pump.sweep_run(None, "sweep", 10, (0.0,)) == [POINT]
+    assert seen["stop"] == pytest.approx(pump.STOP)
+    assert pump.SWAP - pump.UP_START == pytest.approx(pump.STOP - pump.SWAP)
+    assert pump.SWAP - pump.UP_START >= 4 * pump.WINDOW
+    lines = seen["control"].splitlines()
+    for phase, end in (("up", pump.SWAP), ("dn", pump.STOP)):
+        window = next(line for line in lines if line.startswith(f"meas tran {phase}_p0 "))
+        early = next(line for line in lines if line.startswith(f"meas tran early_{phase}_p0 "))
+        assert f"from={end - pump.WINDOW:.4e} to={end:.4e}" in window
+        assert f"from={end - 2 * pump.WINDOW:.4e} to={end - pump.WINDOW:.4e}" in early
 
 
 def test_offset_of_pulse_charge_and_idle_load():
