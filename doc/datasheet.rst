@@ -1145,15 +1145,20 @@ named under Results in its circuits (schematic block measurements; the
 ``model`` bench runs the behavioural loop on them). The results files say
 that the tree held uncommitted changes, which were the doubled-wire results
 that ``make wire2`` had just written into it. Every row that CI holds held
-at every crossing but one:
+at every crossing but one, and that miss came from the bench:
 
-- ``pump_systematic`` reads 0.671% against 0.5% at ff with R and C 20%
-  high, where the same crossing read 0.239% at commit 51ad441, before the
-  pump's hold capacitors. With the capacitors alone 20% high, icp 10 gains
-  about +0.4% of offset at every control level, and with the resistors
-  alone it reads 0.247%, so the capacitors and not the resistors move it.
-  The case stands in ``signoff/pending`` until its cause is found and
-  mended, and the row at the sign-off corners is not affected.
+- ``pump_systematic`` read 0.671% against 0.5% at ff with R and C 20%
+  high. The seed-free sweep read the DN current while each idle node was
+  still swinging across the supply after the UP phase, which with the
+  capacitors 20% high took longer than the sweep's 1.0 ns before its window
+  (the pump note on systematic mismatch with the passives 20% high). The
+  sweep now holds each phase for 2.5 ns and fails if a current still moves
+  in its window. Rerun with that sweep
+  (``signoff sim signoff/leyrelock.toml pump_dc --corner ff --at rscale=1.2
+  --at cscale=1.2`` at commit 425b608, schematic), the crossing reads
+  0.235%, 0.213% at 0.665 V and −40 °C and 0.237% at 0.665 V and 125 °C.
+  The table below still shows the crossing run's 0.671%, and its other
+  ``pump_dc`` figures also come from the earlier sweep.
 
 The stretch row ``bandwidth_high_tight`` misses at ss and −40 °C
 (11.8 MHz against 11.3 MHz); it gates nothing, and it misses at the ff

@@ -17,3 +17,5 @@ The figures below are from the schematic, each from `signoff sim signoff/leyrelo
 At tt and ff the worst point is icp 10 at −0.3 V, where the common-mode resistors' differential load (about 90 nA at ff) adds to an excess of UP over DN. Part of that excess is the charge that each track switch leaves on its hold capacitor when it opens. With 2 pF hold capacitors in a copy of the deck, the ff figure with the earlier windows fell from 0.516% to 0.453%. The hold capacitors were left at 1 pF, since the sweep meets 0.5% without the change.
 
 The hold capacitors are now 2 pF, with lvt track switches (see Systematic mismatch at the hot low-supply crossing).
+
+Each phase is now held for 2.5 ns and read with a settling check (see Systematic mismatch with the passives 20% high).
