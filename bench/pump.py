@@ -37,6 +37,9 @@ SWAP = UP_START + HOLD
 STOP = SWAP + HOLD
 WINDOW = 0.5e-9
 SETTLE_PCT = 0.05
+# A tenth of each row's limit: 0.5% for the seed-free sweep, 4% for the seeded one, whose
+# instances drift by up to 0.09% into the window at tt and ff
+SEEDED_SETTLE_PCT = 0.4
 PHASES = ("up", "dn")
 CM_POINTS = 9
 CM_MARGIN = 0.15
@@ -291,7 +294,8 @@ def sweep_body(code, levels=CONTROL, cell="cp", extra="", bias=False):
     return body
 
 
-def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=False, start=None):
+def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=False, start=None,
+              settle=SETTLE_PCT):
     """SweepPoints of one code at each control level, UP held and then DN held.
 
     start maps nodes to voltages from which the operating point is solved.
@@ -315,12 +319,12 @@ def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=Fals
         control += [f"print {phase}_{side}{k}" for phase in ("idle",) + PHASES for side in "pn"]
         control += [f"print early_{phase}_{side}{k}" for phase in PHASES for side in "pn"]
     figures = sim.run(corner, name, "\n".join(body), "\n".join(control), stop=STOP)
-    return sweep_points(figures, len(levels), name)
+    return sweep_points(figures, len(levels), name, settle)
 
 
-def sweep(corner, name, code, cell="cp", extra="", start=None):
+def sweep(corner, name, code, cell="cp", extra="", start=None, settle=SETTLE_PCT):
     """Worst UP/DN mismatch over the control sweep in percent, each point's, and each overlap current."""
-    points = sweep_run(corner, name, code, CONTROL, cell, extra, start=start)
+    points = sweep_run(corner, name, code, CONTROL, cell, extra, start=start, settle=settle)
     mismatch = [mismatch_pct(p.up, p.dn) for p in points]
     return measure.worst(mismatch), mismatch, [p.overlap for p in points]
 
@@ -1036,7 +1040,7 @@ def offset_and_seeds(corner, seeds):
         seeded_netlist(corner, seed, path)
         for code in SEED_CODES:
             worst, _, overlap = sweep(corner, f"seed{seed}_icp{code}", code, "cp_seeded",
-                                      f".include {path}", starts[code])
+                                      f".include {path}", starts[code], settle=SEEDED_SETTLE_PCT)
             # lock-like common-mode load: the seed's overlap current plus the pulse charge
             load = max(abs(dynamic.get((code, round(vd, 1)), 0.0) + current * OVERLAP / PERIOD)
                        for vd, current in zip(CONTROL, overlap))

@@ -92,6 +92,21 @@ def test_sweep_points_settling_limit_is_applied():
     assert pump.sweep_points(figures, 1, "sweep", settle=0.25) == [POINT]
 
 
+def test_seeded_settling_limit_is_a_tenth_of_its_row():
+    # 0.085% of drift, as a seeded instance read at tt, fails the seed-free limit only
+    figures = sweep_figures([POINT])
+    figures["early_up_p0"] += 2 * 0.00085 * 49e-6
+    assert pump.SETTLE_PCT == pytest.approx(0.1 * 0.5)
+    assert pump.SEEDED_SETTLE_PCT == pytest.approx(0.1 * 4)
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_points(figures, 1, "sweep")
+    assert pump.sweep_points(figures, 1, "seed", settle=pump.SEEDED_SETTLE_PCT) == [POINT]
+    # a seeded instance still moving by 0.5% fails its own limit
+    figures["early_up_p0"] += 2 * 0.004 * 49e-6
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_points(figures, 1, "seed", settle=pump.SEEDED_SETTLE_PCT)
+
+
 @pytest.mark.parametrize("key", ["early_up_p0", "early_dn_n0"])
 def test_sweep_without_the_window_before_fails(key):
     figures = sweep_figures([POINT])

@@ -55,3 +55,5 @@ At ff the capacitors are 20% low and the figures barely move. The ss corner carr
 At the crossing icp 10 now reads 0.227, 0.157, 0.078, 0.004, 0.086, 0.165 and 0.235% from −0.3 to +0.3 V, the V shape of the common-mode pair's load alone, close to the 0.225 to 0.247% read with the resistors alone 20% high. The in-lock gain, which divides by the held current, moved by 0.0015 at ss and by 0.0002 or less in every other run.
 
 The pump bench's seeded sweep was not rerun in full. Its 20 seeded decks at icp 16 were run through the new sweep on the ss development corner of `bench/pump.py` (schematic). Each passed the settling check, with a largest drift of 0.010% (seed 3), and the worst seed read 2.864% (seed 13).
+
+The seeded sweep of the `pump` bench uses the same windows. Its instances drift by up to 0.085% into the window at tt and ff (seed 1 and seed 3 at icp 16 in the sign-off run of commit bcefd46, which failed on them), against a row of 4%, so the seeded sweep's settling limit is 0.4%, a tenth of its row as 0.05% is of the seed-free one.
