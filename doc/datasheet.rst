@@ -228,7 +228,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit a72483a
+Every figure below comes from the sign-off run of commit c476ea4
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -283,7 +283,7 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
    * - pump_mismatch
      - ≤ 4 %
      -  
-     - 2.87
+     - 2.86
      -  
      - ``pump``, schematic
      - met
@@ -297,50 +297,50 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
    * - phase_margin
      - ≥ 50 deg
      - 61.7
-     - 63.7
-     - 58.6
+     - 63.6
+     - 58.9
      - ``model``, model
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 6.87
-     - 5.31
-     - 9
+     - 6.92
+     - 5.35
+     - 9.04
      - ``model``, model
      - met
    * - bandwidth_high
      - ≤ 16 MHz
      - 10.8
-     - 7.92
-     - 15.3
+     - 8
+     - 14.9
      - ``model``, model
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 6.87
-     - 5.31
-     - 9
+     - 6.92
+     - 5.35
+     - 9.04
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 10.8
-     - 7.92
-     - 15.3
+     - 8
+     - 14.9
      - ``model``, model
      - stretch, missed at ff
    * - random_jitter
      - ≤ 5 ps
-     - 3.16
-     - 3.6
-     - 2.81
+     - 3.17
+     - 3.61
+     - 2.8
      - ``model``, model
      - met
    * - relock
      - ≤ 1500 ns
-     - 44
-     - 52
-     - 40
+     - 60
+     - 152
+     - 112
      - ``model``, model
      - met
    * - lock_typical
@@ -359,23 +359,23 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - static_phase_error
      - ≤ 20 ps
-     - 0.297
-     - 1.25
-     - 0.277
+     - 0.353
+     - 1.28
+     - 0.29
      - ``loop``, schematic
      - met
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 0.297
-     - 1.25
-     - 0.277
+     - 0.353
+     - 1.28
+     - 0.29
      - ``loop``, schematic
      - met
    * - reference_spur
      - ≤ -33 dBc
-     - -65.3
-     - -65.5
-     - -80.7
+     - -79
+     - -91.3
+     - -73
      - ``loop``, schematic
      - met
    * - power
@@ -387,9 +387,9 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - model_agreement
      - ≤ 20 %
-     - 3.31
-     - 3.18
-     - 3.02
+     - 3.29
+     - 3.17
+     - 2.96
      - ``loop``, schematic
      - met
    * - logic_cases
@@ -464,23 +464,23 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - servo_margin (own)
      - ≥ 45 deg
-     - 67.4
-     - 79
-     - 59
+     - 78.9
+     - 86.9
+     - 69.7
      - ``pump``, schematic
      - met
    * - servo_margin_cold (own)
      - ≥ 45 deg
-     -  
-     -  
-     -  
+     - 71.6
+     - 71.5
+     - 70
      - ``pump``, schematic
-     - no figure
+     - met
    * - cm_headroom (own)
      - ≥ 0 nA
-     - 82.9
-     - 46.9
-     - 118
+     - 83.1
+     - 47
+     - 119
      - ``pump``, schematic
      - met
    * - cm_overshoot (own)
@@ -492,30 +492,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - cm_settle (own)
      - ≤ 7 us
-     - 3.48
-     - 6.19
-     - 2.01
+     - 3.49
+     - 6.21
+     - 2.02
      - ``pump``, schematic
      - met
    * - in_lock_gain (own)
      - ≥ 0.9
-     - 0.962
+     - 0.96
      - 0.958
-     - 1.01
+     - 1
      - ``pump_dc``, schematic
      - met
    * - in_lock_gain_cold (own)
      - ≥ 0.9
-     - 0.981
-     - 0.983
-     - 0.95
+     - 0.973
+     - 0.98
+     - 0.945
      - ``pump_dc``, schematic
      - met
    * - in_lock_gain_hot (own)
      - ≥ 0.9
      - 0.942
      - 0.958
-     - 0.909
+     - 0.908
      - ``pump_dc``, schematic
      - met
    * - rtl_cases (own)
@@ -534,30 +534,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - pump_offset (own)
      - ≤ 20 ps
-     - 3.83
-     - 4.05
-     - 3.72
+     - 3.81
+     - 4.03
+     - 3.7
      - ``pump``, schematic
      - met
    * - pump_systematic (own)
      - ≤ 0.5 %
-     - 0.315
-     - 0.351
-     - 0.354
+     - 0.265
+     - 0.162
+     - 0.35
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_cold (own)
      - ≤ 0.5 %
-     - 0.26
-     - 0.379
-     - 0.321
+     - 0.241
+     - 0.191
+     - 0.318
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_hot (own)
      - ≤ 0.5 %
-     - 0.305
-     - 0.351
-     - 0.392
+     - 0.269
+     - 0.162
+     - 0.389
      - ``pump_dc``, schematic
      - met
    * - divider_count (own)
@@ -707,44 +707,36 @@ verdict of each row). The ``logic`` bench is left out, because its cases run
 around a behavioural loop whose parameters are case inputs and carry no wire
 load.
 
-The figures at ``wire = 1`` are those of the sign-off run of commit
-a72483a named under Results, and those at ``wire = 2`` come from
-``make wire2`` at commit 51ad441. Both simulate the schematic, since no
-layout is drawn. ``make wire2`` was not run again after the changes that
-cut the CPU of sign-off (warm band runs, two periods a band control, the
-model's held standby, the ``osc_window`` bench, finer steps only around
-pulses and edges, and a narrower fine zone at each edge of the behavioural
-oscillator). In the sign-off runs of the commits between, those changes
-moved the oscillator figures by under 1 MHz and the model's bandwidth by
-under 1%. Nor was it run after the pump gained its idle-node hold
-capacitors and the 16 pF hold on each sink gate, so the ``pump``,
-``pump_dc``, ``loop`` and ``model`` figures at ``wire = 2`` belong to the
-earlier pump. The ``v2i``, ``logic_rtl`` and ``osc_window`` benches and the
-in-lock gain, servo margin and common-mode step rows came later than that
-``make wire2`` run, so they have no ``wire = 2`` figure. Every row that CI holds also held with the wire loads
-doubled. The only misses at ``wire = 2`` are the two stretch bandwidth rows,
-which miss at ``wire = 1`` too.
+The figures at ``wire = 1`` are those of the sign-off run named under
+Results, and those at ``wire = 2`` come from ``make wire2`` at commit
+689245e, whose circuits are those of that run. Both simulate the schematic,
+since no layout is drawn. The pump benches of the ``make wire2`` run read
+the seed-free sweep 1.0 ns after each held edge, before the sweep was
+found to read the DN current while the idle nodes still swung (the pump
+note on systematic mismatch with the passives 20% high), so its
+``pump_systematic`` figures are 0.01 to 0.2% higher than the sweep now
+reads, most at ss. Every row that CI holds also held with the wire loads
+doubled. The only misses at ``wire = 2`` are the two stretch bandwidth
+rows, which miss at ``wire = 1`` too.
 
-The changes below compare ``wire = 2`` with ``wire = 1`` on the earlier pump. Few margins moved, because the added loads are small: 0.15 fF more on each
-net inside a block and 1 fF more on each net between blocks. The ring, whose
-nodes switch at the output frequency, moved most.
+Few margins moved, because the added loads are small: 0.15 fF more on each
+net inside a block and 1 fF more on each net between blocks. The ring,
+whose nodes switch at the output frequency, and the pump's switched nodes
+moved most.
 
 - The ring is under 1% slower with the extra load on its stage nodes and
-  buffers, so ``range_high`` lost 26 MHz of its 266 MHz margin at ss and
-  125 °C (the largest relative change, −10%), and ``range_low`` gained
-  13 MHz at ff.
-- ``static_phase_error`` rose from 2.48 ps to 2.97 ps worst case, and the
-  ``reference_spur`` and ``model_agreement`` figures moved by a few dB and
-  a few percent. These rows come from one locked run of the transistor
-  loop at each corner, and their figures vary with the phase at which that
-  run stops (−82.4, −76.4 and −73.2 dBc of spur at tt, ss and ff at
-  ``wire = 1`` with the earlier pump, −78.2, −70.4 and −74.8 dBc at ``wire = 2``). They keep at
-  least 17 ps and 37 dB of margin.
-- ``window_margin`` and its two passive rows moved by 3 to 4 MHz, in
-  either direction.
-- The pump rows moved by at most 0.23 ps of offset, 0.003% of systematic
-  mismatch and 1.7 nA of headroom, a few percent of their margins. The
-  seeded mismatch stayed at 2.87% at ss.
+  buffers, so ``range_high`` lost about 26 MHz of its margin at ss and
+  125 °C (4.239 GHz at ``wire = 2``).
+- ``in_lock_gain_hot`` is the tightest row with doubled wire: 0.9015
+  against 0.9 at ff, 0.665 V and 125 °C, where ``wire = 1`` reads
+  0.9085. The extra load on the switched drains costs about 0.007
+  of it, as estimated by hand in the review of the pump with its hold
+  capacitors.
+- ``static_phase_error`` reads 1.33 to 1.49 ps and ``reference_spur``
+  −85.1 to −77.4 dBc, both read at the settled loop, and
+  ``model_agreement`` 2.2 to 4.3%.
+- ``servo_margin`` stays at 69.4° or more, and 69.7° or more at the cold
+  low-supply crossing.
 
 ``make wire2`` runs the rows that the specification gives to one corner
 (``window_margin_passives_high`` and ``_low``, ``lock_typical``, ``power``)
@@ -801,11 +793,11 @@ that margin.
      - -0.038 (-1%)
    * - pump_mismatch
      - ≤ 4 %
-     - 2.87 (ss)
+     - 2.86 (ss)
      - 2.86 (ss wire=2.0)
-     - 1.13
      - 1.14
-     - +0.0118 (+1%)
+     - 1.14
+     - +0.0058 (+1%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -815,53 +807,53 @@ that margin.
      - +0 (+0%)
    * - phase_margin
      - ≥ 50 deg
-     - 58.6 (ff)
+     - 58.9 (ff)
      - 59.4 (ff wire=2.0)
-     - 8.58
+     - 8.86
      - 9.41
-     - +0.831 (+10%)
+     - +0.553 (+6%)
    * - bandwidth_low
      - ≥ 4 MHz
-     - 5.31 (ss)
+     - 5.35 (ss)
      - 5.2 (ss wire=2.0)
-     - 1.31
+     - 1.35
      - 1.2
-     - -0.108 (-8%)
+     - -0.146 (-11%)
    * - bandwidth_high
      - ≤ 16 MHz
-     - 15.3 (ff)
+     - 14.9 (ff)
      - 13.9 (ff wire=2.0)
-     - 0.749
+     - 1.14
      - 2.07
-     - +1.32 (+176%)
+     - +0.927 (+81%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 5.31 (ss)
+     - 5.35 (ss)
      - 5.2 (ss wire=2.0)
-     - -0.351
+     - -0.312
      - -0.458
-     - -0.108 (-31%)
+     - -0.146 (-47%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 15.3 (ff)
+     - 14.9 (ff)
      - 13.9 (ff wire=2.0)
-     - -3.95
+     - -3.56
      - -2.63
-     - +1.32 (+33%)
+     - +0.927 (+26%)
    * - random_jitter
      - ≤ 5 ps
-     - 3.6 (ss)
+     - 3.61 (ss)
      - 3.64 (ss wire=2.0)
-     - 1.4
+     - 1.39
      - 1.36
-     - -0.0422 (-3%)
+     - -0.0284 (-2%)
    * - relock
      - ≤ 1500 ns
-     - 52 (ss)
+     - 152 (ss)
      - 156 (ss wire=2.0)
-     - 1.45e+03
+     - 1.35e+03
      - 1.34e+03
-     - -104 (-7%)
+     - -4 (-0%)
    * - lock_typical
      - ≥ 1
      - 1 (tt)
@@ -878,25 +870,25 @@ that margin.
      - +0
    * - static_phase_error
      - ≤ 20 ps
-     - 1.25 (ss)
+     - 1.28 (ss)
      - 1.49 (ff wire=2.0)
-     - 18.8
+     - 18.7
      - 18.5
-     - -0.237 (-1%)
+     - -0.21 (-1%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 1.25 (ss)
+     - 1.28 (ss)
      - 1.49 (ff wire=2.0)
-     - 6.75
+     - 6.72
      - 6.51
-     - -0.237 (-4%)
+     - -0.21 (-3%)
    * - reference_spur
      - ≤ -33 dBc
-     - -65.3 (tt)
+     - -73 (ff)
      - -77.4 (ff wire=2.0)
-     - 32.3
+     - 40
      - 44.4
-     - +12.1 (+37%)
+     - +4.36 (+11%)
    * - power
      - ≤ 12 mW
      - 1.73 (tt)
@@ -906,11 +898,11 @@ that margin.
      - -0.128 (-1%)
    * - model_agreement
      - ≤ 20 %
-     - 3.31 (tt)
+     - 3.29 (tt)
      - 4.27 (ss wire=2.0)
      - 16.7
      - 15.7
-     - -0.96 (-6%)
+     - -0.98 (-6%)
    * - logic_cases
      - ≥ 6
      - 19 (tt)
@@ -983,25 +975,25 @@ that margin.
      - +0 (+0%)
    * - servo_margin
      - ≥ 45 deg
-     - 59 (ff)
+     - 69.7 (ff)
      - 69.4 (ff wire=2.0)
-     - 14
+     - 24.7
      - 24.4
-     - +10.4 (+74%)
+     - -0.32 (-1%)
    * - servo_margin_cold
      - ≥ 45 deg
-     - no figure
+     - 70 (ff temp=-40 vdd=0.665)
      - 69.7 (ff temp=-40 vdd=0.665 wire=2.0)
-     - no figure
+     - 25
      - 24.7
-     -  
+     - -0.36 (-1%)
    * - cm_headroom
      - ≥ 0 nA
-     - 46.9 (ss)
+     - 47 (ss)
      - 46.1 (ss wire=2.0)
-     - 46.9
+     - 47
      - 46.1
-     - -0.85 (-2%)
+     - -0.93 (-2%)
    * - cm_overshoot
      - ≤ 10 %
      - 0 (tt)
@@ -1011,11 +1003,11 @@ that margin.
      - +0 (+0%)
    * - cm_settle
      - ≤ 7 us
-     - 6.19 (ss)
+     - 6.21 (ss)
      - 6.22 (ss wire=2.0)
-     - 0.808
+     - 0.793
      - 0.781
-     - -0.0268 (-3%)
+     - -0.0119 (-2%)
    * - in_lock_gain
      - ≥ 0.9
      - 0.958 (ss)
@@ -1025,18 +1017,18 @@ that margin.
      - -0.0271 (-47%)
    * - in_lock_gain_cold
      - ≥ 0.9
-     - 0.95 (ff temp=-40 vdd=0.665)
+     - 0.945 (ff temp=-40 vdd=0.665)
      - 0.957 (ff temp=-40 vdd=0.665 wire=2.0)
-     - 0.0502
+     - 0.0445
      - 0.0571
-     - +0.0069 (+14%)
+     - +0.0126 (+28%)
    * - in_lock_gain_hot
      - ≥ 0.9
-     - 0.909 (ff temp=125 vdd=0.665)
+     - 0.908 (ff temp=125 vdd=0.665)
      - 0.901 (ff temp=125 vdd=0.665 wire=2.0)
-     - 9.200e-03
+     - 8.500e-03
      - 1.500e-03
-     - -0.0077 (-84%)
+     - -0.007 (-82%)
    * - rtl_cases
      - ≥ 9
      - 9 (tt)
@@ -1053,32 +1045,32 @@ that margin.
      -  
    * - pump_offset
      - ≤ 20 ps
-     - 4.05 (ss)
+     - 4.03 (ss)
      - 3.95 (ss wire=2.0)
      - 16
      - 16.1
-     - +0.101 (+1%)
+     - +0.079 (+0%)
    * - pump_systematic
      - ≤ 0.5 %
-     - 0.354 (ff)
+     - 0.35 (ff)
      - 0.355 (ss wire=2.0)
-     - 0.146
+     - 0.15
      - 0.145
-     - -0.0018 (-1%)
+     - -0.0056 (-4%)
    * - pump_systematic_cold
      - ≤ 0.5 %
-     - 0.379 (ss temp=-40 vdd=0.665)
+     - 0.318 (ff temp=-40 vdd=0.665)
      - 0.38 (ss temp=-40 vdd=0.665 wire=2.0)
-     - 0.121
+     - 0.182
      - 0.12
-     - -0.0005 (-0%)
+     - -0.0614 (-34%)
    * - pump_systematic_hot
      - ≤ 0.5 %
-     - 0.392 (ff temp=125 vdd=0.665)
+     - 0.389 (ff temp=125 vdd=0.665)
      - 0.39 (ff temp=125 vdd=0.665 wire=2.0)
-     - 0.108
+     - 0.111
      - 0.11
-     - +0.0017 (+2%)
+     - -0.0012 (-1%)
    * - divider_count
      - ≥ 1
      - 1 (tt)

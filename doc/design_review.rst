@@ -609,7 +609,14 @@ idle-node hold capacitors and the model read the in-lock gain.
      - moderate
      - Rerun ``make wire2`` and ``make crossings`` on the final design.
      - the datasheet's margin tables name the commit that they ran
-     - see the datasheet's margin tables and the section on wire loads
+     - run: ``make wire2`` and ``make crossings`` at commit 689245e, with
+       the circuits of the sign-off run. Every binding row held with the
+       wire loads doubled; ``in_lock_gain_hot`` at ff is the tightest,
+       0.9015 against 0.9. At ff with R and C 20% high ``pump_systematic``
+       read 0.671%, which the seed-free sweep caused by reading the DN
+       current while the idle nodes still swung; with the sweep mended the
+       crossing reads 0.235% (note on systematic mismatch with the passives
+       20% high). The datasheet's margin tables name these runs
    * - R7-5
      - ``.ci/run`` printed 147.5 to 175.9 minutes of CPU, and the model
        bench repeats the in-lock gain reads of ``pump_dc`` and the band
@@ -622,5 +629,9 @@ idle-node hold capacitors and the model read the in-lock gain.
        rows and its noise budget (six or seven reads a corner, each 9 to
        11 s of CPU here, not the 50 s estimated), and runs bands outside
        2.5 to 4.0 GHz at three controls (fifth round in the note on the CPU
-       of CI). The cut is 1 to 3% of the bench. The CPU of the last run is
-       in the README
+       of CI). The cut is 1 to 3% of the bench. Open: the sign-off run
+       recorded in the README printed 178.6 minutes, because the pump
+       sweeps now hold each phase for 2.5 ns so that they read settled
+       currents (about 18 minutes more) and the host ran the unchanged
+       oscillator benches 40% slower than before; the item stands in the
+       pending file

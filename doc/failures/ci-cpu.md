@@ -127,3 +127,7 @@ The loop rows moved by up to 1.1%, mostly because the gain is now read where eac
 The CPU that the bench prints moves by 20 to 50% with the load of the host: the serial block measurements at the start, which did not change, took 33 s of wall time in the run before at tt and 45 s in the run after. The cut was therefore measured in development runs of `python3 bench/model.py --dev C --workers 1`, with the bench of commit 12fe727 beside the changed one so that both saw the same load. At tt such a pair printed 364 s before against 348 s after, with the band table at 119 s against 104 s and the gain reads at 56 s for six against 54 s for five (that pair used a margin of 1%, and the margin of 2.5% reads a sixth point at tt, about 10 s more). At ff a pair printed 419 s against 416 s, with the band table at 137 s against 122 s and the gain reads at 69 s for six against 81 s for seven. So the model bench saves about 3 to 10 s a run, 1 to 3%, and the band table alone saves about 15 s. Each in-lock gain read took 9 to 11 s of CPU here, with its DC current read away from 0 V, and the gain spreads by 3 to 4.5% over the window at each corner while the operating points that could set a figure lie within 2 to 3% of one another in loop gain, so reading fewer points would leave a figure that a point not read could pass.
 
 Between worker settings of the same bench, `rj_ps` at ff read 2.77 and 2.81 ps before the change, and 2.80 and 2.79 ps after it, so the noise budget moves by about 1% from run to run. The V2I fault's rerun of the model bench and a whole `.ci/run` were not run on this change.
+
+## Sixth round, not yet done
+
+The sign-off run of commit c476ea4 printed 178.6 minutes, over the 150 minutes. The seed-free and seeded pump sweeps now hold each phase for 2.5 ns instead of 1.5 ns, because the shorter hold read the DN current while the idle nodes still swung across the supply (see Systematic mismatch with the passives 20% high). That took `pump` from 16.2 to 26.6 minutes, `pump_dc` from 10.7 to 18.7 minutes and the `servo_inputs_swapped` fault from 3.7 to 5.4 minutes against the sign-off run of commit a72483a. The unchanged `osc` and `osc_window` benches printed 14.5 and 9.7 minutes against 10.4 and 6.6 in that run, so the host was also slower. The hold is the place to cut next: the UP phase, which starts from the balanced idle node, settles in about 0.8 ns, and the seeded sweep at icp 16 swings faster than the seed-free one at icp 10.
