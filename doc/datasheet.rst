@@ -228,7 +228,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit c476ea4
+Every figure below comes from the sign-off run of commit 66014fb
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -541,7 +541,7 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - pump_systematic (own)
      - ≤ 0.5 %
-     - 0.265
+     - 0.266
      - 0.162
      - 0.35
      - ``pump_dc``, schematic
@@ -550,7 +550,7 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - ≤ 0.5 %
      - 0.241
      - 0.191
-     - 0.318
+     - 0.319
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_hot (own)
@@ -797,7 +797,7 @@ that margin.
      - 2.86 (ss wire=2.0)
      - 1.14
      - 1.14
-     - +0.0058 (+1%)
+     - +0.006 (+1%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -1056,21 +1056,21 @@ that margin.
      - 0.355 (ss wire=2.0)
      - 0.15
      - 0.145
-     - -0.0056 (-4%)
+     - -0.0053 (-4%)
    * - pump_systematic_cold
      - ≤ 0.5 %
-     - 0.318 (ff temp=-40 vdd=0.665)
+     - 0.319 (ff temp=-40 vdd=0.665)
      - 0.38 (ss temp=-40 vdd=0.665 wire=2.0)
-     - 0.182
+     - 0.181
      - 0.12
-     - -0.0614 (-34%)
+     - -0.061 (-34%)
    * - pump_systematic_hot
      - ≤ 0.5 %
      - 0.389 (ff temp=125 vdd=0.665)
      - 0.39 (ff temp=125 vdd=0.665 wire=2.0)
      - 0.111
      - 0.11
-     - -0.0012 (-1%)
+     - -0.001 (-1%)
    * - divider_count
      - ≥ 1
      - 1 (tt)

@@ -629,9 +629,8 @@ idle-node hold capacitors and the model read the in-lock gain.
        rows and its noise budget (six or seven reads a corner, each 9 to
        11 s of CPU here, not the 50 s estimated), and runs bands outside
        2.5 to 4.0 GHz at three controls (fifth round in the note on the CPU
-       of CI). The cut is 1 to 3% of the bench. Open: the sign-off run
-       recorded in the README printed 178.6 minutes, because the pump
-       sweeps now hold each phase for 2.5 ns so that they read settled
-       currents (about 18 minutes more) and the host ran the unchanged
-       oscillator benches 40% slower than before; the item stands in the
-       pending file
+       of CI). The cut is 1 to 3% of the bench. The pump sweeps' longer
+       holds, which read settled currents, took CI to 178.6 minutes; a
+       20 ps step limit through their flat held phases took a quarter of
+       it back, and the sign-off run recorded in the README printed 156.4
+       minutes, still over 150 and listed in the pending file
