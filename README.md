@@ -82,7 +82,7 @@ The four planted faults are patches under `tests/faults/` that signoff applies t
 
 ## Run time
 
-`.ci/run` printed 156.4 minutes of CPU in all for that run, and took 27 minutes on 8 cores (spec 1012 s and faults 495 s of wall time), still over the 150 minutes that keep CI inside 120 minutes on a 2-core machine, so it stands in `signoff/pending`. The run of commit c476ea4 an hour before printed 178.6 minutes with the same figures: its pump sweeps held each phase for 2.5 ns at a 5 ps step limit, and a 20 ps limit through the flat held phases took `pump` from 26.6 to 16.9 minutes and `pump_dc` from 18.7 to 12.5. The pump benches are now within 2 minutes of the run of commit a72483a (134.1 minutes), and the rest of the excess is the host: the `loop`, `osc` and `osc_window` benches, whose decks did not change, printed 32.3, 13.7 and 9.7 minutes against 25.3, 10.4 and 6.6 there. The longer holds came in so that the sweeps read settled currents (the pump note on systematic mismatch with the passives 20% high). The CPU printed moves by 20 to 40% from run to run on this machine with the load of other work on the host (the unchanged `osc` bench printed 10.4 minutes in the run of commit a72483a and 14.5 in that of commit c476ea4), so compare benches within one run. The benches printed their own CPU as follows (minutes, every corner and condition summed):
+`.ci/run` printed 156.4 minutes of CPU in all for that run, and took 27 minutes on 8 cores (spec 1012 s and faults 495 s of wall time), still over the 150 minutes that keep CI inside 120 minutes on a 2-core machine, so it stands in `signoff/pending`. The run of commit c476ea4 an hour before printed 178.6 minutes with the same figures: its pump sweeps held each phase for 2.5 ns at a 5 ps step limit, and a 20 ps limit through the flat held phases took `pump` from 26.6 to 16.9 minutes and `pump_dc` from 18.7 to 12.5. The pump benches are now within 2 minutes of the run of commit a72483a (134.1 minutes), and the rest of the excess is the host: the `osc` and `osc_window` benches, whose decks did not change, printed 13.7 and 9.7 minutes against 10.4 and 6.6 there, and the `loop` bench 32.3 against 25.3. The longer holds came in so that the sweeps read settled currents (the pump note on systematic mismatch with the passives 20% high). The CPU printed moves by 20 to 40% from run to run on this machine with the load of other work on the host (the unchanged `osc` bench printed 10.4 minutes in the run of commit a72483a and 14.5 in that of commit c476ea4), so compare benches within one run. The benches printed their own CPU as follows (minutes, every corner and condition summed):
 
 | Bench | Runs | CPU | Rerun by a fault | CPU of the fault |
 |---|---|---|---|---|
