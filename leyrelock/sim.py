@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from leyrelock import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -104,10 +106,30 @@ class Corner:
             return True
         return abs(self.vdd - own["vdd"]) < 1e-6 and abs(self.temp - own["temp"]) < 1e-6
 
+    def netlists(self, parents=PARENTS):
+        """Cell and parent files as written, with every split instance."""
+        return self.cells + [str(SPICE / f"{p}.sp") for p in parents if (SPICE / f"{p}.sp").exists()]
+
     def includes(self, parents=PARENTS):
-        files = self.header + self.cells + [str(SPICE / f"{p}.sp") for p in parents
-                                            if (SPICE / f"{p}.sp").exists()]
-        return "".join(f".include {f}\n" for f in files)
+        """Include lines of the header and of merged copies of the cell and parent files.
+
+        Seeded copies read self.cells, which keeps naming the files as written.
+        """
+        folder = self.workdir / "merged"
+        folder.mkdir(parents=True, exist_ok=True)
+        files = []
+        for source in self.netlists(parents):
+            target = folder / Path(source).name
+            if str(target) in files:
+                raise SimError(f"two netlists are named {target.name}")
+            text = Path(source).read_bytes().decode("utf-8", "surrogateescape")
+            merged = netlist.merge_parallel(text, LEAVES + PARENTS)
+            # Write through a file of this process and thread, since parallel decks may share the folder
+            partial = folder / f".{target.name}.{os.getpid()}.{threading.get_ident()}"
+            partial.write_bytes(merged.encode("utf-8", "surrogateescape"))
+            os.replace(partial, target)
+            files.append(str(target))
+        return "".join(f".include {f}\n" for f in self.header + files)
 
 
 def step_window(period, first, width, fine, coarse, name="step_window"):

@@ -118,6 +118,8 @@ The standby exit is a make target and not part of CI: `make -j3 standby-exit` at
 
 Every net inside a block carries 0.15 fF of wire and every net between blocks 1 fF, both times the corner parameter `wire`. Resistors and capacitors are ideal and scaled by the corner's `rscale` and `cscale` (±20%), because ASAP7 has none.
 
+A current copy may be drawn as many instances between the same nets, so that each one takes its own threshold offset in the seeded pump runs. The benches simulate merged copies of the cell files, written to `merged/` in the run folder, in which instances that share drain, gate, source, bulk, model and every parameter but `nfin`, and carry no `delvtrand`, become the first of them with the summed fins. Kit cells are left as they are. The seeded copies and the device counts above read the files as written. The merge is exact for BSIM-CMG, except that the 10 GΩ convergence shunt also sits on the two internal nodes of each instance, so a merged deck leaks up to about 0.1 nA less for each instance removed. At present only `cp_servo.sp` merges, from 24 devices in its pair and mirror to 4.
+
 The behavioural model is in `model/` (Verilog-A oscillator with every band and the divider, Verilog-A filter) and `leyrelock/model.py` (the deck, with the PFD and pump in XSPICE and the logic in `d_cosim` through Icarus). Its parameters come from `leyrelock/blocks.py`, which measures the blocks at the corner, and the noise budget is `leyrelock/noise.py`.
 
 ## Running it
