@@ -46,9 +46,12 @@ def codes(value, enable):
 
 PUMP_DIODE = """
 vm_cp vdd cp_source 0
-nload_cp ib_cp ib_cp cp_source vdd pmos_lvt l=40n nfin=96
-nload_copy1 copy ib_cp aux aux pmos_lvt l=40n nfin=96
-nload_copy2 copy ib_cp aux aux pmos_lvt l=40n nfin=96
+rload_cp cp_source cp_degeneration {1.5k*rscale}
+nload_cp ib_cp ib_cp cp_degeneration vdd pmos_slvt l=40n nfin=96
+rload_copy1 aux copy1_degeneration {1.5k*rscale}
+nload_copy1 copy ib_cp copy1_degeneration aux pmos_slvt l=40n nfin=96
+rload_copy2 aux copy2_degeneration {1.5k*rscale}
+nload_copy2 copy ib_cp copy2_degeneration aux pmos_slvt l=40n nfin=96
 vcopy copy 0 {0.5*vdd}"""
 
 HELD_PIN = """

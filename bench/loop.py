@@ -636,6 +636,7 @@ def main():
     print(f"kvco_ghz_v = {kvco / 1e9:.4f}")
     print(f"tau_ns = {tau * 1e9:.2f}")
     print(f"devices = {netlist.device_count(corner, 'pll')}")
+    print(f"devices_simulated = {netlist.simulated_device_count(corner, 'pll')}")
     print(f"cpu_s = {cpu:.0f}")
     print(f"wall_s = {time.time() - start:.0f}")
 

@@ -18,21 +18,23 @@ from leyrelock import charge, measure, sim
 ICP_STEP = 3.125e-6
 AMP_BIAS = 10e-6
 CODES = (10, 16)
-SEED_CODES = (16,)
+SEED_CODES = (10, 16)
 CONTROL = np.linspace(-0.3, 0.3, 7)
 SEEDS = range(1, 21)
 # threshold offset drawn for every device of the pump, in volts (one sigma)
 SIGMA_VT = 0.015
 DRIVE = "1k"
 EDGE = 20e-12
-# Hold each phase for 2.5 ns and read it over its last 0.5 ns. The UP phase leaves each
+# Hold each phase for 3 ns and read it over its last 0.5 ns. The UP phase leaves each
 # idle node at a rail, so in the DN phase its hold capacitor swings across the whole supply
-# on the pump current, which takes about 1.3 ns at icp 10 with 42 fF, and the moving node
-# pulls on the held outputs' currents. When a hold opens, each servo output also slews to a
-# rail and couples into the held output for up to 0.9 ns. The mean over the 0.5 ns before
-# the window must agree within SETTLE_PCT, so a phase that is still moving fails.
+# on the pump current, which takes about 1.3 ns at icp 10 with 42 fF. The source on that
+# node then starves and its degeneration node creeps to vdd, which couples into the shared
+# gate, so at ss with the bias block's 27 uA a 2.5 ns phase still moved by 0.075%. When a
+# hold opens, each servo output also slews to a rail and couples into the held output for up
+# to 0.9 ns. The mean over the 0.5 ns before the window must agree within SETTLE_PCT, so a
+# phase that is still moving fails.
 UP_START = 0.1e-9
-HOLD = 2.5e-9
+HOLD = 3e-9
 SWAP = UP_START + HOLD
 STOP = SWAP + HOLD
 WINDOW = 0.5e-9
@@ -68,6 +70,10 @@ HOLD_BAND = 1e-3
 HOLD_TAIL = 0.1
 STANDBY = 100e-6
 PUMP_CELLS = ("cp_servo", "cmfb_amp", "cp")
+# The bias is seeded with the pump, so each seed is one die from the core to the sources
+SEEDED_CELLS = PUMP_CELLS + ("bias",)
+# Steering states of the pump current reading, as (up, dn)
+STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
 # Common-mode step of both outputs, read on means over each reference period. A 30 mV step
 # rails the CMFB amplifier, which slews the filter at its output swing over 3.3 MOhm until
 # the error falls to about 10 mV, so the pulsed run fits only its tail below a quarter of
@@ -252,11 +258,12 @@ def logic_sources():
     return "\n".join(lines)
 
 
-def pump_instance(k, code, control, cell="cp", bias=False):
+def pump_instance(k, code, control, cell="cp", bias=False, feed=None):
     """One pump with its outputs held at vdd/2 +- control/2.
 
     Its reference currents come from ideal sources, or with bias set from a separate
-    bias generator at that code, which also gives vref.
+    bias generator at that code, which also gives vref. feed gives the ideal sources
+    the (ib_cp, ib_amp) currents that a bias generator was measured to deliver.
     """
     pins = ("up", "upb", "dn", "dnb", "pump_en", "preset")
     lines = [f"r_{pin}{k} {pin}_src {pin}{k} {DRIVE}" for pin in pins]
@@ -279,28 +286,28 @@ def pump_instance(k, code, control, cell="cp", bias=False):
     else:
         lines += [
             f"r_vref{k} vref_src vref{k} 1Meg",
-            f"i_cp{k} ib_cp{k} 0 {code * ICP_STEP:.6e}",
-            f"i_amp{k} vdd ib_amp{k} {AMP_BIAS:.3e}",
+            f"i_cp{k} ib_cp{k} 0 {(feed[0] if feed else code * ICP_STEP):.6e}",
+            f"i_amp{k} vdd ib_amp{k} {(feed[1] if feed else AMP_BIAS):.6e}",
         ]
     lines.append(f"x{k} up{k} upb{k} dn{k} dnb{k} pump_en{k} preset{k} vcp{k} vcn{k} vref{k} "
                  f"ib_cp{k} ib_amp{k} vdd 0 {cell}")
     return "\n".join(lines)
 
 
-def sweep_body(code, levels=CONTROL, cell="cp", extra="", bias=False):
+def sweep_body(code, levels=CONTROL, cell="cp", extra="", bias=False, feed=None):
     body = [extra, "vdd vdd 0 {vdd}", logic_sources()]
-    body += [pump_instance(k, code, vd, cell, bias) for k, vd in enumerate(levels)]
+    body += [pump_instance(k, code, vd, cell, bias, feed) for k, vd in enumerate(levels)]
     body.append(".option method=trap")
     return body
 
 
 def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=False, start=None,
-              settle=SETTLE_PCT):
+              settle=SETTLE_PCT, feed=None):
     """SweepPoints of one code at each control level, UP held and then DN held.
 
     start maps nodes to voltages from which the operating point is solved.
     """
-    body = sweep_body(code, levels, cell, extra, bias)
+    body = sweep_body(code, levels, cell, extra, bias, feed)
     if start:
         body.append(sim.nodesets(start))
     ends = dict(zip(PHASES, (SWAP, STOP)))
@@ -324,9 +331,9 @@ def sweep_run(corner, name, code, levels=CONTROL, cell="cp", extra="", bias=Fals
     return sweep_points(figures, len(levels), name, settle)
 
 
-def sweep(corner, name, code, cell="cp", extra="", start=None, settle=SETTLE_PCT):
+def sweep(corner, name, code, cell="cp", extra="", start=None, settle=SETTLE_PCT, feed=None):
     """Worst UP/DN mismatch over the control sweep in percent, each point's, and each overlap current."""
-    points = sweep_run(corner, name, code, CONTROL, cell, extra, start=start, settle=settle)
+    points = sweep_run(corner, name, code, CONTROL, cell, extra, start=start, settle=settle, feed=feed)
     mismatch = [mismatch_pct(p.up, p.dn) for p in points]
     return measure.worst(mismatch), mismatch, [p.overlap for p in points]
 
@@ -354,6 +361,96 @@ def held_current(point):
     """Mean of the UP and DN differential currents of a SweepPoint, once they are checked to oppose."""
     mismatch_pct(point.up, point.dn)
     return (point.up - point.dn) / 2
+
+
+class ChainPoint(NamedTuple):
+    """Currents of a bias generator and its pump at one code, with the outputs held at vdd/2.
+
+    source_p and source_n are the currents that each side's source pushes into its
+    output, and ib_cp and ib_amp what the bias generator delivers to the pump.
+    """
+    source_p: float
+    source_n: float
+    ib_cp: float
+    ib_amp: float
+
+    @property
+    def pump(self):
+        """Pump current: the mean of both sources, which the servos copy into the sinks."""
+        return (self.source_p + self.source_n) / 2
+
+
+def chain_deck(codes, bias_cell="bias", pump_cell="cp", extra=""):
+    """Deck of one bias generator and pump for each code and steering state, held still for an operating point.
+
+    The servo's holds float while UP or DN is asserted, so only the sources are read:
+    each is the output current with its side's output switch on, less the current in
+    the idle state.
+    """
+    body = [extra, "vdd vdd 0 {vdd}"]
+    for code in codes:
+        for state, (up, dn) in STATES.items():
+            k = f"{state}{code}"
+            body += [f"r_icp{bit}_{k} {'vdd' if (code >> bit) & 1 else '0'} icp{bit}_{k} 1k" for bit in range(5)]
+            body += [
+                f"r_bias_en_{k} vdd bias_en_{k} 1k",
+                f"xbias_{k} icp0_{k} icp1_{k} icp2_{k} icp3_{k} icp4_{k} bias_en_{k} ib_cp_bias_{k} ib_osc_{k} "
+                f"ib_amp_bias_{k} vref_{k} vdd 0 {bias_cell}",
+                f"n_osc_load_{k} ib_osc_{k} ib_osc_{k} 0 0 nmos_lvt l=40n nfin=25",
+                f"v_cp_{k} ib_cp_{k} ib_cp_bias_{k} 0",
+                f"v_amp_{k} ib_amp_bias_{k} ib_amp_{k} 0",
+            ]
+            for pin, level in (("up", up), ("dn", dn)):
+                body += [f"r_{pin}_{k} {'vdd' if level else '0'} {pin}_{k} {DRIVE}",
+                         f"r_{pin}b_{k} {'0' if level else 'vdd'} {pin}b_{k} {DRIVE}"]
+            body += [
+                f"r_pump_en_{k} vdd pump_en_{k} {DRIVE}",
+                f"r_preset_{k} 0 preset_{k} {DRIVE}",
+                f"v_p_{k} vcp_{k} 0 {{vdd/2}}",
+                f"v_n_{k} vcn_{k} 0 {{vdd/2}}",
+                f"x_{k} up_{k} upb_{k} dn_{k} dnb_{k} pump_en_{k} preset_{k} vcp_{k} vcn_{k} vref_{k} "
+                f"ib_cp_{k} ib_amp_{k} vdd 0 {pump_cell}",
+            ]
+            body += [f"cw_{net}_{k} {net}_{k} 0 {{1f*wire}}" for net in ("ib_cp", "ib_amp", "ib_osc", "vref")]
+    return "\n".join(body)
+
+
+def chain_points(figures, codes, name):
+    """ChainPoints by code from a chain deck's printed currents."""
+    points = {}
+    for code in codes:
+        keys = [f"i_{side}_{state}{code}" for state in STATES for side in "pn"]
+        idle_p, idle_n, up_p, up_n, dn_p, dn_n = figure_table(figures, keys, name)
+        ib_cp, ib_amp = figure_table(figures, [f"i_cp_idle{code}", f"i_amp_idle{code}"], name)
+        point = ChainPoint(up_p - idle_p, dn_n - idle_n, ib_cp, ib_amp)
+        if not (point.source_p > 0 and point.source_n > 0 and ib_cp > 0 and ib_amp > 0):
+            raise measure.MeasureError(f"{name}: icp {code} gives currents {point} of the wrong sign")
+        points[code] = point
+    return points
+
+
+def chain_currents(corner, name, codes=CODES, bias_cell="bias", pump_cell="cp", extra=""):
+    """ChainPoints by code of a bias generator and pump, from one operating point."""
+    control = ["op"]
+    for code in codes:
+        for state in STATES:
+            for side in "pn":
+                control += [f"let i_{side}_{state}{code} = i(v_{side}_{state}{code})", f"print i_{side}_{state}{code}"]
+        control += [f"let i_cp_idle{code} = i(v_cp_idle{code})", f"print i_cp_idle{code}",
+                    f"let i_amp_idle{code} = i(v_amp_idle{code})", f"print i_amp_idle{code}"]
+    figures = sim.run(corner, name, chain_deck(codes, bias_cell, pump_cell, extra), "\n".join(control))
+    return chain_points(figures, codes, name)
+
+
+def spread(currents, reference):
+    """Sigma over mean in percent of seeded currents, and the lowest and highest as a share of reference."""
+    values = np.asarray([float(x) for x in currents], dtype=float)
+    reference = float(reference)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError(f"seeded currents {list(values)} give no spread")
+    if not (np.isfinite(reference) and reference > 0):
+        raise measure.MeasureError(f"seed-free current {reference} is no reference")
+    return 100 * values.std(ddof=1) / values.mean(), values.min() / reference, values.max() / reference
 
 
 class GainPoint(NamedTuple):
@@ -926,11 +1023,11 @@ def loop_margin(freq, gain):
 
 
 def seeded_netlist(corner, seed, path):
-    """Copy of the pump cells with a drawn threshold offset on every device."""
+    """Copy of the pump cells and the bias with a drawn threshold offset on every device."""
     text = "\n".join(Path(f).read_text() for f in corner.cells)
     text += "\n" + (sim.SPICE / "cp.sp").read_text()
     found = blocks(text)
-    missing = [cell for cell in PUMP_CELLS if cell not in found]
+    missing = [cell for cell in SEEDED_CELLS if cell not in found]
     if missing:
         raise sim.SimError(f"netlist has no {', '.join(missing)}")
     rng = np.random.default_rng(seed)
@@ -970,6 +1067,7 @@ def seeded_netlist(corner, seed, path):
         return " ".join(words)
 
     copy("cp", "cp_seeded", rename)
+    copy("bias", "bias_seeded")
     path.write_text("\n".join(out) + "\n")
 
 
@@ -1029,29 +1127,50 @@ def offset_and_seeds(corner, seeds):
     print(f"cm_lock_na = {max(abs(p.common_current) for p in points) * 1e9:.2f}", flush=True)
     dynamic = {(p.code, round(p.control, 1)): p.common_current for p in points}
 
+    # Read the seed-free chain from the bias generator to the sources
+    free = chain_currents(corner, "chain_free")
+    for code, point in free.items():
+        log(f"icp {code} seed-free: ib_cp {point.ib_cp * 1e6:.3f} uA, pump {point.pump * 1e6:.3f} uA")
+
     # Solve each seeded operating point from the seed-free one
     # The seeded copies keep every instance name, so the nodes match. Without a start
     # ngspice falls back to gmin stepping, about half of each seeded run.
     starts = {code: sim.operating_point(corner, f"seed_start_icp{code}", "\n".join(sweep_body(code)))
               for code in SEED_CODES}
 
-    # measure the seeded mismatch
+    # Measure each seed's chain, then its mismatch fed with its own bias currents
     seeded, loads = [], []
+    pumps = {code: [] for code in SEED_CODES}
     for seed in list(SEEDS)[:seeds]:
         path = corner.workdir / f"pump_seed{seed}.sp"
         seeded_netlist(corner, seed, path)
+        chain = chain_currents(corner, f"chain_seed{seed}", SEED_CODES, "bias_seeded", "cp_seeded",
+                               f".include {path}")
         for code in SEED_CODES:
+            point = chain[code]
+            pumps[code].append(point.pump)
             worst, _, overlap = sweep(corner, f"seed{seed}_icp{code}", code, "cp_seeded",
-                                      f".include {path}", starts[code], settle=SEEDED_SETTLE_PCT)
+                                      f".include {path}", starts[code], settle=SEEDED_SETTLE_PCT,
+                                      feed=(point.ib_cp, point.ib_amp))
             # lock-like common-mode load: the seed's overlap current plus the pulse charge
             load = max(abs(dynamic.get((code, round(vd, 1)), 0.0) + current * OVERLAP / PERIOD)
                        for vd, current in zip(CONTROL, overlap))
-            log(f"seed {seed} icp {code}: worst mismatch {worst:.3f} %, "
-                f"common-mode load {load * 1e9:.1f} nA")
+            log(f"seed {seed} icp {code}: pump {point.pump * 1e6:.3f} uA from ib_cp {point.ib_cp * 1e6:.3f} uA, "
+                f"worst mismatch {worst:.3f} %, common-mode load {load * 1e9:.1f} nA")
             seeded.append(worst)
             loads.append(load)
     print(f"mismatch_pct = {measure.worst(seeded):.4f}", flush=True)
     print(f"cm_seed_na = {measure.worst(loads) * 1e9:.2f}", flush=True)
+
+    # Print the pump current's spread, each code and the worst
+    spreads = {code: spread(values, free[code].pump) for code, values in pumps.items()}
+    for code, (sigma, low, high) in spreads.items():
+        print(f"icp{code}_sigma_pct = {sigma:.3f}", flush=True)
+        print(f"icp{code}_low_share = {low:.4f}", flush=True)
+        print(f"icp{code}_high_share = {high:.4f}", flush=True)
+    print(f"icp_sigma_pct = {measure.worst(s for s, _, _ in spreads.values()):.3f}", flush=True)
+    print(f"icp_low_share = {measure.worst((low for _, low, _ in spreads.values()), largest=False):.4f}", flush=True)
+    print(f"icp_high_share = {measure.worst(high for _, _, high in spreads.values()):.4f}", flush=True)
     return seeded, loads
 
 

@@ -45,6 +45,12 @@ def device_count(corner, top):
     return count(subcircuits(corner.netlists()), top)
 
 
+def simulated_device_count(corner, top):
+    """Devices under top as the seed-free decks simulate them, after parallel instances are merged."""
+    paths = re.findall(r"^\.include (\S+)$", corner.includes(), re.M)
+    return count(subcircuits(paths), top)
+
+
 class NetlistError(ValueError):
     pass
 

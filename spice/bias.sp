@@ -12,13 +12,65 @@ nmi2 en_b en vdd vdd pmos_lvt l=20n nfin=1
 * nmc2 to take a small PTAT part off the step, which leaves about 107 mV and the flattest
 * current from -40 to 125 C.
 * 40 nm for low DIBL
-nmc1 ngate ngate vss vss nmos_rvt l=40n nfin=6
-nmc2 pgate ngate deg vss nmos_slvt l=40n nfin=4
-* 12.5 uA a branch
-rc deg vss {8.67k*rscale}
-* 2.5 uA a fin, the unit of the sourced outputs
-nmc3 pgate pgate vdd vdd pmos_lvt l=40n nfin=5
-nmc4 ngate pgate vdd vdd pmos_lvt l=40n nfin=5
+* Each instance carries its own threshold offset whatever its fins, and the core's devices
+* cannot be degenerated, so they are split into single instances that average the offsets.
+* 24 single fins, because one rvt offset moves ib_cp by 11% against the step
+nmc1_0 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_1 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_2 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_3 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_4 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_5 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_6 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_7 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_8 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_9 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_10 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_11 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_12 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_13 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_14 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_15 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_16 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_17 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_18 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_19 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_20 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_21 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_22 ngate ngate vss vss nmos_rvt l=40n nfin=1
+nmc1_23 ngate ngate vss vss nmos_rvt l=40n nfin=1
+* 8 instances, because one of them alone moves ib_cp by 3.5%
+nmc2_0 pgate ngate deg vss nmos_slvt l=40n nfin=2
+nmc2_1 pgate ngate deg vss nmos_slvt l=40n nfin=2
+nmc2_2 pgate ngate deg vss nmos_slvt l=40n nfin=2
+nmc2_3 pgate ngate deg vss nmos_slvt l=40n nfin=2
+nmc2_4 pgate ngate deg vss nmos_slvt l=40n nfin=2
+nmc2_5 pgate ngate deg vss nmos_slvt l=40n nfin=2
+nmc2_6 pgate ngate deg vss nmos_slvt l=40n nfin=2
+nmc2_7 pgate ngate deg vss nmos_slvt l=40n nfin=2
+* 50 uA a branch, so that the single fins keep the earlier density
+rc deg vss {2.1675k*rscale}
+* The mirror ratio sets the density step of nmc1 against nmc2, so its error reaches ib_cp at
+* about 0.4 times. 0.1 V of degeneration and 8 instances a side take one offset from 7% to
+* 0.5%. The slvt devices give back the headroom of the resistor to the drain of nmc2.
+nmc3_0 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
+nmc3_1 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
+nmc3_2 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
+nmc3_3 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
+nmc3_4 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
+nmc3_5 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
+nmc3_6 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
+nmc3_7 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
+nmc4_0 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+nmc4_1 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+nmc4_2 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+nmc4_3 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+nmc4_4 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+nmc4_5 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+nmc4_6 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+nmc4_7 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+rdeg_diode vdd deg_diode {2k*rscale}
+rdeg_copy vdd deg_copy {2k*rscale}
 
 * start-up
 * weak rvt stack, 0.5 to 1.6 uA once the core runs
@@ -35,24 +87,63 @@ nmk1 ngate en_b vss vss nmos_lvt l=20n nfin=1
 nmk2 pgate en vdd vdd pmos_lvt l=20n nfin=1
 
 * sourced outputs
-* 20 and 4 fins of the 2.5 uA unit
-nmo1 ib_osc pgate vdd vdd pmos_lvt l=40n nfin=20
-nmo2 ib_amp pgate vdd vdd pmos_lvt l=40n nfin=4
+* Degenerated like the diode, 1x and 0.2x of the core current. The copies run at 0.8 times
+* the diode's fin density with 10% more resistance. Their lower gate voltage adds a PTAT part
+* that keeps ib_osc and ib_amp within 1% of the undegenerated copies at every corner, whose
+* output conductance raised them when hot.
+* 4 instances, because one alone moves ib_osc by 7%
+nmo1_0 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=5
+nmo1_1 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=5
+nmo1_2 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=5
+nmo1_3 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=5
+rdeg_osc vdd deg_osc {2.2k*rscale}
+nmo2 ib_amp pgate deg_amp vdd pmos_slvt l=40n nfin=4
+rdeg_amp vdd deg_amp {11k*rscale}
 
 * pump current DAC
 * Each bit repeats the core's resistor branch at the same fin density instead of mirroring
 * the diode. Its drain moves with vdd like that of nmc2, and the source resistor raises the
 * output resistance, so the code current tracks the step over the resistor.
-nmb0 tap0 ngate src0 vss nmos_slvt l=40n nfin=1
-nmb1 tap1 ngate src1 vss nmos_slvt l=40n nfin=2
-nmb2 tap2 ngate src2 vss nmos_slvt l=40n nfin=4
-nmb3 tap3 ngate src3 vss nmos_slvt l=40n nfin=8
-nmb4 tap4 ngate src4 vss nmos_slvt l=40n nfin=16
-rd0 src0 vss {34.68k*rscale}
-rd1 src1 vss {17.34k*rscale}
-rd2 src2 vss {8.67k*rscale}
-rd3 src3 vss {4.335k*rscale}
-rd4 src4 vss {2.1675k*rscale}
+* Single-fin units share the bit's resistor, because one offset moves its bit by 8% against
+* the step.
+nmb0_0 tap0 ngate src0 vss nmos_slvt l=40n nfin=1
+nmb1_0 tap1 ngate src1 vss nmos_slvt l=40n nfin=1
+nmb1_1 tap1 ngate src1 vss nmos_slvt l=40n nfin=1
+nmb2_0 tap2 ngate src2 vss nmos_slvt l=40n nfin=1
+nmb2_1 tap2 ngate src2 vss nmos_slvt l=40n nfin=1
+nmb2_2 tap2 ngate src2 vss nmos_slvt l=40n nfin=1
+nmb2_3 tap2 ngate src2 vss nmos_slvt l=40n nfin=1
+nmb3_0 tap3 ngate src3 vss nmos_slvt l=40n nfin=1
+nmb3_1 tap3 ngate src3 vss nmos_slvt l=40n nfin=1
+nmb3_2 tap3 ngate src3 vss nmos_slvt l=40n nfin=1
+nmb3_3 tap3 ngate src3 vss nmos_slvt l=40n nfin=1
+nmb3_4 tap3 ngate src3 vss nmos_slvt l=40n nfin=1
+nmb3_5 tap3 ngate src3 vss nmos_slvt l=40n nfin=1
+nmb3_6 tap3 ngate src3 vss nmos_slvt l=40n nfin=1
+nmb3_7 tap3 ngate src3 vss nmos_slvt l=40n nfin=1
+nmb4_0 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_1 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_2 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_3 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_4 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_5 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_6 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_7 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_8 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_9 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_10 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_11 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_12 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_13 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_14 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+nmb4_15 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
+* 6% below the replica of rc, which centres the pump current at tt behind the pump's
+* degenerated input
+rd0 src0 vss {32.60k*rscale}
+rd1 src1 vss {16.30k*rscale}
+rd2 src2 vss {8.150k*rscale}
+rd3 src3 vss {4.075k*rscale}
+rd4 src4 vss {2.037k*rscale}
 * wide, 20 to 35 mV of drop at full bit current
 nmw0 ib_cp icp0 tap0 vss nmos_slvt l=20n nfin=2
 nmw1 ib_cp icp1 tap1 vss nmos_slvt l=20n nfin=4
@@ -75,6 +166,10 @@ cw_en_b en_b vss {0.15f*wire}
 cw_ngate ngate vss {0.15f*wire}
 cw_pgate pgate vss {0.15f*wire}
 cw_deg deg vss {0.15f*wire}
+cw_deg_diode deg_diode vss {0.15f*wire}
+cw_deg_copy deg_copy vss {0.15f*wire}
+cw_deg_osc deg_osc vss {0.15f*wire}
+cw_deg_amp deg_amp vss {0.15f*wire}
 cw_start start vss {0.15f*wire}
 cw_stack stack vss {0.15f*wire}
 cw_tap0 tap0 vss {0.15f*wire}

@@ -2,7 +2,28 @@
 .subckt cp up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd vss
 
 * bias diodes
-nm_diode_cp ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=96 $ copied 1:1 by each source
+* The pump current is copied from this diode to both sources in weak inversion, where one
+* device's 15 mV moves a copy by about 30%. Sixteen diode instances and eight for each source,
+* all over the same 1.5 kOhm (about 75 mV at icp 16), hold the pump's own share to about 5% per
+* sigma. The devices are slvt to give back to the bias DAC the headroom that the resistor takes,
+* which at ss, 0.665 V and -40 C would otherwise leave the DAC 6 mV from its compliance.
+nm_diode_cp_a ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6 $ 96 fins in all, 1:1 with each source
+nm_diode_cp_b ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_c ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_d ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_e ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_f ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_g ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_h ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_i ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_j ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_k ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_l ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_m ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_n ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_o ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+nm_diode_cp_p ib_cp ib_cp diode_cp vdd pmos_slvt l=40n nfin=6
+r_diode_cp vdd diode_cp {1.5k*rscale} $ the same I*R as each source, held over the spread by the bias DAC
 nm_diode_amp ib_amp ib_amp vss vss nmos_lvt l=40n nfin=4 $ 10 uA sets the amplifier tails
 nm_mirror_amp amp_bias ib_amp vss vss nmos_lvt l=40n nfin=1 $ 2.5 uA into the PMOS diode
 nm_diode_bias amp_bias amp_bias vdd vdd pmos_lvt l=40n nfin=5 $ 0.5 uA a fin for the PMOS tails
@@ -30,20 +51,42 @@ nm_pass_dnb_p dnb_gated pump_en_b dnb vdd pmos_lvt l=20n nfin=2 $ about 10 ps in
 * While one device of a side drives its output, the other pulls on the idle node, which its
 * hold capacitor keeps near the output. The PMOS switches are rvt because their lvt leakage
 * differs by 80 nA across the window at ff and 125 C.
-nm_source_p top_p ib_cp vdd vdd pmos_lvt l=40n nfin=96 $ 1:1 with the diode
+nm_source_p_a top_p ib_cp source_p vdd pmos_slvt l=40n nfin=12 $ 96 fins in all, 1:1 with the diode
+nm_source_p_b top_p ib_cp source_p vdd pmos_slvt l=40n nfin=12
+nm_source_p_c top_p ib_cp source_p vdd pmos_slvt l=40n nfin=12
+nm_source_p_d top_p ib_cp source_p vdd pmos_slvt l=40n nfin=12
+nm_source_p_e top_p ib_cp source_p vdd pmos_slvt l=40n nfin=12
+nm_source_p_f top_p ib_cp source_p vdd pmos_slvt l=40n nfin=12
+nm_source_p_g top_p ib_cp source_p vdd pmos_slvt l=40n nfin=12
+nm_source_p_h top_p ib_cp source_p vdd pmos_slvt l=40n nfin=12
+r_source_p vdd source_p {1.5k*rscale} $ leaves about 90 mV across the source at the top of the window on the slow corner
 nm_up_out_p vcp upb_gated top_p vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
 nm_up_idle_p idle_p up_gated top_p vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
 nm_dn_out_p vcp dn_gated bottom_p vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
 nm_dn_idle_p idle_p dnb_gated bottom_p vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
-nm_sink_p bottom_p sink_gate_p vss vss nmos_slvt l=40n nfin=96 $ slvt keeps the gate within the servo's reach
+nm_sink_p_a bottom_p sink_gate_p vss vss nmos_slvt l=40n nfin=24 $ slvt keeps the gate within the servo's reach, four instances narrow its spread
+nm_sink_p_b bottom_p sink_gate_p vss vss nmos_slvt l=40n nfin=24
+nm_sink_p_c bottom_p sink_gate_p vss vss nmos_slvt l=40n nfin=24
+nm_sink_p_d bottom_p sink_gate_p vss vss nmos_slvt l=40n nfin=24
 
 * vcn side
-nm_source_n top_n ib_cp vdd vdd pmos_lvt l=40n nfin=96 $ 1:1 with the diode
+nm_source_n_a top_n ib_cp source_n vdd pmos_slvt l=40n nfin=12 $ 96 fins in all, 1:1 with the diode
+nm_source_n_b top_n ib_cp source_n vdd pmos_slvt l=40n nfin=12
+nm_source_n_c top_n ib_cp source_n vdd pmos_slvt l=40n nfin=12
+nm_source_n_d top_n ib_cp source_n vdd pmos_slvt l=40n nfin=12
+nm_source_n_e top_n ib_cp source_n vdd pmos_slvt l=40n nfin=12
+nm_source_n_f top_n ib_cp source_n vdd pmos_slvt l=40n nfin=12
+nm_source_n_g top_n ib_cp source_n vdd pmos_slvt l=40n nfin=12
+nm_source_n_h top_n ib_cp source_n vdd pmos_slvt l=40n nfin=12
+r_source_n vdd source_n {1.5k*rscale} $ leaves about 90 mV across the source at the top of the window on the slow corner
 nm_dn_out_n vcn dnb_gated top_n vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
 nm_dn_idle_n idle_n dn_gated top_n vdd pmos_rvt l=20n nfin=44 $ 15 to 22 mV at 50 uA at the top of the window, as 32 lvt fins
 nm_up_out_n vcn up_gated bottom_n vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
 nm_up_idle_n idle_n upb_gated bottom_n vss nmos_lvt l=20n nfin=32 $ 10 to 20 mV at 50 uA
-nm_sink_n bottom_n sink_gate_n vss vss nmos_slvt l=40n nfin=96 $ slvt keeps the gate within the servo's reach
+nm_sink_n_a bottom_n sink_gate_n vss vss nmos_slvt l=40n nfin=24 $ slvt keeps the gate within the servo's reach, four instances narrow its spread
+nm_sink_n_b bottom_n sink_gate_n vss vss nmos_slvt l=40n nfin=24
+nm_sink_n_c bottom_n sink_gate_n vss vss nmos_slvt l=40n nfin=24
+nm_sink_n_d bottom_n sink_gate_n vss vss nmos_slvt l=40n nfin=24
 
 * idle-node hold
 * In the one-sided part of a pulse the device left on the idle node works against this
@@ -101,6 +144,9 @@ nm_park_dnb dnb_gated pump_en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, rvt for l
 
 * wire load
 cw_amp_bias amp_bias vss {0.15f*wire}
+cw_diode_cp diode_cp vss {0.15f*wire}
+cw_source_p source_p vss {0.15f*wire}
+cw_source_n source_n vss {0.15f*wire}
 cw_pump_en_b pump_en_b vss {0.15f*wire}
 cw_up_gated up_gated vss {0.15f*wire}
 cw_upb_gated upb_gated vss {0.15f*wire}

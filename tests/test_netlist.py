@@ -172,6 +172,7 @@ def test_corner_includes_merged_copies_and_keeps_its_cells(tmp_path):
     assert servo.count("\nnm_") < written.count("\nnm_")
     assert "nm_plus_b" in written and "nm_plus_b" not in servo
     assert netlist.device_count(corner, "cp_servo") == written.count("\nnm_")
+    assert netlist.simulated_device_count(corner, "cp_servo") == servo.count("\nnm_")
 
 
 def test_signoff_netlist_merges_own_cells_only(tmp_path, monkeypatch):

@@ -670,3 +670,78 @@ def test_common_mode_figures_of_known_responses(monkeypatch):
     assert figures["cm_fit_residual_mv"] < 0.01
     assert figures["cm_held_error_mv"] == pytest.approx(21.0, abs=0.05)
     assert figures["cm_overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def chain_figures(codes, idle=10e-9, source_p=40e-6, source_n=44e-6, ib_cp=42e-6, ib_amp=10e-6):
+    figures = {}
+    for code in codes:
+        figures[f"i_p_idle{code}"] = idle
+        figures[f"i_n_idle{code}"] = -idle
+        figures[f"i_p_up{code}"] = idle + source_p
+        figures[f"i_n_up{code}"] = -idle - 41e-6
+        figures[f"i_p_dn{code}"] = idle - 43e-6
+        figures[f"i_n_dn{code}"] = -idle + source_n
+        figures[f"i_cp_idle{code}"] = ib_cp
+        figures[f"i_amp_idle{code}"] = ib_amp
+    return figures
+
+
+def test_chain_point_reads_each_source_over_the_idle_current():
+    point = pump.chain_points(chain_figures([16]), [16], "chain")[16]
+    assert point.source_p == pytest.approx(40e-6)
+    assert point.source_n == pytest.approx(44e-6)
+    assert point.pump == pytest.approx(42e-6)
+    assert (point.ib_cp, point.ib_amp) == (42e-6, 10e-6)
+
+
+def test_chain_points_keep_each_code_apart():
+    figures = chain_figures([10], source_p=25e-6, source_n=27e-6)
+    figures.update(chain_figures([16]))
+    points = pump.chain_points(figures, [10, 16], "chain")
+    assert points[10].pump == pytest.approx(26e-6)
+    assert points[16].pump == pytest.approx(42e-6)
+
+
+@pytest.mark.parametrize("key", ["i_p_up16", "i_n_idle16", "i_cp_idle16", "i_amp_idle16"])
+def test_chain_figure_missing_fails(key):
+    figures = chain_figures([16])
+    del figures[key]
+    with pytest.raises(sim.SimError):
+        pump.chain_points(figures, [16], "chain")
+
+
+def test_chain_of_a_source_with_the_wrong_sign_fails():
+    with pytest.raises(measure.MeasureError):
+        pump.chain_points(chain_figures([16], source_n=-44e-6), [16], "chain")
+
+
+def test_chain_deck_steers_each_instance_and_feeds_its_pump():
+    deck = pump.chain_deck([10, 16], "bias_seeded", "cp_seeded")
+    lines = deck.splitlines()
+    assert sum(line.endswith(" bias_seeded") for line in lines) == 6
+    assert sum(line.endswith(" cp_seeded") for line in lines) == 6
+    # UP asserted in the up state only, DN in the dn state only
+    assert "r_up_up16 vdd up_up16" in deck and "r_upb_up16 0 upb_up16" in deck
+    assert "r_dn_up16 0 dn_up16" in deck and "r_dn_dn16 vdd dn_dn16" in deck
+    # icp 10 sets bits 1 and 3
+    assert "r_icp1_idle10 vdd" in deck and "r_icp3_idle10 vdd" in deck and "r_icp0_idle10 0" in deck
+
+
+def test_spread_of_known_currents():
+    sigma, low, high = pump.spread([40e-6, 50e-6, 60e-6], 50e-6)
+    assert sigma == pytest.approx(20.0)
+    assert (low, high) == (pytest.approx(0.8), pytest.approx(1.2))
+
+
+def test_spread_low_and_high_in_either_order():
+    assert pump.spread([60e-6, 40e-6, 45e-6], 50e-6)[1:] == pump.spread([40e-6, 45e-6, 60e-6], 50e-6)[1:]
+    assert pump.spread([60e-6, 40e-6, 45e-6], 50e-6)[1:] == (pytest.approx(0.8), pytest.approx(1.2))
+
+
+@pytest.mark.parametrize("currents, reference", [
+    ([], 50e-6), ([50e-6], 50e-6), ([40e-6, math.nan], 50e-6), ([40e-6, -1e-6], 50e-6),
+    ([40e-6, 50e-6], 0.0), ([40e-6, 50e-6], math.nan),
+])
+def test_garbled_spread_input_fails(currents, reference):
+    with pytest.raises(measure.MeasureError):
+        pump.spread(currents, reference)
