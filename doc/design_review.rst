@@ -634,3 +634,51 @@ idle-node hold capacitors and the model read the in-lock gain.
        20 ps step limit through their flat held phases took a quarter of
        it back, and the sign-off run recorded in the README printed 156.4
        minutes, still over 150 and listed in the pending file
+
+Review of the currents over mismatch
+------------------------------------
+
+The design at commit 8d29f98 was reviewed for the absolute currents that
+set rows while every row but the pump's mismatch is read seed-free. R9-3 to
+R9-6 remain open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R9-1
+     - ``pump_mismatch`` is seeded at icp 16 only, from an ideal 50 µA.
+       Seed 13 at ss reads 5.17% at icp 10 with the bias generator's
+       27.1 µA, and N = 10 runs the pump at icp 10.
+     - serious
+     - Seed icp 10 and 16 with the pump fed from the bias block, find why
+       the mismatch grows as the current falls, and mend the pump.
+     - ``pump_mismatch`` over icp 10 and 16 and 20 seeds at ss, each
+       seeded pump fed with the currents of its own seeded bias block
+     - fixed: a seed's low pump current and its sink's offset took the
+       sink gate down to where the servo's loads leave saturation, and
+       its gain fell (note on the seeded mismatch at the lowest pump
+       code). With the copies built for matching, the row reads 2.79%
+       over both codes
+   * - R9-2
+     - The pump current passes through single-device copies in weak
+       inversion, about 30% per sigma over 20 seeds at ss, which takes the
+       loop bandwidth out of its rows at the extreme seeds.
+     - serious
+     - Build the bias core, the DAC and the pump's copies for matching;
+       hold bandwidth and margin at the worst seed.
+     - own rows ``pump_current_spread`` (at most 10%),
+       ``pump_current_low`` (at least 0.8) and ``pump_current_high`` (at
+       most 1.2) over 20 seeds at ss, icp 10 and 16, bias and pump seeded
+       together
+     - part built: 6.1% at icp 10 and 5.2% at icp 16, seeds from 0.918 to
+       1.113 of the seed-free current (notes on the pump current spread
+       and on bias current matching). The ring current from the core
+       spreads by 6.8% (31.5% before). The ring's own chain and the
+       bandwidth and margin at the worst seed are not built yet

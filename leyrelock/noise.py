@@ -555,8 +555,8 @@ xv2i vcp vcn band3 band4 vbn_filtered vbp vdd_osc 0 v2i
 v_probe probe 0 dc 0 ac 1
 r_probe probe 0 1k
 """
-    pump_nodes = ["ib_cp", "xcp.top_p", "xcp.bottom_p", "xcp.sink_gate_p", "xcp.top_n", "xcp.bottom_n",
-                  "xcp.sink_gate_n", "vbp"]
+    pump_nodes = ["ib_cp", "xcp.top_p", "xcp.bottom_p", "xcp.sink_gate_p", "xcp.source_p", "xcp.top_n",
+                  "xcp.bottom_n", "xcp.sink_gate_n", "xcp.source_n", "vbp"]
     lets = "\n".join(f"let op_{_short(node)} = v({node})\nprint op_{_short(node)}" for node in pump_nodes)
     raw = workdir / "noise_vbp.raw"
     control = (f"op\n{lets}\nnoise v(vbp) v_probe {NOISE_SWEEP}\n"
@@ -766,26 +766,31 @@ def pump_noise(corner, op, overlap, workdir, grid=GRID):
     overlap, so white noise is scaled by the duty and flicker by its square.
     The bias mirror and the CMFB amplifier move both sides together and are
     left out, and the servos hold the sink gates on their capacitors during
-    the overlap.
+    the overlap. Each source instance is probed with its degeneration node
+    held, which leaves out the resistor's feedback, so the sources' share is
+    overstated by about 2 and their resistor's own noise is not added.
     """
     devices = {name: (nodes, model, params) for name, nodes, model, params in subckt_devices(corner, "cp")}
     held = {"vdd": corner.vdd, "vss": 0.0, "ib_cp": op["ib_cp"]}
     probes = {}
     for side in ("p", "n"):
         for role in ("source", "sink"):
-            name = f"nm_{role}_{side}"
-            if name not in devices:
-                raise NoiseError(f"the pump has no {name}")
-            nodes, model, params = devices[name]
-            values = []
-            for node in nodes:
-                if node in held:
-                    values.append(held[node])
-                elif f"xcp.{node}" in op:
-                    values.append(op[f"xcp.{node}"])
-                else:
-                    raise NoiseError(f"no operating point for pump node {node}")
-            probes[name] = (model, params, *values)
+            # Take every instance of a copy drawn as several
+            base = f"nm_{role}_{side}"
+            names = sorted(name for name in devices if name == base or name.startswith(base + "_"))
+            if not names:
+                raise NoiseError(f"the pump has no {base}")
+            for name in names:
+                nodes, model, params = devices[name]
+                values = []
+                for node in nodes:
+                    if node in held:
+                        values.append(held[node])
+                    elif f"xcp.{node}" in op:
+                        values.append(op[f"xcp.{node}"])
+                    else:
+                        raise NoiseError(f"no operating point for pump node {node}")
+                probes[name] = (model, params, *values)
     freq, white, flicker = device_noise(corner, probes, workdir, "noise_pump_devices")
     duty = overlap * F_REF
     total = np.zeros(grid.size)

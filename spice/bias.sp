@@ -137,8 +137,8 @@ nmb4_12 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
 nmb4_13 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
 nmb4_14 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
 nmb4_15 tap4 ngate src4 vss nmos_slvt l=40n nfin=1
-* 6% below the replica of rc, which centres the pump current at tt behind the pump's
-* degenerated input
+* 6% below the replica of rc, which makes up for what the pump's degenerated input costs
+* the DAC
 rd0 src0 vss {32.60k*rscale}
 rd1 src1 vss {16.30k*rscale}
 rd2 src2 vss {8.150k*rscale}

@@ -107,18 +107,18 @@ The standby exit is a make target and not part of CI: `make -j3 standby-exit` at
 | Block | Files | Subcircuit ports | Devices |
 |---|---|---|---|
 | PFD | `spice/pfd.sp` | `ref fb pfd_rst up upb dn dnb vdd vss` | 50 |
-| Charge pump | `spice/cp.sp`, `cp_servo.sp`, `cmfb_amp.sp` | `up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd vss` | 103 |
+| Charge pump | `spice/cp.sp`, `cp_servo.sp`, `cmfb_amp.sp` | `up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd vss` | 138 |
 | Loop filter | `spice/lf.sp` | `vcp vcn vss` | 0 (R, C1, C2 a side) |
 | Oscillator | `spice/vco.sp`, `v2i.sp`, `delay_cell.sp`, `band_dac.sp` | `vcp vcn band0..band4 osc_en band_fast ib_osc ckp ckn vdd_osc vss` | 65 |
 | CML-to-CMOS buffer | `spice/cml2cmos.sp` | `inp inn out vdd vss` | 12 |
 | Divider, 10 to 16 | `spice/div.sp`, `tspc_dff.sp`, `tspc_sync.sp`, `tspc_and.sp`, `tspc_and3.sp` | `ck ndiv0..ndiv4 div_rst fb vdd vss` | 120 |
-| Bias generator | `spice/bias.sp` | `icp0..icp4 en ib_cp ib_osc ib_amp vref vdd vss` | 27 |
-| Top level | `spice/pll.sp` | `ref clk_out fb bias_en icp0..icp4 ndiv0..ndiv4 band0..band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc vss` | 389 |
+| Bias generator | `spice/bias.sp` | `icp0..icp4 en ib_cp ib_osc ib_amp vref vdd vss` | 100 |
+| Top level | `spice/pll.sp` | `ref clk_out fb bias_en icp0..icp4 ndiv0..ndiv4 band0..band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc vss` | 497 |
 | Control logic | `rtl/*.sv`, top `leyrelock_logic` | see `doc/logic.rst` | 197 flops after Yosys `synth` |
 
 Every net inside a block carries 0.15 fF of wire and every net between blocks 1 fF, both times the corner parameter `wire`. Resistors and capacitors are ideal and scaled by the corner's `rscale` and `cscale` (±20%), because ASAP7 has none.
 
-A current copy may be drawn as many instances between the same nets, so that each one takes its own threshold offset in the seeded pump runs. The benches simulate merged copies of the cell files, written to `merged/` in the run folder, in which instances that share drain, gate, source, bulk, model and every parameter but `nfin`, and carry no `delvtrand`, become the first of them with the summed fins. Kit cells are left as they are. The seeded copies and the device counts above read the files as written. The merge is exact for BSIM-CMG, except that the 10 GΩ convergence shunt also sits on the two internal nodes of each instance, so a merged deck leaks up to about 0.1 nA less for each instance removed. At present only `cp_servo.sp` merges, from 24 devices in its pair and mirror to 4.
+A current copy may be drawn as many instances between the same nets, so that each one takes its own threshold offset in the seeded pump runs. The benches simulate merged copies of the cell files, written to `merged/` in the run folder, in which instances that share drain, gate, source, bulk, model and every parameter but `nfin`, and carry no `delvtrand`, become the first of them with the summed fins. Kit cells are left as they are. The seeded copies and the device counts above read the files as written. The merge is exact for BSIM-CMG, except that the 10 GΩ convergence shunt also sits on the two internal nodes of each instance, so a merged deck leaks up to about 0.1 nA less for each instance removed. The servo amplifiers, the pump's diode, sources and sinks and the bias core, DAC and outputs merge, so the loop's 497 devices as written are simulated as 349. At commit 8d29f98, before the bias and pump copies were built for matching, it had 389 devices, all simulated.
 
 The behavioural model is in `model/` (Verilog-A oscillator with every band and the divider, Verilog-A filter) and `leyrelock/model.py` (the deck, with the PFD and pump in XSPICE and the logic in `d_cosim` through Icarus). Its parameters come from `leyrelock/blocks.py`, which measures the blocks at the corner, and the noise budget is `leyrelock/noise.py`.
 
