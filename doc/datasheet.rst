@@ -228,7 +228,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 66014fb
+Every figure below comes from the sign-off run of commit ca257f5
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -254,36 +254,36 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - Status
    * - range_low
      - ≤ 2.5 GHz
-     - 1.65 / 1.78
-     - 1.32 / 1.45
-     - 2.08 / 2.17
+     - 1.66 / 1.79
+     - 1.32 / 1.46
+     - 2.08 / 2.18
      - ``osc``, schematic
      - met
    * - range_high
      - ≥ 4 GHz
-     - 5.18 / 5.04
-     - 4.37 / 4.26
-     - 6.18 / 5.93
+     - 5.19 / 5.06
+     - 4.38 / 4.28
+     - 6.16 / 5.95
      - ``osc``, schematic
      - met
    * - band_overlap
      - ≥ 20 %
-     - 82.3 / 75.6
-     - 85.8 / 81
-     - 80.9 / 74.4
+     - 82.4 / 75.5
+     - 85.7 / 80.8
+     - 80.7 / 74.4
      - ``osc``, schematic
      - met
    * - supply_jitter
      - ≤ 12 ps
-     - 5.25
-     - 5.08
-     - 5.86
+     - 5.23
+     - 5.04
+     - 5.88
      - ``supply``, schematic
      - met
    * - pump_mismatch
      - ≤ 4 %
      -  
-     - 2.86
+     - 2.79
      -  
      - ``pump``, schematic
      - met
@@ -296,51 +296,51 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - phase_margin
      - ≥ 50 deg
-     - 61.7
-     - 63.6
-     - 58.9
+     - 61.3
+     - 63.3
+     - 58.3
      - ``model``, model
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 6.92
-     - 5.35
-     - 9.04
+     - 7.26
+     - 5.53
+     - 9.25
      - ``model``, model
      - met
    * - bandwidth_high
      - ≤ 16 MHz
-     - 10.8
-     - 8
-     - 14.9
+     - 11.3
+     - 8.24
+     - 15.6
      - ``model``, model
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 6.92
-     - 5.35
-     - 9.04
+     - 7.26
+     - 5.53
+     - 9.25
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 10.8
-     - 8
-     - 14.9
+     - 11.3
+     - 8.24
+     - 15.6
      - ``model``, model
      - stretch, missed at ff
    * - random_jitter
      - ≤ 5 ps
-     - 3.17
-     - 3.61
-     - 2.8
+     - 3.09
+     - 3.59
+     - 2.72
      - ``model``, model
      - met
    * - relock
      - ≤ 1500 ns
      - 60
      - 152
-     - 112
+     - 108
      - ``model``, model
      - met
    * - lock_typical
@@ -359,37 +359,37 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - static_phase_error
      - ≤ 20 ps
-     - 0.353
-     - 1.28
-     - 0.29
+     - 0.622
+     - 0.128
+     - 0.284
      - ``loop``, schematic
      - met
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 0.353
-     - 1.28
-     - 0.29
+     - 0.622
+     - 0.128
+     - 0.284
      - ``loop``, schematic
      - met
    * - reference_spur
      - ≤ -33 dBc
-     - -79
-     - -91.3
-     - -73
+     - -76.6
+     - -84.5
+     - -73.9
      - ``loop``, schematic
      - met
    * - power
      - ≤ 12 mW
-     - 1.73
+     - 1.78
      -  
      -  
      - ``loop``, schematic
      - met
    * - model_agreement
      - ≤ 20 %
-     - 3.29
-     - 3.17
-     - 2.96
+     - 2.51
+     - 2.42
+     - 2.93
      - ``loop``, schematic
      - met
    * - logic_cases
@@ -436,16 +436,16 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - v2i_gain_spread (own)
      - ≤ 2
-     - 1.63
-     - 1.44
-     - 1.75
+     - 1.64
+     - 1.45
+     - 1.74
      - ``v2i``, schematic
      - met
    * - band_settle_enable (own)
      - ≤ 2000 ns
-     - 45 / 47.8
-     - 74.6 / 75.4
-     - 27.3 / 29.9
+     - 42.9 / 45.3
+     - 71.2 / 71.5
+     - 26.2 / 28.4
      - ``osc``, schematic
      - met
    * - band_settle_code (own)
@@ -464,23 +464,23 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - servo_margin (own)
      - ≥ 45 deg
-     - 78.9
-     - 86.9
-     - 69.7
+     - 69.8
+     - 81.8
+     - 52.1
      - ``pump``, schematic
      - met
    * - servo_margin_cold (own)
      - ≥ 45 deg
-     - 71.6
-     - 71.5
-     - 70
+     - 64.5
+     - 65.2
+     - 60.3
      - ``pump``, schematic
      - met
    * - cm_headroom (own)
      - ≥ 0 nA
-     - 83.1
-     - 47
-     - 119
+     - 90.7
+     - 53.7
+     - 128
      - ``pump``, schematic
      - met
    * - cm_overshoot (own)
@@ -492,30 +492,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - cm_settle (own)
      - ≤ 7 us
-     - 3.49
-     - 6.21
-     - 2.02
+     - 3.56
+     - 5.96
+     - 2.05
      - ``pump``, schematic
      - met
    * - in_lock_gain (own)
      - ≥ 0.9
-     - 0.96
-     - 0.958
-     - 1
+     - 0.982
+     - 0.971
+     - 1.02
      - ``pump_dc``, schematic
      - met
    * - in_lock_gain_cold (own)
      - ≥ 0.9
-     - 0.973
-     - 0.98
-     - 0.945
+     - 0.994
+     - 1.01
+     - 0.963
      - ``pump_dc``, schematic
      - met
    * - in_lock_gain_hot (own)
      - ≥ 0.9
-     - 0.942
-     - 0.958
-     - 0.908
+     - 0.957
+     - 0.971
+     - 0.919
      - ``pump_dc``, schematic
      - met
    * - rtl_cases (own)
@@ -534,31 +534,52 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - pump_offset (own)
      - ≤ 20 ps
-     - 3.81
-     - 4.03
-     - 3.7
+     - 3.95
+     - 4.19
+     - 3.74
      - ``pump``, schematic
      - met
    * - pump_systematic (own)
      - ≤ 0.5 %
      - 0.266
-     - 0.162
-     - 0.35
+     - 0.172
+     - 0.349
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_cold (own)
      - ≤ 0.5 %
-     - 0.241
-     - 0.191
+     - 0.24
+     - 0.188
      - 0.319
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_hot (own)
      - ≤ 0.5 %
-     - 0.269
-     - 0.162
-     - 0.389
+     - 0.274
+     - 0.172
+     - 0.386
      - ``pump_dc``, schematic
+     - met
+   * - pump_current_spread (own)
+     - ≤ 10 %
+     -  
+     - 6.13
+     -  
+     - ``pump``, schematic
+     - met
+   * - pump_current_low (own)
+     - ≥ 0.8
+     -  
+     - 0.918
+     -  
+     - ``pump``, schematic
+     - met
+   * - pump_current_high (own)
+     - ≤ 1.2
+     -  
+     - 1.11
+     -  
+     - ``pump``, schematic
      - met
    * - divider_count (own)
      - ≥ 1
@@ -569,30 +590,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - window_margin (own)
      - ≥ 0 MHz
-     - 150 / 129
-     - 146 / 113
-     - 210 / 122
+     - 141 / 133
+     - 141 / 122
+     - 196 / 135
      - ``osc``, schematic
      - met
    * - window_margin_passives_high (own)
      - ≥ 0 MHz
      -  
      -  
-     - 85.9 / 65.1
+     - 76 / 54.6
      - ``osc_window``, schematic
      - met
    * - window_margin_passives_low (own)
      - ≥ 0 MHz
      -  
-     - 211 / 37.5
+     - 232 / 41.4
      -  
      - ``osc_window``, schematic
      - met
    * - supply_jitter_vdd (own)
      - ≤ 12 ps
-     - 0.539
+     - 0.56
      - 1.17
-     - 0.333
+     - 0.324
      - ``supply``, schematic
      - met
 
@@ -765,39 +786,39 @@ that margin.
      - Change
    * - range_low
      - ≤ 2.5 GHz
-     - 2.17 (ff temp=125)
+     - 2.18 (ff temp=125)
      - 2.16 (ff temp=125 wire=2.0)
-     - 0.326
+     - 0.322
      - 0.339
-     - +0.0127 (+4%)
+     - +0.017 (+5%)
    * - range_high
      - ≥ 4 GHz
-     - 4.26 (ss temp=125)
+     - 4.28 (ss temp=125)
      - 4.24 (ss temp=125 wire=2.0)
-     - 0.265
+     - 0.284
      - 0.239
-     - -0.0256 (-10%)
+     - -0.0453 (-16%)
    * - band_overlap
      - ≥ 20 %
      - 74.4 (ff temp=125)
      - 74.5 (ff temp=125 wire=2.0)
      - 54.4
      - 54.5
-     - +0.0416 (+0%)
+     - +0.0818 (+0%)
    * - supply_jitter
      - ≤ 12 ps
-     - 5.86 (ff)
+     - 5.88 (ff)
      - 5.89 (ff wire=2.0)
-     - 6.14
+     - 6.12
      - 6.11
-     - -0.038 (-1%)
+     - -0.011 (-0%)
    * - pump_mismatch
      - ≤ 4 %
-     - 2.86 (ss)
+     - 2.79 (ss)
      - 2.86 (ss wire=2.0)
+     - 1.21
      - 1.14
-     - 1.14
-     - +0.006 (+1%)
+     - -0.066 (-5%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -807,46 +828,46 @@ that margin.
      - +0 (+0%)
    * - phase_margin
      - ≥ 50 deg
-     - 58.9 (ff)
+     - 58.3 (ff)
      - 59.4 (ff wire=2.0)
-     - 8.86
+     - 8.35
      - 9.41
-     - +0.553 (+6%)
+     - +1.06 (+13%)
    * - bandwidth_low
      - ≥ 4 MHz
-     - 5.35 (ss)
+     - 5.53 (ss)
      - 5.2 (ss wire=2.0)
-     - 1.35
+     - 1.53
      - 1.2
-     - -0.146 (-11%)
+     - -0.324 (-21%)
    * - bandwidth_high
      - ≤ 16 MHz
-     - 14.9 (ff)
+     - 15.6 (ff)
      - 13.9 (ff wire=2.0)
-     - 1.14
+     - 0.437
      - 2.07
-     - +0.927 (+81%)
+     - +1.63 (+373%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 5.35 (ss)
+     - 5.53 (ss)
      - 5.2 (ss wire=2.0)
-     - -0.312
+     - -0.134
      - -0.458
-     - -0.146 (-47%)
+     - -0.324 (-241%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 14.9 (ff)
+     - 15.6 (ff)
      - 13.9 (ff wire=2.0)
-     - -3.56
+     - -4.26
      - -2.63
-     - +0.927 (+26%)
+     - +1.63 (+38%)
    * - random_jitter
      - ≤ 5 ps
-     - 3.61 (ss)
+     - 3.59 (ss)
      - 3.64 (ss wire=2.0)
-     - 1.39
+     - 1.41
      - 1.36
-     - -0.0284 (-2%)
+     - -0.0515 (-4%)
    * - relock
      - ≤ 1500 ns
      - 152 (ss)
@@ -870,39 +891,39 @@ that margin.
      - +0
    * - static_phase_error
      - ≤ 20 ps
-     - 1.28 (ss)
+     - 0.622 (tt)
      - 1.49 (ff wire=2.0)
-     - 18.7
+     - 19.4
      - 18.5
-     - -0.21 (-1%)
+     - -0.865 (-4%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 1.28 (ss)
+     - 0.622 (tt)
      - 1.49 (ff wire=2.0)
-     - 6.72
+     - 7.38
      - 6.51
-     - -0.21 (-3%)
+     - -0.865 (-12%)
    * - reference_spur
      - ≤ -33 dBc
-     - -73 (ff)
+     - -73.9 (ff)
      - -77.4 (ff wire=2.0)
-     - 40
+     - 40.9
      - 44.4
-     - +4.36 (+11%)
+     - +3.48 (+9%)
    * - power
      - ≤ 12 mW
-     - 1.73 (tt)
+     - 1.78 (tt)
      - 1.86 (ff wire=2.0)
-     - 10.3
+     - 10.2
      - 10.1
-     - -0.128 (-1%)
+     - -0.074 (-1%)
    * - model_agreement
      - ≤ 20 %
-     - 3.29 (tt)
+     - 2.93 (ff)
      - 4.27 (ss wire=2.0)
-     - 16.7
+     - 17.1
      - 15.7
-     - -0.98 (-6%)
+     - -1.34 (-8%)
    * - logic_cases
      - ≥ 6
      - 19 (tt)
@@ -947,18 +968,18 @@ that margin.
      -  
    * - v2i_gain_spread
      - ≤ 2
-     - 1.75 (ff)
+     - 1.74 (ff)
      - 1.75 (ff wire=2.0)
+     - 0.259
      - 0.254
-     - 0.254
-     - +0 (+0%)
+     - -0.0051 (-2%)
    * - band_settle_enable
      - ≤ 2000 ns
-     - 75.4 (ss temp=125)
+     - 71.5 (ss temp=125)
      - 75.4 (ss temp=125 wire=2.0)
+     - 1.93e+03
      - 1.92e+03
-     - 1.92e+03
-     - +0 (+0%)
+     - -3.9 (-0%)
    * - band_settle_code
      - ≤ 32 ns
      - 0.0375 (tt temp=125)
@@ -975,25 +996,25 @@ that margin.
      - +0 (+0%)
    * - servo_margin
      - ≥ 45 deg
-     - 69.7 (ff)
+     - 52.1 (ff)
      - 69.4 (ff wire=2.0)
-     - 24.7
+     - 7.09
      - 24.4
-     - -0.32 (-1%)
+     - +17.3 (+244%)
    * - servo_margin_cold
      - ≥ 45 deg
-     - 70 (ff temp=-40 vdd=0.665)
+     - 60.3 (ff temp=-40 vdd=0.665)
      - 69.7 (ff temp=-40 vdd=0.665 wire=2.0)
-     - 25
+     - 15.3
      - 24.7
-     - -0.36 (-1%)
+     - +9.38 (+61%)
    * - cm_headroom
      - ≥ 0 nA
-     - 47 (ss)
+     - 53.7 (ss)
      - 46.1 (ss wire=2.0)
-     - 47
+     - 53.7
      - 46.1
-     - -0.93 (-2%)
+     - -7.63 (-14%)
    * - cm_overshoot
      - ≤ 10 %
      - 0 (tt)
@@ -1003,32 +1024,32 @@ that margin.
      - +0 (+0%)
    * - cm_settle
      - ≤ 7 us
-     - 6.21 (ss)
+     - 5.96 (ss)
      - 6.22 (ss wire=2.0)
-     - 0.793
+     - 1.04
      - 0.781
-     - -0.0119 (-2%)
+     - -0.255 (-25%)
    * - in_lock_gain
      - ≥ 0.9
-     - 0.958 (ss)
+     - 0.971 (ss)
      - 0.931 (ff wire=2.0)
-     - 0.0579
+     - 0.0714
      - 0.0308
-     - -0.0271 (-47%)
+     - -0.0406 (-57%)
    * - in_lock_gain_cold
      - ≥ 0.9
-     - 0.945 (ff temp=-40 vdd=0.665)
+     - 0.963 (ff temp=-40 vdd=0.665)
      - 0.957 (ff temp=-40 vdd=0.665 wire=2.0)
-     - 0.0445
+     - 0.063
      - 0.0571
-     - +0.0126 (+28%)
+     - -0.0059 (-9%)
    * - in_lock_gain_hot
      - ≥ 0.9
-     - 0.908 (ff temp=125 vdd=0.665)
+     - 0.919 (ff temp=125 vdd=0.665)
      - 0.901 (ff temp=125 vdd=0.665 wire=2.0)
-     - 8.500e-03
+     - 0.0192
      - 1.500e-03
-     - -0.007 (-82%)
+     - -0.0177 (-92%)
    * - rtl_cases
      - ≥ 9
      - 9 (tt)
@@ -1045,32 +1066,53 @@ that margin.
      -  
    * - pump_offset
      - ≤ 20 ps
-     - 4.03 (ss)
+     - 4.19 (ss)
      - 3.95 (ss wire=2.0)
-     - 16
+     - 15.8
      - 16.1
-     - +0.079 (+0%)
+     - +0.246 (+2%)
    * - pump_systematic
      - ≤ 0.5 %
-     - 0.35 (ff)
+     - 0.349 (ff)
      - 0.355 (ss wire=2.0)
-     - 0.15
+     - 0.151
      - 0.145
-     - -0.0053 (-4%)
+     - -0.0061 (-4%)
    * - pump_systematic_cold
      - ≤ 0.5 %
      - 0.319 (ff temp=-40 vdd=0.665)
      - 0.38 (ss temp=-40 vdd=0.665 wire=2.0)
      - 0.181
      - 0.12
-     - -0.061 (-34%)
+     - -0.0612 (-34%)
    * - pump_systematic_hot
      - ≤ 0.5 %
-     - 0.389 (ff temp=125 vdd=0.665)
+     - 0.386 (ff temp=125 vdd=0.665)
      - 0.39 (ff temp=125 vdd=0.665 wire=2.0)
-     - 0.111
+     - 0.114
      - 0.11
-     - -0.001 (-1%)
+     - -0.0034 (-3%)
+   * - pump_current_spread
+     - ≤ 10 %
+     - 6.13 (ss)
+     - no figure
+     - 3.87
+     - no figure
+     -  
+   * - pump_current_low
+     - ≥ 0.8
+     - 0.918 (ss)
+     - no figure
+     - 0.118
+     - no figure
+     -  
+   * - pump_current_high
+     - ≤ 1.2
+     - 1.11 (ss)
+     - no figure
+     - 0.0874
+     - no figure
+     -  
    * - divider_count
      - ≥ 1
      - 1 (tt)
@@ -1080,23 +1122,23 @@ that margin.
      - +0
    * - window_margin
      - ≥ 0 MHz
-     - 113 (ss temp=125)
+     - 122 (ss temp=125)
      - 119 (ss temp=125 wire=2.0)
-     - 113
+     - 122
      - 119
-     - +6.03 (+5%)
+     - -2.62 (-2%)
    * - window_margin_passives_high
      - ≥ 0 MHz
-     - 65.1 (ff cscale=1.2 rscale=1.2 temp=125)
+     - 54.6 (ff cscale=1.2 rscale=1.2 temp=125)
      - no figure
-     - 65.1
+     - 54.6
      - no figure
      -  
    * - window_margin_passives_low
      - ≥ 0 MHz
-     - 37.5 (ss cscale=0.8 rscale=0.8 temp=125)
+     - 41.4 (ss cscale=0.8 rscale=0.8 temp=125)
      - no figure
-     - 37.5
+     - 41.4
      - no figure
      -  
    * - supply_jitter_vdd
@@ -1105,7 +1147,7 @@ that margin.
      - 1.32 (ss wire=2.0)
      - 10.8
      - 10.7
-     - -0.149 (-1%)
+     - -0.148 (-1%)
 
 .. end generated: margins
 

@@ -133,3 +133,5 @@ Between worker settings of the same bench, `rj_ps` at ff read 2.77 and 2.81 ps b
 The sign-off run of commit c476ea4 printed 178.6 minutes, over the 150 minutes. The seed-free and seeded pump sweeps now hold each phase for 2.5 ns instead of 1.5 ns, because the shorter hold read the DN current while the idle nodes still swung across the supply (see Systematic mismatch with the passives 20% high). That took `pump` from 16.2 to 26.6 minutes, `pump_dc` from 10.7 to 18.7 minutes and the `servo_inputs_swapped` fault from 3.7 to 5.4 minutes against the sign-off run of commit a72483a. The unchanged `osc` and `osc_window` benches printed 14.5 and 9.7 minutes against 10.4 and 6.6 in that run, so the host was also slower. The hold is the place to cut next: the UP phase, which starts from the balanced idle node, settles in about 0.8 ns, and the seeded sweep at icp 16 swings faster than the seed-free one at icp 10.
 
 The sweeps now step by up to 20 ps through their held phases, where they stepped by up to 5 ps. At tt the seed-free sweep read 0.2655% against 0.2653% and the in-lock gain 0.9603 in both (`signoff sim signoff/leyrelock.toml pump_dc --corner tt`, schematic), with 87.9 s of CPU against 115.3 s. The sign-off run of commit 66014fb printed 156.4 minutes, with `pump` at 16.9 and `pump_dc` at 12.5 minutes.
+
+The seeded pump runs at icp 10 as well as 16, fed from each seed's bias block, and the 3 ns sweep phases took the `pump` bench from 16.9 to 37.6 minutes and `.ci/run` to 159.9 minutes at commit ca257f5, with the `loop` bench at 25.6 minutes against 32.3. The seeds' sweeps are the next place to cut, for example by running the seeded sweeps at ss only, where the `pump_mismatch` row is judged, once the common-mode headroom rows at tt and ff read their seeded load another way.
