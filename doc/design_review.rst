@@ -681,4 +681,6 @@ R9-6 remain open.
        1.113 of the seed-free current (notes on the pump current spread
        and on bias current matching). The ring current from the core
        spreads by 6.8% (31.5% before). The ring's own chain and the
-       bandwidth and margin at the worst seed are not built yet
+       bandwidth and margin at the worst seed are not built yet. The
+       servo's least margin at ff fell from 69.7° to 52.1° with the new
+       copies, still above 45°, and is not yet explained

@@ -29,3 +29,7 @@ The bias core, the DAC bits and the sourced outputs are built for matching as we
 These come from `signoff sim signoff/leyrelock.toml pump --corner ss` with the circuit of commit f9aa6fc (schematic), which also printed 2.79% for `pump_mismatch`. The pump's own share is now larger than that of the bias, and more instances of the diode and sources are the next step if the loop gain budget needs it.
 
 The DAC resistors are 6% below the replica of the core resistor, which makes up for what the degenerated pump input costs the DAC. The seed-free pump current at icp 16 with both outputs at vdd/2 is 51.6 µA at tt, 42.4 µA at ss and 65.8 µA at ff, against 50.7, 42.2 and 64.2 µA before (development runs of the bias and pump chain).
+
+## Open
+
+With these copies the servo's least margin at ff fell from 69.7° to 52.1° (limit 45°), and at the cold low-supply crossings to 60.3 to 65.2° from about 71° (sign-off run of commit ca257f5, schematic). The cause has not been analysed yet. The slvt sources and the 1.5 kΩ under them change the conductance that the servo drives at its idle node, and the pump current at ff is 2.5% higher than before.
