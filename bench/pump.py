@@ -429,8 +429,11 @@ def chain_points(figures, codes, name):
     return points
 
 
-def chain_currents(corner, name, codes=CODES, bias_cell="bias", pump_cell="cp", extra=""):
-    """ChainPoints by code of a bias generator and pump, from one operating point."""
+def chain_currents(corner, name, codes=CODES, bias_cell="bias", pump_cell="cp", extra="", start=None):
+    """ChainPoints by code of a bias generator and pump, from one operating point.
+
+    start maps nodes to voltages from which the operating point is solved.
+    """
     control = ["op"]
     for code in codes:
         for state in STATES:
@@ -438,7 +441,10 @@ def chain_currents(corner, name, codes=CODES, bias_cell="bias", pump_cell="cp", 
                 control += [f"let i_{side}_{state}{code} = i(v_{side}_{state}{code})", f"print i_{side}_{state}{code}"]
         control += [f"let i_cp_idle{code} = i(v_cp_idle{code})", f"print i_cp_idle{code}",
                     f"let i_amp_idle{code} = i(v_amp_idle{code})", f"print i_amp_idle{code}"]
-    figures = sim.run(corner, name, chain_deck(codes, bias_cell, pump_cell, extra), "\n".join(control))
+    deck = chain_deck(codes, bias_cell, pump_cell, extra)
+    if start:
+        deck += "\n" + sim.nodesets(start)
+    figures = sim.run(corner, name, deck, "\n".join(control))
     return chain_points(figures, codes, name)
 
 
@@ -1111,6 +1117,18 @@ v_load load 0 0.3
     return measure.worst(gains, largest=False), gains
 
 
+def seed_start(voltages):
+    """Seed-free node voltages from which a seeded operating point is solved.
+
+    The seeded copies keep every instance name, so the nodes match. Each held output pins
+    the common mode, so the CMFB amplifier runs open loop and its output sits at the rail
+    that its seed's offset picks. Its node starts free, because held at the seed-free
+    value it sent ngspice into gmin stepping (10 of the 16 s of a seeded sweep), as did a
+    start at the ideal feed of 31.25 uA where the bias block gives 41.2 uA (ff, icp 10).
+    """
+    return {node: value for node, value in voltages.items() if not node.endswith("cmfb_out")}
+
+
 def offset_and_seeds(corner, seeds):
     """Static offset with lock-like pulses, then the seeded mismatch and common-mode loads."""
     # measure the static offset with lock-like pulses
@@ -1132,11 +1150,11 @@ def offset_and_seeds(corner, seeds):
     for code, point in free.items():
         log(f"icp {code} seed-free: ib_cp {point.ib_cp * 1e6:.3f} uA, pump {point.pump * 1e6:.3f} uA")
 
-    # Solve each seeded operating point from the seed-free one
-    # The seeded copies keep every instance name, so the nodes match. Without a start
-    # ngspice falls back to gmin stepping, about half of each seeded run.
-    starts = {code: sim.operating_point(corner, f"seed_start_icp{code}", "\n".join(sweep_body(code)))
-              for code in SEED_CODES}
+    # Solve each seeded operating point from the seed-free one at the seed-free feed
+    chain_start = seed_start(sim.operating_point(corner, "chain_start", chain_deck(SEED_CODES)))
+    starts = {code: seed_start(sim.operating_point(
+        corner, f"seed_start_icp{code}", "\n".join(sweep_body(code, feed=(free[code].ib_cp, free[code].ib_amp)))))
+        for code in SEED_CODES}
 
     # Measure each seed's chain, then its mismatch fed with its own bias currents
     seeded, loads = [], []
@@ -1145,7 +1163,7 @@ def offset_and_seeds(corner, seeds):
         path = corner.workdir / f"pump_seed{seed}.sp"
         seeded_netlist(corner, seed, path)
         chain = chain_currents(corner, f"chain_seed{seed}", SEED_CODES, "bias_seeded", "cp_seeded",
-                               f".include {path}")
+                               f".include {path}", chain_start)
         for code in SEED_CODES:
             point = chain[code]
             pumps[code].append(point.pump)

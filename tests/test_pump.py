@@ -727,6 +727,11 @@ def test_chain_deck_steers_each_instance_and_feeds_its_pump():
     assert "r_icp1_idle10 vdd" in deck and "r_icp3_idle10 vdd" in deck and "r_icp0_idle10 0" in deck
 
 
+def test_seed_start_leaves_every_cmfb_output_free():
+    voltages = {"x0.cmfb_out": 0.3, "x_idle10.cmfb_out": 0.2, "x0.xcmfb.mirror_n": 0.5, "vcp0": 0.2}
+    assert pump.seed_start(voltages) == {"x0.xcmfb.mirror_n": 0.5, "vcp0": 0.2}
+
+
 def test_spread_of_known_currents():
     sigma, low, high = pump.spread([40e-6, 50e-6, 60e-6], 50e-6)
     assert sigma == pytest.approx(20.0)

@@ -135,3 +135,18 @@ The sign-off run of commit c476ea4 printed 178.6 minutes, over the 150 minutes. 
 The sweeps now step by up to 20 ps through their held phases, where they stepped by up to 5 ps. At tt the seed-free sweep read 0.2655% against 0.2653% and the in-lock gain 0.9603 in both (`signoff sim signoff/leyrelock.toml pump_dc --corner tt`, schematic), with 87.9 s of CPU against 115.3 s. The sign-off run of commit 66014fb printed 156.4 minutes, with `pump` at 16.9 and `pump_dc` at 12.5 minutes.
 
 The seeded pump runs at icp 10 as well as 16, fed from each seed's bias block, and the 3 ns sweep phases took the `pump` bench from 16.9 to 37.6 minutes and `.ci/run` to 159.9 minutes at commit ca257f5, with the `loop` bench at 25.6 minutes against 32.3. The seeds' sweeps are the next place to cut, for example by running the seeded sweeps at ss only, where the `pump_mismatch` row is judged, once the common-mode headroom rows at tt and ff read their seeded load another way.
+
+## Seventh round
+
+Most of the seeded pump's CPU went on operating points. Each seeded sweep started from the seed-free operating point at the ideal feed (code × 3.125 µA and 10 µA), but it is fed with what its seed's bias block gives, and at ff the seed-free bias block alone gives 41.2 µA at icp 10. From that start ngspice fell back to dynamic gmin stepping in almost every seeded sweep, which took about 10 of the 16 s of a sweep at tt, and each seed's bias and pump chain took about 10 s of gmin stepping from no start at all.
+
+Two changes take that out, with no change to what is measured:
+
+| Change | Effect |
+|---|---|
+| The seed-free start of the seeded sweeps is solved at the seed-free bias block's currents, and the seeded chains start from the seed-free chain | the start lies within a few tens of millivolts of each seeded solution |
+| The CMFB amplifier's output is left out of both starts | the held outputs pin the common mode, so that amplifier runs open loop and its output sits at whichever rail its seed's offset picks (0.01 V for seed 3 at ff, 0.72 V for seed 9). Held at the seed-free value of about 0.3 V, it alone sent seed 3 at ff into gmin stepping; left free, that sweep converged in 12 iterations |
+
+In development runs of `signoff sim signoff/leyrelock.toml pump --corner C` on the schematic, no seeded run at tt fell back to gmin stepping, and at ff only seeds 9 and 16, whose amplifier sits at the upper rail. The bench took 7.4 minutes of CPU at tt against 12.6 minutes on the same day before the change, 7.5 minutes at ss and 6.4 minutes at ff. Every figure at tt came out the same to the last printed digit as before the change (`mismatch_pct` 1.3091, `cm_seed_na` 11.96, `icp_sigma_pct` 7.156), and the rows at ss and ff read as in the sign-off run of commit ca257f5 (`pump_mismatch` 2.7921% at ss, `cm_headroom` 53.72 and 128.08 nA at ss and ff).
+
+Two other ways were tried and left out. Source stepping in place of gmin stepping (`.option gminsteps=0`) solved a seeded sweep's operating point in about 300 iterations against 1700, with every held current within 0.01% (`pump_mismatch` 2.7878% at ss), but at ff it failed on seed 1, and ngspice's transient start failed after it. A step limit of 40 or 60 ps instead of 20 ps in the seeded sweeps saved little, and at 60 ps two of six seeds at ff stopped with a time step too small.
