@@ -228,7 +228,7 @@ ff       FF       0.735 V    −40 °C        0.8     0.8     1
 Results
 -------
 
-Every figure below comes from the sign-off run of commit ca257f5
+Every figure below comes from the sign-off run of commit 689fd39
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
 is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
@@ -730,7 +730,9 @@ load.
 
 The figures at ``wire = 1`` are those of the sign-off run named under
 Results, and those at ``wire = 2`` come from ``make wire2`` at commit
-689245e, whose circuits are those of that run. Both simulate the schematic,
+689245e, before the bias block and pump were built for matching (commit
+f9aa6fc), so their pump, bias and loop figures are of the earlier circuits.
+Both simulate the schematic,
 since no layout is drawn. The pump benches of the ``make wire2`` run read
 the seed-free sweep 1.0 ns after each held edge, before the sweep was
 found to read the DN current while the idle nodes still swung (the pump
@@ -1174,8 +1176,9 @@ transistors before it runs the behavioural loop with the parameters that it
 measured. Where a crossing sets the temperature, the oscillator rows run at
 that temperature alone. Each cell gives the worst figure and its margin.
 
-Every crossing ran once at commit 689245e, the design of the sign-off run
-named under Results in its circuits (schematic block measurements; the
+Every crossing ran once at commit 689245e, before the bias block and pump
+were built for matching (commit f9aa6fc), so its pump, bias and loop figures
+are of the earlier circuits (schematic block measurements; the
 ``model`` bench runs the behavioural loop on them). The results files say
 that the tree held uncommitted changes, which were the doubled-wire results
 that ``make wire2`` had just written into it. Every row that CI holds held

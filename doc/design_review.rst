@@ -609,8 +609,9 @@ idle-node hold capacitors and the model read the in-lock gain.
      - moderate
      - Rerun ``make wire2`` and ``make crossings`` on the final design.
      - the datasheet's margin tables name the commit that they ran
-     - run: ``make wire2`` and ``make crossings`` at commit 689245e, with
-       the circuits of the sign-off run. Every binding row held with the
+     - run: ``make wire2`` and ``make crossings`` at commit 689245e, before
+       the bias block and pump were built for matching (commit f9aa6fc),
+       and not rerun since. Every binding row held with the
        wire loads doubled; ``in_lock_gain_hot`` at ff is the tightest,
        0.9015 against 0.9. At ff with R and C 20% high ``pump_systematic``
        read 0.671%, which the seed-free sweep caused by reading the DN
@@ -632,8 +633,10 @@ idle-node hold capacitors and the model read the in-lock gain.
        of CI). The cut is 1 to 3% of the bench. The pump sweeps' longer
        holds, which read settled currents, took CI to 178.6 minutes; a
        20 ps step limit through their flat held phases took a quarter of
-       it back, and the sign-off run recorded in the README printed 156.4
-       minutes, still over 150 and listed in the pending file
+       it back. Seeding icp 10 with each seed's bias block took CI to 159.9
+       minutes; with each seeded operating point started from the
+       seed-free one at the bias block's currents, the sign-off run of
+       commit 689fd39 printed 146.9 minutes (seventh round of the note)
 
 Review of the currents over mismatch
 ------------------------------------

@@ -150,3 +150,5 @@ Two changes take that out, with no change to what is measured:
 In development runs of `signoff sim signoff/leyrelock.toml pump --corner C` on the schematic, no seeded run at tt fell back to gmin stepping, and at ff only seeds 9 and 16, whose amplifier sits at the upper rail. The bench took 7.4 minutes of CPU at tt against 12.6 minutes on the same day before the change, 7.5 minutes at ss and 6.4 minutes at ff. Every figure at tt came out the same to the last printed digit as before the change (`mismatch_pct` 1.3091, `cm_seed_na` 11.96, `icp_sigma_pct` 7.156), and the rows at ss and ff read as in the sign-off run of commit ca257f5 (`pump_mismatch` 2.7921% at ss, `cm_headroom` 53.72 and 128.08 nA at ss and ff).
 
 Two other ways were tried and left out. Source stepping in place of gmin stepping (`.option gminsteps=0`) solved a seeded sweep's operating point in about 300 iterations against 1700, with every held current within 0.01% (`pump_mismatch` 2.7878% at ss), but at ff it failed on seed 1, and ngspice's transient start failed after it. A step limit of 40 or 60 ps instead of 20 ps in the seeded sweeps saved little, and at 60 ps two of six seeds at ff stopped with a time step too small.
+
+The sign-off run of commit 689fd39 printed 146.9 minutes of CPU (spec 929 s and faults 486 s of wall time, 24 minutes in all) and ended SIGNOFF PASS, with every figure as in the run of commit ca257f5. By bench: `loop` 25.1, `pump` 19.9, `model` 16.9 and 17.8 under the V2I fault, `osc` 15.3, `osc_window` 8.2, `pump_dc` 8.2 and 2.7 under the servo fault, `logic` 8.1, `supply` 8.0, and `flow` 7.0 and 8.0 under the layout fault. The item is closed with about 3 minutes of margin, which a slow day on this host would take away.
