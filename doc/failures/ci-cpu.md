@@ -144,10 +144,10 @@ Two changes take that out, with no change to what is measured:
 
 | Change | Effect |
 |---|---|
-| The seed-free start of the seeded sweeps is solved at the seed-free bias block's currents, and the seeded chains start from the seed-free chain | the start lies within a few tens of millivolts of each seeded solution |
+| The seed-free start of the seeded sweeps is solved at the seed-free bias block's currents, and the seeded chains start from the seed-free chain | for seeds 3 and 9 at ff the start lay within 55 mV of the seeded solution at every node but the CMFB amplifier's output |
 | The CMFB amplifier's output is left out of both starts | the held outputs pin the common mode, so that amplifier runs open loop and its output sits at whichever rail its seed's offset picks (0.01 V for seed 3 at ff, 0.72 V for seed 9). Held at the seed-free value of about 0.3 V, it alone sent seed 3 at ff into gmin stepping; left free, that sweep converged in 12 iterations |
 
-In development runs of `signoff sim signoff/leyrelock.toml pump --corner C` on the schematic, no seeded run at tt fell back to gmin stepping, and at ff only seeds 9 and 16, whose amplifier sits at the upper rail. The bench took 7.4 minutes of CPU at tt against 12.6 minutes on the same day before the change, 7.5 minutes at ss and 6.4 minutes at ff. Every figure at tt came out the same to the last printed digit as before the change (`mismatch_pct` 1.3091, `cm_seed_na` 11.96, `icp_sigma_pct` 7.156), and the rows at ss and ff read as in the sign-off run of commit ca257f5 (`pump_mismatch` 2.7921% at ss, `cm_headroom` 53.72 and 128.08 nA at ss and ff).
+In development runs of `signoff sim signoff/leyrelock.toml pump --corner C` on the schematic, none of the first eight seeds at tt fell back to gmin stepping (the logs of the later ones were not kept), and at ff, where all 20 were checked, only seeds 9 and 16 did, whose amplifier sits at the upper rail. The bench took 7.4 minutes of CPU at tt against 12.6 minutes on the same day before the change, 7.5 minutes at ss and 6.4 minutes at ff. Every figure at tt came out the same to the last printed digit as before the change (`mismatch_pct` 1.3091, `cm_seed_na` 11.96, `icp_sigma_pct` 7.156), and the rows at ss and ff read as in the sign-off run of commit ca257f5 (`pump_mismatch` 2.7921% at ss, `cm_headroom` 53.72 and 128.08 nA at ss and ff).
 
 Two other ways were tried and left out. Source stepping in place of gmin stepping (`.option gminsteps=0`) solved a seeded sweep's operating point in about 300 iterations against 1700, with every held current within 0.01% (`pump_mismatch` 2.7878% at ss), but at ff it failed on seed 1, and ngspice's transient start failed after it. A step limit of 40 or 60 ps instead of 20 ps in the seeded sweeps saved little, and at 60 ps two of six seeds at ff stopped with a time step too small.
 
