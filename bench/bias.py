@@ -72,7 +72,7 @@ xbias icp0 icp1 icp2 icp3 icp4 en ib_cp ib_osc ib_amp vref vdd 0 bias
 
 * band DAC and amplifier diodes
 vm_osc ib_osc osc_diode 0
-nload_osc osc_diode osc_diode 0 0 nmos_lvt l=40n nfin=25
+nload_osc osc_diode osc_diode 0 0 nmos_lvt l=40n nfin=40
 vm_amp ib_amp amp_diode 0
 nload_amp amp_diode amp_diode 0 0 nmos_lvt l=40n nfin=4
 

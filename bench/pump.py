@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from leyrelock import charge, measure, sim
+from leyrelock.seeds import spread, subcircuits as blocks
 
 ICP_STEP = 3.125e-6
 AMP_BIAS = 10e-6
@@ -446,17 +447,6 @@ def chain_currents(corner, name, codes=CODES, bias_cell="bias", pump_cell="cp", 
         deck += "\n" + sim.nodesets(start)
     figures = sim.run(corner, name, deck, "\n".join(control))
     return chain_points(figures, codes, name)
-
-
-def spread(currents, reference):
-    """Sigma over mean in percent of seeded currents, and the lowest and highest as a share of reference."""
-    values = np.asarray([float(x) for x in currents], dtype=float)
-    reference = float(reference)
-    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise measure.MeasureError(f"seeded currents {list(values)} give no spread")
-    if not (np.isfinite(reference) and reference > 0):
-        raise measure.MeasureError(f"seed-free current {reference} is no reference")
-    return 100 * values.std(ddof=1) / values.mean(), values.min() / reference, values.max() / reference
 
 
 class GainPoint(NamedTuple):
@@ -895,27 +885,6 @@ def common_mode_figures(corner):
         f"the larger with {condition}")
     figures["cm_overshoot_pct"] = worst
     return figures
-
-
-def blocks(text):
-    """Subcircuit bodies by name, with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, current = {}, None
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1].lower()
-            found[current] = [line]
-        elif current is not None:
-            found[current].append(line)
-            if words and words[0].lower().startswith(".ends"):
-                current = None
-    return found
 
 
 def servo_break_netlist(path):

@@ -643,7 +643,7 @@ def pfd_overlap(corner, vd, n, workdir):
 vdd vdd 0 {{vdd}}
 {decks.code_sources(codes)}
 xbias icp0 icp1 icp2 icp3 icp4 bias_en ib_cp ib_osc ib_amp vref vdd 0 bias
-nn_osc ib_osc ib_osc 0 0 nmos_lvt l=40n nfin=25
+nn_osc ib_osc ib_osc 0 0 nmos_lvt l=40n nfin=40
 xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd 0 cp
 vcp vcp 0 {{vdd/2+{vd / 2}}}

@@ -39,36 +39,61 @@ nmc1_20 ngate ngate vss vss nmos_rvt l=40n nfin=1
 nmc1_21 ngate ngate vss vss nmos_rvt l=40n nfin=1
 nmc1_22 ngate ngate vss vss nmos_rvt l=40n nfin=1
 nmc1_23 ngate ngate vss vss nmos_rvt l=40n nfin=1
-* 8 instances, because one of them alone moves ib_cp by 3.5%
-nmc2_0 pgate ngate deg vss nmos_slvt l=40n nfin=2
-nmc2_1 pgate ngate deg vss nmos_slvt l=40n nfin=2
-nmc2_2 pgate ngate deg vss nmos_slvt l=40n nfin=2
-nmc2_3 pgate ngate deg vss nmos_slvt l=40n nfin=2
-nmc2_4 pgate ngate deg vss nmos_slvt l=40n nfin=2
-nmc2_5 pgate ngate deg vss nmos_slvt l=40n nfin=2
-nmc2_6 pgate ngate deg vss nmos_slvt l=40n nfin=2
-nmc2_7 pgate ngate deg vss nmos_slvt l=40n nfin=2
+* 16 single fins, because one of them alone moves the ring current by 0.5% at ss
+nmc2_0 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_1 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_2 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_3 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_4 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_5 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_6 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_7 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_8 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_9 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_10 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_11 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_12 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_13 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_14 pgate ngate deg vss nmos_slvt l=40n nfin=1
+nmc2_15 pgate ngate deg vss nmos_slvt l=40n nfin=1
 * 50 uA a branch, so that the single fins keep the earlier density
 rc deg vss {2.1675k*rscale}
 * The mirror ratio sets the density step of nmc1 against nmc2, so its error reaches ib_cp at
-* about 0.4 times. 0.1 V of degeneration and 8 instances a side take one offset from 7% to
-* 0.5%. The slvt devices give back the headroom of the resistor to the drain of nmc2.
-nmc3_0 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
-nmc3_1 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
-nmc3_2 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
-nmc3_3 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
-nmc3_4 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
-nmc3_5 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
-nmc3_6 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
-nmc3_7 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=2
-nmc4_0 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
-nmc4_1 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
-nmc4_2 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
-nmc4_3 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
-nmc4_4 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
-nmc4_5 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
-nmc4_6 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
-nmc4_7 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=2
+* about 0.4 times. 0.1 V of degeneration and 16 single fins a side leave each fin 0.44% of
+* the ring current at ss. The slvt devices give back the headroom of the resistor to the drain
+* of nmc2.
+nmc3_0 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_1 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_2 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_3 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_4 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_5 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_6 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_7 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_8 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_9 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_10 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_11 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_12 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_13 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_14 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc3_15 pgate pgate deg_diode vdd pmos_slvt l=40n nfin=1
+nmc4_0 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_1 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_2 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_3 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_4 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_5 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_6 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_7 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_8 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_9 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_10 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_11 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_12 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_13 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_14 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
+nmc4_15 ngate pgate deg_copy vdd pmos_slvt l=40n nfin=1
 rdeg_diode vdd deg_diode {2k*rscale}
 rdeg_copy vdd deg_copy {2k*rscale}
 
@@ -87,16 +112,53 @@ nmk1 ngate en_b vss vss nmos_lvt l=20n nfin=1
 nmk2 pgate en vdd vdd pmos_lvt l=20n nfin=1
 
 * sourced outputs
-* Degenerated like the diode, 1x and 0.2x of the core current. The copies run at 0.8 times
-* the diode's fin density with 10% more resistance. Their lower gate voltage adds a PTAT part
+* Degenerated like the diode, 2x and 0.2x of the core current. The copies run at 0.8 times
+* the diode's fin density with 10% more resistance at their own current. Their lower gate voltage adds a PTAT part
 * that keeps ib_osc and ib_amp within 1% of the undegenerated copies at every corner, whose
 * output conductance raised them when hot.
-* 4 instances, because one alone moves ib_osc by 7%
-nmo1_0 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=5
-nmo1_1 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=5
-nmo1_2 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=5
-nmo1_3 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=5
-rdeg_osc vdd deg_osc {2.2k*rscale}
+* 100 uA in 40 single fins, twice the core current, so that both this copy and the band DAC's
+* reference average twice the offsets. Neither has the headroom for more degeneration.
+nmo1_0 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_1 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_2 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_3 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_4 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_5 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_6 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_7 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_8 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_9 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_10 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_11 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_12 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_13 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_14 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_15 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_16 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_17 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_18 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_19 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_20 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_21 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_22 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_23 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_24 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_25 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_26 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_27 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_28 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_29 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_30 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_31 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_32 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_33 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_34 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_35 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_36 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_37 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_38 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+nmo1_39 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1
+rdeg_osc vdd deg_osc {1.1k*rscale}
 nmo2 ib_amp pgate deg_amp vdd pmos_slvt l=40n nfin=4
 rdeg_amp vdd deg_amp {11k*rscale}
 

@@ -2,11 +2,39 @@
 .subckt v2i vcp vcn band3 band4 vbn_filtered vbp vdd_osc vss
 
 * convert the control
-nm_vcp vbp vcp source_p vss nmos_slvt l=20n nfin=128 $ short and wide for a low gate-source drop
-nm_vcn vdd_osc vcn source_n vss nmos_slvt l=20n nfin=128 $ short and wide for a low gate-source drop
+* 128 fins a side, short and wide for a low gate-source drop, in 8 instances that average
+* their offsets, since the vcp side's current adds to band 0
+nm_vcp_0 vbp vcp source_p vss nmos_slvt l=20n nfin=16
+nm_vcp_1 vbp vcp source_p vss nmos_slvt l=20n nfin=16
+nm_vcp_2 vbp vcp source_p vss nmos_slvt l=20n nfin=16
+nm_vcp_3 vbp vcp source_p vss nmos_slvt l=20n nfin=16
+nm_vcp_4 vbp vcp source_p vss nmos_slvt l=20n nfin=16
+nm_vcp_5 vbp vcp source_p vss nmos_slvt l=20n nfin=16
+nm_vcp_6 vbp vcp source_p vss nmos_slvt l=20n nfin=16
+nm_vcp_7 vbp vcp source_p vss nmos_slvt l=20n nfin=16
+nm_vcn_0 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
+nm_vcn_1 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
+nm_vcn_2 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
+nm_vcn_3 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
+nm_vcn_4 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
+nm_vcn_5 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
+nm_vcn_6 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
+nm_vcn_7 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
 r_degeneration source_p source_n {15.5k*rscale}
-nm_tail_p source_p vbn_filtered vss vss nmos_lvt l=40n nfin=16 $ 38 uA, above the swing at 0.3 V
-nm_tail_n source_n vbn_filtered vss vss nmos_lvt l=40n nfin=16 $ 38 uA, above the swing at 0.3 V
+* 15 fins a side, 38 uA, above the swing at 0.3 V. The sources leave no headroom for
+* degeneration at -0.3 V, so each tail is 5 instances. They sit on the band DAC's gate, whose
+* reference is 5% denser than before, so they drop a fin a side. With 16 fins, a 10% denser
+* reference raised the gain at -0.3 V and the bandwidth at ff by 7%.
+nm_tail_p_0 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_p_1 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_p_2 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_p_3 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_p_4 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_n_0 source_n vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_n_1 source_n vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_n_2 source_n vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_n_3 source_n vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_n_4 source_n vbn_filtered vss vss nmos_lvt l=40n nfin=3
 
 * add gain in the upper bands
 * The ring gains less per microampere as the band rises, so band3 and band4 each switch in

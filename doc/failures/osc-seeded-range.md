@@ -1,0 +1,24 @@
+# Tuning range on seeded dies
+
+The ring current passed from the bias core through `nmo1`, the band DAC's reference, units and base, and the summing diode `nm_sum` to the four tails, each copy a single device or a few. With 15 mV on one device at ss, the ring current at band 31 and +0.3 V moved by 18.6% (`nm_sum`), 17.4% (reference), 5.5% (each tail) and 5.7% (unit 4), 29% σ in all by root sum square, and 43% at ss and −40 °C, where the copies sit deeper in weak inversion. Band 0 at −0.3 V moved by 40% at ss and 59% at ff and −40 °C. The seed-free range kept only 7% above 4.0 GHz at ss and 125 °C, so slow dies lost the top of the range.
+
+## Attempts
+
+Each attempt was read with 20 seeds of 15 mV σ on every device of the bias, band DAC, V2I and the four cells. Operating points give the ring current, and the `ring_top` and `ring_bottom` benches run one transient a seed for the frequency (development corners, schematic). The seeds of the study scripts and of the benches differ, and every change of instance count draws the offsets anew.
+
+| Attempt | Change | Ring current σ at ss, 125 / −40 °C | Slowest die at ss, 125 / −40 °C | Fastest die at ff, 125 / −40 °C | Cost |
+|---|---|---|---|---|---|
+| 1 | `nm_sum` in 16, reference in 7, each tail in 9, the units and base in 1 to 3-fin instances | 13.5 / 17.9% | 3.54 GHz at 125 °C | not run | none seed-free |
+| 2 | also the core and `nmo1` in single fins, `nm_sum` in 80, each tail in 36, the cells' loads and pairs in 8 and 4, reference at 19 fins and base at 9 for a wider span | 6.5 / 9.3% | 4.18 / 4.15 GHz | 2.39 / 2.37 GHz | V2I tails on the denser reference raised the bandwidth at ff to 16.65 MHz (limit 16) |
+| 3 | V2I tails back to their old current | 6.8 / 9.5% | 4.03 / 3.94 GHz | 2.33 / 2.24 GHz | band 7 drifted 117 MHz with temperature at ff, leaving 1.4 MHz of control window with the passives at +20% |
+| 4 | reference fed 100 µA into 40 single fins, base back at 11 fins | 5.1 / 7.0% | 4.14 / 4.06 GHz | 2.40 / 2.44 GHz | none found at ff and ss |
+
+The first seeded transients showed that the ring current alone does not rank the dies. One seed at 0.945 of the seed-free current ran at 0.794 of its frequency, because a single 576-fin diode load with its own offset tipped the cross pair of its cell towards latching. Each load is now eight instances, and the seeds' frequencies follow their currents within about 2%.
+
+The base sets where the slvt share compensates the ring's temperature drift, and nine fins in place of eleven gave the low bands 117 MHz of drift from −40 to 125 °C at ff. Raising the reference's density instead lifts every unit by 5% and leaves the base share as it was.
+
+## Built
+
+Attempt 4 is built. The V2I's tails sit on the band DAC's gate and lose a fin a side against the denser reference, so its gain over the window is within 1% of what it was. Seed-free decks merge the instances, and the loop still simulates 349 devices. The seeded oscillator has 539 device instances against 65, and the bias 160 against 100.
+
+The remaining spread at ss and −40 °C comes from the reference (about 4%), `nm_sum` (3.8%), the bias core (3.8%) and the tails (2.9%). Below that each copy needs a longer channel or degeneration, which moves the seed-free temperature drift of the bands. The V2I's tails leave no headroom for the reference's degeneration at −0.3 V.
