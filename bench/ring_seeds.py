@@ -20,8 +20,12 @@ ENDS = {"top": (31, 0.3, True, 4.5e9), "bottom": (0, -0.3, False, 2.2e9)}
 # The first period after the split runs about 1.5% slow and the third within 0.03%
 START_PERIODS = 3
 CYCLES = 2
-STEPS_PER_CYCLE = 40
-ATTEMPTS = 2
+STEPS_PER_CYCLE = 50
+ATTEMPTS = 3
+# Seeds run as transients, those with the most extreme ring current at the operating point.
+# Once every load is eight instances, the cells' own devices move a seed's frequency against
+# its current by about 2% at most, less than the spread of the extreme currents.
+TRANSIENT_SEEDS = 4
 # slowest seed, as a share of the seed-free frequency
 SLOWEST = 0.85
 CELLS = {"xdac": "band_dac", "xv2i": "v2i", "xcell1": "delay_cell", "xcell2": "delay_cell",
@@ -100,11 +104,21 @@ vcn vcn 0 {{vdd/2-{control / 2}}}
 """
 
 
+def ring_current(corner, name, band, control, seeded=False, include="", start=None):
+    """Current of the four tails at the operating point in A, solved from start where given."""
+    body = deck(band, control, seeded, include) + ("\n" + sim.nodesets(start) if start else "")
+    figures = sim.run(corner, name, body, "op\nlet ring_current = -i(vdd_ring)\nprint ring_current")
+    if "ring_current" not in figures:
+        raise sim.SimError(f"{name}: no ring current printed")
+    return figures["ring_current"]
+
+
 def ring_run(corner, name, band, control, expected, seeded=False, include=""):
     """Ring frequency in Hz and the tails' mean current in A over CYCLES periods after START_PERIODS.
 
-    The ring starts from a split, and the run is sized from an expected frequency and
-    doubled once if the ring runs slower than that allows.
+    The ring starts from a split, and the run is sized from an expected frequency. It is
+    rerun twice as long if the ring runs slower than that allows, and with half the step
+    if ngspice gives up, as it can on a seeded die in the first edges after the split.
     """
     start = START_PERIODS / expected
     stop = start + (CYCLES + 1.5) / (SLOWEST * expected)
@@ -112,8 +126,16 @@ def ring_run(corner, name, band, control, expected, seeded=False, include=""):
     data = corner.workdir / f"{name}.dat"
     body = deck(band, control, seeded, include) + "\n.ic v(ckp)=0.3 v(ckn)=0\n.option method=trap\n"
     for attempt in range(ATTEMPTS):
-        sim.run(corner, name, body, f"save v(ckp) v(ckn) i(vdd_ring)\ntran {step:.3e} {stop:.4e} 0 {step:.3e}\n"
-                f"wrdata {data} v(ckp)-v(ckn) i(vdd_ring)", stop=stop)
+        commands = (f"save v(ckp) v(ckn) i(vdd_ring)\ntran {step:.3e} {stop:.4e} 0 {step:.3e}\n"
+                    f"wrdata {data} v(ckp)-v(ckn) i(vdd_ring)")
+        try:
+            sim.run(corner, name, body, commands, stop=stop)
+        except sim.SimError as error:
+            if attempt + 1 == ATTEMPTS:
+                raise
+            log(f"{error}; rerun with half the step")
+            step /= 2
+            continue
         t, v, current = sim.wrdata(data, 2)
         try:
             return cycle_figures(t, v, current, start)
@@ -122,6 +144,7 @@ def ring_run(corner, name, band, control, expected, seeded=False, include=""):
                 raise
             log(f"{name}: {error}; rerun twice as long")
             stop = 2 * stop
+    raise sim.SimError(f"{name}: no run in {ATTEMPTS} attempts")
 
 
 def cycle_figures(t, v, current, start, cycles=CYCLES):
@@ -148,23 +171,32 @@ def main():
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C: band {band} at {control:+.1f} V")
 
     # Read the seed-free ring
-    free_frequency, free_current = ring_run(corner, "free", band, control, guess)
+    start_voltages = sim.operating_point(corner, "free_start", deck(band, control, False))
+    free_current = ring_current(corner, "free_op", band, control)
+    free_frequency = ring_run(corner, "free_run", band, control, guess)[0]
     log(f"seed-free ring current {free_current * 1e6:.2f} uA, {free_frequency / 1e9:.4f} GHz "
         f"({time.time() - start:.0f} s)")
 
-    # Read each seed's ring current and frequency
-    currents, frequencies = {}, {}
+    # Read each seed's ring current at the operating point
+    currents = {}
     for seed in list(SEEDS)[:args.seeds]:
         path = corner.workdir / f"seed{seed}.sp"
         seeded_netlist(corner, seed, path)
-        include = f".include {path}"
-        frequencies[seed], currents[seed] = ring_run(corner, f"seed{seed}_run", band, control, free_frequency,
-                                                     True, include)
-        log(f"seed {seed}: ring current {currents[seed] / free_current:.4f} and frequency "
-            f"{frequencies[seed] / free_frequency:.4f} of seed-free, {frequencies[seed] / 1e9:.4f} GHz "
+        currents[seed] = ring_current(corner, f"seed{seed}_op", band, control, True, f".include {path}",
+                                      start_voltages)
+        log(f"seed {seed}: ring current {currents[seed] / free_current:.4f} of seed-free "
             f"({time.time() - start:.0f} s)")
     sigma, low, high = seeds.spread(list(currents.values()), free_current)
-    frequency_sigma = seeds.spread(list(frequencies.values()), free_frequency)[0]
+
+    # Run the seeds with the most extreme current
+    ranked = seeds.extremes(currents, len(currents), lowest)
+    count = min(TRANSIENT_SEEDS, len(ranked))
+    frequencies = {}
+    for seed in ranked[:count]:
+        frequencies[seed] = ring_run(corner, f"seed{seed}_run", band, control, free_frequency, True,
+                                     f".include {corner.workdir / f'seed{seed}.sp'}")[0]
+        log(f"seed {seed}: {frequencies[seed] / 1e9:.4f} GHz, {frequencies[seed] / free_frequency:.4f} of "
+            f"seed-free ({time.time() - start:.0f} s)")
     worst = seeds.extremes(frequencies, 1, lowest)[0]
 
     print(f"free_ghz = {free_frequency / 1e9:.4f}")
@@ -172,7 +204,9 @@ def main():
     print(f"current_sigma_pct = {sigma:.3f}")
     print(f"current_low_share = {low:.4f}")
     print(f"current_high_share = {high:.4f}")
-    print(f"frequency_sigma_pct = {frequency_sigma:.3f}")
+    if count < len(ranked):
+        gap = abs(currents[ranked[count]] - currents[ranked[count - 1]]) / free_current
+        print(f"next_seed_gap_pct = {100 * gap:.3f}")
     print(f"{args.end}_worst_ghz = {frequencies[worst] / 1e9:.4f}")
     print(f"{args.end}_worst_seed = {worst}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

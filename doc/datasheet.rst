@@ -225,6 +225,13 @@ ss       SS       0.665 V    125 °C        1.2     1.2     1
 ff       FF       0.735 V    −40 °C        0.8     0.8     1
 =======  =======  =========  ============  ======  ======  ======
 
+Device mismatch is drawn as 15 mV σ of threshold on every device instance,
+whatever its fins, with 20 fixed seeds. The pump's mismatch and current are
+judged over those seeds at ss, and the ends of the tuning range on the
+slowest seeded die at ss and the fastest at ff, each at −40 and 125 °C. Each
+current copy is built from many instances for this reason, and the seed-free
+benches simulate merged copies of them.
+
 Results
 -------
 

@@ -687,3 +687,50 @@ R9-6 remain open.
        bandwidth and margin at the worst seed are not built yet. The
        servo's least margin at ff fell from 69.7° to 52.1° with the new
        copies, still above 45°, and is not yet explained
+
+Review of the ring current and the range
+----------------------------------------
+
+The design at commit b40dee9 was reviewed for the ring's current chain and
+the tuning range on seeded dies. R10-1, R10-2 and R10-4 belong to the loop
+gain over seeds and remain open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R10-3
+     - The ring current moves by about 40% per sigma through single-device
+       copies, and a seeded transient of 20 dies at ss and 125 °C put band
+       31 at +0.3 V between 2.15 and 6.46 GHz, 7 of them below 4.0 GHz.
+     - serious
+     - Build the ring's current chain for matching and hold the range at
+       the worst of 20 seeds.
+     - own rows ``range_high_seeds`` (at least 4.0 GHz at ss) and
+       ``range_low_seeds`` (at most 2.5 GHz at ff), each at −40 and
+       125 °C, from the ``ring_top`` and ``ring_bottom`` benches
+       (operating points of 20 seeds, transients of the four most extreme); stretch row ``ring_current_spread``
+     - fixed: every copy is split into instances and the reference runs
+       at 100 µA (note on the tuning range on seeded dies). The ring
+       current spreads by 5.1% at ss and 125 °C and 7.0% at −40 °C, and
+       the slowest die reaches 4.14 and 4.06 GHz, the fastest 2.40 and
+       2.44 GHz at ff (development runs, schematic). The 4% of the
+       stretch row is not met
+   * - R10-5
+     - The instancing list left out ``nmc3`` and ``nmc4``, and the cost
+       of the instances in devices and CPU was not planned.
+     - moderate
+     - Set counts from each copy's measured sensitivity, and record the
+       devices and the CPU before and after.
+     - the README's device counts and run-time table
+     - fixed: counts follow the single-device sensitivities in the note on
+       the tuning range on seeded dies, ``nmc3`` and ``nmc4`` among them.
+       Seed-free decks merge the instances and still simulate 349 devices
+       in the loop, so ``osc``, ``supply`` and ``loop`` keep their CPU.
+       The seeded oscillator holds 539 instances against 65

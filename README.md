@@ -112,16 +112,16 @@ The standby exit is a make target and not part of CI: `make -j3 standby-exit` at
 | PFD | `spice/pfd.sp` | `ref fb pfd_rst up upb dn dnb vdd vss` | 50 |
 | Charge pump | `spice/cp.sp`, `cp_servo.sp`, `cmfb_amp.sp` | `up upb dn dnb pump_en preset vcp vcn vref ib_cp ib_amp vdd vss` | 138 |
 | Loop filter | `spice/lf.sp` | `vcp vcn vss` | 0 (R, C1, C2 a side) |
-| Oscillator | `spice/vco.sp`, `v2i.sp`, `delay_cell.sp`, `band_dac.sp` | `vcp vcn band0..band4 osc_en band_fast ib_osc ckp ckn vdd_osc vss` | 65 |
+| Oscillator | `spice/vco.sp`, `v2i.sp`, `delay_cell.sp`, `band_dac.sp` | `vcp vcn band0..band4 osc_en band_fast ib_osc ckp ckn vdd_osc vss` | 539 |
 | CML-to-CMOS buffer | `spice/cml2cmos.sp` | `inp inn out vdd vss` | 12 |
 | Divider, 10 to 16 | `spice/div.sp`, `tspc_dff.sp`, `tspc_sync.sp`, `tspc_and.sp`, `tspc_and3.sp` | `ck ndiv0..ndiv4 div_rst fb vdd vss` | 120 |
-| Bias generator | `spice/bias.sp` | `icp0..icp4 en ib_cp ib_osc ib_amp vref vdd vss` | 100 |
-| Top level | `spice/pll.sp` | `ref clk_out fb bias_en icp0..icp4 ndiv0..ndiv4 band0..band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc vss` | 497 |
+| Bias generator | `spice/bias.sp` | `icp0..icp4 en ib_cp ib_osc ib_amp vref vdd vss` | 160 |
+| Top level | `spice/pll.sp` | `ref clk_out fb bias_en icp0..icp4 ndiv0..ndiv4 band0..band4 osc_en band_fast pump_en preset pfd_rst div_rst vdd vdd_osc vss` | 1031 |
 | Control logic | `rtl/*.sv`, top `leyrelock_logic` | see `doc/logic.rst` | 197 flops after Yosys `synth` |
 
 Every net inside a block carries 0.15 fF of wire and every net between blocks 1 fF, both times the corner parameter `wire`. Resistors and capacitors are ideal and scaled by the corner's `rscale` and `cscale` (±20%), because ASAP7 has none.
 
-A current copy may be drawn as many instances between the same nets, so that each one takes its own threshold offset in the seeded pump runs. The benches simulate merged copies of the cell files, written to `merged/` in the run folder, in which instances that share drain, gate, source, bulk, model and every parameter but `nfin`, and carry no `delvtrand`, become the first of them with the summed fins. Kit cells are left as they are. The seeded copies and the device counts above read the files as written. The merge is exact for BSIM-CMG, except that the 10 GΩ convergence shunt also sits on the two internal nodes of each instance, so a merged deck leaks up to about 0.1 nA less for each instance removed. The servo amplifiers, the pump's diode, sources and sinks and the bias core, DAC and outputs merge, so the loop's 497 devices as written are simulated as 349. At commit 8d29f98, before the bias and pump copies were built for matching, it had 389 devices, all simulated.
+A current copy may be drawn as many instances between the same nets, so that each one takes its own threshold offset in the seeded pump and ring runs. The benches simulate merged copies of the cell files, written to `merged/` in the run folder, in which instances that share drain, gate, source, bulk, model and every parameter but `nfin`, and carry no `delvtrand`, become the first of them with the summed fins. Kit cells are left as they are. The seeded copies and the device counts above read the files as written. The merge is exact for BSIM-CMG, except that the 10 GΩ convergence shunt also sits on the two internal nodes of each instance, so a merged deck leaks up to about 0.1 nA less for each instance removed. The servo amplifiers, the pump's diode, sources and sinks, the bias core, DAC and outputs, the band DAC, the V2I's pair and tails, and the ring's tails, loads and pairs merge, so the loop's 1031 devices as written are simulated as 349, as before the ring's chain was built for matching (497 as written). The oscillator alone holds 539 device instances against 65 before, and the bias 160 against 100. At commit 8d29f98, before the bias and pump copies were built for matching, the loop had 389 devices, all simulated.
 
 The behavioural model is in `model/` (Verilog-A oscillator with every band and the divider, Verilog-A filter) and `leyrelock/model.py` (the deck, with the PFD and pump in XSPICE and the logic in `d_cosim` through Icarus). Its parameters come from `leyrelock/blocks.py`, which measures the blocks at the corner, and the noise budget is `leyrelock/noise.py`.
 
@@ -146,6 +146,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 | `loop` | `python3 bench/loop.py` | Transistor loop at N = 16: `locked`, `spe_ps` (the settled static phase error: the final value of an exponential fitted to the last 1.5 slowest time constants of the linear loop, printed with `spe_residual_ps`, the tail still left `spe_tail_ps`, the fitted `spe_tau_cycles` and the mean of the last ten cycles `spe_last10_ps`), `spe_balance_ps` (the error at which a cycle puts no net charge into the filter, fitted over the same cycles), `spur_dbc` (the control tone of those cycles read at that charge balance, so that a loop stopped before it settles does not put its residual error into the spur, with `spur_last10_dbc` over the last ten cycles beside it), `power_mw`, `step_error_pct` against the model (and `step_error_linear_pct` against the linear loop with the measured charge curve), final drift, run length, the pump's charge against phase error, CPU time and device count |
 | `osc` | `python3 bench/osc.py` | Ring frequency, read at `ckp` and `ckn` with both buffers as load, of every band at −0.3, 0 and +0.3 V at one temperature end, and every band in use rerun at the other end: `cover_low_ghz`, `cover_high_ghz`, `overlap_pct`, Kvco, `window_margin_mhz`, `drift_max_mhz`, `vdd_osc_sens_ghz_v`, band settling and `bands.csv` |
 | `pump` | `python3 bench/pump.py` | `mismatch_pct` over 20 seeds, `pump_offset_ps` with lock-like pulses at icp 10 and 16, the common-mode load against what the CMFB supplies (`cm_headroom_na`), `preset_ns`, `standby_droop_mv`, `cmfb_gain_db`, `servo_margin_deg`, the least phase margin of the `vcp` servo loop opened at its input by AC over icp 10 and 16 and −0.3, 0 and +0.3 V, with its lowest and highest crossover (`servo_crossover_min_mhz`, `servo_crossover_max_mhz`), `hold_settle_ns`, the time for both sink gates to settle within 1 mV from discharged holds under preset at icp 10 and 16, and the response to a 30 mV common-mode step with the differential clamped: `cm_tau_us`, `cm_settle_us`, `cm_final_mv` and `cm_fit_residual_mv` from a fit of the tail with lock-like pulses, `cm_held_error_mv` with UP held, and `cm_overshoot_pct`, the larger of the two. At a crossing (0.665 V and −40 °C), where only `cmfb_gain` and the servo are judged, the lock pulses, seeds and common-mode step are left out |
+| `ring_top`, `ring_bottom` | `python3 bench/ring_seeds.py --end top` (or `bottom`) | Bias, band DAC, V2I, ring and both buffers on transistors at band 31 and +0.3 V (top) or band 0 and −0.3 V (bottom) over 20 seeds with 15 mV σ on every device of the bias, band DAC, V2I and the four cells. An operating point a seed gives the tails' current (`current_sigma_pct`, `current_low_share`, `current_high_share`), and the four seeds with the lowest (top) or highest (bottom) current run as transients: `top_worst_ghz` or `bottom_worst_ghz` and its seed, `free_ghz` of the seed-free ring, and `next_seed_gap_pct`, the current between the last seed run and the next. A development run of every seed as a transient found the same worst seed at all four conditions |
 | `pump_dc` | `python3 bench/pump_dc.py` | Seed-free UP and DN differential currents over ±0.3 V at icp 10 and 16: `sys_mismatch_pct`, and `in_lock_gain`, the PFD and pump's charge slope over ±10 ps as a share of the DC current, least over icp 10 and 16 at −0.3, 0 and +0.3 V |
 | `v2i` | `python3 bench/v2i.py` | V2I output current into the band DAC's summing diode over −0.3 to +0.3 V of control at bands 0, 8, 16 and 24 (each setting of the two slices): gain at the centre and ends, and `gain_spread`, the largest over the smallest local gain |
 | `supply` | `python3 bench/supply.py` | Ring and output buffer at 4.0 GHz with 5 mV peak of 100 MHz on `vdd_osc` (`jitter_pp_ps`) and on `vdd` (`jitter_vdd_pp_ps`), through 1 Ω and 100 pF of decoupling, and `supply_sens_ghz_v` |

@@ -4,7 +4,7 @@ The ring current passed from the bias core through `nmo1`, the band DAC's refere
 
 ## Attempts
 
-Each attempt was read with 20 seeds of 15 mV σ on every device of the bias, band DAC, V2I and the four cells. Operating points give the ring current, and the `ring_top` and `ring_bottom` benches run one transient a seed for the frequency (development corners, schematic). The seeds of the study scripts and of the benches differ, and every change of instance count draws the offsets anew.
+Each attempt was read with 20 seeds of 15 mV σ on every device of the bias, band DAC, V2I and the four cells, one transient a seed for the frequency and the tails' mean current over the measured cycles (development corners, schematic). The current spread of attempt 1 comes from operating points instead. The seeds of the study scripts and of the benches differ, and every change of instance count draws the offsets anew.
 
 | Attempt | Change | Ring current σ at ss, 125 / −40 °C | Slowest die at ss, 125 / −40 °C | Fastest die at ff, 125 / −40 °C | Cost |
 |---|---|---|---|---|---|
@@ -13,7 +13,7 @@ Each attempt was read with 20 seeds of 15 mV σ on every device of the bias, ban
 | 3 | V2I tails back to their old current | 6.8 / 9.5% | 4.03 / 3.94 GHz | 2.33 / 2.24 GHz | band 7 drifted 117 MHz with temperature at ff, leaving 1.4 MHz of control window with the passives at +20% |
 | 4 | reference fed 100 µA into 40 single fins, base back at 11 fins | 5.1 / 7.0% | 4.14 / 4.06 GHz | 2.40 / 2.44 GHz | none found at ff and ss |
 
-The first seeded transients showed that the ring current alone does not rank the dies. One seed at 0.945 of the seed-free current ran at 0.794 of its frequency, because a single 576-fin diode load with its own offset tipped the cross pair of its cell towards latching. Each load is now eight instances, and the seeds' frequencies follow their currents within about 2%.
+The first seeded transients showed that the ring current alone did not rank the dies. One seed at 0.945 of the seed-free current ran at 0.794 of its frequency, because a single 576-fin diode load with its own offset tipped the cross pair of its cell towards latching. Each load is now eight instances, and the seeds' frequencies follow their currents within about 2%. The `ring_top` and `ring_bottom` benches therefore read every seed's current at the operating point and run only the four most extreme seeds as transients. A transient of every seed of attempt 4 found the same worst seed at all four conditions (seeds 19 and 7 at ss, 16 at ff) and the same frequencies within 0.05%, at a third of the CPU.
 
 The base sets where the slvt share compensates the ring's temperature drift, and nine fins in place of eleven gave the low bands 117 MHz of drift from −40 to 125 °C at ff. Raising the reference's density instead lifts every unit by 5% and leaves the base share as it was.
 
