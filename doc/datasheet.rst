@@ -235,9 +235,10 @@ benches simulate merged copies of them.
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 689fd39
+Every figure below comes from the sign-off run of commit e6e63d3
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
-is met, and the two stretch rows of a tight bandwidth are missed. The transistor benches simulate the schematic,
+is met, and the two stretch rows of a tight bandwidth and the stretch row of
+the ring current's spread are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
 behavioural loop with every parameter measured on the schematic at the same
 corner, the ``logic`` rows from the SystemVerilog around that loop, and the
@@ -261,36 +262,36 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - Status
    * - range_low
      - ≤ 2.5 GHz
-     - 1.66 / 1.79
-     - 1.32 / 1.46
-     - 2.08 / 2.18
+     - 1.68 / 1.81
+     - 1.35 / 1.48
+     - 2.11 / 2.2
      - ``osc``, schematic
      - met
    * - range_high
      - ≥ 4 GHz
-     - 5.19 / 5.06
-     - 4.38 / 4.28
-     - 6.16 / 5.95
+     - 5.32 / 5.17
+     - 4.49 / 4.38
+     - 6.32 / 6.08
      - ``osc``, schematic
      - met
    * - band_overlap
      - ≥ 20 %
-     - 82.4 / 75.5
-     - 85.7 / 80.8
-     - 80.7 / 74.4
+     - 81 / 74.1
+     - 82.7 / 75.8
+     - 79.6 / 72.8
      - ``osc``, schematic
      - met
    * - supply_jitter
      - ≤ 12 ps
-     - 5.23
-     - 5.04
-     - 5.88
+     - 5.19
+     - 5.07
+     - 5.82
      - ``supply``, schematic
      - met
    * - pump_mismatch
      - ≤ 4 %
      -  
-     - 2.79
+     - 2.94
      -  
      - ``pump``, schematic
      - met
@@ -303,51 +304,51 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - phase_margin
      - ≥ 50 deg
-     - 61.3
-     - 63.3
-     - 58.3
+     - 61.2
+     - 63.2
+     - 58.5
      - ``model``, model
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 7.26
-     - 5.53
-     - 9.25
+     - 6.85
+     - 5.44
+     - 9.22
      - ``model``, model
      - met
    * - bandwidth_high
      - ≤ 16 MHz
      - 11.3
-     - 8.24
-     - 15.6
+     - 8.31
+     - 15.3
      - ``model``, model
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 7.26
-     - 5.53
-     - 9.25
+     - 6.85
+     - 5.44
+     - 9.22
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
      - 11.3
-     - 8.24
-     - 15.6
+     - 8.31
+     - 15.3
      - ``model``, model
-     - stretch, missed at ff
+     - stretch, missed at tt, ff
    * - random_jitter
      - ≤ 5 ps
-     - 3.09
-     - 3.59
-     - 2.72
+     - 3.07
+     - 3.54
+     - 2.71
      - ``model``, model
      - met
    * - relock
      - ≤ 1500 ns
      - 60
      - 152
-     - 108
+     - 112
      - ``model``, model
      - met
    * - lock_typical
@@ -366,37 +367,37 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - static_phase_error
      - ≤ 20 ps
-     - 0.622
-     - 0.128
-     - 0.284
+     - 0.611
+     - 0.316
+     - 0.439
      - ``loop``, schematic
      - met
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 0.622
-     - 0.128
-     - 0.284
+     - 0.611
+     - 0.316
+     - 0.439
      - ``loop``, schematic
      - met
    * - reference_spur
      - ≤ -33 dBc
-     - -76.6
-     - -84.5
-     - -73.9
+     - -74.5
+     - -98.6
+     - -77.9
      - ``loop``, schematic
      - met
    * - power
      - ≤ 12 mW
-     - 1.78
+     - 1.82
      -  
      -  
      - ``loop``, schematic
      - met
    * - model_agreement
      - ≤ 20 %
-     - 2.51
-     - 2.42
-     - 2.93
+     - 1.14
+     - 1.55
+     - 2
      - ``loop``, schematic
      - met
    * - logic_cases
@@ -443,16 +444,37 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - v2i_gain_spread (own)
      - ≤ 2
-     - 1.64
-     - 1.45
-     - 1.74
+     - 1.63
+     - 1.43
+     - 1.73
      - ``v2i``, schematic
      - met
+   * - range_high_seeds (own)
+     - ≥ 4 GHz
+     -  
+     - 4.06 / 4.14
+     -  
+     - ``ring_top``, schematic
+     - met
+   * - range_low_seeds (own)
+     - ≤ 2.5 GHz
+     -  
+     -  
+     - 2.44 / 2.4
+     - ``ring_bottom``, schematic
+     - met
+   * - ring_current_spread (stretch) (own)
+     - ≤ 4 %
+     -  
+     - 6.64 / 4.97
+     -  
+     - ``ring_top``, schematic
+     - stretch, missed at ss
    * - band_settle_enable (own)
      - ≤ 2000 ns
-     - 42.9 / 45.3
-     - 71.2 / 71.5
-     - 26.2 / 28.4
+     - 33.7 / 35.9
+     - 58.3 / 57.9
+     - 20.2 / 22.3
      - ``osc``, schematic
      - met
    * - band_settle_code (own)
@@ -485,8 +507,8 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - cm_headroom (own)
      - ≥ 0 nA
-     - 90.7
-     - 53.7
+     - 90.8
+     - 53.9
      - 128
      - ``pump``, schematic
      - met
@@ -570,21 +592,21 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
    * - pump_current_spread (own)
      - ≤ 10 %
      -  
-     - 6.13
+     - 6.55
      -  
      - ``pump``, schematic
      - met
    * - pump_current_low (own)
      - ≥ 0.8
      -  
-     - 0.918
+     - 0.881
      -  
      - ``pump``, schematic
      - met
    * - pump_current_high (own)
      - ≤ 1.2
      -  
-     - 1.11
+     - 1.14
      -  
      - ``pump``, schematic
      - met
@@ -597,30 +619,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - window_margin (own)
      - ≥ 0 MHz
-     - 141 / 133
-     - 141 / 122
-     - 196 / 135
+     - 140 / 125
+     - 141 / 109
+     - 195 / 123
      - ``osc``, schematic
      - met
    * - window_margin_passives_high (own)
      - ≥ 0 MHz
      -  
      -  
-     - 76 / 54.6
+     - 74.3 / 54.4
      - ``osc_window``, schematic
      - met
    * - window_margin_passives_low (own)
      - ≥ 0 MHz
      -  
-     - 232 / 41.4
+     - 219 / 23.6
      -  
      - ``osc_window``, schematic
      - met
    * - supply_jitter_vdd (own)
      - ≤ 12 ps
-     - 0.56
+     - 0.528
      - 1.17
-     - 0.324
+     - 0.283
      - ``supply``, schematic
      - met
 
@@ -795,39 +817,39 @@ that margin.
      - Change
    * - range_low
      - ≤ 2.5 GHz
-     - 2.18 (ff temp=125)
+     - 2.2 (ff temp=125)
      - 2.16 (ff temp=125 wire=2.0)
-     - 0.322
+     - 0.297
      - 0.339
-     - +0.017 (+5%)
+     - +0.0414 (+14%)
    * - range_high
      - ≥ 4 GHz
-     - 4.28 (ss temp=125)
+     - 4.38 (ss temp=125)
      - 4.24 (ss temp=125 wire=2.0)
-     - 0.284
+     - 0.384
      - 0.239
-     - -0.0453 (-16%)
+     - -0.145 (-38%)
    * - band_overlap
      - ≥ 20 %
-     - 74.4 (ff temp=125)
+     - 72.8 (ff temp=125)
      - 74.5 (ff temp=125 wire=2.0)
-     - 54.4
+     - 52.8
      - 54.5
-     - +0.0818 (+0%)
+     - +1.66 (+3%)
    * - supply_jitter
      - ≤ 12 ps
-     - 5.88 (ff)
+     - 5.82 (ff)
      - 5.89 (ff wire=2.0)
-     - 6.12
+     - 6.18
      - 6.11
-     - -0.011 (-0%)
+     - -0.071 (-1%)
    * - pump_mismatch
      - ≤ 4 %
-     - 2.79 (ss)
+     - 2.94 (ss)
      - 2.86 (ss wire=2.0)
-     - 1.21
+     - 1.06
      - 1.14
-     - -0.066 (-5%)
+     - +0.0841 (+8%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -837,46 +859,46 @@ that margin.
      - +0 (+0%)
    * - phase_margin
      - ≥ 50 deg
-     - 58.3 (ff)
+     - 58.5 (ff)
      - 59.4 (ff wire=2.0)
-     - 8.35
+     - 8.54
      - 9.41
-     - +1.06 (+13%)
+     - +0.873 (+10%)
    * - bandwidth_low
      - ≥ 4 MHz
-     - 5.53 (ss)
+     - 5.44 (ss)
      - 5.2 (ss wire=2.0)
-     - 1.53
+     - 1.44
      - 1.2
-     - -0.324 (-21%)
+     - -0.233 (-16%)
    * - bandwidth_high
      - ≤ 16 MHz
-     - 15.6 (ff)
+     - 15.3 (ff)
      - 13.9 (ff wire=2.0)
-     - 0.437
+     - 0.692
      - 2.07
-     - +1.63 (+373%)
+     - +1.37 (+199%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 5.53 (ss)
+     - 5.44 (ss)
      - 5.2 (ss wire=2.0)
-     - -0.134
+     - -0.225
      - -0.458
-     - -0.324 (-241%)
+     - -0.233 (-104%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 15.6 (ff)
+     - 15.3 (ff)
      - 13.9 (ff wire=2.0)
-     - -4.26
+     - -4.01
      - -2.63
-     - +1.63 (+38%)
+     - +1.37 (+34%)
    * - random_jitter
      - ≤ 5 ps
-     - 3.59 (ss)
+     - 3.54 (ss)
      - 3.64 (ss wire=2.0)
-     - 1.41
+     - 1.46
      - 1.36
-     - -0.0515 (-4%)
+     - -0.0979 (-7%)
    * - relock
      - ≤ 1500 ns
      - 152 (ss)
@@ -900,39 +922,39 @@ that margin.
      - +0
    * - static_phase_error
      - ≤ 20 ps
-     - 0.622 (tt)
+     - 0.611 (tt)
      - 1.49 (ff wire=2.0)
      - 19.4
      - 18.5
-     - -0.865 (-4%)
+     - -0.876 (-5%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 0.622 (tt)
+     - 0.611 (tt)
      - 1.49 (ff wire=2.0)
-     - 7.38
+     - 7.39
      - 6.51
-     - -0.865 (-12%)
+     - -0.876 (-12%)
    * - reference_spur
      - ≤ -33 dBc
-     - -73.9 (ff)
+     - -74.5 (tt)
      - -77.4 (ff wire=2.0)
-     - 40.9
+     - 41.5
      - 44.4
-     - +3.48 (+9%)
+     - +2.83 (+7%)
    * - power
      - ≤ 12 mW
-     - 1.78 (tt)
+     - 1.82 (tt)
      - 1.86 (ff wire=2.0)
      - 10.2
      - 10.1
-     - -0.074 (-1%)
+     - -0.037 (-0%)
    * - model_agreement
      - ≤ 20 %
-     - 2.93 (ff)
+     - 2 (ff)
      - 4.27 (ss wire=2.0)
-     - 17.1
+     - 18
      - 15.7
-     - -1.34 (-8%)
+     - -2.27 (-13%)
    * - logic_cases
      - ≥ 6
      - 19 (tt)
@@ -977,18 +999,39 @@ that margin.
      -  
    * - v2i_gain_spread
      - ≤ 2
-     - 1.74 (ff)
+     - 1.73 (ff)
      - 1.75 (ff wire=2.0)
-     - 0.259
+     - 0.274
      - 0.254
-     - -0.0051 (-2%)
+     - -0.0203 (-7%)
+   * - range_high_seeds
+     - ≥ 4 GHz
+     - 4.06 (ss temp=-40)
+     - no figure
+     - 0.056
+     - no figure
+     -  
+   * - range_low_seeds
+     - ≤ 2.5 GHz
+     - 2.44 (ff temp=-40)
+     - no figure
+     - 0.0626
+     - no figure
+     -  
+   * - ring_current_spread (stretch)
+     - ≤ 4 %
+     - 6.64 (ss temp=-40)
+     - no figure
+     - -2.64
+     - no figure
+     -  
    * - band_settle_enable
      - ≤ 2000 ns
-     - 71.5 (ss temp=125)
+     - 58.3 (ss temp=-40)
      - 75.4 (ss temp=125 wire=2.0)
-     - 1.93e+03
+     - 1.94e+03
      - 1.92e+03
-     - -3.9 (-0%)
+     - -17.1 (-1%)
    * - band_settle_code
      - ≤ 32 ns
      - 0.0375 (tt temp=125)
@@ -1019,11 +1062,11 @@ that margin.
      - +9.38 (+61%)
    * - cm_headroom
      - ≥ 0 nA
-     - 53.7 (ss)
+     - 53.9 (ss)
      - 46.1 (ss wire=2.0)
-     - 53.7
+     - 53.9
      - 46.1
-     - -7.63 (-14%)
+     - -7.76 (-14%)
    * - cm_overshoot
      - ≤ 10 %
      - 0 (tt)
@@ -1042,16 +1085,16 @@ that margin.
      - ≥ 0.9
      - 0.971 (ss)
      - 0.931 (ff wire=2.0)
-     - 0.0714
+     - 0.0713
      - 0.0308
-     - -0.0406 (-57%)
+     - -0.0405 (-57%)
    * - in_lock_gain_cold
      - ≥ 0.9
      - 0.963 (ff temp=-40 vdd=0.665)
      - 0.957 (ff temp=-40 vdd=0.665 wire=2.0)
-     - 0.063
+     - 0.0629
      - 0.0571
-     - -0.0059 (-9%)
+     - -0.0058 (-9%)
    * - in_lock_gain_hot
      - ≥ 0.9
      - 0.919 (ff temp=125 vdd=0.665)
@@ -1103,23 +1146,23 @@ that margin.
      - -0.0034 (-3%)
    * - pump_current_spread
      - ≤ 10 %
-     - 6.13 (ss)
+     - 6.55 (ss)
      - no figure
-     - 3.87
+     - 3.45
      - no figure
      -  
    * - pump_current_low
      - ≥ 0.8
-     - 0.918 (ss)
+     - 0.881 (ss)
      - no figure
-     - 0.118
+     - 0.0812
      - no figure
      -  
    * - pump_current_high
      - ≤ 1.2
-     - 1.11 (ss)
+     - 1.14 (ss)
      - no figure
-     - 0.0874
+     - 0.0617
      - no figure
      -  
    * - divider_count
@@ -1131,23 +1174,23 @@ that margin.
      - +0
    * - window_margin
      - ≥ 0 MHz
-     - 122 (ss temp=125)
+     - 109 (ss temp=125)
      - 119 (ss temp=125 wire=2.0)
-     - 122
+     - 109
      - 119
-     - -2.62 (-2%)
+     - +10 (+9%)
    * - window_margin_passives_high
      - ≥ 0 MHz
-     - 54.6 (ff cscale=1.2 rscale=1.2 temp=125)
+     - 54.4 (ff cscale=1.2 rscale=1.2 temp=125)
      - no figure
-     - 54.6
+     - 54.4
      - no figure
      -  
    * - window_margin_passives_low
      - ≥ 0 MHz
-     - 41.4 (ss cscale=0.8 rscale=0.8 temp=125)
+     - 23.6 (ss cscale=0.8 rscale=0.8 temp=125)
      - no figure
-     - 41.4
+     - 23.6
      - no figure
      -  
    * - supply_jitter_vdd
@@ -1156,7 +1199,7 @@ that margin.
      - 1.32 (ss wire=2.0)
      - 10.8
      - 10.7
-     - -0.148 (-1%)
+     - -0.142 (-1%)
 
 .. end generated: margins
 

@@ -683,8 +683,9 @@ R9-6 remain open.
      - part built: 6.1% at icp 10 and 5.2% at icp 16, seeds from 0.918 to
        1.113 of the seed-free current (notes on the pump current spread
        and on bias current matching). The ring current from the core
-       spreads by 6.8% (31.5% before). The ring's own chain and the
-       bandwidth and margin at the worst seed are not built yet. The
+       spreads by 6.8% (31.5% before). The ring's own chain is built
+       since (R10-3); the bandwidth and margin at the worst seed are not
+       built yet. The
        servo's least margin at ff fell from 69.7° to 52.1° with the new
        copies, still above 45°, and is not yet explained
 
@@ -717,11 +718,12 @@ gain over seeds and remain open.
        125 °C, from the ``ring_top`` and ``ring_bottom`` benches
        (operating points of 20 seeds, transients of the four most extreme); stretch row ``ring_current_spread``
      - fixed: every copy is split into instances and the reference runs
-       at 100 µA (note on the tuning range on seeded dies). The ring
-       current spreads by 5.1% at ss and 125 °C and 7.0% at −40 °C, and
-       the slowest die reaches 4.14 and 4.06 GHz, the fastest 2.40 and
-       2.44 GHz at ff (development runs, schematic). The 4% of the
-       stretch row is not met
+       at 100 µA (note on the tuning range on seeded dies). In the
+       sign-off run of commit e6e63d3 (schematic) the ring current spreads
+       by 4.97% at ss and 125 °C and 6.64% at −40 °C, the slowest die
+       reaches 4.14 and 4.06 GHz, and the fastest at ff 2.40 and 2.44 GHz
+       at 125 and −40 °C. The 4% of the stretch row is not met, and the
+       slowest die at −40 °C keeps only 1.4%
    * - R10-5
      - The instancing list left out ``nmc3`` and ``nmc4``, and the cost
        of the instances in devices and CPU was not planned.
@@ -732,5 +734,9 @@ gain over seeds and remain open.
      - fixed: counts follow the single-device sensitivities in the note on
        the tuning range on seeded dies, ``nmc3`` and ``nmc4`` among them.
        Seed-free decks merge the instances and still simulate 349 devices
-       in the loop, so ``osc``, ``supply`` and ``loop`` keep their CPU.
-       The seeded oscillator holds 539 instances against 65
+       in the loop, so ``osc``, ``supply`` and ``loop`` keep the size of
+       their decks. The seeded oscillator holds 539 instances against 65,
+       and the two seeded ring benches took 3.2 minutes of CPU. The whole
+       run printed 170.3 minutes, over the 150-minute budget, with the
+       unchanged benches up to 25% slower than at commit 689fd39 (README,
+       run time)

@@ -152,3 +152,11 @@ In development runs of `signoff sim signoff/leyrelock.toml pump --corner C` on t
 Two other ways were tried and left out. Source stepping in place of gmin stepping (`.option gminsteps=0`) solved a seeded sweep's operating point in about 300 iterations against 1700, with every held current within 0.01% (`pump_mismatch` 2.7878% at ss), but at ff it failed on seed 1, and ngspice's transient start failed after it. A step limit of 40 or 60 ps instead of 20 ps in the seeded sweeps saved little, and at 60 ps two of six seeds at ff stopped with a time step too small.
 
 The sign-off run of commit 689fd39 printed 146.9 minutes of CPU (spec 929 s and faults 486 s of wall time, 24 minutes in all) and ended SIGNOFF PASS, with every figure as in the run of commit ca257f5. By bench: `loop` 25.1, `pump` 19.9, `model` 16.9 and 17.8 under the V2I fault, `osc` 15.3, `osc_window` 8.2, `pump_dc` 8.2 and 2.7 under the servo fault, `logic` 8.1, `supply` 8.0, and `flow` 7.0 and 8.0 under the layout fault. The item is closed with about 3 minutes of margin, which a slow day on this host would take away.
+
+## Eighth round
+
+The ring's current chain was built for matching (commit aaee609) with two seeded ring benches, `ring_top` at ss and `ring_bottom` at ff, each at −40 and 125 °C. Run as one transient for each of 20 seeds, with 539 oscillator and 160 bias instances that seeded decks keep apart, they took 2.3 to 3.4 minutes a run in development runs, about 11 minutes in all. The sign-off run of commit aaee609 printed 139.5 minutes but left out the V2I fault, whose patch no longer applied, and stopped one ring run early.
+
+The benches now read every seed's ring current at an operating point solved from the seed-free one and run only the four seeds of most extreme current as transients. In development runs of all four conditions, a transient of every seed found the same worst seed and frequency, and the benches took 0.6 to 1.2 minutes a run. Seed-free decks merge the new instances, so no other bench simulates more devices.
+
+The sign-off run of commit e6e63d3 then printed 170.3 minutes and ended SIGNOFF PASS. By bench: `loop` 30.1, `pump` 24.2, `model` 21.1 and 19.0 under the V2I fault, `osc` 15.5, `supply` 9.6, `logic` 9.0, `osc_window` 9.0, `pump_dc` 8.4 and 3.4 under the servo fault, `flow` 7.4 and 8.6 under the layout fault, and the ring benches 3.2. Against the run of commit 689fd39, the benches whose simulated decks kept their size printed 1 to 25% more (`model` 25%, `loop` 20%, `supply` 20%, `logic` 11%), which this change does not explain, so most of the 23 minutes came from the host. With the ring benches alone the design would still sit at the 150-minute limit, so the item is open again. The largest single item is the V2I fault, which reruns the whole `model` bench at every corner for one row of the model.

@@ -19,6 +19,6 @@ The base sets where the slvt share compensates the ring's temperature drift, and
 
 ## Built
 
-Attempt 4 is built. The V2I's tails sit on the band DAC's gate and lose a fin a side against the denser reference, so its gain over the window is within 1% of what it was. Seed-free decks merge the instances, and the loop still simulates 349 devices. The seeded oscillator has 539 device instances against 65, and the bias 160 against 100.
+Attempt 4 is built. The sign-off run of commit e6e63d3 (schematic) read the slowest die at ss at 4.06 and 4.14 GHz (−40 and 125 °C) and the fastest at ff at 2.44 and 2.40 GHz, with the ring current spreading by 6.64 and 4.97% at ss over operating points. The slowest die at ss and −40 °C keeps only 1.4% above 4.0 GHz. The V2I's tails sit on the band DAC's gate and lose a fin a side against the denser reference, so its gain over the window is within 1% of what it was. Seed-free decks merge the instances, and the loop still simulates 349 devices. The seeded oscillator has 539 device instances against 65, and the bias 160 against 100.
 
 The remaining spread at ss and −40 °C comes from the reference (about 4%), `nm_sum` (3.8%), the bias core (3.8%) and the tails (2.9%). Below that each copy needs a longer channel or degeneration, which moves the seed-free temperature drift of the bands. The V2I's tails leave no headroom for the reference's degeneration at −0.3 V.
