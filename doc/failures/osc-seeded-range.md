@@ -22,3 +22,15 @@ The base sets where the slvt share compensates the ring's temperature drift, and
 Attempt 4 is built. The sign-off run of commit e6e63d3 (schematic) read the slowest die at ss at 4.06 and 4.14 GHz (−40 and 125 °C) and the fastest at ff at 2.44 and 2.40 GHz, with the ring current spreading by 6.64 and 4.97% at ss over operating points. The slowest die at ss and −40 °C keeps only 1.4% above 4.0 GHz. The V2I's tails sit on the band DAC's gate and lose a fin a side against the denser reference, so its gain over the window is within 1% of what it was. Seed-free decks merge the instances, and the loop still simulates 349 devices. The seeded oscillator has 539 device instances against 65, and the bias 160 against 100.
 
 The remaining spread at ss and −40 °C comes from the reference (about 4%), `nm_sum` (3.8%), the bias core (3.8%) and the tails (2.9%). Below that each copy needs a longer channel or degeneration, which moves the seed-free temperature drift of the bands. The V2I's tails leave no headroom for the reference's degeneration at −0.3 V.
+
+## Oscillator rows at the crossings
+
+The sign-off runs judge the oscillator rows at both temperature ends of each corner, ss at −40 °C among them. The other three crossings of `make crossings` were rerun for the `osc` bench alone on the built circuit (`signoff sim signoff/leyrelock.toml osc --corner C --at ...`, schematic, commit 4ad0301), and every row held:
+
+| Crossing | Band 0 at −0.3 V | Band 31 at +0.3 V | Least overlap | Least window margin |
+|---|---|---|---|---|
+| ff, 0.665 V, 125 °C | 2.08 GHz | 5.78 GHz | 75.0% | 152.0 MHz |
+| ss, R and C at −20% | 1.56 / 1.67 GHz | 5.57 / 5.26 GHz | 77.3% | 23.6 MHz at 125 °C |
+| ff, R and C at +20% | 1.78 / 1.89 GHz | 4.95 / 4.91 GHz | 72.2% | 54.4 MHz at 125 °C |
+
+Where a cell holds two figures, −40 °C comes first. The margin tables of the datasheet at the crossings still come from `make crossings` at commit 689245e.
