@@ -736,7 +736,7 @@ gain over seeds and remain open.
        Seed-free decks merge the instances and still simulate 349 devices
        in the loop, so ``osc``, ``supply`` and ``loop`` keep the size of
        their decks. The seeded oscillator holds 539 instances against 65,
-       and the two seeded ring benches took 3.2 and 4.2 minutes of CPU in
-       two sign-off runs. Those runs printed 170.3 and 160.7 minutes in
-       all, over the 150-minute budget, which stays open (README, run
-       time)
+       and the two seeded ring benches took 3.2 to 4.2 minutes of CPU in
+       three sign-off runs. Those runs printed 170.3, 160.7 and 138.7
+       minutes in all against the 150-minute budget, which stays open
+       (README, run time)

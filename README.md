@@ -88,7 +88,7 @@ The four planted faults are patches under `tests/faults/` that signoff applies t
 
 ## Run time
 
-`.ci/run` printed 170.3 minutes of CPU in all for that run, with spec 1125 s and faults 512 s of wall time on 8 cores. That is over the 150 minutes that keep CI inside 120 minutes on a 2-core machine, and it stands open in `signoff/pending`. A second run on a clean clone of commit 4ad0301, which changes only documents, printed 160.7 minutes (`loop` 29.5, `pump` 23.0, `model` 17.8 and 15.3 under the V2I fault, `osc` 16.2, the ring benches 4.2). Against the run of commit 689fd39 (146.9 minutes), the seeded ring benches add 3 to 4 minutes, and `loop` and `pump` print 3 to 5 minutes more in both runs although their seed-free decks keep their size; that rise has not been traced. The benches printed their own CPU as follows (minutes, every corner and condition summed), beside the run of commit 689fd39:
+`.ci/run` printed 170.3 minutes of CPU in all for that run, with spec 1125 s and faults 512 s of wall time on 8 cores. That is over the 150 minutes that keep CI inside 120 minutes on a 2-core machine, and it stands open in `signoff/pending`. A second run on a clean clone of commit 4ad0301, which changes only documents, printed 160.7 minutes (`loop` 29.5, `pump` 23.0, `model` 17.8 and 15.3 under the V2I fault, `osc` 16.2, the ring benches 4.2), and a third, of commit 6d1f3a0, printed 138.7 minutes. Against the run of commit 689fd39 (146.9 minutes), the seeded ring benches add 3 to 4 minutes. `loop` and `pump` printed 3 to 5 minutes more in the first two runs and 24.8 and 19.3 minutes in the third, as before, so that rise was the host. The benches printed their own CPU as follows (minutes, every corner and condition summed), beside the run of commit 689fd39:
 
 | Bench | Runs | CPU | At 689fd39 | Rerun by a fault | CPU of the fault |
 |---|---|---|---|---|---|

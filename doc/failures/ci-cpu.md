@@ -159,4 +159,4 @@ The ring's current chain was built for matching (commit aaee609) with two seeded
 
 The benches now read every seed's ring current at an operating point solved from the seed-free one and run only the four seeds of most extreme current as transients. In development runs of all four conditions, a transient of every seed found the same worst seed and frequency, and the benches took 0.6 to 1.2 minutes a run. Seed-free decks merge the new instances, so no other bench simulates more devices.
 
-The sign-off run of commit e6e63d3 then printed 170.3 minutes and ended SIGNOFF PASS. By bench: `loop` 30.1, `pump` 24.2, `model` 21.1 and 19.0 under the V2I fault, `osc` 15.5, `supply` 9.6, `logic` 9.0, `osc_window` 9.0, `pump_dc` 8.4 and 3.4 under the servo fault, `flow` 7.4 and 8.6 under the layout fault, and the ring benches 3.2. A second run on a clean clone of commit 4ad0301, which changes only documents, printed 160.7 minutes: `loop` 29.5, `pump` 23.0, `model` 17.8 and 15.3 under the V2I fault, `osc` 16.2, `osc_window` 7.9, `pump_dc` 9.3 and 2.9, `logic` 9.0, `supply` 8.7, `flow` 7.8 and 7.2, and the ring benches 4.2. The `model` bench moved by 3.3 minutes between the two runs, which is the host. Against the run of commit 689fd39, the ring benches add 3 to 4 minutes, and `loop` and `pump` print 3 to 5 minutes more in both runs although their seed-free decks keep their size, which has not been traced. The item is open again. The largest single item left is the V2I fault, which reruns the whole `model` bench at every corner for one row of the model.
+The sign-off run of commit e6e63d3 then printed 170.3 minutes and ended SIGNOFF PASS. By bench: `loop` 30.1, `pump` 24.2, `model` 21.1 and 19.0 under the V2I fault, `osc` 15.5, `supply` 9.6, `logic` 9.0, `osc_window` 9.0, `pump_dc` 8.4 and 3.4 under the servo fault, `flow` 7.4 and 8.6 under the layout fault, and the ring benches 3.2. A second run on a clean clone of commit 4ad0301, which changes only documents, printed 160.7 minutes: `loop` 29.5, `pump` 23.0, `model` 17.8 and 15.3 under the V2I fault, `osc` 16.2, `osc_window` 7.9, `pump_dc` 9.3 and 2.9, `logic` 9.0, `supply` 8.7, `flow` 7.8 and 7.2, and the ring benches 4.2. The `model` bench moved by 3.3 minutes between the two runs, which is the host. Against the run of commit 689fd39, the ring benches add 3 to 4 minutes. A third run, on a clean clone of commit 6d1f3a0 with the same circuits, printed 138.7 minutes and ended SIGNOFF PASS, with `loop` at 24.8, `pump` at 19.3 and the ring benches at 3.3 minutes, so the rise of `loop` and `pump` in the first two runs was the host. With 138.7 to 170.3 minutes for one design, the item stays open until the design sits well under the budget. The largest single item left is the V2I fault, which reruns the whole `model` bench at every corner for one row of the model.
