@@ -7,8 +7,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from leyrelock import decks, measure, seeds, sim
@@ -30,7 +28,6 @@ TRANSIENT_SEEDS = 4
 SLOWEST = 0.85
 CELLS = {"xdac": "band_dac", "xv2i": "v2i", "xcell1": "delay_cell", "xcell2": "delay_cell",
          "xcell3": "delay_cell", "xcell4": "delay_cell"}
-SEEDED_CELLS = ["bias"] + list(CELLS.values())
 
 
 def log(text):

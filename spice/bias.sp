@@ -113,9 +113,9 @@ nmk2 pgate en vdd vdd pmos_lvt l=20n nfin=1
 
 * sourced outputs
 * Degenerated like the diode, 2x and 0.2x of the core current. The copies run at 0.8 times
-* the diode's fin density with 10% more resistance at their own current. Their lower gate voltage adds a PTAT part
-* that keeps ib_osc and ib_amp within 1% of the undegenerated copies at every corner, whose
-* output conductance raised them when hot.
+* the diode's fin density with 10% more resistance at their own current. Their lower gate
+* voltage adds a PTAT part that keeps ib_osc and ib_amp within 1% of the undegenerated copies
+* at every corner, whose output conductance raised them when hot.
 * 100 uA in 40 single fins, twice the core current, so that both this copy and the band DAC's
 * reference average twice the offsets. Neither has the headroom for more degeneration.
 nmo1_0 ib_osc pgate deg_osc vdd pmos_slvt l=40n nfin=1

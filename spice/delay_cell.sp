@@ -58,9 +58,9 @@ nm_inn_3 outp inn source vdd_osc pmos_slvt l=40n nfin=96
 
 * load the outputs
 * The loads are wide so that the cell reaches 4 GHz at a low current density, where the
-* frequency at a fixed band moves least with temperature. One whole-width load alone moved
-* the ring by 6% on a seeded die, because it tips the cross pair towards latching, so each
-* load is split into 8 instances.
+* frequency at a fixed band moves least with temperature. On one seeded die the offsets of
+* the whole-width diode loads alone slowed the ring by 6.4%, so each load is split into 8
+* instances.
 * 576 fins of diode set a high level near 0.3 V
 nm_diode_n_0 outn outn vss vss nmos_lvt l=40n nfin=72
 nm_diode_n_1 outn outn vss vss nmos_lvt l=40n nfin=72

@@ -13,13 +13,13 @@ Each attempt was read with 20 seeds of 15 mV σ on every device of the bias, ban
 | 3 | V2I tails back to their old current | 6.8 / 9.5% | 4.03 / 3.94 GHz | 2.33 / 2.24 GHz | band 7 drifted 117 MHz with temperature at ff, leaving 1.4 MHz of control window with the passives at +20% |
 | 4 | reference fed 100 µA into 40 single fins, base back at 11 fins | 5.1 / 7.0% | 4.14 / 4.06 GHz | 2.40 / 2.44 GHz | none found at ff and ss |
 
-The first seeded transients showed that the ring current alone did not rank the dies. One seed at 0.945 of the seed-free current ran at 0.794 of its frequency, because a single 576-fin diode load with its own offset tipped the cross pair of its cell towards latching. Each load is now eight instances, and the seeds' frequencies follow their currents within about 2%. The `ring_top` and `ring_bottom` benches therefore read every seed's current at the operating point and run only the four most extreme seeds as transients. A transient of every seed of attempt 4 found the same worst seed at all four conditions (seeds 19 and 7 at ss, 16 at ff) and the same frequencies within 0.05%, at a third of the CPU.
+The first seeded transients showed that the ring current alone did not rank the dies. One seed at 0.945 of the seed-free current ran at 0.794 of its frequency, and the offsets of one of its cells alone slowed it by 6%, those of the whole-width diode loads of all four cells by 6.4%. Each load is now eight instances, and the seeds' frequencies follow their currents within about 2%. The `ring_top` and `ring_bottom` benches therefore read every seed's current at the operating point and run only the four most extreme seeds as transients. A transient of every seed of attempt 4 found the same worst seed at all four conditions (seeds 19 and 7 at ss, 16 at ff) and the same frequencies within 0.05%, at a third of the CPU.
 
 The base sets where the slvt share compensates the ring's temperature drift, and nine fins in place of eleven gave the low bands 117 MHz of drift from −40 to 125 °C at ff. Raising the reference's density instead lifts every unit by 5% and leaves the base share as it was.
 
 ## Built
 
-Attempt 4 is built. The sign-off run of commit e6e63d3 (schematic) read the slowest die at ss at 4.06 and 4.14 GHz (−40 and 125 °C) and the fastest at ff at 2.44 and 2.40 GHz, with the ring current spreading by 6.64 and 4.97% at ss over operating points. The slowest die at ss and −40 °C keeps only 1.4% above 4.0 GHz. The V2I's tails sit on the band DAC's gate and lose a fin a side against the denser reference, so its gain over the window is within 1% of what it was. Seed-free decks merge the instances, and the loop still simulates 349 devices. The seeded oscillator has 539 device instances against 65, and the bias 160 against 100.
+Attempt 4 is built. The sign-off run of commit e6e63d3 (schematic) read the slowest die at ss at 4.06 and 4.14 GHz (−40 and 125 °C) and the fastest at ff at 2.44 and 2.40 GHz, with the ring current spreading by 6.64 and 4.97% at ss over operating points. The slowest die at ss and −40 °C keeps only 1.4% above 4.0 GHz. The V2I's tails sit on the band DAC's gate and lose a fin a side against the denser reference, so its gain over the window is within 1.5% of what it was (V2I bench at ff). Seed-free decks merge the instances, and the loop still simulates 349 devices. The seeded oscillator has 539 device instances against 65, and the bias 160 against 100.
 
 The remaining spread at ss and −40 °C comes from the reference (about 4%), `nm_sum` (3.8%), the bias core (3.8%) and the tails (2.9%). Below that each copy needs a longer channel or degeneration, which moves the seed-free temperature drift of the bands. The V2I's tails leave no headroom for the reference's degeneration at −0.3 V.
 
