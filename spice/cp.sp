@@ -102,20 +102,22 @@ xservo_n idle_n vcn drive_n amp_bias vdd vss cp_servo
 * track and hold
 * The servo only sees a balanced idle node while neither UP nor DN is asserted, so each
 * sink gate is held on its capacitors for as long as either one is.
-* The idle node's pole falls with the pump current and comes near the servo's crossover at
-* icp 10. The resistor puts a zero under the 12 pF, which leads the loop by 7 to 34 deg at
-* crossover. A servo tail that follows the pump code would give the margin as well, but at
-* icp 10 the holds would then slew from preset for longer than the 2.05 us wait.
+* The idle node's pole falls with the pump current, and the degenerated sources raise its
+* resistance toward the top of the window, so at ff the pole sits below the servo's crossover.
+* The resistor puts a zero under the 15 pF, which leads the loop at crossover, and the 3 pF at
+* the gate end the lead near 210 MHz. A servo tail that follows the pump code would give the
+* margin as well, but at icp 10 the holds would then slew from preset for longer than the
+* 2.05 us wait.
 nm_track_up_p drive_p upb_gated track_p vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
 nm_track_dn_p track_p dnb_gated sink_gate_p vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
-c_gate_p sink_gate_p vss {4p*cscale} $ takes the drive node's charge and the sink's Miller kicks, ends the lead near 265 MHz
-r_zero_p sink_gate_p hold_p {200*rscale} $ zero at 66 MHz with the 12 pF, at most 37 deg of lead
-c_hold_p hold_p vss {12p*cscale} $ servo crossover 7 to 80 MHz, and 16 pF in all for the same slew from preset
+c_gate_p sink_gate_p vss {3p*cscale} $ takes the drive node's charge and the sink's Miller kicks
+r_zero_p sink_gate_p hold_p {300*rscale} $ zero at 35 MHz with the 15 pF, at most 46 deg of lead
+c_hold_p hold_p vss {15p*cscale} $ 18 pF in all, which the servo slews from preset within 1.3 us
 nm_track_up_n drive_n upb_gated track_n vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
 nm_track_dn_n track_n dnb_gated sink_gate_n vss nmos_lvt l=20n nfin=1 $ minimum, lvt for little charge and leakage into the hold capacitor
-c_gate_n sink_gate_n vss {4p*cscale} $ takes the drive node's charge and the sink's Miller kicks, ends the lead near 265 MHz
-r_zero_n sink_gate_n hold_n {200*rscale} $ zero at 66 MHz with the 12 pF, at most 37 deg of lead
-c_hold_n hold_n vss {12p*cscale} $ servo crossover 7 to 80 MHz, and 16 pF in all for the same slew from preset
+c_gate_n sink_gate_n vss {3p*cscale} $ takes the drive node's charge and the sink's Miller kicks
+r_zero_n sink_gate_n hold_n {300*rscale} $ zero at 35 MHz with the 15 pF, at most 46 deg of lead
+c_hold_n hold_n vss {15p*cscale} $ 18 pF in all, which the servo slews from preset within 1.3 us
 
 * common-mode feedback
 xcmfb vcp vcn vref cmfb_out amp_bias ib_amp vdd vss cmfb_amp
