@@ -18,6 +18,8 @@ The resistor costs some in-lock gain, in proportion to its value. After a one-si
 
 The resistor's noise on the gate is bounded by kT/C of the 4 pF, about 28 µV rms, and the servo takes out its part below crossover. Over an overlap pulse that is about 1% of the sink's own noise power by hand, so the noise budget, which counts the source and sink devices and the common-mode resistors, leaves it out.
 
+The network was later changed to 3 pF, 300 Ω and 15 pF for the margin that the degenerated pump sources took at ff (see Servo margin with degenerated pump sources).
+
 ## Options measured
 
 These figures come from development runs of the bench's own functions (the servo margin, the hold settling and the in-lock gain of one code and level) on edited copies of the netlists of commit a9c978c, schematic, at the tt, ss and ff development corners and at 0.665 V and −40 °C at each. The settling is the slowest case, at ss, 0.665 V and −40 °C, and the in-lock gain is at tt, 0.665 V and −40 °C, icp 16 and vd = 0, where the chosen network moves it most.
