@@ -100,4 +100,21 @@ The other pump figures, with the crossing figures from the same runs:
 
 Every row that the `pump` and `pump_dc` benches print is still met. The pump current's spread rows are judged at ss only, and the pump current's chain does not pass through the hold network, so its figures are unchanged. The slowest settling from preset, 1.30 µs at ss, 0.665 V and −40 °C, leaves 0.75 µs of the 2.05 µs wait. The `pump` runs printed 388, 373 and 360 s of CPU at tt, ss and ff against 402, 361 and 397 s before, on a shared machine.
 
-The in-lock gain feeds the bandwidth rows of the `model` bench, which was not run with this change, nor was the `loop` bench.
+The in-lock gain feeds the bandwidth rows of the `model` bench, so that bench and the `loop` bench were run as well, with `signoff sim signoff/leyrelock.toml model --corner C` and `signoff sim signoff/leyrelock.toml loop --corner C` on a clean export of commit 53fc170, against the sign-off run of commit e6e63d3. The loop runs the schematic, and the model runs the behavioural loop with its parameters measured on the schematic at the corner.
+
+| Figure | tt | ss | ff | tt before | ss before | ff before |
+|---|---|---|---|---|---|---|
+| `lock_gain_min` (model) | 0.9866 | 0.9750 | 1.0100 | | | |
+| `lock_gain_max` (model) | 0.9994 | 1.0162 | 1.0290 | | | |
+| `phase_margin` | 61.218° | 63.177° | 58.637° | 61.192° | 63.205° | 58.539° |
+| `bandwidth_low` | 6.8256 MHz | 5.4474 MHz | 9.1914 MHz | 6.8472 MHz | 5.4352 MHz | 9.217 MHz |
+| `bandwidth_high` | 11.3232 MHz | 8.3384 MHz | 15.1738 MHz | 11.3494 MHz | 8.3147 MHz | 15.3079 MHz |
+| `random_jitter` | 3.0772 ps | 3.5403 ps | 2.7142 ps | 3.0691 ps | 3.5412 ps | 2.7143 ps |
+| `relock` | 60 ns | 152 ns | 112 ns | 60 ns | 152 ns | 112 ns |
+| `lock` | 1 | 1 | 1 | 1 | 1 | 1 |
+| `static_phase_error` | 0.614 ps | 0.341 ps | 0.439 ps | 0.611 ps | 0.316 ps | 0.439 ps |
+| `reference_spur` | −74.58 dBc | −98.53 dBc | −77.93 dBc | −74.55 dBc | −98.56 dBc | −77.9 dBc |
+| `power` | 1.821 mW | | | 1.821 mW | | |
+| `model_agreement` | 1.02% | 1.58% | 1.88% | 1.14% | 1.55% | 2.0% |
+
+Every binding row of both benches is met. The stretch rows of a tight bandwidth are missed where they were before, at tt and ff for the high end (11.3232 and 15.1738 MHz against 11.3 MHz) and at ss for the low end (5.4474 MHz against 5.66 MHz). The runs printed 272, 276 and 330 s of CPU for the model and 410, 490 and 441 s for the loop at tt, ss and ff.
