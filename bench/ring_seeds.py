@@ -196,6 +196,10 @@ def main():
             f"seed-free ({time.time() - start:.0f} s)")
     worst = seeds.extremes(frequencies, 1, lowest)[0]
 
+    # Map every seed's current through the transients' line
+    runs = [(currents[seed], frequencies[seed]) for seed in frequencies] + [(free_current, free_frequency)]
+    mean, end, slope = seeds.range_estimate(currents.values(), runs, lowest)
+
     print(f"free_ghz = {free_frequency / 1e9:.4f}")
     print(f"free_current_ua = {free_current * 1e6:.3f}")
     print(f"current_sigma_pct = {sigma:.3f}")
@@ -206,6 +210,9 @@ def main():
         print(f"next_seed_gap_pct = {100 * gap:.3f}")
     print(f"{args.end}_worst_ghz = {frequencies[worst] / 1e9:.4f}")
     print(f"{args.end}_worst_seed = {worst}")
+    print(f"mean_ghz = {mean / 1e9:.4f}")
+    print(f"three_sigma_ghz = {end / 1e9:.4f}")
+    print(f"slope_ghz_ma = {slope / 1e12:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     log(f"done in {time.time() - start:.0f} s")

@@ -83,3 +83,32 @@ def extremes(values, count, lowest=True):
         raise measure.MeasureError(f"{len(items)} seeded values cannot give the {count} most extreme")
     items.sort(key=lambda item: item[1], reverse=not lowest)
     return [key for key, _ in items[:count]]
+
+
+def range_estimate(currents, runs, lowest=True):
+    """Mean frequency of the seeds, its three-sigma end and the slope of frequency on current.
+
+    currents holds every seed's current at the operating point, and runs the (current,
+    frequency) pairs of the transients, the seed-free ring among them. A least-squares
+    line through runs maps every current to a frequency. The end is the mean less three
+    sigma where the range is lost low, and the mean plus three sigma where it is lost high.
+    """
+    try:
+        values = np.asarray([float(x) for x in currents], dtype=float)
+        pairs = np.asarray([(float(current), float(frequency)) for current, frequency in runs], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError(f"seeded currents or runs are not numbers: {error}") from None
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError(f"seeded currents {list(values)} give no spread")
+    if pairs.ndim != 2 or pairs.shape[0] < 2 or not np.all(np.isfinite(pairs)) or np.any(pairs <= 0):
+        raise measure.MeasureError(f"runs {pairs.tolist()} give no line")
+    if np.ptp(pairs[:, 0]) == 0:
+        raise measure.MeasureError("the runs share one current, so they give no slope")
+
+    # Map every seed through the line
+    slope, intercept = np.polyfit(pairs[:, 0], pairs[:, 1], 1)
+    if not slope > 0:
+        raise measure.MeasureError(f"frequency falls with current ({slope:.3e} Hz/A)")
+    mapped = intercept + slope * values
+    mean, sigma = mapped.mean(), mapped.std(ddof=1)
+    return mean, mean - 3 * sigma if lowest else mean + 3 * sigma, slope

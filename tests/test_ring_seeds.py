@@ -129,3 +129,54 @@ def test_seed_free_deck_keeps_the_cells():
     assert " delay_cell\n" in text and " bias\n" in text and "_seeded" not in text
     seeded = ring_seeds.deck(31, 0.3, True, ".include seeds.sp")
     assert " bias_seeded\n" in seeded and " delay_cell_xcell4\n" in seeded
+
+
+# Two runs on a line of 2 GHz/mA, and three seeds that it maps to 4.1, 4.3 and 4.5 GHz
+RUNS = [(1.5e-3, 3.9e9), (1.7e-3, 4.3e9)]
+CURRENTS = [1.6e-3, 1.7e-3, 1.8e-3]
+
+
+def test_range_estimate_of_a_known_line():
+    print("seeds mapped to 4.1, 4.3 and 4.5 GHz give 3.7 GHz at the top and 4.9 GHz at the bottom")
+    mean, end, slope = seeds.range_estimate(CURRENTS, RUNS, lowest=True)
+    assert slope == pytest.approx(2e12, rel=1e-9)
+    assert mean == pytest.approx(4.3e9, rel=1e-9)
+    assert end == pytest.approx(3.7e9, rel=1e-9)
+    mean, end, _ = seeds.range_estimate(CURRENTS, RUNS, lowest=False)
+    assert mean == pytest.approx(4.3e9, rel=1e-9)
+    assert end == pytest.approx(4.9e9, rel=1e-9)
+
+
+def test_range_estimate_in_either_order():
+    print("the order of the seeds and of the runs does not change the estimate")
+    for currents in (CURRENTS, CURRENTS[::-1]):
+        for runs in (RUNS, RUNS[::-1]):
+            for lowest, expected in ((True, 3.7e9), (False, 4.9e9)):
+                assert seeds.range_estimate(currents, runs, lowest)[1] == pytest.approx(expected, rel=1e-9)
+
+
+def test_range_estimate_fits_the_runs():
+    print("a third run off the line moves the slope to the least-squares value")
+    runs = RUNS + [(1.6e-3, 4.0e9)]
+    _, _, slope = seeds.range_estimate(CURRENTS, runs)
+    assert slope == pytest.approx(2e12, rel=1e-9)
+    runs = [(1.5e-3, 3.9e9), (1.6e-3, 4.2e9), (1.7e-3, 4.3e9)]
+    assert seeds.range_estimate(CURRENTS, runs)[2] == pytest.approx(2e12, rel=1e-9)
+    runs = [(1.5e-3, 3.9e9), (1.6e-3, 4.0e9), (1.7e-3, 4.5e9)]
+    assert seeds.range_estimate(CURRENTS, runs)[2] == pytest.approx(3e12, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, runs", [
+    ([1.6e-3], RUNS),
+    ([1.6e-3, float("nan")], RUNS),
+    ([1.6e-3, -1.7e-3], RUNS),
+    (["1.6m", 1.7e-3], RUNS),
+    (CURRENTS, RUNS[:1]),
+    (CURRENTS, [(1.6e-3, 4.0e9), (1.6e-3, 4.2e9)]),
+    (CURRENTS, [(1.5e-3, 4.3e9), (1.7e-3, 3.9e9)]),
+    (CURRENTS, [(1.5e-3, 3.9e9), (1.7e-3, float("inf"))]),
+    (CURRENTS, [(1.5e-3, 3.9e9, 0.0), (1.7e-3, 4.3e9, 0.0)]),
+])
+def test_garbled_range_estimate_fails(currents, runs):
+    with pytest.raises(measure.MeasureError):
+        seeds.range_estimate(currents, runs)
