@@ -60,6 +60,9 @@ nm_fast ib_osc band_fast vbn_filtered vss nmos_slvt l=20n nfin=4 $ a few kOhm ag
 * Against the 42 fins that this ratio had, the 40-fin reference raises every unit by 5% to
 * lift the top band for slow dies. The base keeps 11 fins, because fewer of them gave band 7
 * 117 MHz of drift from -40 to 125 C at ff and used up the control window.
+* Units 1 to 4 carry 1, 1, 2 and 4 single fins of each flavour beyond their LSB count, which
+* lifts the ring current of band 31 by 5% at ss and -40 C and leaves band 0 as it was. Every
+* band step keeps its size except where unit1 switches on, a third of an LSB larger.
 nm_base_0 vbp vbn_filtered vss vss nmos_slvt l=40n nfin=1
 nm_base_1 vbp vbn_filtered vss vss nmos_slvt l=40n nfin=1
 nm_base_2 vbp vbn_filtered vss vss nmos_slvt l=40n nfin=1
@@ -73,33 +76,41 @@ nm_base_9 vbp vbn_filtered vss vss nmos_slvt l=40n nfin=1
 nm_base_10 vbp vbn_filtered vss vss nmos_slvt l=40n nfin=1
 nm_unit0 drain0 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ one LSB with its rvt part
 nm_rise0 drain0 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ about a sixth of the LSB at 25 C
-nm_unit1_0 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ two LSB
+nm_unit1_0 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ two LSB and a fin
 nm_unit1_1 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=3
-nm_rise1_0 drain1 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ two LSB
+nm_unit1_2 drain1 vbn_filtered vss vss nmos_lvt l=40n nfin=1
+nm_rise1_0 drain1 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ two LSB and a fin
 nm_rise1_1 drain1 vbn_filtered vss vss nmos_rvt l=40n nfin=3
-nm_unit2_0 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ four LSB
+nm_rise1_2 drain1 vbn_filtered vss vss nmos_rvt l=40n nfin=1
+nm_unit2_0 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ four LSB and a fin
 nm_unit2_1 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit2_2 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit2_3 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=3
-nm_rise2_0 drain2 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ four LSB
+nm_unit2_4 drain2 vbn_filtered vss vss nmos_lvt l=40n nfin=1
+nm_rise2_0 drain2 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ four LSB and a fin
 nm_rise2_1 drain2 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise2_2 drain2 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise2_3 drain2 vbn_filtered vss vss nmos_rvt l=40n nfin=3
-nm_unit3_0 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ eight LSB less the band3 V2I slice
+nm_rise2_4 drain2 vbn_filtered vss vss nmos_rvt l=40n nfin=1
+nm_unit3_0 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ eight LSB and two fins less the band3 V2I slice
 nm_unit3_1 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit3_2 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit3_3 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit3_4 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit3_5 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit3_6 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=3
-nm_rise3_0 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ eight LSB less the band3 V2I slice
+nm_unit3_7 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=1
+nm_unit3_8 drain3 vbn_filtered vss vss nmos_lvt l=40n nfin=1
+nm_rise3_0 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ eight LSB and two fins less the band3 V2I slice
 nm_rise3_1 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise3_2 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise3_3 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise3_4 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise3_5 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise3_6 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=3
-nm_unit4_0 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ sixteen LSB less the band4 V2I slice
+nm_rise3_7 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=1
+nm_rise3_8 drain3 vbn_filtered vss vss nmos_rvt l=40n nfin=1
+nm_unit4_0 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3 $ sixteen LSB and four fins less the band4 V2I slice
 nm_unit4_1 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit4_2 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit4_3 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3
@@ -114,7 +125,11 @@ nm_unit4_11 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit4_12 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit4_13 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_unit4_14 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=3
-nm_rise4_0 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ sixteen LSB less the band4 V2I slice
+nm_unit4_15 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=1
+nm_unit4_16 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=1
+nm_unit4_17 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=1
+nm_unit4_18 drain4 vbn_filtered vss vss nmos_lvt l=40n nfin=1
+nm_rise4_0 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3 $ sixteen LSB and four fins less the band4 V2I slice
 nm_rise4_1 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise4_2 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise4_3 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3
@@ -129,6 +144,10 @@ nm_rise4_11 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise4_12 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise4_13 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3
 nm_rise4_14 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=3
+nm_rise4_15 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=1
+nm_rise4_16 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=1
+nm_rise4_17 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=1
+nm_rise4_18 drain4 vbn_filtered vss vss nmos_rvt l=40n nfin=1
 nm_switch0 vbp band0 drain0 vss nmos_lvt l=20n nfin=4 $ scaled with its unit
 nm_switch1 vbp band1 drain1 vss nmos_lvt l=20n nfin=8 $ scaled with its unit
 nm_switch2 vbp band2 drain2 vss nmos_lvt l=20n nfin=16 $ scaled with its unit
