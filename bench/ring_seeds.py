@@ -21,8 +21,11 @@ CYCLES = 2
 STEPS_PER_CYCLE = 50
 ATTEMPTS = 3
 # Seeds run as transients, those with the most extreme ring current at the operating point.
-# Once every load is eight instances, the cells' own devices move a seed's frequency against
-# its current by about 2% at most, less than the spread of the extreme currents.
+# Seeds 101 to 120, each run as a transient, left a line fitted to their frequency against
+# current by up to 2.0% at ss and 4.1% at ff (development runs at commit 62d15f7, schematic,
+# both temperature ends). At each of the four conditions the most extreme frequency still
+# came from one of the four most extreme currents. The mean and three-sigma end map every
+# seed's current through a line fitted to the transients, so they leave that residual out.
 TRANSIENT_SEEDS = 4
 # slowest seed, as a share of the seed-free frequency
 SLOWEST = 0.85
