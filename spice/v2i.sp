@@ -21,15 +21,18 @@ nm_vcn_5 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
 nm_vcn_6 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
 nm_vcn_7 vdd_osc vcn source_n vss nmos_slvt l=20n nfin=16
 r_degeneration source_p source_n {15.5k*rscale}
-* 15 fins a side, 38 uA, above the swing at 0.3 V. The sources leave no headroom for
+* The vcn tail is 15 fins, 38 uA, above the swing at 0.3 V. The sources leave no headroom for
 * degeneration at -0.3 V, so each tail is 5 instances. They sit on the band DAC's gate, whose
 * reference is 5% denser than before, so they drop a fin a side. With 16 fins, a 10% denser
 * reference raised the gain at -0.3 V by 13 to 14% and the bandwidth at ff by 7%.
+* The vcp tail is 13 fins, because its current adds to every band. Two fins less lower band 0
+* at -0.3 V by 2.3 to 2.7% at ff, so that the fastest seeded dies stay below 2.5 GHz, and cost
+* band 31 at +0.3 V 0.7% at ss. The vcn side keeps its fins for the reach at +0.3 V.
 nm_tail_p_0 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_tail_p_1 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_tail_p_2 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
-nm_tail_p_3 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
-nm_tail_p_4 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
+nm_tail_p_3 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=2
+nm_tail_p_4 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=2
 nm_tail_n_0 source_n vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_tail_n_1 source_n vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_tail_n_2 source_n vbn_filtered vss vss nmos_lvt l=40n nfin=3
