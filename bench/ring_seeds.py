@@ -22,7 +22,7 @@ STEPS_PER_CYCLE = 50
 ATTEMPTS = 3
 # Seeds run as transients, those with the most extreme ring current at the operating point.
 # Seeds 101 to 120, each run as a transient, left a line fitted to their frequency against
-# current by up to 2.0% at ss and 4.1% at ff (development runs at commit 62d15f7, schematic,
+# current by up to 2.0% at ss and 4.3% at ff (development runs at commit d95f96f, schematic,
 # both temperature ends). At each of the four conditions the most extreme frequency still
 # came from one of the four most extreme currents. The mean and three-sigma end map every
 # seed's current through a line fitted to the transients, so they leave that residual out.
