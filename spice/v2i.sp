@@ -27,7 +27,8 @@ r_degeneration source_p source_n {15.5k*rscale}
 * reference raised the gain at -0.3 V by 13 to 14% and the bandwidth at ff by 7%.
 * The vcp tail is 13 fins, because its current adds to every band. Two fins less lower band 0
 * at -0.3 V by 2.3 to 2.7% at ff, so that the fastest seeded dies stay below 2.5 GHz, and cost
-* band 31 at +0.3 V 0.7% at ss. The vcn side keeps its fins for the reach at +0.3 V.
+* band 31 at +0.3 V 0.7% at ss (seed-free rings of ring_bottom and ring_top at commit d95f96f,
+* schematic). The vcn side keeps its fins for the reach at +0.3 V.
 nm_tail_p_0 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_tail_p_1 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_tail_p_2 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
