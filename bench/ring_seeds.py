@@ -21,8 +21,11 @@ CYCLES = 2
 STEPS_PER_CYCLE = 50
 ATTEMPTS = 3
 # Seeds run as transients, those with the most extreme ring current at the operating point.
-# Once every load is eight instances, the cells' own devices move a seed's frequency against
-# its current by about 2% at most, less than the spread of the extreme currents.
+# Seeds 101 to 120, each run as a transient, left a line fitted to their frequency against
+# current by up to 2.0% at ss and 4.3% at ff (development runs at commit d95f96f, schematic,
+# both temperature ends). At each of the four conditions the most extreme frequency still
+# came from one of the four most extreme currents. The mean and three-sigma end map every
+# seed's current through a line fitted to the transients, so they leave that residual out.
 TRANSIENT_SEEDS = 4
 # slowest seed, as a share of the seed-free frequency
 SLOWEST = 0.85
@@ -196,6 +199,10 @@ def main():
             f"seed-free ({time.time() - start:.0f} s)")
     worst = seeds.extremes(frequencies, 1, lowest)[0]
 
+    # Map every seed's current through the transients' line
+    runs = [(currents[seed], frequencies[seed]) for seed in frequencies] + [(free_current, free_frequency)]
+    mean, end, slope = seeds.range_estimate(currents.values(), runs, lowest)
+
     print(f"free_ghz = {free_frequency / 1e9:.4f}")
     print(f"free_current_ua = {free_current * 1e6:.3f}")
     print(f"current_sigma_pct = {sigma:.3f}")
@@ -206,6 +213,9 @@ def main():
         print(f"next_seed_gap_pct = {100 * gap:.3f}")
     print(f"{args.end}_worst_ghz = {frequencies[worst] / 1e9:.4f}")
     print(f"{args.end}_worst_seed = {worst}")
+    print(f"mean_ghz = {mean / 1e9:.4f}")
+    print(f"three_sigma_ghz = {end / 1e9:.4f}")
+    print(f"slope_ghz_ma = {slope / 1e12:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     log(f"done in {time.time() - start:.0f} s")
