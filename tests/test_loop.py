@@ -275,3 +275,44 @@ def test_segmented_transient_moves_a_pulse_while_paused(tmp_path):
     t, a, _ = columns.T
     rising = bench.measure.edges(t, a, 0.5)
     assert rising == pytest.approx([1.005e-9, 13.505e-9, 23.505e-9], abs=1e-12)
+
+
+# Band search from a guess
+
+def bench_loop():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+    import loop as bench
+    return bench
+
+
+@pytest.mark.parametrize("guess", [0, 5, 19, 20, 21, 26, 31])
+def test_band_confirmation_finds_the_bisection_band_from_any_guess(guess):
+    curve = lambda b: 2.4e9 + 88e6 * b  # noqa: E731
+    frequency_at, calls = counted(curve)
+    band, readings = bench_loop().confirm_band(frequency_at, guess, 4.0e9)
+    assert band == bisect(curve, 4.0e9) == 19
+    assert readings[19] >= 4.0e9 > readings[18]
+    print(f"band confirmation from band {guess}: {len(calls)} readings")
+
+
+def test_band_confirmation_from_the_right_guess_reads_two_bands():
+    frequency_at, calls = counted(lambda b: 2.4e9 + 88e6 * b)
+    band, _ = bench_loop().confirm_band(frequency_at, 19, 4.0e9)
+    assert band == 19 and sorted(calls) == [18, 19]
+
+
+def test_band_confirmation_at_the_ends():
+    confirm = bench_loop().confirm_band
+    band, readings = confirm(lambda b: 5e9 + 1e6 * b, 3, 4e9)
+    assert band == 0 and 0 in readings
+    band, readings = confirm(lambda b: 1e9 + 1e6 * b, 28, 4e9)
+    assert band == 31 and readings[31] < 4e9
+
+
+@pytest.mark.parametrize("guess, reading", [(3, float("nan")), (3, None), (3, -1.0), (40, 4e9), (2.5, 4e9)])
+def test_band_confirmation_refuses_a_bad_reading_or_guess(guess, reading):
+    with pytest.raises(MeasureError):
+        bench_loop().confirm_band(lambda b: reading, guess, 4e9)
