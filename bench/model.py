@@ -58,12 +58,17 @@ def gain_key(n, vd):
     return n, round(vd, 3) + 0.0
 
 
+def measured_bands(params):
+    """Bands with a row, in order; the table leaves out bands that lie past one wholly outside the window."""
+    return [band for band in range(model.BANDS) if params.bands[band] is not None]
+
+
 def operating_points(params):
     """(N, band, vd) of every band that can lock each ratio inside the control window."""
     points = []
     for n in RATIOS:
         target = n * model.F_REF
-        for band in range(model.BANDS):
+        for band in measured_bands(params):
             vd = params.control_for(band, target)
             if vd is not None:
                 points.append((n, band, vd))
@@ -162,7 +167,7 @@ def read_gains(corner, params, workers, extra=()):
 
 def nearest_band(params, frequency):
     """Band that puts the frequency nearest the middle of its control window, and its control."""
-    found = [(abs(vd), band, vd) for band in range(model.BANDS)
+    found = [(abs(vd), band, vd) for band in measured_bands(params)
              if (vd := params.control_for(band, frequency)) is not None]
     if not found:
         raise measure.MeasureError(f"no band reaches {frequency / 1e9:.3f} GHz")
@@ -298,7 +303,7 @@ def main():
     problems = []
 
     # Measure the blocks
-    params, count_ok, measured = blocks.measure_all(corner, args.workers)
+    params, count_ok, measured = blocks.measure_all(corner, args.workers, full_table=args.write_case)
     params.restart, exit_relock = exit_record(corner.name)
     params.ring_wait = model.recorded_ring_wait(EXIT_RESULTS, corner.name)
     exit_agreement = model.recorded_exit_agreement(EXIT_RESULTS, corner.name)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from leyrelock import charge, measure, sim
-from leyrelock.model import BANDS, CONTROL, ICP_CODES, Params, SPAN
+from leyrelock.model import BANDS, CONTROL, F_REF, ICP_CODES, Params, SPAN
 
 sys.path.insert(0, str(sim.ROOT / "bench"))
 
@@ -28,6 +28,10 @@ ENDS = (-SPAN, 0.0, SPAN)
 # and a band slower than the lower figure is run again with longer segments.
 MIDDLE_GUESS = (2.0e9, 5.6e9)
 DIVIDE_RATIOS = tuple(range(10, 17))
+# The model's cold start searches the band for N = 16, and a band within this share of the
+# target at zero control may count either way in a 64-cycle window (one count is 1.6%)
+SEARCH_TARGET = 16 * F_REF
+SEARCH_MARGIN = 0.05
 SUFFIX = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
 
@@ -75,13 +79,17 @@ def log_row(band, control, row):
     log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f / 1e9:.4f}" for v, f in zip(control, row)) + " GHz")
 
 
-def band_chain(corner, bands, beyond, start, warm):
+def band_chain(corner, bands, beyond, start, warm, full=False):
     """Rows of bands run in turn, the first from the row start and the buffer bias warm of its neighbour.
 
-    Once a band satisfies beyond (lies wholly past the window in the chain's
-    direction), every later band runs at the window's ends and middle only.
+    The chain stops at the first band that satisfies beyond (lies wholly past the
+    window in the chain's direction). With full, it goes on and reads every later
+    band at the window's ends and middle only. Returns the rows and the buffer bias
+    at the end of the last run.
     """
     control = ENDS if beyond(start) else CONTROL
+    if control == ENDS and not full:
+        return [], warm
     guess = guess_from(start, CONTROL, control)
     rows = []
     for band in bands:
@@ -89,45 +97,136 @@ def band_chain(corner, bands, beyond, start, warm):
         rows.append(row)
         log_row(band, control, row)
         if control == CONTROL and beyond(row):
+            if not full:
+                log(f"band {band} lies outside {WINDOW[0] / 1e9:.2f} to {WINDOW[1] / 1e9:.2f} GHz, "
+                    "so the bands past it are not run")
+                break
             log(f"band {band} lies outside {WINDOW[0] / 1e9:.2f} to {WINDOW[1] / 1e9:.2f} GHz, "
                 f"so the bands after it run at {', '.join(f'{v:+.1f}' for v in ENDS)} V")
             control = ENDS
         guess = guess_from(row, CONTROL if len(row) == len(CONTROL) else ENDS, control)
-    return rows
+    return rows, warm
 
 
-def band_table(corner, workers=2):
-    """Frequencies (Hz) of every band, at each control point of the model's table where it can lock.
+def search_path(centre, target, margin=SEARCH_MARGIN, bands=BANDS):
+    """Bands that the logic's band search can count at zero control, and the first one not yet read.
+
+    centre maps a band to its frequency at zero control. The search sets the band
+    bits from the top down and clears each one whose band runs fast, then counts
+    the band it found and a neighbour. A band within margin of the target can
+    count either way, so both ways are followed. Returns the set of bands counted,
+    and a band that the search can reach without a reading, or None.
+    """
+    bits = bands.bit_length() - 1
+    if bands != 1 << bits:
+        raise measure.MeasureError(f"a binary search needs a power of two bands, not {bands}")
+    counted = set()
+    codes = {0}
+    for bit in range(bits - 1, -1, -1):
+        following = set()
+        for code in codes:
+            band = code | (1 << bit)
+            counted.add(band)
+            frequency = centre.get(band)
+            if frequency is None:
+                return counted, band
+            if not (math.isfinite(frequency) and frequency > 0):
+                raise measure.MeasureError(f"band {band} reads {frequency!r} at zero control")
+            if frequency <= target * (1 + margin):
+                following.add(band)
+            if frequency >= target * (1 - margin):
+                following.add(code)
+        codes = following
+    for band in sorted(codes):
+        counted |= {k for k in (band - 1, band, band + 1) if 0 <= k < bands}
+    for band in sorted(counted):
+        if band not in centre:
+            return counted, band
+    return counted, None
+
+
+def centre_of(row):
+    return row[len(row) // 2]
+
+
+def band_table(corner, workers=2, full=False):
+    """Frequencies (Hz) of the bands that the model's figures use, at each control point of its table.
 
     The middle band runs first, and then two chains run outwards from it, one
-    process each. A band past the first band that lies wholly outside the window
-    is read at the window's ends and middle only, which is all that the band
-    search and the divider's top band need; a row of three is filled in linearly by
-    the model. Should such a band reach the window after all, it is run again at
-    every control point.
+    process each, up to the first band that lies wholly outside the window. Past
+    it, a band is run only if the logic's band search at N = 16 can count it, at
+    the window's ends and middle, which is all that the search needs; a row of
+    three is filled in linearly by the model. Should such a band reach the window
+    after all, it is run again at every control point. The rows of other bands
+    are None. Returns the table and the top band at the top of the window, at
+    which the divider is checked.
+
+    With full, every band is run, those past the window at three controls, as the
+    logic bench's parameter file needs.
     """
     middle = BANDS // 2
     start, warm = band_row(corner, middle, MIDDLE_GUESS)
     log_row(middle, CONTROL, start)
     chains = [(list(range(middle + 1, BANDS)), above), (list(range(middle - 1, -1, -1)), below)]
     if workers == 1:
-        rows = [band_chain(corner, bands, beyond, start, warm) for bands, beyond in chains]
+        found = [band_chain(corner, bands, beyond, start, warm, full) for bands, beyond in chains]
     else:
         with ProcessPoolExecutor(2) as pool:
-            rows = list(pool.map(band_chain, [corner] * 2, *zip(*chains), [start] * 2, [warm] * 2))
+            found = list(pool.map(band_chain, [corner] * 2, *zip(*chains), [start] * 2, [warm] * 2,
+                                  [full] * 2))
     table = [None] * BANDS
     table[middle] = start
-    for (bands, _), found in zip(chains, rows):
-        for band, row in zip(bands, found):
+    for (bands, _), (rows, _) in zip(chains, found):
+        for band, row in zip(bands, rows):
             table[band] = row
+    ends = {+1: found[0][1], -1: found[1][1]}
+
+    # Run each band that the search can reach and that no chain ran
+    while True:
+        centre = {band: centre_of(row) for band, row in enumerate(table) if row is not None}
+        _, band = search_path(centre, SEARCH_TARGET)
+        if band is None:
+            break
+        side = +1 if band > middle else -1
+        nearest = max((k for k in range(BANDS) if table[k] is not None and (k - band) * side < 0),
+                      key=lambda k: -abs(k - band))
+        guess = guess_from(extrapolate(table, nearest, band, side), ENDS, ENDS)
+        table[band], ends[side] = band_row(corner, band, guess, ends[side], ENDS)
+        log(f"the band search at {SEARCH_TARGET / 1e9:.2f} GHz can count band {band}")
+        log_row(band, ENDS, table[band])
 
     # Run again any short row that reaches the window
     for band, row in enumerate(table):
-        if len(row) != len(CONTROL) and reaches(row):
+        if row is not None and len(row) != len(CONTROL) and reaches(row):
             log(f"band {band} reaches the window at {', '.join(f'{v:+.1f}' for v in ENDS)} V, so it runs again")
             table[band], _ = band_row(corner, band, guess_from(row, ENDS, CONTROL))
             log_row(band, CONTROL, table[band])
-    return table
+
+    # Read the top band at the top of the window
+    top_band = BANDS - 1
+    if table[top_band] is not None:
+        return table, table[top_band][-1]
+    nearest = max(k for k in range(BANDS) if table[k] is not None)
+    expected = extrapolate(table, nearest, top_band, +1)[-1]
+    row, _ = band_row(corner, top_band, ([expected / 1.1], 1.1 * expected), ends[+1], (SPAN,))
+    log(f"band {top_band} at {SPAN:+.1f} V {row[0] / 1e9:.4f} GHz, for the divider")
+    return table, row[0]
+
+
+def extrapolate(table, nearest, band, side):
+    """Expected row of a band at the window's ends and middle, from the band step next to the nearest band read."""
+    row = end_points(table[nearest])
+    previous = table[nearest - side] if 0 <= nearest - side < BANDS else None
+    step = [0.0] * len(ENDS)
+    if previous is not None:
+        before = end_points(previous)
+        step = [(a - b) for a, b in zip(row, before)]
+    return [f + abs(band - nearest) * d for f, d in zip(row, step)]
+
+
+def end_points(row):
+    """A row at the window's ends and middle."""
+    return row if len(row) == len(ENDS) else [row[0], row[len(row) // 2], row[-1]]
 
 
 # Pump current of each code
@@ -307,11 +406,12 @@ def filter_values_in(text, scales):
 
 # Everything the model needs
 
-def measure_all(corner, workers=2):
+def measure_all(corner, workers=2, full_table=False):
     """Params of the behavioural loop at the corner, and the divider count check.
 
     The in-lock gain is left out, since the sweep reads it at its own operating points
-    (gain_points).
+    (gain_points). The band table holds only the bands that the model's figures use,
+    unless full_table.
     """
     extra = div_pfd.leaf_includes(corner)
 
@@ -343,13 +443,12 @@ def measure_all(corner, workers=2):
     fast_tau = max(dac["code_up"], dac["code_down"]) / math.log(1 / osc.SETTLE_BAND)
 
     log("band table")
-    table = band_table(corner, workers)
+    table, top = band_table(corner, workers, full_table)
 
     log("PFD and pump charge against phase error")
     errors, charges = charge_at_zero(corner)
     log("charge " + ", ".join(f"{e * 1e12:+.0f} ps: {q * 1e15:.3f} fC" for e, q in zip(errors, charges)))
 
-    top = max(row[-1] for row in table)
     log(f"divider count at {DIVIDER_MARGIN} times the top band ({top / 1e9:.3f} GHz)")
     count_ok, div_delay = divider(corner, extra, DIVIDER_MARGIN * top)
 
@@ -359,4 +458,4 @@ def measure_all(corner, workers=2):
                     pfd_delay=pfd_delay, div_delay=div_delay, r=values["r"], c1=values["c1"],
                     c2=values["c2"], r_cm=values["r_cm"], r_preset=r_preset,
                     charge_errors=[float(e) for e in errors], charge_values=[float(q) for q in charges])
-    return params.check(), count_ok, {"droop": droop, "preset": settle}
+    return params.check(partial=True), count_ok, {"droop": droop, "preset": settle}

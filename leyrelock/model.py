@@ -83,18 +83,21 @@ class Params:
     # running through the reset, from the standby exit run
     ring_wait: float = 0.0
 
-    def check(self, band=None, code=None):
+    def check(self, band=None, code=None, partial=False):
         """Check every parameter, or with band and code only those a fixed run uses.
 
         A fixed run holds one band and one pump code, the pump enabled and preset
         low, so it needs neither the other bands nor the band lag, standby leak or
-        preset figures.
+        preset figures. With partial, a band may be left None, not measured, where
+        the bench that measured the rest makes sure that no run reaches it.
         """
         fixed = band is not None and code is not None
         if len(self.bands) != BANDS:
             raise ModelError(f"band table must hold {BANDS} rows")
         for k in ([band] if fixed else range(BANDS)):
             row = self.bands[k]
+            if row is None and partial and not fixed:
+                continue
             if row is None or len(row) not in (3, len(CONTROL)):
                 raise ModelError(f"band {k} needs 3 or {len(CONTROL)} frequencies, not {row!r}")
             if not all(isinstance(f, (int, float)) and math.isfinite(f) and f > 0 for f in row):
@@ -482,11 +485,12 @@ def deck(params, n, stop, *, logic=None, band=None, vd0=0.0, f_scale=None, kvco_
     """
     # Check only what a run at one band and one code uses
     # The defaults of the Verilog-A modules stand in for the figures that such a run
-    # leaves idle, since pump_en and preset are held at the rails and the band is fixed.
+    # leaves idle, since pump_en and preset are held at the rails and the band is fixed,
+    # and for bands that the model bench left unmeasured because its search never counts them.
     if logic is None and not set(levels or {}) & VARIABLE:
         params.check(band, n)
     else:
-        params.check()
+        params.check(partial=True)
     vdd = params.vdd
     if logic is None and band is None:
         raise ModelError("a run without the logic needs a band")

@@ -414,7 +414,8 @@ def fake_bands(monkeypatch, frequency):
 def test_band_table_reads_bands_outside_the_window_at_three_controls(monkeypatch):
     # band k spans 1.7 + 0.1 k to 2.3 + 0.1 k GHz, so bands 2 to 23 reach 2.5 to 4.0 GHz
     runs = fake_bands(monkeypatch, lambda band, vd: 2.0e9 + 0.1e9 * band + 1e9 * vd)
-    table = blocks.band_table(None, workers=1)
+    table, top = blocks.band_table(None, workers=1, full=True)
+    assert top == pytest.approx(5.4e9)
     controls = dict(runs)
     assert sorted(controls) == list(range(model.BANDS)) and len(runs) == model.BANDS
     assert runs[0] == (16, model.CONTROL)
@@ -432,7 +433,7 @@ def test_band_table_reruns_a_short_band_that_reaches_the_window(monkeypatch):
         return 2.0e9 + 0.1e9 * band + 1e9 * vd + shift
 
     runs = fake_bands(monkeypatch, frequency)
-    table = blocks.band_table(None, workers=1)
+    table, _ = blocks.band_table(None, workers=1, full=True)
     assert (27, blocks.ENDS) in runs and (27, model.CONTROL) in runs
     assert len(table[27]) == 5 and len(table[28]) == 3
     # band 1 reaches the window, so band 0 is the first below it and is read in full
@@ -442,10 +443,83 @@ def test_band_table_reruns_a_short_band_that_reaches_the_window(monkeypatch):
 def test_band_table_past_the_window_from_the_middle_band(monkeypatch):
     # every band lies above the window, so the upper chain runs at three controls from its start
     runs = fake_bands(monkeypatch, lambda band, vd: 5.0e9 + 0.1e9 * band + 1e9 * vd)
-    table = blocks.band_table(None, workers=1)
+    table, _ = blocks.band_table(None, workers=1, full=True)
     assert all(len(table[k]) == 3 for k in range(17, model.BANDS))
     assert all(len(table[k]) == 5 for k in range(17))
     assert len(runs) == model.BANDS
+
+
+def test_band_table_stops_past_the_window_and_reads_the_top_band_alone(monkeypatch):
+    # bands 2 to 23 reach 2.5 to 4.0 GHz; 1 and 24 are the first wholly outside it
+    runs = fake_bands(monkeypatch, lambda band, vd: 2.0e9 + 0.1e9 * band + 1e9 * vd)
+    table, top = blocks.band_table(None, workers=1)
+    print("runs:", runs)
+    assert runs[0] == (16, model.CONTROL)
+    assert sorted(band for band, control in runs if control == model.CONTROL) == list(range(1, 25))
+    assert (31, (blocks.SPAN,)) in runs and len(runs) == 25
+    assert top == pytest.approx(5.4e9)
+    assert all(table[k] is None for k in (0, *range(25, 32)))
+    assert table[24] == pytest.approx([4.1e9, 4.3e9, 4.4e9, 4.5e9, 4.7e9])
+
+
+def test_band_table_runs_a_band_that_the_search_counts_past_the_window(monkeypatch):
+    # the upper chain stops at band 23, and band 16 runs slow, so the search counts band 24
+    runs = fake_bands(monkeypatch, lambda band, vd: 2.1e9 + 0.1e9 * band + 1e9 * vd)
+    table, top = blocks.band_table(None, workers=1)
+    print("runs:", runs)
+    assert (23, model.CONTROL) in runs and (24, blocks.ENDS) in runs
+    assert table[24] == pytest.approx([4.2e9, 4.5e9, 4.8e9])
+    assert all(table[k] is None for k in range(25, 31))
+    assert top == pytest.approx(5.5e9)
+
+
+def test_band_table_reruns_a_searched_band_that_reaches_the_window(monkeypatch):
+    def frequency(band, vd):
+        # band 24 drops back into the window
+        return 2.1e9 + 0.1e9 * band + 1e9 * vd - (0.25e9 if band == 24 else 0.0)
+
+    runs = fake_bands(monkeypatch, frequency)
+    table, _ = blocks.band_table(None, workers=1)
+    assert (24, blocks.ENDS) in runs and (24, model.CONTROL) in runs
+    assert len(table[24]) == 5
+
+
+def test_band_table_with_every_band_above_the_window(monkeypatch):
+    runs = fake_bands(monkeypatch, lambda band, vd: 5.0e9 + 0.1e9 * band + 1e9 * vd)
+    table, top = blocks.band_table(None, workers=1)
+    assert all(len(table[k]) == 5 for k in range(17))
+    assert all(table[k] is None for k in range(17, model.BANDS))
+    # the top band is extrapolated from bands 15 and 16 to size its run, then read
+    assert runs[-1] == (31, (blocks.SPAN,)) and top == pytest.approx(8.4e9)
+
+
+def test_search_path_follows_the_bits_from_the_top():
+    # band k runs at 3.01 + 0.05 k GHz, so 4.0 GHz lies between bands 19 and 20
+    centre = {band: 3.01e9 + 0.05e9 * band for band in range(32)}
+    counted, missing = blocks.search_path(centre, 4.0e9, margin=0.001)
+    assert missing is None
+    assert counted == {16, 24, 20, 18, 19}
+    # within 5%, bands 16 to 23 can count either way, so more bands are followed
+    wide, _ = blocks.search_path(centre, 4.0e9)
+    assert counted < wide and {22, 23} <= wide and max(wide) == 24
+
+
+def test_search_path_on_falling_readings_goes_the_other_way():
+    centre = {band: 5.0e9 - 0.05e9 * band for band in range(32)}
+    counted, _ = blocks.search_path(centre, 4.0e9, margin=0.001)
+    assert 8 in counted and 24 not in counted
+
+
+def test_search_path_names_the_first_band_not_read():
+    centre = {band: 3.01e9 + 0.05e9 * band for band in range(17)}
+    counted, missing = blocks.search_path(centre, 4.0e9, margin=0.001)
+    assert missing == 24 and counted == {16, 24}
+
+
+@pytest.mark.parametrize("centre, bands", [({16: math.nan}, 32), ({16: -1.0}, 32), ({}, 30)])
+def test_search_path_refuses_garbled_readings(centre, bands):
+    with pytest.raises(measure.MeasureError):
+        blocks.search_path(centre, 4.0e9, bands=bands)
 
 
 @pytest.mark.parametrize("row", [[], [2.6e9, math.nan, 2.8e9], [2.6e9, -1.0, 2.8e9]])
