@@ -33,6 +33,8 @@ SETTLE = 0.3e-9
 RAMP = 50e-12
 RANGE = (2.5, 4.0)
 FIRST_GUESS = (1.2e9, 3.2e9)
+# The middle band runs from 2.85 GHz (ss, -0.3 V) to 4.77 GHz (ff, +0.3 V)
+MIDDLE_GUESS = (2.0e9, 5.6e9)
 ATTEMPTS = 3
 TEMPERATURE_ENDS = (-40.0, 125.0)
 WINDOW = 0.3
@@ -41,10 +43,12 @@ SUPPLY_TARGET = 4.0
 SUPPLY_STEP = 0.01
 SETTLE_ENABLE = 2e-9
 SETTLE_CODE_UP = 0.4e-6
-SETTLE_CODE_DOWN = 0.45e-6
-SETTLE_STOP = 0.5e-6
+# The band current lies within 0.05% of its value 50 ns after a code step 25 ns after it,
+# against the 1% of the settling figure, and the code windows take most of the run's steps.
+SETTLE_CODE_DOWN = 0.425e-6
+SETTLE_STOP = 0.45e-6
 CODE_STEP_UP = 2e-9
-CODE_STEP_WINDOW = 50e-9
+CODE_STEP_WINDOW = 25e-9
 SETTLE_BAND = 0.01
 SETTLE_MARGIN = 20e-9
 SETTLE_STEP = 5e-12
@@ -182,19 +186,27 @@ def chains(ranges):
     return runs
 
 
-def check_table(table):
-    if not table or any(len(row) != len(CONTROL) for row in table):
+def check_table(table, partial=False):
+    """Check a band table; with partial, a band that was not run may be None."""
+    rows = [row for row in table if row is not None] if partial else table
+    if not rows or any(row is None or len(row) != len(CONTROL) for row in rows):
         raise measure.MeasureError("band table is empty or has a row of the wrong length")
-    if any(not math.isfinite(f) or f <= 0 for row in table for f in row):
+    if any(not math.isfinite(f) or f <= 0 for row in rows for f in row):
         raise measure.MeasureError("band table holds a frequency that is not a positive number")
 
 
-def bands_in_use(table):
-    check_table(table)
-    in_use = [k for k, row in enumerate(table) if max(row) >= RANGE[0] and min(row) <= RANGE[1]]
+def bands_in_use(table, partial=False):
+    check_table(table, partial)
+    in_use = [k for k, row in enumerate(table)
+              if row is not None and max(row) >= RANGE[0] and min(row) <= RANGE[1]]
     if not in_use:
         raise measure.MeasureError("no band reaches the output range")
     return in_use
+
+
+def least_gain(table, in_use):
+    """Smallest gain over the window of the bands in use, in GHz/V."""
+    return min((table[k][-1] - table[k][0]) / (CONTROL[-1] - CONTROL[0]) for k in in_use)
 
 
 def summarize(table):
@@ -240,6 +252,8 @@ def summarize(table):
 def window_margin(table, other):
     """Control window left after a calibration at the other temperature end, in MHz.
 
+    table may leave None every band that is neither in use nor beside one.
+
     other maps each band in use to its frequency at zero control at the other end.
     A calibration there hands a band every target nearer to it than to either
     neighbour, widened by one count and cut to the output range, and at this
@@ -247,15 +261,18 @@ def window_margin(table, other):
     The bound of the loop design table (the smallest gain times 0.3 V, less half
     the larger neighbour step, one count and the drift) is returned beside it.
     """
-    in_use = bands_in_use(table)
+    in_use = bands_in_use(table, partial=True)
     missing = [k for k in in_use if k not in other]
     if missing:
         raise measure.MeasureError(f"no frequency at the other temperature for bands {missing}")
     if any(not math.isfinite(other[k]) or other[k] <= 0 for k in in_use):
         raise measure.MeasureError("a frequency at the other temperature is not a positive number")
-    centre = [row[1] for row in table]
+    beside = [j for k in in_use for j in (k - 1, k + 1) if 0 <= j < len(table) and table[j] is None]
+    if beside:
+        raise measure.MeasureError(f"bands {sorted(set(beside))} beside a band in use were not run")
+    centre = [None if row is None else row[1] for row in table]
     count = COUNT_MHZ / 1e3
-    reach = WINDOW * summarize(table)["kvco_min_ghz_v"]
+    reach = WINDOW * least_gain(table, in_use)
     worst = None
     bound = math.inf
     for k in in_use:
@@ -378,6 +395,67 @@ def code_settle(corner):
                       [("code_up", up, down), ("code_down", down, stop)], stop)
 
 
+def row_of(measured):
+    """Row at CONTROL of a run made in ORDER."""
+    return [measured[ORDER.index(k)] for k in range(len(CONTROL))]
+
+
+def full_sweep(corner, start):
+    """Every band upwards, each run sized from the band below, since the frequency rises with the code.
+
+    Zero control runs first, as in the reruns at the other end, so that every figure at zero
+    control comes after the same start-up of the buffers' bias.
+    """
+    table = []
+    low, high = FIRST_GUESS
+    warm = None
+    for band in range(BANDS):
+        measured, warm = measure_band(corner, f"band{band:02d}", band, low, high, [CONTROL[k] for k in ORDER],
+                                      warm=warm)
+        row = row_of(measured)
+        table.append(row)
+        low, high = [1e9 * row[k] / 1.05 for k in ORDER], 1.05e9 * max(row)
+        log_band(band, row, start)
+    return table
+
+
+def window_sweep(corner, start):
+    """The bands in use and the first band past them each way, outwards from the middle band.
+
+    The window margin needs no other band. The upper chain runs first, each band sized
+    from the one below as in the full sweep. Each band of the lower chain is sized from
+    the band below it, as extrapolated from the two above it, so that it steps as the
+    full sweep would. Every other row is None.
+    """
+    table = [None] * BANDS
+    middle = BANDS // 2
+    measured, middle_warm = measure_band(corner, f"band{middle:02d}", middle, *MIDDLE_GUESS,
+                                         [CONTROL[k] for k in ORDER])
+    table[middle] = row_of(measured)
+    log_band(middle, table[middle], start)
+    for direction, past in ((+1, lambda row: min(row) > RANGE[1]), (-1, lambda row: max(row) < RANGE[0])):
+        band, warm = middle, middle_warm
+        while 0 <= band + direction < BANDS and not past(table[band]):
+            row = table[band]
+            if direction > 0:
+                low, high = [1e9 * row[k] / 1.05 for k in ORDER], 1.05e9 * max(row)
+            else:
+                above = table[band + 1] if band + 1 < BANDS and table[band + 1] is not None else row
+                below = [3 * a - 2 * b for a, b in zip(row, above)]
+                low, high = [1e9 * below[k] / 1.05 for k in ORDER], 1.05e9 * max(below)
+            band += direction
+            measured, warm = measure_band(corner, f"band{band:02d}", band, low, high,
+                                          [CONTROL[k] for k in ORDER], warm=warm)
+            table[band] = row_of(measured)
+            log_band(band, table[band], start)
+    return table
+
+
+def log_band(band, row, start):
+    log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f:.4f}" for v, f in zip(CONTROL, row))
+        + f" GHz ({time.time() - start:.0f} s)")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dev", help="development corner, for example tt@125")
@@ -389,21 +467,9 @@ def main():
     start = time.time()
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
 
-    # Sweep the bands upwards
-    # Each run is sized from the band below, since the frequency rises with the code. Zero
-    # control runs first, as in the reruns below, so that every figure at zero control comes
-    # after the same start-up of the buffers' bias.
-    table = []
-    low, high = FIRST_GUESS
-    warm = None
-    for band in range(BANDS):
-        measured, warm = measure_band(corner, f"band{band:02d}", band, low, high, [CONTROL[k] for k in ORDER],
-                                      warm=warm)
-        row = [measured[ORDER.index(k)] for k in range(len(CONTROL))]
-        table.append(row)
-        low, high = [1e9 * row[k] / 1.05 for k in ORDER], 1.05e9 * max(row)
-        log(f"band {band:2d} at " + ", ".join(f"{v:+.1f} V {f:.4f}" for v, f in zip(CONTROL, row))
-            + f" GHz ({time.time() - start:.0f} s)")
+    # Sweep the bands
+    # The window margin alone needs only the bands in use and their neighbours.
+    table = window_sweep(corner, start) if args.window else full_sweep(corner, start)
 
     # Write the table for the plots
     with open(corner.workdir / "bands.csv", "w") as out:
@@ -411,14 +477,17 @@ def main():
                   f"{corner.vdd} V, {corner.temp:g} C\n")
         out.write("band,f_neg_ghz,f_zero_ghz,f_pos_ghz\n")
         for band, row in enumerate(table):
-            out.write(f"{band}," + ",".join(f"{f:.5f}" for f in row) + "\n")
-    figures = summarize(table)
+            if row is not None:
+                out.write(f"{band}," + ",".join(f"{f:.5f}" for f in row) + "\n")
+    in_use = bands_in_use(table, partial=args.window)
+    figures = {"bands_in_use": len(in_use), "kvco_min_ghz_v": least_gain(table, in_use)} if args.window \
+        else summarize(table)
 
     # Rerun the bands in use at the other temperature end
     far = at_temperature(corner, other_end(corner.temp))
     other = {}
     warm = None
-    for band in bands_in_use(table):
+    for band in in_use:
         low, high = 1e9 * table[band][1] / 1.05, 1.05e9 * max(table[band])
         measured, warm = measure_band(far, f"far{band:02d}", band, low, high, control=(0.0,), warm=warm)
         other[band] = measured[0]

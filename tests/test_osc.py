@@ -217,3 +217,58 @@ def test_settling_steps_out_of_order_fail(times):
     print(f"fine steps at {times} fail")
     with pytest.raises(osc.sim.SimError):
         osc.settle_steps(*times)
+
+
+def fake_sweep(monkeypatch, frequency):
+    """measure_band that gives frequency(band, vd) in GHz, and the bands it was asked for, with their step guesses."""
+    runs = []
+
+    def measure_band(corner, name, band, low, high, control=osc.CONTROL, supply=0.0, warm=None, cycles=osc.CYCLES):
+        runs.append((band, high))
+        return [frequency(band, vd) for vd in control], {"warm": band}
+
+    monkeypatch.setattr(osc, "measure_band", measure_band)
+    return runs
+
+
+def test_window_sweep_runs_the_bands_in_use_and_one_past_each_way(monkeypatch):
+    print("the window sweep stops one band past the output range each way")
+    # band k spans 1.75 + 0.1 k to 2.35 + 0.1 k GHz, so bands 2 to 22 are in use
+    runs = fake_sweep(monkeypatch, lambda band, vd: 2.05 + 0.1 * band + vd)
+    table = osc.window_sweep(None, 0.0)
+    bands = [band for band, _ in runs]
+    assert bands[0] == 16 and sorted(bands) == list(range(1, 24))
+    assert osc.bands_in_use(table, partial=True) == list(range(2, 23))
+    assert table[1] == pytest.approx([1.85, 2.15, 2.45]) and table[0] is None and table[24] is None
+
+    # each band steps as if sized from the band below it, as in the full sweep
+    high = dict(runs)
+    assert high[10] == pytest.approx(1.05e9 * 3.25)
+    assert high[17] == pytest.approx(1.05e9 * 3.95)
+
+
+def test_window_margin_of_a_partial_table_matches_the_full_one(monkeypatch):
+    print("the bands left out of the window sweep do not move the window margin")
+    full = [[2.05 + 0.1 * band + vd for vd in osc.CONTROL] for band in range(osc.BANDS)]
+    partial = [row if 1 <= band <= 23 else None for band, row in enumerate(full)]
+    other = {band: full[band][1] - 0.01 for band in range(2, 23)}
+    assert osc.window_margin(partial, other) == pytest.approx(osc.window_margin(full, other))
+
+
+def test_window_margin_without_a_neighbour_of_a_band_in_use_fails():
+    print("a band in use whose neighbour was not run fails")
+    full = [[2.05 + 0.1 * band + vd for vd in osc.CONTROL] for band in range(osc.BANDS)]
+    partial = [row if 2 <= band <= 23 else None for band, row in enumerate(full)]
+    other = {band: full[band][1] for band in range(2, 23)}
+    with pytest.raises(measure.MeasureError):
+        osc.window_margin(partial, other)
+
+
+def test_partial_table_with_a_garbled_row_fails():
+    print("a garbled row of a partial table fails")
+    with pytest.raises(measure.MeasureError):
+        osc.bands_in_use([None, [2.4, math.nan, 2.6], None], partial=True)
+    with pytest.raises(measure.MeasureError):
+        osc.bands_in_use([None, None], partial=True)
+    with pytest.raises(measure.MeasureError):
+        osc.bands_in_use([None, [2.4, 2.5, 2.6]])
