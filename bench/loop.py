@@ -34,12 +34,8 @@ CHECK_STEP = 50e-12
 CHECK_CYCLES = 10
 DRIFT_LIMIT = 0.2e-12
 VD_WINDOW = 0.2
-# lowest frequency that a short band run is sized for, below band 0 at ss
-SCAN_LOW = 1.2e9
 # 50 steps a cycle of the 4 GHz ring; the charge per cycle moves by under 0.02 fC from 2 ps
 MAX_STEP = 5e-12
-# KLU takes 9% less CPU than the default sparse solver on the loop run, at the same time points
-SOLVER = ".option klu"
 # Segment of the loop run between drift checks; the run stops at the first check that passes
 SEGMENT = 20e-9
 FULL_CYCLES = 150
@@ -95,64 +91,13 @@ def oscillator_frequency(corner, band, vd, tag, step=2e-12):
 
 
 def search_band(corner, step):
-    """Lowest band that reaches the target at vd = 0, and the frequency of each band read in full.
-
-    Short runs of the osc bench's kind, each started from the buffer bias of the one
-    before, bisect the bands. Full runs then read the band found and the band below
-    it, so the band is the one that a bisection on full runs gives.
-    """
-    warm = None
-
-    def estimate(band):
-        nonlocal warm
-        row, warm = osc.measure_band(corner, f"scan{band:02d}", band, SCAN_LOW, 1 / (osc.STEPS_PER_CYCLE * step),
-                                     control=(0.0,), warm=warm)
-        print(f"tune: band {band} at vd 0 reads {row[0]:.4f} GHz in a short run", flush=True)
-        return row[0] * 1e9
-
+    """Lowest band that reaches the target at vd = 0, and the frequency of each band tried."""
     def frequency_at(band):
         f = oscillator_frequency(corner, band, 0.0, f"b{band}", step)
         print(f"tune: band {band} at vd 0 runs at {f / 1e9:.4f} GHz", flush=True)
         return f
 
-    guess, _ = find_band(estimate, F_TARGET)
-    return confirm_band(frequency_at, guess, F_TARGET)
-
-
-def confirm_band(frequency_at, guess, target, bands=32):
-    """Lowest band whose reading reaches target, searched from a guess, and the readings taken.
-
-    Each step reads the band and the one below it, and moves by one band until the
-    target lies between them. For bands whose frequency rises with the code this is
-    the band that a bisection on the same readings finds. When no band reaches the
-    target, the top band is returned.
-    """
-    readings = {}
-
-    def read(band):
-        if band not in readings:
-            try:
-                frequency = float(frequency_at(band))
-            except (TypeError, ValueError) as error:
-                raise measure.MeasureError(f"band {band} gave no frequency ({error})") from error
-            if not (math.isfinite(frequency) and frequency > 0):
-                raise measure.MeasureError(f"band {band} gave no frequency ({frequency})")
-            readings[band] = frequency
-        return readings[band]
-
-    if int(guess) != guess or not 0 <= guess < bands:
-        raise measure.MeasureError(f"band {guess} is not one of the {bands} bands")
-    band = int(guess)
-    for _ in range(bands):
-        if read(band) < target:
-            if band == bands - 1:
-                return band, readings
-            band += 1
-        elif band > 0 and read(band - 1) >= target:
-            band -= 1
-        else:
-            return band, readings
-    raise measure.MeasureError(f"the readings around band {guess} do not bracket {target / 1e9:.3f} GHz")
+    return find_band(frequency_at, F_TARGET)
 
 
 def next_band(band, vd0):
@@ -220,7 +165,7 @@ class Transient:
         self.log_path = corner.workdir / f"{name}.log"
         deck = corner.workdir / f"{name}.sp"
         loads = "".join(f"pre_osdi {path}\n" for path in (sim.OSDI, *osdi))
-        deck.write_text(f"* {name}\n{corner.includes()}{body}\n{sim.CONVERGENCE}\n{SOLVER}\n"
+        deck.write_text(f"* {name}\n{corner.includes()}{body}\n{sim.CONVERGENCE}\n"
                         f".control\n{loads}set num_threads=1\nset wr_singlescale\n.endc\n.end\n")
         self.text = []
         self.lines = queue.Queue()
