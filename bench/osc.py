@@ -404,9 +404,11 @@ def full_sweep(corner, start):
     """Every band upwards, each run sized from the band below, since the frequency rises with the code.
 
     Zero control runs first, as in the reruns at the other end, so that every figure at zero
-    control comes after the same start-up of the buffers' bias.
+    control comes after the same start-up of the buffers' bias. Returns the table and the
+    buffer bias at the end of each band's run.
     """
     table = []
+    warms = {}
     low, high = FIRST_GUESS
     warm = None
     for band in range(BANDS):
@@ -414,9 +416,10 @@ def full_sweep(corner, start):
                                       warm=warm)
         row = row_of(measured)
         table.append(row)
+        warms[band] = warm
         low, high = [1e9 * row[k] / 1.05 for k in ORDER], 1.05e9 * max(row)
         log_band(band, row, start)
-    return table
+    return table, warms
 
 
 def window_sweep(corner, start):
@@ -425,13 +428,15 @@ def window_sweep(corner, start):
     The window margin needs no other band. The upper chain runs first, each band sized
     from the one below as in the full sweep. Each band of the lower chain is sized from
     the band below it, as extrapolated from the two above it, so that it steps as the
-    full sweep would. Every other row is None.
+    full sweep would. Every other row is None. Returns the table and the buffer bias at
+    the end of each band's run.
     """
     table = [None] * BANDS
     middle = BANDS // 2
     measured, middle_warm = measure_band(corner, f"band{middle:02d}", middle, *MIDDLE_GUESS,
                                          [CONTROL[k] for k in ORDER])
     table[middle] = row_of(measured)
+    warms = {middle: middle_warm}
     log_band(middle, table[middle], start)
     for direction, past in ((+1, lambda row: min(row) > RANGE[1]), (-1, lambda row: max(row) < RANGE[0])):
         band, warm = middle, middle_warm
@@ -447,8 +452,9 @@ def window_sweep(corner, start):
             measured, warm = measure_band(corner, f"band{band:02d}", band, low, high,
                                           [CONTROL[k] for k in ORDER], warm=warm)
             table[band] = row_of(measured)
+            warms[band] = warm
             log_band(band, table[band], start)
-    return table
+    return table, warms
 
 
 def log_band(band, row, start):
@@ -469,7 +475,7 @@ def main():
 
     # Sweep the bands
     # The window margin alone needs only the bands in use and their neighbours.
-    table = window_sweep(corner, start) if args.window else full_sweep(corner, start)
+    table, warms = window_sweep(corner, start) if args.window else full_sweep(corner, start)
 
     # Write the table for the plots
     with open(corner.workdir / "bands.csv", "w") as out:
@@ -503,8 +509,10 @@ def main():
     # Step vdd_osc at the band nearest the top of the range
     band = min(range(BANDS), key=lambda k: abs(table[k][1] - SUPPLY_TARGET))
     centre = 1e9 * table[band][1]
+    # Start both from the buffer bias at the end of the band's sweep run, as the reruns do
     supplied = [measure_band(corner, f"supply{sign:+d}", band, centre / 1.1, centre * 1.1,
-                             control=(0.0,), supply=sign * SUPPLY_STEP, cycles=SUPPLY_CYCLES)[0][0]
+                             control=(0.0,), supply=sign * SUPPLY_STEP, warm=warms[band],
+                             cycles=SUPPLY_CYCLES)[0][0]
                 for sign in (-1, 1)]
     figures["vdd_osc_sens_ghz_v"] = (supplied[1] - supplied[0]) / (2 * SUPPLY_STEP)
     figures["vdd_osc_sens_band"] = band
