@@ -33,8 +33,6 @@ SETTLE = 0.3e-9
 RAMP = 50e-12
 RANGE = (2.5, 4.0)
 FIRST_GUESS = (1.2e9, 3.2e9)
-# The middle band runs from 2.85 GHz (ss, -0.3 V) to 4.77 GHz (ff, +0.3 V)
-MIDDLE_GUESS = (2.0e9, 5.6e9)
 ATTEMPTS = 3
 TEMPERATURE_ENDS = (-40.0, 125.0)
 WINDOW = 0.3
@@ -400,14 +398,16 @@ def row_of(measured):
     return [measured[ORDER.index(k)] for k in range(len(CONTROL))]
 
 
-def full_sweep(corner, start):
-    """Every band upwards, each run sized from the band below, since the frequency rises with the code.
+def sweep(corner, start, window=False):
+    """Bands upwards, each run sized from the band below, since the frequency rises with the code.
 
     Zero control runs first, as in the reruns at the other end, so that every figure at zero
-    control comes after the same start-up of the buffers' bias. Returns the table and the
-    buffer bias at the end of each band's run.
+    control comes after the same start-up of the buffers' bias. With window, the sweep stops
+    at the first band wholly above the output range, since the window margin needs no band
+    past it, and the rows above stay None. Returns the table and the buffer bias at the end
+    of each band's run.
     """
-    table = []
+    table = [None] * BANDS
     warms = {}
     low, high = FIRST_GUESS
     warm = None
@@ -415,45 +415,13 @@ def full_sweep(corner, start):
         measured, warm = measure_band(corner, f"band{band:02d}", band, low, high, [CONTROL[k] for k in ORDER],
                                       warm=warm)
         row = row_of(measured)
-        table.append(row)
+        table[band] = row
         warms[band] = warm
         low, high = [1e9 * row[k] / 1.05 for k in ORDER], 1.05e9 * max(row)
         log_band(band, row, start)
-    return table, warms
-
-
-def window_sweep(corner, start):
-    """The bands in use and the first band past them each way, outwards from the middle band.
-
-    The window margin needs no other band. The upper chain runs first, each band sized
-    from the one below as in the full sweep. Each band of the lower chain is sized from
-    the band below it, as extrapolated from the two above it, so that it steps as the
-    full sweep would. Every other row is None. Returns the table and the buffer bias at
-    the end of each band's run.
-    """
-    table = [None] * BANDS
-    middle = BANDS // 2
-    measured, middle_warm = measure_band(corner, f"band{middle:02d}", middle, *MIDDLE_GUESS,
-                                         [CONTROL[k] for k in ORDER])
-    table[middle] = row_of(measured)
-    warms = {middle: middle_warm}
-    log_band(middle, table[middle], start)
-    for direction, past in ((+1, lambda row: min(row) > RANGE[1]), (-1, lambda row: max(row) < RANGE[0])):
-        band, warm = middle, middle_warm
-        while 0 <= band + direction < BANDS and not past(table[band]):
-            row = table[band]
-            if direction > 0:
-                low, high = [1e9 * row[k] / 1.05 for k in ORDER], 1.05e9 * max(row)
-            else:
-                above = table[band + 1] if band + 1 < BANDS and table[band + 1] is not None else row
-                below = [3 * a - 2 * b for a, b in zip(row, above)]
-                low, high = [1e9 * below[k] / 1.05 for k in ORDER], 1.05e9 * max(below)
-            band += direction
-            measured, warm = measure_band(corner, f"band{band:02d}", band, low, high,
-                                          [CONTROL[k] for k in ORDER], warm=warm)
-            table[band] = row_of(measured)
-            warms[band] = warm
-            log_band(band, table[band], start)
+        if window and min(row) > RANGE[1]:
+            log(f"band {band} lies wholly above {RANGE[1]:.1f} GHz, so the bands past it are not run")
+            break
     return table, warms
 
 
@@ -474,8 +442,7 @@ def main():
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
 
     # Sweep the bands
-    # The window margin alone needs only the bands in use and their neighbours.
-    table, warms = window_sweep(corner, start) if args.window else full_sweep(corner, start)
+    table, warms = sweep(corner, start, args.window)
 
     # Write the table for the plots
     with open(corner.workdir / "bands.csv", "w") as out:

@@ -231,21 +231,18 @@ def fake_sweep(monkeypatch, frequency):
     return runs
 
 
-def test_window_sweep_runs_the_bands_in_use_and_one_past_each_way(monkeypatch):
-    print("the window sweep stops one band past the output range each way")
+def test_window_sweep_stops_at_the_first_band_above_the_range(monkeypatch):
+    print("the window sweep runs upwards and stops one band past the output range")
     # band k spans 1.75 + 0.1 k to 2.35 + 0.1 k GHz, so bands 2 to 22 are in use
     runs = fake_sweep(monkeypatch, lambda band, vd: 2.05 + 0.1 * band + vd)
-    table, warms = osc.window_sweep(None, 0.0)
-    bands = [band for band, _ in runs]
-    assert bands[0] == 16 and sorted(bands) == list(range(1, 24))
+    table, warms = osc.sweep(None, 0.0, window=True)
+    assert [band for band, _ in runs] == list(range(24))
     assert osc.bands_in_use(table, partial=True) == list(range(2, 23))
-    assert table[1] == pytest.approx([1.85, 2.15, 2.45]) and table[0] is None and table[24] is None
-    assert sorted(warms) == list(range(1, 24)) and warms[7] == {"warm": 7}
+    assert table[23] == pytest.approx([4.05, 4.35, 4.65]) and all(row is None for row in table[24:])
+    assert sorted(warms) == list(range(24)) and warms[7] == {"warm": 7}
 
-    # each band steps as if sized from the band below it, as in the full sweep
-    high = dict(runs)
-    assert high[10] == pytest.approx(1.05e9 * 3.25)
-    assert high[17] == pytest.approx(1.05e9 * 3.95)
+    # each band steps as sized from the band below it, as in the full sweep
+    assert dict(runs)[10] == pytest.approx(1.05e9 * 3.25)
 
 
 def test_window_margin_of_a_partial_table_matches_the_full_one(monkeypatch):
@@ -278,7 +275,7 @@ def test_partial_table_with_a_garbled_row_fails():
 def test_full_sweep_runs_every_band_upwards_from_the_one_below(monkeypatch):
     print("the full sweep runs every band in order and keeps each band's buffer bias")
     runs = fake_sweep(monkeypatch, lambda band, vd: 2.05 + 0.1 * band + vd)
-    table, warms = osc.full_sweep(None, 0.0)
+    table, warms = osc.sweep(None, 0.0)
     assert [band for band, _ in runs] == list(range(osc.BANDS))
     assert table[5] == pytest.approx([2.25, 2.55, 2.85]) and warms[5] == {"warm": 5}
     assert dict(runs)[6] == pytest.approx(1.05e9 * 2.85)
