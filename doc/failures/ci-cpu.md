@@ -160,3 +160,88 @@ The ring's current chain was built for matching (commit aaee609) with two seeded
 The benches now read every seed's ring current at an operating point solved from the seed-free one and run only the four seeds of most extreme current as transients. In development runs of all four conditions, a transient of every seed found the same worst seed and frequency, and the benches took 0.6 to 1.2 minutes a run. Seed-free decks merge the new instances, so no other bench simulates more devices.
 
 The sign-off run of commit e6e63d3 then printed 170.3 minutes and ended SIGNOFF PASS. By bench: `loop` 30.1, `pump` 24.2, `model` 21.1 and 19.0 under the V2I fault, `osc` 15.5, `supply` 9.6, `logic` 9.0, `osc_window` 9.0, `pump_dc` 8.4 and 3.4 under the servo fault, `flow` 7.4 and 8.6 under the layout fault, and the ring benches 3.2. A second run on a clean clone of commit 4ad0301, which changes only documents, printed 160.7 minutes: `loop` 29.5, `pump` 23.0, `model` 17.8 and 15.3 under the V2I fault, `osc` 16.2, `osc_window` 7.9, `pump_dc` 9.3 and 2.9, `logic` 9.0, `supply` 8.7, `flow` 7.8 and 7.2, and the ring benches 4.2. The `model` bench moved by 3.3 minutes between the two runs, which is the host. Against the run of commit 689fd39, the ring benches add 3 to 4 minutes. A third run, on a clean clone of commit 6d1f3a0 with the same circuits, printed 138.7 minutes and ended SIGNOFF PASS, with `loop` at 24.8, `pump` at 19.3 and the ring benches at 3.3 minutes, so the rise of `loop` and `pump` in the first two runs was the host. With 138.7 to 170.3 minutes for one design, the item stays open until the design sits well under the budget. The largest single item left is the V2I fault, which reruns the whole `model` bench at every corner for one row of the model.
+
+## Ninth round
+
+A clean clone of commit 25d8ffd printed 147.6 minutes of CPU in `.ci/run`, and three additions planned for the model and a quadrature output will cost about 20 minutes more, so this round looked for about 20 minutes by measuring less. Every bench still starts from its sources and shares nothing with another. Each change was run with `signoff sim signoff/leyrelock.toml BENCH --corner C` on a clone of commit 25d8ffd (before) and on this branch (after, commit c97d6f9, or for the model bench and its fault rerun an earlier commit of this branch with the same model bench), side by side or back to back on the same day under the load of other simulations, since the same deck takes up to 30% more CPU from one hour to the next on this host.
+
+### Cuts
+
+| Change | Bench |
+|---|---|
+| The band table's two chains stop at the first band wholly outside 2.5 to 4.0 GHz. Past it a band is run only if the logic's band search at N = 16 can count it, at −0.3, 0 and +0.3 V. The search is followed on the bands' readings at zero control, both ways wherever a band lies within 5% of 4.0 GHz, so that a count of 64 ± 1 cannot take it to a band that was not read. The divider's top band is read at +0.3 V alone, and every other row stays empty. The logic bench's parameter file (`--write-case`) still reads every band | `model`, and the `v2i_degeneration_low` fault that reruns it |
+| Both code-step windows of the band DAC settling runs are 25 ns instead of 50 ns. In the runs of commit 25d8ffd (osc at tt and 125 °C, ss and −40 °C, ff and −40 °C, model at tt) the band current 25 ns after a code step lies within 0.05% of its value at 50 ns, against the 1% of `band_settle_code`, and the fine steps of those windows were most of each run | `model` (`code_settle`), `osc` (`dac_settle`) |
+| The window bench sweeps upwards from band 0 as before and stops at the first band wholly above 4.0 GHz, which the window margin needs as the neighbour of the top band in use. It prints only the figures of the window margin | `osc_window` |
+| The two vdd_osc steps of the supply sensitivity start from the buffer bias at the end of that band's sweep run and wait 1 ns, as the reruns at the other temperature end do, instead of 6 ns from a cold start | `osc` |
+
+In the model bench the bands left out were 0, 1 and 25 to 30 at tt (band 24 is counted by the search), 0 to 4 at ss, and 17 to 30 at ff, where band 16 already lies wholly above 4.0 GHz. Every band that the sweep, the noise budget and the logic runs use is read in the same chain and order as before, so their rows are the same to the last digit. A band past the first one wholly outside the window is taken to lie farther out, as the band DAC counts up monotonically.
+
+### Figures and CPU
+
+The model bench, before and after, at each corner (model, with every block measured on the schematic, 2 workers, each pair run back to back):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `pm_deg` | 61.192 | 61.192 | 63.205 | 63.205 | 58.539 | 58.539 |
+| `bw_low_mhz` | 6.8472 | 6.8472 | 5.4352 | 5.4352 | 9.2170 | 9.2170 |
+| `bw_high_mhz` | 11.3494 | 11.3494 | 8.3147 | 8.3147 | 15.3079 | 15.3079 |
+| `pm_icp_spread_deg` | 60.091 | 60.091 | 62.222 | 62.222 | 57.411 | 57.411 |
+| `bw_icp_spread_high_mhz` | 12.4108 | 12.4108 | 9.0902 | 9.0902 | 16.7450 | 16.7450 |
+| `rj_ps` | 3.0691 | 3.0691 | 3.5412 | 3.5412 | 2.7143 | 2.7143 |
+| `relock_ns` | 60.0 | 60.0 | 152.0 | 152.0 | 112.0 | 112.0 |
+| `cold_start_ns` | 5856 | 5856 | 5988 | 5988 | 5784 | 5784 |
+| `div_count_ok` | 1 | 1 | 1 | 1 | 1 | 1 |
+| `div_delay_ps` | 19.74 | 19.73 | 26.61 | 26.61 | 15.14 | 15.14 |
+| `cpu_s` | 288 | 263 | 325 | 269 | 311 | 247 |
+
+Every other figure that the bench prints is also the same, but the divider's clock-to-`fb` delay at tt, which moved by 0.01 ps because band 31 at +0.3 V now starts from the buffer bias of band 24 instead of band 30 and reads 5.1989 against 5.1984 GHz. The band table ran 8, 5 and 14 bands fewer at tt, ss and ff, and the settling run took about 5 s of wall time less at every corner.
+
+The V2I fault, applied to a copy of each tree as `tests/faults/v2i_degeneration_low.patch` and run as the `model` bench (model, each pair within 15 minutes):
+
+| Corner | `bw_high_mhz` before | after | `cpu_s` before | after |
+|---|---|---|---|---|
+| tt | 31.4196 | 31.4196 | 274 | 258 |
+| ss | 21.4877 | 21.4877 | 325 | 271 |
+| ff | 46.7059 | 46.7059 | 306 | 273 |
+
+It still fails `bandwidth_high` (at most 16 MHz) at every corner by as wide a margin as before. Under the fault every other figure is the same but `cold_start_ns` at ff, 5760 against 5764 ns, one reference cycle, since band 31 there reads 6.5183 against 6.5165 GHz for the same reason as at tt above.
+
+The window bench, before and after, at each of its four conditions (schematic, each pair within 10 minutes):
+
+| Condition | `window_margin_mhz` before | after | `cpu_s` before | after |
+|---|---|---|---|---|
+| ff, R and C +20%, −40 °C | 74.3155 | 74.3155 | 107.5 | 88.8 |
+| ff, R and C +20%, 125 °C | 54.4394 | 54.4394 | 117.3 | 87.8 |
+| ss, R and C −20%, −40 °C | 219.4478 | 219.4478 | 108.8 | 79.1 |
+| ss, R and C −20%, 125 °C | 23.5510 | 23.5510 | 94.2 | 66.9 |
+
+The band, drift, bound, least gain and largest drift that it prints beside the margin are the same to the last digit. The figures of the full table (coverage, overlap, largest gain and step) are no longer printed by this bench, since none of its rows reads them, and the `osc` bench prints them as before.
+
+The osc bench, before and after (schematic):
+
+| Condition | `vdd_osc_sens_ghz_v` before | after | `cpu_s` before | after |
+|---|---|---|---|---|
+| tt, −40 °C | 1.4920 | 1.4775 | 117.0 | 125.0 |
+| tt, 125 °C | 0.9002 | 0.9132 | 109.9 | 100.7 |
+| ss, −40 °C | 1.8993 | 1.8824 | 120.9 | 111.6 |
+| ss, 125 °C | 1.2158 | 1.2127 | 109.0 | 108.1 |
+| ff, −40 °C | 1.3825 | 1.3971 | 120.0 | 109.5 |
+| ff, 125 °C | 0.8521 | 0.8615 | 106.3 | 103.3 |
+
+Every row figure (`cover_low_ghz`, `cover_high_ghz`, `overlap_pct`, `window_margin_mhz`, `band_settle_enable_ns`, `band_settle_code_ns`) and every other figure that it prints is the same to the last digit. The supply sensitivity, which no row reads, moved by up to 1.5%, since both steps now start from the warm buffer bias, and at ss and −40 °C it stays above the 1.5 GHz/V budget of the design review, as before. The pairs at tt and 125 °C, ss and −40 °C and ff and −40 °C ran side by side, and the other three 10 to 15 minutes apart, where the load moved the CPU by more than the cut. The cut is clearer in the time points: at tt and 125 °C a run took 58599 against 70775, the settling run 16412 against 26412 and each supply step 594 against 1682, with the band runs unchanged.
+
+In all, these pairs took 378 s (6.3 minutes) of CPU less: `model` 145 s over its three corners, its rerun under the V2I fault 103 s, `osc_window` 105 s over its four runs and `osc` 25 s over its six. That is well short of the 20 minutes sought, and the item stays open.
+
+### Tried and taken back
+
+A phase step of 100 ps instead of 200 ps in the transistor loop does not shorten it. At tt the run with 100 ps (a development change, `signoff sim signoff/leyrelock.toml loop --corner tt`, schematic) passed the drift test at 180 ns, against 260 ns with 200 ps, and then stopped, since the static phase error's tail fit found a time constant beyond 260 cycles. The fit window is 1.5 slowest time constants of the linear loop (26 cycles, 104 ns at tt) and must start after the lowest point of the undershoot, near 85 ns at tt, whose time does not scale with the step. Cut at 200, 220, 240 and 260 ns, the errors of the 200 ps run in the sign-off run of commit 25d8ffd at tt fit time constants of 34, 25.7, 20.6 and 17.4 cycles (the linear loop's is 16.9), and the fitted static phase error reads +0.713 ps at 240 ns against −0.611 ps at 260 ns. At ss the same holds until about 320 ns, where cut at 260, 280, 300 and 320 ns the errors fit 58, 42, 35 and 30 cycles against the linear loop's 26. With the smaller step the drift test therefore passes while the fit window still holds the undershoot, and a run long enough for a clean window is as long as the run with 200 ps. The step stays 200 ps.
+
+KLU in the transistor loop, together with a band search that bisects on short runs of the osc bench's kind and reads only the band found and the one below it with full runs, took 444 s of CPU at ff against 447 s for the unchanged bench run beside it. KLU had taken 30.5 s against 33.4 s on a lone 20 ns segment of the loop deck, but not over a whole run, and it moved the static phase error at tt from 0.611 to 0.637 ps. The short runs cost about as much as the full runs that they replaced (23 s of wall time for the search in both runs at ff). Both were taken back.
+
+A time step of 5 ps instead of 2.5 ps in the ISF transient of the noise budget (development run of the noise budget at tt with the parameters of the sign-off run of commit 25d8ffd, band 19 at +0.004 V and an in-lock gain of 0.9916) took 28 s of CPU against 41 s, but read `rj_ps` 3.238 against 3.069 ps, with the ring's share 2.209 against 1.872 ps, so it was not kept.
+
+The window bench first ran outwards from the middle band, which skipped bands 0 and 1 as well. It read band 16 0.13% high, since that cold run stepped for 5.6 GHz where the full sweep steps for 1.05 times band 15, and the bands below it up to 0.05% apart, since each started from the band above. The window margin at ff and −40 °C with the passives at +20% read 72.87 against 74.32 MHz, so the sweep runs upwards as the full sweep does.
+
+### What is left
+
+The transistor loop is the largest item (27.2 minutes in the run of commit 25d8ffd), and its length is set by the slowest pole and the tail fit, not by the step, the solver or the band search. Each band run of `osc`, `osc_window` and the model's table spends about 0.35 s of CPU on its start-up and operating point and 1 ns of simulated time on the buffers' bias before it counts, about a quarter of a three-control band run. Running a whole chain of bands in one transient, with `band_fast` raised around each code step, could save about 5 minutes over the three benches and the V2I fault, but every band would then be read after a code step in a running ring instead of from an operating point, so every band figure would move and need checking at every corner. It was not tried.
