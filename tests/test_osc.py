@@ -217,3 +217,65 @@ def test_settling_steps_out_of_order_fail(times):
     print(f"fine steps at {times} fail")
     with pytest.raises(osc.sim.SimError):
         osc.settle_steps(*times)
+
+
+def fake_sweep(monkeypatch, frequency):
+    """measure_band that gives frequency(band, vd) in GHz, and the bands it was asked for, with their step guesses."""
+    runs = []
+
+    def measure_band(corner, name, band, low, high, control=osc.CONTROL, supply=0.0, warm=None, cycles=osc.CYCLES):
+        runs.append((band, high))
+        return [frequency(band, vd) for vd in control], {"warm": band}
+
+    monkeypatch.setattr(osc, "measure_band", measure_band)
+    return runs
+
+
+def test_window_sweep_stops_at_the_first_band_above_the_range(monkeypatch):
+    print("the window sweep runs upwards and stops one band past the output range")
+    # band k spans 1.75 + 0.1 k to 2.35 + 0.1 k GHz, so bands 2 to 22 are in use
+    runs = fake_sweep(monkeypatch, lambda band, vd: 2.05 + 0.1 * band + vd)
+    table, warms = osc.sweep(None, 0.0, window=True)
+    assert [band for band, _ in runs] == list(range(24))
+    assert osc.bands_in_use(table, partial=True) == list(range(2, 23))
+    assert table[23] == pytest.approx([4.05, 4.35, 4.65]) and all(row is None for row in table[24:])
+    assert sorted(warms) == list(range(24)) and warms[7] == {"warm": 7}
+
+    # each band steps as sized from the band below it, as in the full sweep
+    assert dict(runs)[10] == pytest.approx(1.05e9 * 3.25)
+
+
+def test_window_margin_of_a_partial_table_matches_the_full_one(monkeypatch):
+    print("the bands left out of the window sweep do not move the window margin")
+    full = [[2.05 + 0.1 * band + vd for vd in osc.CONTROL] for band in range(osc.BANDS)]
+    partial = [row if 1 <= band <= 23 else None for band, row in enumerate(full)]
+    other = {band: full[band][1] - 0.01 for band in range(2, 23)}
+    assert osc.window_margin(partial, other) == pytest.approx(osc.window_margin(full, other))
+
+
+def test_window_margin_without_a_neighbour_of_a_band_in_use_fails():
+    print("a band in use whose neighbour was not run fails")
+    full = [[2.05 + 0.1 * band + vd for vd in osc.CONTROL] for band in range(osc.BANDS)]
+    partial = [row if 2 <= band <= 23 else None for band, row in enumerate(full)]
+    other = {band: full[band][1] for band in range(2, 23)}
+    with pytest.raises(measure.MeasureError):
+        osc.window_margin(partial, other)
+
+
+def test_partial_table_with_a_garbled_row_fails():
+    print("a garbled row of a partial table fails")
+    with pytest.raises(measure.MeasureError):
+        osc.bands_in_use([None, [2.4, math.nan, 2.6], None], partial=True)
+    with pytest.raises(measure.MeasureError):
+        osc.bands_in_use([None, None], partial=True)
+    with pytest.raises(measure.MeasureError):
+        osc.bands_in_use([None, [2.4, 2.5, 2.6]])
+
+
+def test_full_sweep_runs_every_band_upwards_from_the_one_below(monkeypatch):
+    print("the full sweep runs every band in order and keeps each band's buffer bias")
+    runs = fake_sweep(monkeypatch, lambda band, vd: 2.05 + 0.1 * band + vd)
+    table, warms = osc.sweep(None, 0.0)
+    assert [band for band, _ in runs] == list(range(osc.BANDS))
+    assert table[5] == pytest.approx([2.25, 2.55, 2.85]) and warms[5] == {"warm": 5}
+    assert dict(runs)[6] == pytest.approx(1.05e9 * 2.85)
