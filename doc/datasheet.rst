@@ -235,10 +235,10 @@ benches simulate merged copies of them.
 Results
 -------
 
-Every figure below comes from the sign-off run of commit e6e63d3
+Every figure below comes from the sign-off run of commit c40e2d3
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
-is met, and the two stretch rows of a tight bandwidth and the stretch row of
-the ring current's spread are missed. The transistor benches simulate the schematic,
+is met, and the stretch rows of a tight bandwidth (the lowest at ss and the
+highest at ff) and the stretch row of the ring current's spread are missed. The transistor benches simulate the schematic,
 because no analog layout is drawn. The ``model`` rows come from the
 behavioural loop with every parameter measured on the schematic at the same
 corner, the ``logic`` rows from the SystemVerilog around that loop, and the
@@ -262,30 +262,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - Status
    * - range_low
      - ≤ 2.5 GHz
-     - 1.68 / 1.81
-     - 1.35 / 1.48
-     - 2.11 / 2.2
+     - 1.66 / 1.77
+     - 1.34 / 1.44
+     - 2.06 / 2.14
      - ``osc``, schematic
      - met
    * - range_high
      - ≥ 4 GHz
-     - 5.32 / 5.17
-     - 4.49 / 4.38
-     - 6.32 / 6.08
+     - 5.48 / 5.32
+     - 4.63 / 4.51
+     - 6.49 / 6.25
      - ``osc``, schematic
      - met
    * - band_overlap
      - ≥ 20 %
-     - 81 / 74.1
-     - 82.7 / 75.8
-     - 79.6 / 72.8
+     - 73.3 / 64.1
+     - 78.7 / 72
+     - 71.8 / 62.6
      - ``osc``, schematic
      - met
    * - supply_jitter
      - ≤ 12 ps
-     - 5.19
-     - 5.07
-     - 5.82
+     - 5.2
+     - 5.06
+     - 5.83
      - ``supply``, schematic
      - met
    * - pump_mismatch
@@ -304,50 +304,50 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - phase_margin
      - ≥ 50 deg
-     - 61.2
-     - 63.2
-     - 58.5
+     - 62.1
+     - 63.9
+     - 59.6
      - ``model``, model
      - met
    * - bandwidth_low
      - ≥ 4 MHz
-     - 6.85
-     - 5.44
-     - 9.22
+     - 6.73
+     - 5.37
+     - 9.01
      - ``model``, model
      - met
    * - bandwidth_high
      - ≤ 16 MHz
-     - 11.3
-     - 8.31
-     - 15.3
+     - 10.3
+     - 7.68
+     - 13.8
      - ``model``, model
      - met
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 6.85
-     - 5.44
-     - 9.22
+     - 6.73
+     - 5.37
+     - 9.01
      - ``model``, model
      - stretch, missed at ss
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 11.3
-     - 8.31
-     - 15.3
+     - 10.3
+     - 7.68
+     - 13.8
      - ``model``, model
-     - stretch, missed at tt, ff
+     - stretch, missed at ff
    * - random_jitter
      - ≤ 5 ps
-     - 3.07
-     - 3.54
-     - 2.71
+     - 3.05
+     - 3.6
+     - 2.75
      - ``model``, model
      - met
    * - relock
      - ≤ 1500 ns
      - 60
-     - 152
+     - 160
      - 112
      - ``model``, model
      - met
@@ -367,37 +367,37 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - static_phase_error
      - ≤ 20 ps
-     - 0.611
-     - 0.316
-     - 0.439
+     - 0.481
+     - 1.34
+     - 0.303
      - ``loop``, schematic
      - met
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 0.611
-     - 0.316
-     - 0.439
+     - 0.481
+     - 1.34
+     - 0.303
      - ``loop``, schematic
      - met
    * - reference_spur
      - ≤ -33 dBc
-     - -74.5
-     - -98.6
-     - -77.9
+     - -98.8
+     - -79.7
+     - -70
      - ``loop``, schematic
      - met
    * - power
      - ≤ 12 mW
-     - 1.82
+     - 1.81
      -  
      -  
      - ``loop``, schematic
      - met
    * - model_agreement
      - ≤ 20 %
-     - 1.14
-     - 1.55
-     - 2
+     - 3.12
+     - 2.69
+     - 1.72
      - ``loop``, schematic
      - met
    * - logic_cases
@@ -444,15 +444,15 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - v2i_gain_spread (own)
      - ≤ 2
-     - 1.63
      - 1.43
-     - 1.73
+     - 1.33
+     - 1.51
      - ``v2i``, schematic
      - met
    * - range_high_seeds (own)
      - ≥ 4 GHz
      -  
-     - 4.06 / 4.14
+     - 4.12 / 4.21
      -  
      - ``ring_top``, schematic
      - met
@@ -460,13 +460,13 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - ≤ 2.5 GHz
      -  
      -  
-     - 2.44 / 2.4
+     - 2.34 / 2.34
      - ``ring_bottom``, schematic
      - met
    * - ring_current_spread (stretch) (own)
      - ≤ 4 %
      -  
-     - 6.64 / 4.97
+     - 6.64 / 5.01
      -  
      - ``ring_top``, schematic
      - stretch, missed at ss
@@ -481,7 +481,7 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - ≤ 32 ns
      - 0.0275 / 0.0375
      - 0.0275 / 0.0375
-     - 0.0275 / 0.0375
+     - 0.367 / 0.0375
      - ``osc``, schematic
      - met
    * - preset_settle (own)
@@ -493,23 +493,23 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - servo_margin (own)
      - ≥ 45 deg
-     - 69.8
-     - 81.8
-     - 52.1
+     - 83.1
+     - 96
+     - 66.8
      - ``pump``, schematic
      - met
    * - servo_margin_cold (own)
      - ≥ 45 deg
-     - 64.5
-     - 65.2
-     - 60.3
+     - 74.2
+     - 70.8
+     - 74.1
      - ``pump``, schematic
      - met
    * - cm_headroom (own)
      - ≥ 0 nA
-     - 90.8
+     - 91
      - 53.9
-     - 128
+     - 127
      - ``pump``, schematic
      - met
    * - cm_overshoot (own)
@@ -521,30 +521,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - cm_settle (own)
      - ≤ 7 us
-     - 3.56
-     - 5.96
+     - 3.57
+     - 5.97
      - 2.05
      - ``pump``, schematic
      - met
    * - in_lock_gain (own)
      - ≥ 0.9
-     - 0.982
-     - 0.971
+     - 0.98
+     - 0.974
      - 1.02
      - ``pump_dc``, schematic
      - met
    * - in_lock_gain_cold (own)
      - ≥ 0.9
-     - 0.994
-     - 1.01
+     - 0.987
+     - 1
      - 0.963
      - ``pump_dc``, schematic
      - met
    * - in_lock_gain_hot (own)
      - ≥ 0.9
      - 0.957
-     - 0.971
-     - 0.919
+     - 0.974
+     - 0.918
      - ``pump_dc``, schematic
      - met
    * - rtl_cases (own)
@@ -563,29 +563,29 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - pump_offset (own)
      - ≤ 20 ps
-     - 3.95
+     - 3.94
      - 4.19
-     - 3.74
+     - 3.73
      - ``pump``, schematic
      - met
    * - pump_systematic (own)
      - ≤ 0.5 %
      - 0.266
-     - 0.172
-     - 0.349
+     - 0.177
+     - 0.348
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_cold (own)
      - ≤ 0.5 %
-     - 0.24
-     - 0.188
-     - 0.319
+     - 0.244
+     - 0.196
+     - 0.318
      - ``pump_dc``, schematic
      - met
    * - pump_systematic_hot (own)
      - ≤ 0.5 %
-     - 0.274
-     - 0.172
+     - 0.273
+     - 0.177
      - 0.386
      - ``pump_dc``, schematic
      - met
@@ -619,30 +619,30 @@ runs at both ends of the temperature range, its cell gives −40 °C first.
      - met
    * - window_margin (own)
      - ≥ 0 MHz
-     - 140 / 125
-     - 141 / 109
-     - 195 / 123
+     - 116 / 98.9
+     - 130 / 96.3
+     - 167 / 110
      - ``osc``, schematic
      - met
    * - window_margin_passives_high (own)
      - ≥ 0 MHz
      -  
      -  
-     - 74.3 / 54.4
+     - 53.8 / 28.6
      - ``osc_window``, schematic
      - met
    * - window_margin_passives_low (own)
      - ≥ 0 MHz
      -  
-     - 219 / 23.6
+     - 182 / 12.8
      -  
      - ``osc_window``, schematic
      - met
    * - supply_jitter_vdd (own)
      - ≤ 12 ps
-     - 0.528
-     - 1.17
-     - 0.283
+     - 0.547
+     - 1.18
+     - 0.344
      - ``supply``, schematic
      - met
 
@@ -817,39 +817,39 @@ that margin.
      - Change
    * - range_low
      - ≤ 2.5 GHz
-     - 2.2 (ff temp=125)
+     - 2.14 (ff temp=125)
      - 2.16 (ff temp=125 wire=2.0)
-     - 0.297
+     - 0.357
      - 0.339
-     - +0.0414 (+14%)
+     - -0.018 (-5%)
    * - range_high
      - ≥ 4 GHz
-     - 4.38 (ss temp=125)
+     - 4.51 (ss temp=125)
      - 4.24 (ss temp=125 wire=2.0)
-     - 0.384
+     - 0.512
      - 0.239
-     - -0.145 (-38%)
+     - -0.273 (-53%)
    * - band_overlap
      - ≥ 20 %
-     - 72.8 (ff temp=125)
+     - 62.6 (ff temp=125)
      - 74.5 (ff temp=125 wire=2.0)
-     - 52.8
+     - 42.6
      - 54.5
-     - +1.66 (+3%)
+     - +11.8 (+28%)
    * - supply_jitter
      - ≤ 12 ps
-     - 5.82 (ff)
+     - 5.83 (ff)
      - 5.89 (ff wire=2.0)
-     - 6.18
+     - 6.17
      - 6.11
-     - -0.071 (-1%)
+     - -0.061 (-1%)
    * - pump_mismatch
      - ≤ 4 %
      - 2.94 (ss)
      - 2.86 (ss wire=2.0)
      - 1.06
      - 1.14
-     - +0.0841 (+8%)
+     - +0.0866 (+8%)
    * - cmfb_gain
      - ≥ 20 dB
      - 25.4 (ss temp=-40 vdd=0.665)
@@ -859,53 +859,53 @@ that margin.
      - +0 (+0%)
    * - phase_margin
      - ≥ 50 deg
-     - 58.5 (ff)
+     - 59.6 (ff)
      - 59.4 (ff wire=2.0)
-     - 8.54
+     - 9.55
      - 9.41
-     - +0.873 (+10%)
+     - -0.141 (-1%)
    * - bandwidth_low
      - ≥ 4 MHz
-     - 5.44 (ss)
+     - 5.37 (ss)
      - 5.2 (ss wire=2.0)
-     - 1.44
+     - 1.37
      - 1.2
-     - -0.233 (-16%)
+     - -0.167 (-12%)
    * - bandwidth_high
      - ≤ 16 MHz
-     - 15.3 (ff)
+     - 13.8 (ff)
      - 13.9 (ff wire=2.0)
-     - 0.692
+     - 2.21
      - 2.07
-     - +1.37 (+199%)
+     - -0.148 (-7%)
    * - bandwidth_low_tight (stretch)
      - ≥ 5.66 MHz
-     - 5.44 (ss)
+     - 5.37 (ss)
      - 5.2 (ss wire=2.0)
-     - -0.225
+     - -0.291
      - -0.458
-     - -0.233 (-104%)
+     - -0.167 (-58%)
    * - bandwidth_high_tight (stretch)
      - ≤ 11.3 MHz
-     - 15.3 (ff)
+     - 13.8 (ff)
      - 13.9 (ff wire=2.0)
-     - -4.01
+     - -2.49
      - -2.63
-     - +1.37 (+34%)
+     - -0.148 (-6%)
    * - random_jitter
      - ≤ 5 ps
-     - 3.54 (ss)
+     - 3.6 (ss)
      - 3.64 (ss wire=2.0)
-     - 1.46
+     - 1.4
      - 1.36
-     - -0.0979 (-7%)
+     - -0.0376 (-3%)
    * - relock
      - ≤ 1500 ns
-     - 152 (ss)
+     - 160 (ss)
      - 156 (ss wire=2.0)
-     - 1.35e+03
      - 1.34e+03
-     - -4 (-0%)
+     - 1.34e+03
+     - +4 (+0%)
    * - lock_typical
      - ≥ 1
      - 1 (tt)
@@ -922,39 +922,39 @@ that margin.
      - +0
    * - static_phase_error
      - ≤ 20 ps
-     - 0.611 (tt)
+     - 1.34 (ss)
      - 1.49 (ff wire=2.0)
-     - 19.4
+     - 18.7
      - 18.5
-     - -0.876 (-5%)
+     - -0.143 (-1%)
    * - static_phase_error_stretch (stretch)
      - ≤ 8 ps
-     - 0.611 (tt)
+     - 1.34 (ss)
      - 1.49 (ff wire=2.0)
-     - 7.39
+     - 6.66
      - 6.51
-     - -0.876 (-12%)
+     - -0.143 (-2%)
    * - reference_spur
      - ≤ -33 dBc
-     - -74.5 (tt)
+     - -70 (ff)
      - -77.4 (ff wire=2.0)
-     - 41.5
+     - 37
      - 44.4
-     - +2.83 (+7%)
+     - +7.43 (+20%)
    * - power
      - ≤ 12 mW
-     - 1.82 (tt)
+     - 1.81 (tt)
      - 1.86 (ff wire=2.0)
      - 10.2
      - 10.1
-     - -0.037 (-0%)
+     - -0.044 (-0%)
    * - model_agreement
      - ≤ 20 %
-     - 2 (ff)
+     - 3.12 (tt)
      - 4.27 (ss wire=2.0)
-     - 18
+     - 16.9
      - 15.7
-     - -2.27 (-13%)
+     - -1.15 (-7%)
    * - logic_cases
      - ≥ 6
      - 19 (tt)
@@ -999,23 +999,23 @@ that margin.
      -  
    * - v2i_gain_spread
      - ≤ 2
-     - 1.73 (ff)
+     - 1.51 (ff)
      - 1.75 (ff wire=2.0)
-     - 0.274
+     - 0.491
      - 0.254
-     - -0.0203 (-7%)
+     - -0.237 (-48%)
    * - range_high_seeds
      - ≥ 4 GHz
-     - 4.06 (ss temp=-40)
+     - 4.12 (ss temp=-40)
      - no figure
-     - 0.056
+     - 0.122
      - no figure
      -  
    * - range_low_seeds
      - ≤ 2.5 GHz
-     - 2.44 (ff temp=-40)
+     - 2.34 (ff temp=-40)
      - no figure
-     - 0.0626
+     - 0.156
      - no figure
      -  
    * - ring_current_spread (stretch)
@@ -1034,11 +1034,11 @@ that margin.
      - -17.1 (-1%)
    * - band_settle_code
      - ≤ 32 ns
-     - 0.0375 (tt temp=125)
+     - 0.367 (ff temp=-40)
      - 0.0525 (ff temp=-40 wire=2.0)
-     - 32
+     - 31.6
      - 31.9
-     - -0.015 (-0%)
+     - +0.315 (+1%)
    * - preset_settle
      - ≤ 2000 ns
      - 803 (ss)
@@ -1048,25 +1048,25 @@ that margin.
      - +0 (+0%)
    * - servo_margin
      - ≥ 45 deg
-     - 52.1 (ff)
+     - 66.8 (ff)
      - 69.4 (ff wire=2.0)
-     - 7.09
+     - 21.8
      - 24.4
-     - +17.3 (+244%)
+     - +2.62 (+12%)
    * - servo_margin_cold
      - ≥ 45 deg
-     - 60.3 (ff temp=-40 vdd=0.665)
+     - 70.8 (ss temp=-40 vdd=0.665)
      - 69.7 (ff temp=-40 vdd=0.665 wire=2.0)
-     - 15.3
+     - 25.8
      - 24.7
-     - +9.38 (+61%)
+     - -1.12 (-4%)
    * - cm_headroom
      - ≥ 0 nA
      - 53.9 (ss)
      - 46.1 (ss wire=2.0)
      - 53.9
      - 46.1
-     - -7.76 (-14%)
+     - -7.81 (-14%)
    * - cm_overshoot
      - ≤ 10 %
      - 0 (tt)
@@ -1076,32 +1076,32 @@ that margin.
      - +0 (+0%)
    * - cm_settle
      - ≤ 7 us
-     - 5.96 (ss)
+     - 5.97 (ss)
      - 6.22 (ss wire=2.0)
-     - 1.04
+     - 1.03
      - 0.781
-     - -0.255 (-25%)
+     - -0.248 (-24%)
    * - in_lock_gain
      - ≥ 0.9
-     - 0.971 (ss)
+     - 0.974 (ss)
      - 0.931 (ff wire=2.0)
-     - 0.0713
+     - 0.0736
      - 0.0308
-     - -0.0405 (-57%)
+     - -0.0428 (-58%)
    * - in_lock_gain_cold
      - ≥ 0.9
      - 0.963 (ff temp=-40 vdd=0.665)
      - 0.957 (ff temp=-40 vdd=0.665 wire=2.0)
-     - 0.0629
+     - 0.0633
      - 0.0571
-     - -0.0058 (-9%)
+     - -0.0062 (-10%)
    * - in_lock_gain_hot
      - ≥ 0.9
-     - 0.919 (ff temp=125 vdd=0.665)
+     - 0.918 (ff temp=125 vdd=0.665)
      - 0.901 (ff temp=125 vdd=0.665 wire=2.0)
-     - 0.0192
+     - 0.0184
      - 1.500e-03
-     - -0.0177 (-92%)
+     - -0.0169 (-92%)
    * - rtl_cases
      - ≥ 9
      - 9 (tt)
@@ -1122,28 +1122,28 @@ that margin.
      - 3.95 (ss wire=2.0)
      - 15.8
      - 16.1
-     - +0.246 (+2%)
+     - +0.241 (+2%)
    * - pump_systematic
      - ≤ 0.5 %
-     - 0.349 (ff)
+     - 0.348 (ff)
      - 0.355 (ss wire=2.0)
-     - 0.151
+     - 0.152
      - 0.145
-     - -0.0061 (-4%)
+     - -0.0075 (-5%)
    * - pump_systematic_cold
      - ≤ 0.5 %
-     - 0.319 (ff temp=-40 vdd=0.665)
+     - 0.318 (ff temp=-40 vdd=0.665)
      - 0.38 (ss temp=-40 vdd=0.665 wire=2.0)
-     - 0.181
+     - 0.182
      - 0.12
-     - -0.0612 (-34%)
+     - -0.0622 (-34%)
    * - pump_systematic_hot
      - ≤ 0.5 %
      - 0.386 (ff temp=125 vdd=0.665)
      - 0.39 (ff temp=125 vdd=0.665 wire=2.0)
      - 0.114
      - 0.11
-     - -0.0034 (-3%)
+     - -0.0043 (-4%)
    * - pump_current_spread
      - ≤ 10 %
      - 6.55 (ss)
@@ -1174,32 +1174,32 @@ that margin.
      - +0
    * - window_margin
      - ≥ 0 MHz
-     - 109 (ss temp=125)
+     - 96.3 (ss temp=125)
      - 119 (ss temp=125 wire=2.0)
-     - 109
+     - 96.3
      - 119
-     - +10 (+9%)
+     - +22.9 (+24%)
    * - window_margin_passives_high
      - ≥ 0 MHz
-     - 54.4 (ff cscale=1.2 rscale=1.2 temp=125)
+     - 28.6 (ff cscale=1.2 rscale=1.2 temp=125)
      - no figure
-     - 54.4
+     - 28.6
      - no figure
      -  
    * - window_margin_passives_low
      - ≥ 0 MHz
-     - 23.6 (ss cscale=0.8 rscale=0.8 temp=125)
+     - 12.8 (ss cscale=0.8 rscale=0.8 temp=125)
      - no figure
-     - 23.6
+     - 12.8
      - no figure
      -  
    * - supply_jitter_vdd
      - ≤ 12 ps
-     - 1.17 (ss)
+     - 1.18 (ss)
      - 1.32 (ss wire=2.0)
      - 10.8
      - 10.7
-     - -0.142 (-1%)
+     - -0.14 (-1%)
 
 .. end generated: margins
 

@@ -740,3 +740,102 @@ gain over seeds and remain open.
        three sign-off runs. Those runs printed 170.3, 160.7 and 138.7
        minutes in all against the 150-minute budget, which stays open
        (README, run time)
+
+Review of the matched current chains
+------------------------------------
+
+The design at commit 25d8ffd was reviewed after the ring's current chain
+was built for matching. R11-6 to R11-8 belong to the loop gain over seeds
+and remain open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R11-1
+     - The range rows judge the worst of 20 seeds, about a 1.9-sigma die.
+       At ss and −40 °C the bench's slowest die keeps 1.4% above 4.0 GHz,
+       and the top less three sigma of the spread is about 3.88 GHz.
+     - minor
+     - Print the seeds' mean and a three-sigma estimate beside the worst
+       seed, and raise the span with R11-9.
+     - ``ring_top`` and ``ring_bottom`` print ``mean_ghz``,
+       ``three_sigma_ghz`` and ``slope_ghz_ma``
+     - printed, not met at the top: the line through the bench's
+       transients puts the top less three sigma at 3.79 GHz at ss and
+       −40 °C (sign-off run of commit c40e2d3, schematic). Over 20 seeds that the bench does not run
+       it lies at 4.15 GHz (note on the tuning range on seeded dies), so
+       the bench's own seeds, with 6.6% of current spread, set it. Listed
+       in ``signoff/pending``
+   * - R11-2
+     - CI printed 149.0 minutes against 150 for the same circuits that
+       printed 138.7 to 170.3 on the landing host. The V2I fault reruns the
+       whole ``model`` bench at every corner, and the seeded loop gain, the
+       model's own restart run and the quadrature bench will add about 20
+       minutes.
+     - serious
+     - Cut about 20 minutes by measuring less, with an account of every
+       bench and fault rerun before and after.
+     - ``.ci/run`` prints its total; the README's run-time account
+     - open: the band table of ``model`` reads only the bands that its
+       figures use, ``osc_window`` stops past the range and two settling
+       runs are shorter, 6.3 minutes less in paired runs (note on CI's CPU,
+       ninth round). A smaller phase step does not shorten the transistor
+       loop, whose tail fit sets its length. The sign-off run of commit
+       c40e2d3 printed 152.8 minutes against 147.6 for commit 25d8ffd on
+       the same host, and the same benches moved by a quarter between two
+       runs. Listed in ``signoff/pending``
+   * - R11-3
+     - ``servo_margin`` at ff fell from 69.7° to 52.1° (60.3° at the ff
+       cold crossing) when the pump's diode and sources became degenerated
+       slvt instances, and the cause was not known.
+     - moderate
+     - Find what moved the crossover or the second pole, and bring the
+       least margin to 60° or state the cost.
+     - own rows ``servo_margin`` and ``servo_margin_cold`` at every corner
+     - fixed: the 1.5 kΩ under the sources raised the idle node's
+       resistance from 70.7 to 125.7 kΩ and put the idle pole (35.6 MHz)
+       under the crossover (63.9 MHz) at ff, icp 10 and +0.3 V. Each hold
+       network is now 3 pF, 300 Ω and 15 pF (note on the servo margin with
+       degenerated pump sources). The least margin reads 66.8° at ff and 70.8° at the ss cold crossing (sign-off run of commit
+       c40e2d3, schematic), at the cost of 2 pF more on each side and
+       1.30 µs of hold settling at ss, 0.665 V and −40 °C against 1.15 µs
+   * - R11-4
+     - The note on bias current matching gave ``nmc2`` as eight instances
+       and ``ib_osc`` from four, where the built core has 16 and 40, and
+       the ring bench said that the seeds' frequencies follow their
+       currents within about 2%.
+     - minor
+     - Bring both to the built circuit and the measured figure.
+     - read at the next review
+     - fixed: the note follows the built core, and the bench states the
+       residual measured over 20 seeds that it does not run (up to 2.0% at
+       ss and 4.3% at ff)
+   * - R11-5
+     - The release may leave nothing in ``signoff/pending``, which lists
+       the quadrature output until it is built, and the release was
+       planned before the quadrature output.
+     - moderate
+     - The release comes after the quadrature output.
+     - the order of work
+     - fixed by the order of work
+   * - R11-9
+     - The quadrature converters will load the ring by about 2.1%, which
+       takes the slowest seeded die at ss and −40 °C from 4.056 to about
+       3.97 GHz, below ``range_high_seeds``.
+     - serious
+     - Raise the top of the range by about 3% before the quadrature output.
+     - own row ``range_high_seeds`` at 4.12 GHz or more at ss and −40 °C
+     - fixed: units 1 to 4 of the band DAC carry extra single fins, which
+       raise band 31 at +0.3 V by 3.8% at ss and −40 °C, and the V2I's
+       ``vcp`` tail is two fins lighter, which lowers band 0 at −0.3 V by
+       2.3 to 2.7% at ff (note on the tuning range on seeded dies). The
+       slowest die reads 4.12 GHz at ss and −40 °C and the fastest
+       2.34 GHz at ff (sign-off run of commit c40e2d3, schematic). The converters' own load is
+       judged once they are built

@@ -245,3 +245,7 @@ The window bench first ran outwards from the middle band, which skipped bands 0 
 ### What is left
 
 The transistor loop is the largest item (27.2 minutes in the run of commit 25d8ffd), and its length is set by the slowest pole and the tail fit, not by the step, the solver or the band search. Each band run of `osc`, `osc_window` and the model's table spends about 0.35 s of CPU on its start-up and operating point and 1 ns of simulated time on the buffers' bias before it counts, about a quarter of a three-control band run. Running a whole chain of bands in one transient, with `band_fast` raised around each code step, could save about 5 minutes over the three benches and the V2I fault, but every band would then be read after a code step in a running ring instead of from an operating point, so every band figure would move and need checking at every corner. It was not tried.
+
+### Sign-off runs
+
+The sign-off run of commit c40e2d3, which holds these cuts together with the wider band span, the lighter V2I tail and the servo's new hold network, printed 152.8 minutes of CPU (spec 976 s and faults 524 s of wall time) and ended SIGNOFF PASS. A clean clone of commit 0932073 an hour before, with the same circuits and benches, stopped at the V2I fault, whose patch no longer applied after the V2I's comment moved, and its spec benches printed 98.3 minutes against 122.1 in the run of commit c40e2d3 and 118.1 in the run of commit 25d8ffd. Each bench took 22 to 37% more CPU in the second of the two runs of the same design, so the host, not the design, set most of the difference between the totals. The item stays open.
