@@ -42,6 +42,9 @@ GAIN_MARGIN = 0.025
 EXIT_RESULTS = ROOT / "doc" / "results" / "standby_exit.csv"
 # the model_agreement limit, against which the recorded standby exit comparison is read
 AGREEMENT_PCT = 20.0
+BAND_VECTORS = tuple(f"v(band{bit})" for bit in range(5))
+# The logic sets its outputs on the reference's rising edge, so the band code is read this long after it
+BAND_SAMPLE_DELAY = 1e-9
 
 
 def log(message):
@@ -181,12 +184,40 @@ def logic_run(params, vvp, workdir, name, script, stop, vcp0, vcn0):
     path.write_text(script)
     block = logic.cosim_block(vvp, path, vdd=params.vdd)
     body = model.deck(params, COLD_N, stop, logic=block, vcp0=vcp0, vcn0=vcn0)
-    vectors = ("v(ref)", "v(fb)", "v(vcp)", "v(vcn)", "v(osc_en)", "v(locked)")
+    vectors = ("v(ref)", "v(fb)", "v(vcp)", "v(vcn)", "v(osc_en)", "v(locked)", *BAND_VECTORS)
     columns, text = model.simulate(body, workdir, name, stop, vectors)
     checks = logic.results(text)
     for check, passed in checks:
         log(f"{name}: logic check {check} {'passes' if passed else 'fails'}")
+
+    # Refuse a run that reached a band the table left out, since the model would run it at its defaults
+    codes = bands_driven(columns[:, 0], columns[:, 1], columns[:, -len(BAND_VECTORS):].T, params.vdd)
+    missing = [code for code in codes if params.bands[code] is None]
+    if missing:
+        raise measure.MeasureError(f"{name}: the logic set band {', '.join(map(str, missing))}, "
+                                   "which the band table did not read")
+    log(f"{name}: the logic set bands {', '.join(map(str, codes))}, every one read in the band table")
     return columns, dict(checks)
+
+
+def bands_driven(t, ref, bits, vdd):
+    """Band codes that the logic drives, read BAND_SAMPLE_DELAY after each rising reference edge.
+
+    bits holds the voltages of band0 to band4, least significant first.
+    """
+    if len(bits) != len(BAND_VECTORS):
+        raise measure.MeasureError(f"{len(bits)} band bits, not {len(BAND_VECTORS)}")
+    times = measure.edges(t, ref, vdd / 2) + BAND_SAMPLE_DELAY
+    times = times[times <= t[-1]]
+    if times.size == 0:
+        raise measure.MeasureError("no reference edge at which to read the band code")
+    code = np.zeros(times.size, dtype=int)
+    for weight, column in enumerate(bits):
+        level = np.interp(times, t, column)
+        if not np.all(np.isfinite(level)):
+            raise measure.MeasureError(f"band{weight} is not a number at a reference edge")
+        code += (level > vdd / 2).astype(int) << weight
+    return sorted(set(code.tolist()))
 
 
 def logic_script():

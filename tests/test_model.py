@@ -1066,3 +1066,39 @@ def test_recorded_exit_figures_read_the_corner_line(tmp_path):
     path.write_text("corner,ring_wait_ps,agreement_pct\nss,150.0,1.0\nss,150.0,1.0\n")
     with pytest.raises(model.ModelError, match="2 lines"):
         model.recorded_exit_agreement(path, "ss")
+
+
+def band_waves(codes, period=4e-9, vdd=0.7, step=0.1e-9):
+    """Reference clock and band bits that change to each code in turn just after a rising edge."""
+    t = np.arange(0, period * len(codes), step)
+    ref = np.where((t % period) < period / 2, vdd, 0.0)
+    ref[0] = 0.0
+    index = np.minimum((t // period).astype(int), len(codes) - 1)
+    held = np.asarray(codes)[index]
+    bits = [np.where((held >> weight) & 1, vdd, 0.0) for weight in range(5)]
+    return t, ref, bits
+
+
+def test_bands_driven_reads_each_code_once():
+    print("band codes at the reference edges")
+    t, ref, bits = band_waves([16, 24, 20, 22, 21, 21, 22])
+    assert model_bench.bands_driven(t, ref, bits, 0.7) == [16, 20, 21, 22, 24]
+
+
+def test_bands_driven_keeps_bit_order():
+    print("band bits weighted from band0 up")
+    t, ref, bits = band_waves([1, 1, 1])
+    assert model_bench.bands_driven(t, ref, bits, 0.7) == [1]
+    assert model_bench.bands_driven(t, ref, bits[::-1], 0.7) == [16]
+
+
+def test_bands_driven_refuses_bad_input():
+    print("band codes from garbled runs")
+    t, ref, bits = band_waves([3, 5])
+    with pytest.raises(measure.MeasureError):
+        model_bench.bands_driven(t, ref, bits[:4], 0.7)
+    with pytest.raises(measure.MeasureError):
+        model_bench.bands_driven(t, np.zeros_like(ref), bits, 0.7)
+    bits[2] = np.full_like(bits[2], np.nan)
+    with pytest.raises(measure.MeasureError):
+        model_bench.bands_driven(t, ref, bits, 0.7)

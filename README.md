@@ -159,7 +159,7 @@ Each of these commands does its own set-up (Python packages and the compiled Ver
 | `pump_dc` | `python3 bench/pump_dc.py` | Seed-free UP and DN differential currents over ±0.3 V at icp 10 and 16: `sys_mismatch_pct`, and `in_lock_gain`, the PFD and pump's charge slope over ±10 ps as a share of the DC current, least over icp 10 and 16 at −0.3, 0 and +0.3 V |
 | `v2i` | `python3 bench/v2i.py` | V2I output current into the band DAC's summing diode over −0.3 to +0.3 V of control at bands 0, 8, 16 and 24 (each setting of the two slices): gain at the centre and ends, and `gain_spread`, the largest over the smallest local gain |
 | `supply` | `python3 bench/supply.py` | Ring and output buffer at 4.0 GHz with 5 mV peak of 100 MHz on `vdd_osc` (`jitter_pp_ps`) and on `vdd` (`jitter_vdd_pp_ps`), through 1 Ω and 100 pF of decoupling, and `supply_sens_ghz_v` |
-| `model` | `python3 bench/model.py` | Block measurements at the corner, among them the in-lock gain beside the DC pump current (`lock_gain_min`, `lock_gain_max`), `pm_deg`, `bw_low_mhz`, `bw_high_mhz` at that gain over every band in use and N = 10 to 16, cold start and `relock_ns` with the logic in `d_cosim`, `div_count_ok`, and the noise budget (`rj_ps` and each source). Its band table reads each band outwards from the middle at five controls up to the first band wholly outside 2.5 to 4.0 GHz, and past it only the bands that the logic's search at N = 16 can count, at three, and band 31 at +0.3 V for the divider |
+| `model` | `python3 bench/model.py` | Block measurements at the corner, among them the in-lock gain beside the DC pump current (`lock_gain_min`, `lock_gain_max`), `pm_deg`, `bw_low_mhz`, `bw_high_mhz` at that gain over every band in use and N = 10 to 16, cold start and `relock_ns` with the logic in `d_cosim`, `div_count_ok`, and the noise budget (`rj_ps` and each source). Its band table reads each band outwards from the middle at five controls up to the first band wholly outside 2.5 to 4.0 GHz, and past it only the bands that the logic's search at N = 16 can count, at three, and band 31 at +0.3 V for the divider. A logic run that sets a band the table did not read fails |
 | `logic` | `python3 bench/logic.py` | `cases`, `failures` and `unknowns` of the self-checking cases around the behavioural loop and of the Icarus reset test |
 | `logic_rtl` | `python3 bench/logic_rtl.py` | `cases` and `failures` of the self-checking cases of the RTL alone in Icarus around the ideal loop of the unit tests |
 | `flow` | `python3 bench/flow.py` | The control logic through the stock OpenROAD flow on the PDK's cells: `violations` (routing, design-rule and antenna markers), `setup_slack_ns` and `hold_slack_ns`, the worst of the slow and fast corners with a 5% derate, cells and area |

@@ -174,6 +174,8 @@ A clean clone of commit 25d8ffd printed 147.6 minutes of CPU in `.ci/run`, and t
 | The window bench sweeps upwards from band 0 as before and stops at the first band wholly above 4.0 GHz, which the window margin needs as the neighbour of the top band in use. It prints only the figures of the window margin | `osc_window` |
 | The two vdd_osc steps of the supply sensitivity start from the buffer bias at the end of that band's sweep run and wait 1 ns, as the reruns at the other temperature end do, instead of 6 ns from a cold start | `osc` |
 
+The logic run of the model bench reads the band code 1 ns after every reference edge and fails if the logic set a band that the table left out, since the Verilog-A oscillator would run such a band at its module defaults. With it, `signoff sim signoff/leyrelock.toml model --corner C` at tt, ss and ff, and at ff with the V2I fault applied to a copy, printed the figures of the sign-off run of commit c40e2d3 unchanged, with the logic setting bands 16, 18, 19, 20 and 24 at tt, 16, 24, 26, 27 and 28 at ss, and 8, 10, 11, 12 and 16 at ff, also under the fault (model, schematic blocks).
+
 In the model bench the bands left out were 0, 1 and 25 to 30 at tt (band 24 is counted by the search), 0 to 4 at ss, and 17 to 30 at ff, where band 16 already lies wholly above 4.0 GHz. Every band that the sweep, the noise budget and the logic runs use is read in the same chain and order as before, so their rows are the same to the last digit. A band past the first one wholly outside the window is taken to lie farther out, as the band DAC counts up monotonically.
 
 ### Figures and CPU
