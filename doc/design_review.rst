@@ -788,9 +788,9 @@ and remain open.
        runs are shorter, 6.3 minutes less in paired runs (note on CI's CPU,
        ninth round). A smaller phase step does not shorten the transistor
        loop, whose tail fit sets its length. The sign-off run of commit
-       c40e2d3 printed 152.8 minutes against 147.6 for commit 25d8ffd on
-       the same host, and the same benches moved by a quarter between two
-       runs. Listed in ``signoff/pending``
+       c40e2d3 printed 152.8 minutes and that of commit 3904393, the same
+       design, 132.4, against 147.6 for commit 25d8ffd on the same host.
+       Listed in ``signoff/pending``
    * - R11-3
      - ``servo_margin`` at ff fell from 69.7° to 52.1° (60.3° at the ff
        cold crossing) when the pump's diode and sources became degenerated

@@ -88,25 +88,25 @@ The four planted faults are patches under `tests/faults/` that signoff applies t
 
 ## Run time
 
-`.ci/run` printed 152.8 minutes of CPU in all for the sign-off run of commit c40e2d3, with spec 976 s and faults 524 s of wall time on 8 cores. That is over the 150 minutes that keep CI inside 120 minutes on a 2-core machine, and it stands open in `signoff/pending`. A clean clone of commit 25d8ffd, the design before the wider band span, the lighter V2I tail, the servo's hold network and the cuts of the ninth round of the note on CI's CPU, printed 147.6 minutes on the same host three hours earlier. A first clean clone of commit 0932073, whose circuits and benches are those of commit c40e2d3, stopped at the V2I fault, whose patch no longer applied, and its spec benches printed 98.3 minutes against 122.1 in the run of commit c40e2d3. The same benches on the same circuits thus moved by a quarter from one run to the next, more than any cut, and the unchanged `loop`, `flow`, `logic` and `supply` printed 6% more in the run of commit c40e2d3 than in that of commit 25d8ffd.
+`.ci/run` printed 152.8 minutes of CPU in all for the sign-off run of commit c40e2d3, with spec 976 s and faults 524 s of wall time on 8 cores, and 132.4 minutes (spec 871 s and faults 405 s) for the run of commit 3904393 forty minutes later, whose only change is a check in the `model` bench's logic run and whose figures are the same to the last digit. The first is over the 150 minutes that keep CI inside 120 minutes on a 2-core machine, so the budget stands open in `signoff/pending`. A clean clone of commit 25d8ffd, the design before the wider band span, the lighter V2I tail, the servo's hold network and the cuts of the ninth round of the note on CI's CPU, printed 147.6 minutes on the same host the same morning. A clean clone of commit 0932073, whose circuits and benches are those of commit c40e2d3, stopped at the V2I fault, whose patch no longer applied, after its spec benches had printed 98.3 minutes against 122.1 in the run of commit c40e2d3. The same benches on the same circuits thus moved by a quarter from one run to the next, more than any cut. The unchanged `loop`, `flow`, `logic` and `supply` and the flow's fault printed 6% more in the run of commit c40e2d3 and 7% less in that of commit 3904393 than in that of commit 25d8ffd.
 
-The cuts were therefore measured in pairs of single bench runs, side by side or back to back, each pair on the same day (note on CI's CPU, ninth round). The `model` bench's band table reads only the bands that its figures use, the band DAC's code-step windows are 25 ns, `osc_window` stops past the range, and the supply steps of `osc` start from the band's warm buffer bias. In those pairs `model` took 145 s less over its three corners, its rerun under the V2I fault 103 s, `osc_window` 105 s and `osc` 25 s, 6.3 minutes in all, with every row figure the same to the last digit. A phase step of 100 ps in the transistor loop saved nothing, because the tail fit of the static phase error needs the same run length, so the loop bench is as it was. The benches printed their own CPU as follows (minutes, every corner and condition summed):
+The cuts were therefore measured in pairs of single bench runs, side by side or back to back, each pair on the same day (note on CI's CPU, ninth round). The `model` bench's band table reads only the bands that its figures use, the band DAC's code-step windows are 25 ns, `osc_window` stops past the range, and the supply steps of `osc` start from the band's warm buffer bias. In those pairs `model` took 145 s less over its three corners, its rerun under the V2I fault 103 s, `osc_window` 105 s and `osc` 25 s, 6.3 minutes in all, with every row figure the same to the last digit. Scaled by the unchanged benches, the run of commit 3904393 shows about 6 minutes less than that of commit 25d8ffd. A phase step of 100 ps in the transistor loop saved nothing, because the tail fit of the static phase error needs the same run length, so the loop bench is as it was. The benches printed their own CPU as follows (minutes, every corner and condition summed):
 
-| Bench | Runs | At 25d8ffd | At c40e2d3 | At 0932073 | Rerun by a fault | At 25d8ffd | At c40e2d3 |
-|---|---|---|---|---|---|---|---|
-| `loop` | 3 | 27.2 | 29.1 | 22.5 |  |  |  |
-| `pump` | 6 | 20.5 | 22.1 | 17.5 |  |  |  |
-| `model` | 3 | 16.4 | 14.9 | 12.1 | `v2i_degeneration_low` | 16.8 | 16.5 |
-| `osc` | 6 | 13.2 | 13.4 | 10.2 |  |  |  |
-| `pump_dc` | 9 | 8.4 | 8.9 | 7.0 | `servo_inputs_swapped` | 2.7 | 3.3 |
-| `supply` | 3 | 7.5 | 8.1 | 6.5 |  |  |  |
-| `flow` | 1 | 7.8 | 7.8 | 6.4 | `ref_period_in_ns` | 8.6 | 9.2 |
-| `osc_window` | 4 | 7.2 | 6.9 | 5.1 |  |  |  |
-| `logic` | 1 | 6.7 | 7.1 | 5.7 |  |  |  |
-| `ring_bottom` | 2 | 1.7 | 2.1 | 1.5 |  |  |  |
-| `ring_top` | 2 | 1.4 | 1.7 | 1.2 |  |  |  |
-| `v2i` | 3 | 0.1 | 0.1 | 0.1 |  |  |  |
-| `logic_rtl` | 1 | under 0.1 | under 0.1 | under 0.1 | `lock_detector_clears` | under 0.1 | under 0.1 |
+| Bench | Runs | At 25d8ffd | At c40e2d3 | At 3904393 | Rerun by a fault | At 25d8ffd | At c40e2d3 | At 3904393 |
+|---|---|---|---|---|---|---|---|---|
+| `loop` | 3 | 27.2 | 29.1 | 25.5 |  |  |  |  |
+| `pump` | 6 | 20.5 | 22.1 | 19.9 |  |  |  |  |
+| `model` | 3 | 16.4 | 14.9 | 13.0 | `v2i_degeneration_low` | 16.8 | 16.5 | 12.9 |
+| `osc` | 6 | 13.2 | 13.4 | 11.6 |  |  |  |  |
+| `pump_dc` | 9 | 8.4 | 8.9 | 7.7 | `servo_inputs_swapped` | 2.7 | 3.3 | 2.7 |
+| `supply` | 3 | 7.5 | 8.1 | 7.0 |  |  |  |  |
+| `flow` | 1 | 7.8 | 7.8 | 7.5 | `ref_period_in_ns` | 8.6 | 9.2 | 7.7 |
+| `osc_window` | 4 | 7.2 | 6.9 | 5.9 |  |  |  |  |
+| `logic` | 1 | 6.7 | 7.1 | 6.1 |  |  |  |  |
+| `ring_bottom` | 2 | 1.7 | 2.1 | 1.9 |  |  |  |  |
+| `ring_top` | 2 | 1.4 | 1.7 | 1.4 |  |  |  |  |
+| `v2i` | 3 | 0.1 | 0.1 | 0.1 |  |  |  |  |
+| `logic_rtl` | 1 | under 0.1 | under 0.1 | under 0.1 | `lock_detector_clears` | under 0.1 | under 0.1 | under 0.1 |
 
 The ring's current chain and the band DAC's wider span add 550 device instances as written (the loop's 1047 against 497), but the seed-free decks merge them, so `loop`, `osc` and `supply` simulate the same 349, 65 and 65 oscillator devices as before and their decks are the same size. The seeded ring benches simulate every instance, 555 in the oscillator and 160 in the bias. A transient of every seed took 2.3 to 3.4 minutes a run in development runs, so they run an operating point a seed and only the four seeds of most extreme current as transients, which took 0.5 to 1.5 minutes a run in the sign-off run of commit c40e2d3.
 

@@ -250,4 +250,4 @@ The transistor loop is the largest item (27.2 minutes in the run of commit 25d8f
 
 ### Sign-off runs
 
-The sign-off run of commit c40e2d3, which holds these cuts together with the wider band span, the lighter V2I tail and the servo's new hold network, printed 152.8 minutes of CPU (spec 976 s and faults 524 s of wall time) and ended SIGNOFF PASS. A clean clone of commit 0932073 an hour before, with the same circuits and benches, stopped at the V2I fault, whose patch no longer applied after the V2I's comment moved, and its spec benches printed 98.3 minutes against 122.1 in the run of commit c40e2d3 and 118.1 in the run of commit 25d8ffd. Each bench took 22 to 37% more CPU in the second of the two runs of the same design, so the host, not the design, set most of the difference between the totals. The item stays open.
+The sign-off run of commit c40e2d3, which holds these cuts together with the wider band span, the lighter V2I tail and the servo's new hold network, printed 152.8 minutes of CPU (spec 976 s and faults 524 s of wall time) and ended SIGNOFF PASS. A clean clone of commit 0932073 an hour before, with the same circuits and benches, stopped at the V2I fault, whose patch no longer applied after the V2I's comment moved, and its spec benches printed 98.3 minutes against 122.1 in the run of commit c40e2d3 and 118.1 in the run of commit 25d8ffd. Each bench took 22 to 37% more CPU in the second of the two runs of the same design, so the host, not the design, set most of the difference between the totals. The sign-off run of commit 3904393, which adds only the band check of the logic run above, printed 132.4 minutes (spec 871 s and faults 405 s) with the same figures and ended SIGNOFF PASS. Scaled by the benches that no change touched (`loop`, `flow`, `logic`, `supply` and the flow's fault, 7% faster than in the run of commit 25d8ffd), it is about 6 minutes under that run. The item stays open.
