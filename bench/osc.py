@@ -202,9 +202,14 @@ def bands_in_use(table, partial=False):
     return in_use
 
 
+def window_gains(table, in_use):
+    """Gain over the whole window of each band in use, in GHz/V."""
+    return [(table[k][-1] - table[k][0]) / (CONTROL[-1] - CONTROL[0]) for k in in_use]
+
+
 def least_gain(table, in_use):
     """Smallest gain over the window of the bands in use, in GHz/V."""
-    return min((table[k][-1] - table[k][0]) / (CONTROL[-1] - CONTROL[0]) for k in in_use)
+    return min(window_gains(table, in_use))
 
 
 def summarize(table):
@@ -228,9 +233,8 @@ def summarize(table):
             overlaps.append(100 * (ranges[k][1] - ranges[k + 1][0]) / width)
 
     # Measure the gain over the window and its halves
-    span = CONTROL[-1] - CONTROL[0]
     half = CONTROL[1] - CONTROL[0]
-    slopes = [(table[k][-1] - table[k][0]) / span for k in in_use]
+    slopes = window_gains(table, in_use)
     local = [(table[k][j + 1] - table[k][j]) / half for k in in_use for j in (0, 1)]
     steps = [table[k + 1][1] - table[k][1] for k in range(len(table) - 1)
              if k in in_use or k + 1 in in_use]

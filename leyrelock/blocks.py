@@ -188,8 +188,8 @@ def band_table(corner, workers=2, full=False):
         if band is None:
             break
         side = +1 if band > middle else -1
-        nearest = max((k for k in range(BANDS) if table[k] is not None and (k - band) * side < 0),
-                      key=lambda k: -abs(k - band))
+        nearest = min((k for k in range(BANDS) if table[k] is not None and (k - band) * side < 0),
+                      key=lambda k: abs(k - band))
         guess = guess_from(extrapolate(table, nearest, band, side), ENDS, ENDS)
         table[band], ends[side] = band_row(corner, band, guess, ends[side], ENDS)
         log(f"the band search at {SEARCH_TARGET / 1e9:.2f} GHz can count band {band}")
