@@ -63,6 +63,8 @@ nm_fast ib_osc band_fast vbn_filtered vss nmos_slvt l=20n nfin=4 $ a few kOhm ag
 * Units 1 to 4 carry 1, 1, 2 and 4 single fins of each flavour beyond their LSB count, which
 * lifts the ring current of band 31 by 5% at ss and -40 C and leaves band 0 as it was. Every
 * band step keeps its size except where unit1 switches on, a third of an LSB larger.
+* Over the ring_top seeds the ring current at band 31 spreads by 6.64 and 5.01% at ss (-40 and
+* 125 C) against 6.64 and 4.97% before (sign-off runs of commits c40e2d3 and e6e63d3, schematic).
 nm_base_0 vbp vbn_filtered vss vss nmos_slvt l=40n nfin=1
 nm_base_1 vbp vbn_filtered vss vss nmos_slvt l=40n nfin=1
 nm_base_2 vbp vbn_filtered vss vss nmos_slvt l=40n nfin=1

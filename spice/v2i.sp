@@ -29,6 +29,8 @@ r_degeneration source_p source_n {15.5k*rscale}
 * at -0.3 V by 2.3 to 2.7% at ff, so that the fastest seeded dies stay below 2.5 GHz, and cost
 * band 31 at +0.3 V 0.7% at ss (seed-free rings of ring_bottom and ring_top at commit d95f96f,
 * schematic). The vcn side keeps its fins for the reach at +0.3 V.
+* Over seeds 101 to 120 band 0's ring current at ff spreads by 8.33 and 6.18% (-40 and 125 C)
+* against 7.95 and 5.86% with 15 fins (development runs at commits d95f96f and 62d15f7, schematic).
 nm_tail_p_0 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_tail_p_1 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
 nm_tail_p_2 source_p vbn_filtered vss vss nmos_lvt l=40n nfin=3
