@@ -1,16 +1,18 @@
 leyrelock datasheet
 ===================
 
-leyrelock is an integer-N charge-pump PLL for the ASAP7 predictive FinFET PDK
-at 0.7 V. It multiplies a 250 MHz reference by 10 to 16 and gives 2.5 to
-4.0 GHz in 250 MHz steps, with a loop bandwidth of about 8 MHz. A tri-state
-PFD drives a fully differential charge pump with a servo amplifier on each
-side and common-mode feedback, which charges a differential second-order
-filter. The differential control tunes a four-stage ring through a V-to-I
-converter on top of a 5-bit band current, and a TSPC counter closes the loop.
-SystemVerilog logic runs start-up, band calibration, lock detection, the
-registers and standby. The IP is pre-layout: every analog block is a SPICE
-subcircuit on the PDK's BSIM-CMG models, and no analog layout is drawn.
+leyrelock is an integer-N charge-pump PLL for the ASAP7 predictive FinFET
+PDK at 0.7 V. It multiplies a 250 MHz reference by 10 to 16 and gives 2.5 to
+4.0 GHz in 250 MHz steps, with a loop bandwidth of about 8 MHz. The
+bandwidth is given throughout as the open-loop unity-gain crossover, not the
+closed-loop −3 dB frequency. A tri-state PFD drives a fully differential
+charge pump with a servo amplifier on each side and common-mode feedback,
+which charges a differential second-order filter. The differential control
+tunes a four-stage ring through a V-to-I converter on top of a 5-bit band
+current, and a TSPC counter closes the loop. SystemVerilog logic runs
+start-up, band calibration, lock detection, the registers and standby. The
+IP is pre-layout: every analog block is a SPICE subcircuit on the PDK's
+BSIM-CMG models, and no analog layout is drawn.
 
 Block diagram
 -------------
@@ -237,14 +239,21 @@ Results
 
 Every figure below comes from the sign-off run of commit c40e2d3
 (``.ci/run`` on a clean clone, which ended SIGNOFF PASS). Every binding row
-is met, and the stretch rows of a tight bandwidth (the lowest at ss and the
-highest at ff) and the stretch row of the ring current's spread are missed. The transistor benches simulate the schematic,
-because no analog layout is drawn. The ``model`` rows come from the
-behavioural loop with every parameter measured on the schematic at the same
-corner, the ``logic`` rows from the SystemVerilog around that loop, and the
-``flow`` rows from the routed layout of the control logic. The random jitter
-is an estimate from simulated sensitivities and device noise. Where a row
-runs at both ends of the temperature range, its cell gives −40 °C first.
+is met. The stretch rows of a tight bandwidth (the lowest at ss and the
+highest at ff) and of the ring current's spread are missed, and the stretch
+row of static phase error is met only without mismatch. Both static phase
+error rows are read seed-free at the one lock point of the ``loop`` bench,
+on the band nearest the target at zero control. At the edges of the control
+window, where a lock sits when the die's temperature moves after
+calibration, device mismatch takes the offset of the PFD and pump beyond the
+stretch row. No bench reads that offset over seeds. The transistor benches
+simulate the schematic, because no analog layout is drawn. The ``model``
+rows come from the behavioural loop with every parameter measured on the
+schematic at the same corner, the ``logic`` rows from the SystemVerilog
+around that loop, and the ``flow`` rows from the routed layout of the
+control logic. The random jitter is an estimate from simulated sensitivities
+and device noise. Where a row runs at both ends of the temperature range,
+its cell gives −40 °C first.
 
 .. begin generated: results
 ..

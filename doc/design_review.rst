@@ -839,3 +839,11 @@ and remain open.
        slowest die reads 4.12 GHz at ss and −40 °C and the fastest
        2.34 GHz at ff (sign-off run of commit c40e2d3, schematic). The converters' own load is
        judged once they are built
+   * - R11-10
+     - The bandwidth was undefined, and the static phase error's stretch
+       row was called met from one seed-free lock point.
+     - minor
+     - Define the bandwidth as the open-loop crossover and say where the
+       stretch row fails.
+     - README and datasheet
+     - fixed
